@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# Makefile  set-up, characterisation targets and tests
+# ----------------------------------------------------------------------------
+PYTHON  ?= .venv/bin/python
+KERF    ?= .venv/bin/kerf
+CORNERS := tt_025C_1v80 ss_125C_1v60
+CELLS   := kerf__inv_1 kerf__dfntg_1
+
+# CI sample: one cell at one corner, every arc
+SAMPLE_CELL   := kerf__dfntg_1
+SAMPLE_CORNER := tt_025C_1v80
+SAMPLE        := build/sample
+
+SOURCES  := $(wildcard kerf/*.py kerf/*/*.py decks/*.sp) cells/cells.toml
+RESULTS  := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),results/$(corner)/$(cell).json))
+
+.PHONY: setup library liberty netlists sample report test clean
+.DELETE_ON_ERROR:
+
+setup: .venv/.installed
+
+.venv/.installed: pyproject.toml
+	python3.11 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+# ----------------------------------------------------------------------------
+# characterisation, one resumable target per cell and corner
+# ----------------------------------------------------------------------------
+results/%.json: cells/cells.toml $(wildcard cells/*.spice) | setup
+	$(KERF) characterise $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
+
+library: $(RESULTS)
+	$(MAKE) liberty
+	$(KERF) report kerf__dfntg_1
+
+netlists: | setup
+	$(KERF) netlist $(CELLS)
+
+# every committed Liberty written again from the committed results
+liberty: netlists
+	rm -rf lib/tt_025C_1v80 lib/ss_125C_1v60
+	$(KERF) liberty write $(addprefix --corner ,$(CORNERS))
+	$(KERF) liberty merge $(addprefix --corner ,$(CORNERS))
+
+sample: netlists
+	rm -rf $(SAMPLE)
+	$(KERF) characterise $(SAMPLE_CELL) --corner $(SAMPLE_CORNER) --results $(SAMPLE)/results
+	$(KERF) liberty write $(SAMPLE_CELL) --corner $(SAMPLE_CORNER) --results $(SAMPLE)/results --lib $(SAMPLE)/lib
+
+report: | setup
+	$(KERF) report kerf__dfntg_1
+
+test: | setup
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,7 @@
+* --------------------------------------------------------------------------
+* kerf__inv_1.spice  static inverter, drive 1
+* --------------------------------------------------------------------------
+.subckt kerf__inv_1 A VGND VNB VPB VPWR Y
+Xn Y A VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+Xp Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+.ends kerf__inv_1

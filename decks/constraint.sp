@@ -1,0 +1,25 @@
+kerf constraint session ${cell} ${corner}
+* --------------------------------------------------------------------------
+* constraint.sp  setup and hold runs, output loaded by four kerf__inv_1
+* --------------------------------------------------------------------------
+${header}
+${netlist}
+
+* a 10 ps maximum step with these tolerances stays within 0.1 ps of a 1 ps step
+.options reltol=1e-4 chgtol=1e-16 trtol=1
+
+* supplies and stimulus
+vvdd vdd 0 ${vdd}
+${sources}
+
+* cell and load
+xdut ${ports} ${cell}
+xload1 ${output} 0 0 vdd vdd load1 kerf__inv_1
+xload2 ${output} 0 0 vdd vdd load2 kerf__inv_1
+xload3 ${output} 0 0 vdd vdd load3 kerf__inv_1
+xload4 ${output} 0 0 vdd vdd load4 kerf__inv_1
+
+.control
+${control}
+.endc
+.end

@@ -1,0 +1,159 @@
+Design review findings
+======================
+
+1 Scope
+-------
+This table follows the findings of the design review of the architecture and the
+cases of the second review of the plan. Each row gives the failing case, its
+severity, the fix taken (or the reason for none) and the test or run that covers
+it. Where the part is not built yet, the row names the build step that brings it,
+and signoff/pending holds a row for it.
+
+2 First review
+--------------
+The table gives the eleven findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - A transparent latch moves Q before its closing edge, so t_cq from that edge does
+       not exist and every latch point of kerf__dlxtg_1 would end in an error.
+     - A latch mode on the D-to-Q path: setup at 1.10 × t_dq,min, hold by a 10%
+       disturbance of the held Q, GATE to Q on the opening edge.
+     - Not built yet; comes with kerf__dlxtg_1 (build step 4), whose missing Liberty
+       stands on signoff/pending.
+   * - 2
+     - high
+     - Multi-instance decks cost 69 to 120 s a point, so the CI sample would run past
+       60 minutes on 2 cores.
+     - Batch sessions that load the models once and run many transients with
+       ``alter``; the points of a cell and corner advance through the phases together;
+       a session holds at least 24 runs so the 8 s model load is shared.
+     - tests/test_session.py: a transient in a session against the same point alone
+       within 0.1 ps, and the chosen step against 1 ps within 0.1 ps (t_cq and the
+       clock-to-Q delay and transition). The measured cost a point is in
+       reports/kerf__dfntg_1.rst and the step times in the README.
+   * - 3
+     - high
+     - With every vector saved the sample cache is about 4.8 GB, over signoff's copy
+       limit, so each fault would simulate the whole sample again.
+     - Each run writes only its clock, data and output vectors; results are committed
+       as numbers and Liberty is written from them.
+     - Run.save in kerf/spice/session.py; the fault builds come with the faults
+       (build steps 2 and 5), listed on signoff/pending.
+   * - 4
+     - high
+     - The 3×3 constraint grid misses between points (16 ps at a midpoint where 3 ps
+       is allowed, on the kit's dfrtn_1).
+     - The constraint index is to be settled on kerf__dfntg_1 by adding points below
+       0.5 ns, with each added point's error recorded.
+     - Not built yet (build step 2). The grid is the kit's 3×3 today.
+   * - 5
+     - high
+     - The definition bench needs each grid point's failing t_dc, which Liberty does
+       not hold, and $SIGNOFF_NETLIST holds only the bench's own cell.
+     - results/CORNER/CELL.json holds every point's figures (t_cq,min, failing value,
+       setup, setup 2, gap, dip and the fine-sweep curve) and is committed. Benches
+       are to include the load netlist themselves.
+     - results/ in the repository; the benches come in build step 2.
+   * - 6
+     - high
+     - Own benches for every cell at both corners take about 25 minutes on 2 cores.
+     - One bench per cell, one off-grid point per table in CI.
+     - Not built yet (build step 2).
+   * - 7
+     - medium
+     - The kit's lu_table_template groups hold placeholder indexes (1 to 7), which read
+       as slews of 1 to 7 ns with no error.
+     - Axes come from named kit tables (dfrtn_1's CLK_N-to-Q cell_rise and D
+       setup_falling); an index count that differs from the template's is an error.
+     - tests/test_kit.py: axes from the named tables, the placeholder index not used,
+       an index count unlike its template's.
+   * - 8
+     - medium
+     - With t_cq,min 259.7 ps, the 10% crossing at 100.1 ps and the failure at 82.5 ps,
+       the two brackets can fall in different coarse intervals, and t_cq dips 0.54%
+       below its far value.
+     - The fine sweep spans from the coarse point before the last one under the
+       pushout bound to the first failing coarse point and is widened once; the
+       crossing nearest the failure is taken and the dip is reported.
+     - tests/test_search.py: the dip and narrow band case, the crossing nearest the
+       failure against a bump far from it.
+   * - 9
+     - medium
+     - Concurrent processes sharing build/run/wNN can read each other's raw files; a
+       local .spiceinit overrides signoff's settings in its benches.
+     - A fresh run folder per session made with tempfile (below $SIGNOFF_DIR under
+       signoff, with no .spiceinit there), files named by cache key, cache entries
+       renamed into place.
+     - tests/test_session.py: two searches at once in one build folder with equal run
+       names share no folder and each gets its own t_cq.
+   * - 10
+     - medium
+     - The kit cells' constraint median has no bound, so a miss of 25% never fails CI.
+     - A [[goal]] with max 25 on kit_median_error_tt_025C_1v80_constraints_pct, added
+       with the kit cells; CI refuses a pending row on that goal.
+     - Goal not built yet (build step 6); the CI filter is tested in
+       tests/test_pending.py.
+   * - 11
+     - medium
+     - The full library at 69 s a point is 18.6 CPU-hours and over 130 GB of cache.
+     - Sessions and the short save list; ``make library`` has one resumable target a
+       cell and corner.
+     - The Makefile targets results/CORNER/CELL.json; the cost a point is recorded in
+       reports/kerf__dfntg_1.rst.
+
+3 Second review
+---------------
+The table gives the four cases of the second review of the plan and what became of
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 32 34
+
+   * - No.
+     - Case
+     - Outcome
+     - Covered by
+   * - 1
+     - CI rebuilt only the sample and signed off the committed Liberty of every other
+       cell, so a writer fault in a table outside the sample would pass.
+     - Fixed. .ci/run writes every per-cell and merged Liberty again from the
+       committed results with the current code before signoff runs on them, and fails
+       when lib/ then differs from what is committed.
+     - The liberty and liberty-diff steps of .ci/run. The scaled library joins this
+       rewrite when scaling is built.
+   * - 2
+     - The kit constraint median could stand on signoff/pending without failing CI,
+       because the CI filter named only five checks.
+     - Fixed. The filter in kerf/pending.py refuses rows of the arcs and reference
+       checks, the offgrid, definition and paths spec rows, and every
+       kit_median_error goal, including wildcard keys that cover them.
+     - tests/test_pending.py, with a row on the constraint median goal that must fail.
+   * - 3
+     - When a cell misses at ss and is left out of the direct ss library, its scaled
+       points vanish from the scaling miss list.
+     - Not built yet. Scaling is to compare with the direct values in
+       results/ss_125C_1v60, which exist whether or not the cell is written, and the
+       report is to fail when a scaled point has no direct value.
+     - The row brief:study:corner_scaling on signoff/pending carries this rule.
+   * - 4
+     - A coarse point between the 10% crossing and the point of least t_dq starts the
+       fine sweep past the least t_dq, so setup 2 lands on the sweep's end.
+     - Fixed. The fine sweep starts one coarse step before the last coarse point under
+       the pushout bound. If the least t_dq is still at the far end, the sweep is
+       widened once on that side; if it is at the failing end, a second sweep of 16
+       values covers the last two passing points up to the failure. Either one staying
+       at an end is an error.
+     - tests/test_search.py: the 300 ps regeneration curve with a coarse point 10 ps
+       above the failure gives setup 2 at 17 ps, and a setup 2 parabola through three
+       fine-sweep points agrees within half a fine step.

@@ -1,0 +1,305 @@
+# --------------------------------------------------------------------------
+# characterise.py  tables and constraint searches of one cell and corner
+# --------------------------------------------------------------------------
+import itertools
+import resource
+import time as clock
+
+import numpy as np
+
+from kerf import cells, kit, results
+from kerf.measure import constraint, tables
+from kerf.measure.edges import MeasureError, Thresholds
+from kerf.measure.search import PointSearch
+from kerf.spice import session as spice
+
+LOAD_CELL = "kerf__inv_1"
+
+
+# ----------------------------------------------------------------------------
+# deck fields
+# ----------------------------------------------------------------------------
+def node(pin):
+    return pin.lower()
+
+
+def source(pin):
+    return f"v_{pin.lower()}"
+
+
+def header_text(corner):
+    return (f'.lib "{kit.model_library()}" {corner.process}\n'
+            f".temp {corner.temp:g}\n"
+            f".param vdd={corner.vdd:g}")
+
+
+def ports(cell):
+    supply = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
+    return " ".join(supply.get(pin, node(pin)) for pin in cell.ports)
+
+
+def source_lines(cell, levels, vdd):
+    lines = []
+    for pin in cell.inputs:
+        value = levels.get(pin, 0) * vdd
+        lines.append(f"{source(pin)} {node(pin)} 0 pwl(0 {value:g} 1n {value:g})")
+    return "\n".join(lines)
+
+
+def fields(cell, corner, output, netlists, levels=None, load=0.0):
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "header": header_text(corner),
+        "netlist": "\n".join(f'.include "{path}"' for path in netlists),
+        "vdd": f"{corner.vdd:g}",
+        "sources": source_lines(cell, levels or {}, corner.vdd),
+        "ports": ports(cell),
+        "output": node(output),
+        "load": f"{load:g}p",
+    }
+
+
+def sessions_of(runs, template, deck_fields, label, jobs):
+    return [spice.Session(template, deck_fields, chunk, f"{label} {i}")
+            for i, chunk in enumerate(spice.split(runs, jobs))]
+
+
+def _plots_by_name(sessions, plots):
+    found = {}
+    for session, session_plots in zip(sessions, plots):
+        for run, plot in zip(session.runs, session_plots):
+            found[run.name] = plot
+    return found
+
+
+# ----------------------------------------------------------------------------
+# delay and transition tables
+# ----------------------------------------------------------------------------
+def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs):
+    transitions, loads = axes
+    vdd = corner.vdd
+    output = arc["to"]
+    related = arc["from"]
+    runs = []
+    plans = {}
+    for (i, transition), (j, load) in itertools.product(enumerate(transitions), enumerate(loads)):
+        if arc["kind"] == "edge":
+            sources, edges, stop = tables.edge_stimulus(cell, arc, transition, load, thresholds, vdd)
+            falling_clock = cell.clock["edge"] == "fall"
+            rising_input = [not falling_clock] * len(edges)
+        else:
+            sources, edges, stop = tables.combinational_stimulus(cell, arc, transition, load,
+                                                                 thresholds, vdd)
+            rising_input = [True, False]
+        name = f"d{i}_{j}"
+        runs.append(spice.Run(name, stop, {source(pin): points for pin, points in sources.items()},
+                              (f"v({node(related)})", f"v({node(output)})"),
+                              step=tables.STEP, extra=[f"alter cload = {load:g}p"]))
+        plans[name] = (i, j, edges, rising_input, transition)
+
+    deck_fields = fields(cell, corner, output, netlists, load=loads[0])
+    sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} {related}->{output}", jobs)
+    plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs))
+
+    shape = (len(transitions), len(loads))
+    found = {name: np.full(shape, np.nan) for name in
+             ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    for name, (i, j, edges, rising_input, transition) in plans.items():
+        plot = plots[name]
+        time = plot["time"] * 1e9
+        try:
+            values = tables.measure_delays(time, plot[f"v({node(related)})"],
+                                           plot[f"v({node(output)})"], edges, rising_input,
+                                           transition, thresholds, vdd)
+        except MeasureError as error:
+            raise MeasureError(f"{cell.name} {related}->{output} at {corner.name}, transition "
+                               f"{transition:g} ns, load {loads[j]:g} pF: {error}") from None
+        for key, value in values.items():
+            found[key][i, j] = value
+    return {key: value.tolist() for key, value in found.items()}
+
+
+# ----------------------------------------------------------------------------
+# pin capacitance
+# ----------------------------------------------------------------------------
+def capacitances(cell, corner, thresholds, axes, netlists, jobs):
+    vdd = corner.vdd
+    output = cell.outputs[0]
+    runs = []
+    windows = {}
+    for pin in cell.inputs:
+        points, window, stop = tables.capacitance_stimulus(tables.REFERENCE_TRANSITION,
+                                                           thresholds, vdd)
+        name = f"c_{pin.lower()}"
+        runs.append(spice.Run(name, stop, {source(pin): points},
+                              (f"v({node(pin)})", f"i({source(pin)})"), step=tables.STEP))
+        windows[name] = (pin, window)
+    # the clock idles at its inactive level, so the master is open to D
+    levels = {}
+    if cell.clock:
+        levels[cell.clock["pin"]] = 1 if cell.clock["edge"] == "fall" else 0
+    deck_fields = fields(cell, corner, output, netlists, levels=levels, load=axes[1][0])
+    deck_sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} capacitance", jobs)
+    plots = _plots_by_name(deck_sessions, spice.simulate_all(deck_sessions, jobs=jobs))
+    found = {}
+    for name, (pin, window) in windows.items():
+        plot = plots[name]
+        found[pin] = tables.charge_capacitance(plot["time"] * 1e9, plot[f"i({source(pin)})"],
+                                               window, vdd)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# constraint searches
+# ----------------------------------------------------------------------------
+REFERENCE = (0.1, 0.1)
+
+
+def delay_index(axes):
+    """The kit's delay index with the midpoint of every interval added.
+
+    On the kit's own 7 by 7 index, kerf__inv_1's tt cell_fall missed the
+    midpoint of its last transition interval (1.075 ns, 0.91 fF) by 4.2 ps.
+    """
+    dense = []
+    for axis in axes:
+        values = [axis[0]]
+        for low, high in zip(axis, axis[1:]):
+            values += [float(f"{(low + high) / 2:.7g}"), high]
+        dense.append(values)
+    return dense
+
+
+def constraint_points(cell, corner, axes):
+    """Every grid point of every constraint table, then the reference point of each."""
+    points = []
+    output = cell.outputs[0]
+    grid = list(itertools.product(*axes))
+    for arc in cell.arcs:
+        if arc["kind"] not in ("setup", "hold"):
+            continue
+        for table in ("rise_constraint", "fall_constraint"):
+            marks = [False] * len(grid) + [True]
+            for (clock_transition, data_transition), reference in zip(grid + [REFERENCE], marks):
+                points.append(constraint.Point(
+                    cell.name, corner.name, arc["kind"], table, arc["pin"], arc["clock"],
+                    cell.clock["edge"], output, clock_transition, data_transition, reference))
+    return points
+
+
+def search_points(cell, corner, points, thresholds, netlists, jobs, progress=None):
+    vdd = corner.vdd
+    searches = [PointSearch(point.label, point.clock_transition, point.data_transition)
+                for point in points]
+    deck_fields = fields(cell, corner, cell.outputs[0], netlists)
+    rounds = 0
+    while not all(search.done for search in searches):
+        rounds += 1
+        runs = []
+        plans = {}
+        for index, (point, search) in enumerate(zip(points, searches)):
+            if search.done:
+                continue
+            window = (constraint.FAR_WINDOW if search.tcq_min is None
+                      else constraint.WINDOW_FACTOR * search.tcq_min)
+            for k, x in enumerate(search.plan()):
+                line = constraint.timeline(point, x, window, thresholds, vdd)
+                name = f"p{index}r{k}"
+                runs.append(spice.Run(name, line.stop,
+                                      {source(point.clock): line.clock, source(point.pin): line.data},
+                                      (f"v({node(point.clock)})", f"v({node(point.pin)})",
+                                       f"v({node(point.output)})")))
+                plans[name] = (index, x, line)
+        sessions = sessions_of(runs, "constraint.sp", deck_fields,
+                               f"{cell.name} {corner.name} round {rounds}", jobs)
+        plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs))
+        outcomes = {}
+        for name, (index, x, line) in plans.items():
+            plot = plots[name]
+            point = points[index]
+            outcomes.setdefault(index, {})[x] = constraint.outcome(
+                point, line, plot["time"] * 1e9, plot[f"v({node(point.clock)})"],
+                plot[f"v({node(point.output)})"], thresholds, vdd)
+        for index, search in enumerate(searches):
+            if not search.done:
+                search.feed(outcomes.get(index, {}))
+        if progress:
+            progress(f"round {rounds}: {len(runs)} runs in {len(sessions)} sessions")
+    return [search.result for search in searches], rounds
+
+
+# ----------------------------------------------------------------------------
+# one cell at one corner
+# ----------------------------------------------------------------------------
+def characterise(name, corner_name, jobs=None, progress=None):
+    cell = cells.get(name)
+    corner = kit.corner(corner_name)
+    header = kit.read_header(kit.kit_liberty())
+    thresholds = Thresholds.from_header(header)
+    delay_axes = delay_index(kit.delay_axes())
+    constraint_axes = kit.constraint_axes()
+    jobs = jobs or spice.workers()
+    netlists = [cells.write_netlist(name)]
+    if name != LOAD_CELL:
+        netlists.append(cells.write_netlist(LOAD_CELL))
+
+    started = clock.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.counter.reset()
+
+    arcs = []
+    for arc in cell.arcs:
+        if arc["kind"] in ("edge", "combinational"):
+            entry = dict(arc)
+            entry["tables"] = delay_tables(cell, arc, corner, thresholds, delay_axes, netlists, jobs)
+            arcs.append(entry)
+    table_sessions = spice.counter.sessions
+
+    points = constraint_points(cell, corner, constraint_axes)
+    constraint_cpu = 0.0
+    rounds = 0
+    if points:
+        middle = resource.getrusage(resource.RUSAGE_CHILDREN)
+        found, rounds = search_points(cell, corner, points, thresholds, netlists, jobs, progress)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        constraint_cpu = (after.ru_utime + after.ru_stime) - (middle.ru_utime + middle.ru_stime)
+        for arc in cell.arcs:
+            if arc["kind"] not in ("setup", "hold"):
+                continue
+            entry = dict(arc, edge=cell.clock["edge"], tables={}, reference={})
+            for table in ("rise_constraint", "fall_constraint"):
+                grid = [[None] * len(constraint_axes[1]) for _ in constraint_axes[0]]
+                for point, figures in zip(points, found):
+                    if point.kind != arc["kind"] or point.pin != arc["pin"] or point.table != table:
+                        continue
+                    if point.reference:
+                        entry["reference"][table] = dict(figures, clock_transition=REFERENCE[0],
+                                                         data_transition=REFERENCE[1])
+                        continue
+                    i = constraint_axes[0].index(point.clock_transition)
+                    j = constraint_axes[1].index(point.data_transition)
+                    grid[i][j] = figures
+                entry["tables"][table] = grid
+            arcs.append(entry)
+    constraint_sessions = spice.counter.sessions - table_sessions
+
+    capacitance = capacitances(cell, corner, thresholds, delay_axes, netlists, jobs)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    return results.make(
+        cell=cell.name, corner=corner, header=header,
+        axes={"delay": delay_axes, "constraint": constraint_axes},
+        arcs=arcs, capacitance=capacitance,
+        budget={
+            "workers": jobs,
+            "wall_seconds": round(clock.time() - started, 1),
+            "cpu_seconds": round(cpu, 1),
+            "sessions": spice.counter.sessions,
+            "simulated_sessions": spice.counter.simulated,
+            "constraint_points": len(points),
+            "constraint_rounds": rounds,
+            "constraint_sessions": constraint_sessions,
+            "constraint_cpu_seconds": round(constraint_cpu, 1),
+        })

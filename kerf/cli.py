@@ -1,0 +1,107 @@
+# --------------------------------------------------------------------------
+# cli.py  kerf command line
+# --------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+from kerf import cells, kit, results
+from kerf.kit import ROOT, KitError
+from kerf.cells import CellError
+from kerf.library import LibraryError
+from kerf.liberty_files import LIB
+from kerf.measure.edges import MeasureError
+from kerf.results import ResultsError
+from kerf.spice.raw import RawError
+from kerf.spice.session import SimulationError
+
+ERRORS = (KitError, CellError, LibraryError, MeasureError, ResultsError, RawError, SimulationError)
+
+
+def _show(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def _characterise(args):
+    from kerf import characterise
+    data = characterise.characterise(args.cell, args.corner, jobs=args.jobs,
+                                     progress=lambda text: print(f"{args.cell} {args.corner}: {text}",
+                                                                 flush=True))
+    path = results.write(data, args.results)
+    budget = data["budget"]
+    print(f"{path.relative_to(ROOT)}: {budget['cpu_seconds']} CPU-s, "
+          f"{budget['sessions']} sessions ({budget['simulated_sessions']} simulated)")
+
+
+def _liberty_write(args):
+    from kerf import liberty_files
+    for corner in args.corner:
+        names = args.cell or liberty_files.built_cells(corner, args.results)
+        for name in names:
+            print(_show(liberty_files.write_cell(name, corner, args.lib, args.results)))
+
+
+def _liberty_merge(args):
+    from kerf import liberty_files
+    for corner in args.corner:
+        print(_show(liberty_files.merge(corner, args.lib)))
+
+
+def _report(args):
+    from kerf import report
+    for name in args.cell:
+        path = report.write(name, plots=not args.no_plots, jobs=args.jobs)
+        print(path.relative_to(ROOT))
+
+
+def _netlist(args):
+    for name in args.cell:
+        print(cells.write_netlist(name).relative_to(ROOT))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kerf", description="flip-flop and latch characteriser")
+    commands = parser.add_subparsers(dest="command", required=True)
+    corners = list(kit.corners())
+
+    command = commands.add_parser("characterise", help="simulate one cell at one corner")
+    command.add_argument("cell")
+    command.add_argument("--corner", required=True, choices=corners)
+    command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores)")
+    command.add_argument("--results", type=Path, default=results.RESULTS, help="results folder")
+    command.set_defaults(run=_characterise)
+
+    liberty = commands.add_parser("liberty", help="write Liberty from results")
+    actions = liberty.add_subparsers(dest="action", required=True)
+    command = actions.add_parser("write", help="one file per cell and corner")
+    command.add_argument("cell", nargs="*")
+    command.add_argument("--corner", action="append", choices=corners, required=True)
+    command.add_argument("--results", type=Path, default=results.RESULTS, help="results folder")
+    command.add_argument("--lib", type=Path, default=LIB, help="Liberty folder")
+    command.set_defaults(run=_liberty_write)
+    command = actions.add_parser("merge", help="the library of one corner from its cell files")
+    command.add_argument("--corner", action="append", choices=corners, required=True)
+    command.add_argument("--lib", type=Path, default=LIB, help="Liberty folder")
+    command.set_defaults(run=_liberty_merge)
+
+    command = commands.add_parser("report", help="reference-point report and plots")
+    command.add_argument("cell", nargs="+")
+    command.add_argument("--no-plots", action="store_true")
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(run=_report)
+
+    command = commands.add_parser("netlist", help="resolve cell netlists into build/netlists")
+    command.add_argument("cell", nargs="+")
+    command.set_defaults(run=_netlist)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except ERRORS as error:
+        print(f"kerf: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+# --------------------------------------------------------------------------
+# writer.py  deterministic Liberty text writer
+# --------------------------------------------------------------------------
+import os
+import tempfile
+from pathlib import Path
+
+from kerf.liberty.model import Complex, Group, Simple
+
+INDENT = "    "
+
+
+def number(value):
+    """Fixed ten-digit form, as the kit writes its figures."""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.10f}"
+
+
+def _value(value, quoted):
+    if isinstance(value, str):
+        return f'"{value}"' if quoted else value
+    return number(value)
+
+
+def _lines(group, depth):
+    pad = INDENT * depth
+    names = [] if group.name is None else (
+        [group.name] if isinstance(group.name, str) else list(group.name))
+    name = ",".join(f'"{item}"' for item in names)
+    yield f"{pad}{group.kind} ({name}) {{"
+    for item in group.items:
+        inner = INDENT * (depth + 1)
+        if isinstance(item, Group):
+            yield from _lines(item, depth + 1)
+        elif isinstance(item, Simple):
+            yield f"{inner}{item.name} : {_value(item.value, item.quoted)};"
+        elif isinstance(item, Complex):
+            yield from _complex(item, inner)
+    yield f"{pad}}}"
+
+
+def _complex(item, pad):
+    if item.name == "values" and item.values and isinstance(item.values[0], (list, tuple)):
+        rows = ['"' + ", ".join(number(v) for v in row) + '"' for row in item.values]
+        joiner = ", \\\n" + pad + INDENT
+        yield f"{pad}values({joiner.join(rows)});"
+        return
+    if item.name.startswith("index_"):
+        yield f'{pad}{item.name}("{", ".join(number(v) for v in item.values)}");'
+        return
+    parts = []
+    for value in item.values:
+        if isinstance(value, str):
+            parts.append(f'"{value}"' if item.quoted else value)
+        else:
+            parts.append(number(value))
+    yield f"{pad}{item.name}({', '.join(parts)});"
+
+
+def text(group):
+    return "\n".join(_lines(group, 0)) + "\n"
+
+
+def write(group, path):
+    """Write atomically, so a failed write leaves no half file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=".tmp-", dir=path.parent)
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text(group))
+    os.chmod(temporary, 0o644)
+    os.replace(temporary, path)
+    return path

@@ -1,0 +1,185 @@
+# --------------------------------------------------------------------------
+# library.py  results to Liberty groups
+# --------------------------------------------------------------------------
+from kerf import cells as cell_table
+from kerf.liberty.model import Group
+
+LIBRARY_PREFIX = "kerf_sky130__"
+DELAY_TEMPLATE = "kerf_delay_{0}_{1}"
+CONSTRAINT_TEMPLATE = "kerf_constraint_{0}_{1}"
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+PG_PINS = (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power"))
+UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
+THRESHOLDS = (
+    "input_threshold_pct_fall", "input_threshold_pct_rise",
+    "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_derate_from_library",
+    "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+)
+
+
+class LibraryError(Exception):
+    pass
+
+
+def library_name(corner):
+    return f"{LIBRARY_PREFIX}{corner}"
+
+
+def _templates(axes):
+    delay = DELAY_TEMPLATE.format(len(axes["delay"][0]), len(axes["delay"][1]))
+    constraint = CONSTRAINT_TEMPLATE.format(len(axes["constraint"][0]), len(axes["constraint"][1]))
+    return delay, constraint
+
+
+# ----------------------------------------------------------------------------
+# header
+# ----------------------------------------------------------------------------
+def header(data):
+    corner = data["corner"]
+    values = data["header"]
+    library = Group("library", library_name(corner["name"]))
+    library.complex("technology", ["cmos"])
+    library.simple("delay_model", "table_lookup")
+    for name in UNITS:
+        library.simple(name, values[name], quoted=True)
+    scale, unit = values["capacitive_load_unit"]
+    library.complex("capacitive_load_unit", [float(scale), unit])
+    for name in THRESHOLDS:
+        library.simple(name, float(values[name]))
+    library.simple("nom_process", 1.0)
+    library.simple("nom_temperature", float(corner["temp"]))
+    library.simple("nom_voltage", float(corner["vdd"]))
+    library.simple("default_operating_conditions", corner["name"], quoted=True)
+    conditions = library.group("operating_conditions", corner["name"])
+    conditions.simple("process", 1.0)
+    conditions.simple("temperature", float(corner["temp"]))
+    conditions.simple("voltage", float(corner["vdd"]))
+    conditions.simple("tree_type", "balanced_tree", quoted=True)
+    for pin, kind in PG_PINS:
+        level = 0.0 if kind in ("primary_ground", "pwell") else float(corner["vdd"])
+        library.complex("voltage_map", [pin, level])
+
+    delay, constraint = _templates(data["axes"])
+    template = library.group("lu_table_template", delay)
+    template.simple("variable_1", "input_net_transition")
+    template.simple("variable_2", "total_output_net_capacitance")
+    template.complex("index_1", data["axes"]["delay"][0])
+    template.complex("index_2", data["axes"]["delay"][1])
+    template = library.group("lu_table_template", constraint)
+    template.simple("variable_1", "related_pin_transition")
+    template.simple("variable_2", "constrained_pin_transition")
+    template.complex("index_1", data["axes"]["constraint"][0])
+    template.complex("index_2", data["axes"]["constraint"][1])
+    return library
+
+
+# ----------------------------------------------------------------------------
+# tables
+# ----------------------------------------------------------------------------
+def _table(parent, kind, template, axes, rows):
+    table = parent.group(kind, template)
+    table.complex("index_1", axes[0])
+    table.complex("index_2", axes[1])
+    for row in rows:
+        if len(row) != len(axes[1]) or any(value is None for value in row):
+            raise LibraryError(f"{kind} has a missing entry")
+    if len(rows) != len(axes[0]):
+        raise LibraryError(f"{kind} has {len(rows)} rows for {len(axes[0])} index values")
+    table.complex("values", [[float(value) for value in row] for row in rows])
+
+
+def constraint_value(figures):
+    """Liberty value of one constraint point, in ns."""
+    return figures["value"]
+
+
+def _timing_type(arc):
+    suffix = "rising" if arc["edge"] == "rise" else "falling"
+    return f"{arc['kind']}_{suffix}"
+
+
+# ----------------------------------------------------------------------------
+# cell
+# ----------------------------------------------------------------------------
+def cell_group(data, cell):
+    delay_template, constraint_template = _templates(data["axes"])
+    axes = data["axes"]
+    group = Group("cell", cell.name)
+    group.simple("area", float(cell.area))
+    if cell.ff:
+        state = group.group("ff", ("IQ", "IQ_N"))
+        state.simple("clocked_on", cell.ff["clocked_on"], quoted=True)
+        state.simple("next_state", cell.ff["next_state"], quoted=True)
+    for pin, kind in PG_PINS:
+        pg = group.group("pg_pin", pin)
+        pg.simple("pg_type", kind)
+        pg.simple("voltage_name", pin, quoted=True)
+
+    arcs = data["arcs"]
+    capacitance = data["capacitance"]
+    for pin in cell.inputs:
+        if pin not in capacitance:
+            raise LibraryError(f"{cell.name}: no capacitance for pin {pin}")
+        group_pin = group.group("pin", pin)
+        if cell.clock.get("pin") == pin:
+            group_pin.simple("clock", "true")
+        rise = capacitance[pin]["rise"]
+        fall = capacitance[pin]["fall"]
+        group_pin.simple("capacitance", (rise + fall) / 2)
+        group_pin.simple("direction", "input")
+        group_pin.simple("fall_capacitance", fall)
+        group_pin.simple("related_ground_pin", "VGND", quoted=True)
+        group_pin.simple("related_power_pin", "VPWR", quoted=True)
+        group_pin.simple("rise_capacitance", rise)
+        for arc in arcs:
+            if arc["kind"] in ("setup", "hold") and arc["pin"] == pin:
+                timing = group_pin.group("timing", None)
+                timing.simple("related_pin", arc["clock"], quoted=True)
+                timing.simple("timing_type", _timing_type(arc), quoted=True)
+                for kind in CONSTRAINT_TABLES:
+                    rows = [[constraint_value(figures) if figures else None for figures in row]
+                            for row in arc["tables"][kind]]
+                    _table(timing, kind, constraint_template, axes["constraint"], rows)
+
+    for pin in cell.outputs:
+        group_pin = group.group("pin", pin)
+        group_pin.simple("direction", "output")
+        group_pin.simple("function", cell.function[pin], quoted=True)
+        group_pin.simple("max_capacitance", float(axes["delay"][1][-1]))
+        group_pin.simple("related_ground_pin", "VGND", quoted=True)
+        group_pin.simple("related_power_pin", "VPWR", quoted=True)
+        for arc in arcs:
+            if arc["kind"] not in ("edge", "combinational") or arc["to"] != pin:
+                continue
+            timing = group_pin.group("timing", None)
+            timing.simple("related_pin", arc["from"], quoted=True)
+            if arc["kind"] == "edge":
+                timing.simple("timing_sense", "non_unate", quoted=True)
+                edge = "rising_edge" if cell.clock["edge"] == "rise" else "falling_edge"
+                timing.simple("timing_type", edge, quoted=True)
+            else:
+                timing.simple("timing_sense", arc["sense"], quoted=True)
+                timing.simple("timing_type", "combinational", quoted=True)
+            for kind in DELAY_TABLES:
+                _table(timing, kind, delay_template, axes["delay"], arc["tables"][kind])
+
+    _check_pins(cell, group)
+    return group
+
+
+def _check_pins(cell, group):
+    pins = {item.name for item in group.groups("pin")}
+    for arc in cell.arcs:
+        for key in ("from", "to", "pin", "clock"):
+            if key in arc and arc[key] not in pins:
+                raise LibraryError(f"{cell.name}: arc names pin {arc[key]!r} that the cell lacks")
+
+
+def cell_library(data):
+    cell = cell_table.get(data["cell"])
+    library = header(data)
+    library.items.append(cell_group(data, cell))
+    return library

@@ -1,0 +1,98 @@
+# --------------------------------------------------------------------------
+# results.py  committed numbers of each cell and corner
+# --------------------------------------------------------------------------
+import json
+import math
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
+from kerf.kit import ROOT
+
+RESULTS = ROOT / "results"
+FORMAT = 1
+
+
+class ResultsError(Exception):
+    pass
+
+
+def path_of(cell, corner, root=RESULTS):
+    return Path(root) / corner / f"{cell}.json"
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        return "uncommitted"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "kerf", "cells", "decks"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + ("+changes" if dirty else "")
+
+
+def _clean(value):
+    if isinstance(value, dict):
+        return {key: _clean(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_clean(item) for item in value]
+    if hasattr(value, "item"):
+        value = value.item()
+    if isinstance(value, float):
+        if not math.isfinite(value):
+            raise ResultsError(f"non-finite figure {value}")
+        return float(f"{value:.9g}")
+    return value
+
+
+def make(cell, corner, header, axes, arcs, capacitance, budget):
+    header = dict(header)
+    header["capacitive_load_unit"] = list(header["capacitive_load_unit"])
+    return _clean({
+        "format": FORMAT,
+        "generator": "kerf characterise",
+        "commit": commit(),
+        "cell": cell,
+        "corner": {"name": corner.name, "process": corner.process,
+                   "vdd": corner.vdd, "temp": corner.temp},
+        "header": header,
+        "axes": axes,
+        "arcs": arcs,
+        "capacitance": capacitance,
+        "budget": budget,
+    })
+
+
+def write(data, root=RESULTS):
+    """Write atomically, so no half-written results file is ever left."""
+    target = path_of(data["cell"], data["corner"]["name"], root)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps(_clean(data), indent=1, sort_keys=False) + "\n"
+    handle, temporary = tempfile.mkstemp(prefix=".tmp-", dir=target.parent)
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.chmod(temporary, 0o644)
+    os.replace(temporary, target)
+    return target
+
+
+REQUIRED = ("format", "cell", "corner", "header", "axes", "arcs", "capacitance")
+
+
+def load(cell, corner, root=RESULTS):
+    path = path_of(cell, corner, root)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise ResultsError(f"{path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise ResultsError(f"{path}: garbled at line {error.lineno}: {error.msg}") from None
+    missing = [key for key in REQUIRED if key not in data]
+    if missing:
+        raise ResultsError(f"{path}: missing {', '.join(missing)}")
+    if data["format"] != FORMAT:
+        raise ResultsError(f"{path}: format {data['format']}, expected {FORMAT}")
+    if data["cell"] != cell or data["corner"]["name"] != corner:
+        raise ResultsError(f"{path}: holds {data['cell']} at {data['corner']['name']}")
+    return data

@@ -1,0 +1,138 @@
+# --------------------------------------------------------------------------
+# test_constraint.py  constraint stimulus, latch judgement and point set
+# --------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from kerf import cells, characterise, kit
+from kerf.measure import constraint
+from kerf.measure.edges import MeasureError, Thresholds, crossing
+
+VDD = 1.8
+THRESHOLDS = Thresholds()
+
+
+def point(kind, table, clock=0.1, data=0.1):
+    return constraint.Point("kerf__dfntg_1", "tt_025C_1v80", kind, table, "D", "CLK_N", "fall",
+                            "Q", clock, data)
+
+
+def waveform(points, time):
+    xs, ys = zip(*points)
+    return np.interp(time, xs, ys)
+
+
+TIME = np.linspace(0.0, 12.0, 120001)
+
+
+# ----------------------------------------------------------------------------
+# stimulus
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("table, rising", [("rise_constraint", True), ("fall_constraint", False)])
+def test_setup_data_moves_before_the_edge(table, rising):
+    line = constraint.timeline(point("setup", table), 0.25, 1.0, THRESHOLDS, VDD)
+    clock = waveform(line.clock, TIME)
+    data = waveform(line.data, TIME)
+    edge = crossing(TIME, clock, VDD / 2, False, after=line.edge - 0.2)
+    moved = crossing(TIME, data, VDD / 2, rising)
+    assert edge == pytest.approx(line.edge, abs=1e-4)
+    assert edge - moved == pytest.approx(0.25, abs=1e-4)
+    assert data[0] == (0.0 if rising else VDD)
+
+
+@pytest.mark.parametrize("table, rising", [("rise_constraint", True), ("fall_constraint", False)])
+def test_hold_data_moves_after_the_edge(table, rising):
+    line = constraint.timeline(point("hold", table), 0.04, 1.0, THRESHOLDS, VDD)
+    data = waveform(line.data, TIME)
+    clock = waveform(line.clock, TIME)
+    edge = crossing(TIME, clock, VDD / 2, False, after=line.edge - 0.2)
+    moved = crossing(TIME, data, VDD / 2, rising, after=edge - 1.0)
+    assert moved - edge == pytest.approx(0.04, abs=1e-4)
+    # before the late change starts, data holds the opposite level
+    start = moved - THRESHOLDS.ramp(0.1, rising) / 2 - 0.001
+    assert np.interp(start, TIME, data) == (0.0 if rising else VDD)
+
+
+def test_negative_hold_time_keeps_edges_apart():
+    line = constraint.timeline(point("hold", "rise_constraint", data=1.5), -1.2, 1.0, THRESHOLDS, VDD)
+    times = [t for t, _ in line.data]
+    assert times == sorted(times)
+
+
+def test_setup_slews_are_straight_ramps():
+    line = constraint.timeline(point("setup", "rise_constraint", clock=0.5, data=1.5), 0.3, 1.0,
+                               THRESHOLDS, VDD)
+    (start, low), (end, high) = line.data[1:3]
+    assert end - start == pytest.approx(1.5 / 0.6)
+    (start, _), (end, _) = line.clock[-2:]
+    assert end - start == pytest.approx(0.5 / 0.6)
+
+
+# ----------------------------------------------------------------------------
+# latch judgement
+# ----------------------------------------------------------------------------
+def judged(q_points, table="rise_constraint"):
+    spot = point("setup", table)
+    line = constraint.timeline(spot, 0.3, 1.0, THRESHOLDS, VDD)
+    return constraint.outcome(spot, line, TIME, waveform(line.clock, TIME),
+                              waveform(q_points(line.edge), TIME), THRESHOLDS, VDD), line
+
+
+def test_clean_rise_latches_with_tcq():
+    outcome, line = judged(lambda e: [(0, 0), (e + 0.2, 0), (e + 0.3, VDD), (20, VDD)])
+    assert outcome.latched and outcome.tcq == pytest.approx(0.25, abs=1e-3)
+
+
+def test_glitch_back_does_not_latch():
+    outcome, _ = judged(lambda e: [(0, 0), (e + 0.2, 0), (e + 0.3, VDD), (e + 0.5, 0), (20, 0)])
+    assert not outcome.latched
+
+
+def test_final_level_just_inside_and_just_past_the_band():
+    inside, _ = judged(lambda e: [(0, 0), (e + 0.2, 0), (e + 0.3, 0.901 * VDD), (20, 0.901 * VDD)])
+    past, _ = judged(lambda e: [(0, 0), (e + 0.2, 0), (e + 0.3, 0.899 * VDD), (20, 0.899 * VDD)])
+    assert inside.latched and not past.latched
+
+
+def test_crossing_after_the_window_does_not_latch():
+    outcome, _ = judged(lambda e: [(0, 0), (e + 1.1, 0), (e + 1.2, VDD), (20, VDD)])
+    assert not outcome.latched
+
+
+def test_wrong_sense_does_not_latch():
+    outcome, _ = judged(lambda e: [(0, VDD), (e + 0.2, VDD), (e + 0.3, 0), (20, 0)],
+                        table="rise_constraint")
+    assert not outcome.latched
+
+
+def test_missing_clock_edge():
+    spot = point("setup", "rise_constraint")
+    line = constraint.timeline(spot, 0.3, 1.0, THRESHOLDS, VDD)
+    with pytest.raises(MeasureError, match="clock edge missing"):
+        constraint.outcome(spot, line, TIME, np.full_like(TIME, VDD), np.zeros_like(TIME),
+                           THRESHOLDS, VDD)
+
+
+# ----------------------------------------------------------------------------
+# point set and index
+# ----------------------------------------------------------------------------
+def test_points_of_the_flop():
+    cell = cells.get("kerf__dfntg_1")
+    points = characterise.constraint_points(cell, kit.corner("tt_025C_1v80"),
+                                            [[0.01, 0.5, 1.5], [0.01, 0.5, 1.5]])
+    assert len(points) == 2 * 2 * (9 + 1)
+    assert sum(p.reference for p in points) == 4
+    assert all((p.clock_transition, p.data_transition) == (0.1, 0.1) for p in points if p.reference)
+
+
+def test_reference_point_on_the_grid_is_kept_apart():
+    cell = cells.get("kerf__dfntg_1")
+    points = characterise.constraint_points(cell, kit.corner("tt_025C_1v80"),
+                                            [[0.01, 0.1], [0.1, 0.5]])
+    assert sum(p.reference for p in points) == 4
+    assert sum(1 for p in points if (p.clock_transition, p.data_transition) == (0.1, 0.1)) == 8
+
+
+def test_delay_index_adds_every_midpoint():
+    dense = characterise.delay_index([[0.01, 0.5, 1.5], [1.0, 3.0]])
+    assert dense == [[0.01, 0.255, 0.5, 1.0, 1.5], [1.0, 2.0, 3.0]]

@@ -1,0 +1,207 @@
+# --------------------------------------------------------------------------
+# test_library.py  results to Liberty: mapping, units, picks and bad input
+# --------------------------------------------------------------------------
+import json
+import re
+
+import pytest
+
+from kerf import kit, library, liberty_files, results
+from kerf.library import LibraryError
+from kerf.liberty import writer
+from kerf.measure.constraint import STORED
+from kerf.results import ResultsError
+
+CORNER = "tt_025C_1v80"
+
+
+def figures(value, failing):
+    return {"tcq_min": 0.3, "t_far": 2.0, "failing": failing, "passing_at_failure": failing + 0.001,
+            "value": value, "value2": value + 0.01, "tdq_min": 0.4, "dip_pct": -0.1,
+            "gap": value - failing, "curve": [], "runs": 40, "rounds": 8}
+
+
+def flop_results(rise=0.010, fall=0.050):
+    """kerf__dfntg_1 results whose every table entry differs."""
+    axes = {"delay": kit.delay_axes(), "constraint": kit.constraint_axes()}
+    delay = {name: [[offset + 0.001 * (7 * i + j) for j in range(7)] for i in range(7)]
+             for name, offset in (("cell_rise", 0.3), ("cell_fall", 0.2),
+                                  ("rise_transition", 0.05), ("fall_transition", 0.04))}
+
+    def grid(base):
+        return [[figures(base + 0.1 * i + 0.01 * j, base + 0.1 * i + 0.01 * j - 0.02)
+                 for j in range(3)] for i in range(3)]
+
+    arcs = [
+        {"kind": "edge", "from": "CLK_N", "to": "Q", "tables": delay},
+        {"kind": "setup", "pin": "D", "clock": "CLK_N", "edge": "fall",
+         "tables": {"rise_constraint": grid(rise), "fall_constraint": grid(fall)}},
+        {"kind": "hold", "pin": "D", "clock": "CLK_N", "edge": "fall",
+         "tables": {"rise_constraint": grid(-rise), "fall_constraint": grid(-fall)}},
+    ]
+    return results.make("kerf__dfntg_1", kit.corner(CORNER), kit.read_header(kit.kit_liberty()),
+                        axes, arcs, {"CLK_N": {"rise": 0.0021, "fall": 0.0019},
+                                     "D": {"rise": 0.0015, "fall": 0.0016}}, {})
+
+
+def table_values(text, timing_type, kind):
+    """Rows of one table of a written cell, as floats."""
+    block = text[text.index(f'timing_type : "{timing_type}";'):]
+    block = block[block.index(f"{kind} ("):]
+    start = block.index("values(")
+    values = block[start:block.index(");", start)]
+    return [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', values)]
+
+
+# ----------------------------------------------------------------------------
+# mapping and units
+# ----------------------------------------------------------------------------
+def test_stored_value_of_each_case():
+    assert STORED[("setup", "rise_constraint")] == 1
+    assert STORED[("setup", "fall_constraint")] == 0
+    assert STORED[("hold", "rise_constraint")] == 0
+    assert STORED[("hold", "fall_constraint")] == 1
+
+
+@pytest.mark.parametrize("rise, fall", [(0.010, 0.050), (0.050, 0.010)])
+def test_rise_and_fall_tables_keep_their_cases(rise, fall):
+    text = writer.text(library.cell_library(flop_results(rise, fall)))
+    assert table_values(text, "setup_falling", "rise_constraint")[0][0] == pytest.approx(rise)
+    assert table_values(text, "setup_falling", "fall_constraint")[0][0] == pytest.approx(fall)
+    assert table_values(text, "hold_falling", "rise_constraint")[0][0] == pytest.approx(-rise)
+    assert table_values(text, "hold_falling", "fall_constraint")[0][0] == pytest.approx(-fall)
+
+
+def test_constraint_axes_order():
+    """index_1 is the clock transition, index_2 the data transition."""
+    rows = table_values(writer.text(library.cell_library(flop_results())), "setup_falling",
+                        "rise_constraint")
+    assert rows[1][0] == pytest.approx(0.110) and rows[0][1] == pytest.approx(0.020)
+
+
+def test_value_is_pushout_point_not_failing_point():
+    rows = table_values(writer.text(library.cell_library(flop_results())), "setup_falling",
+                        "rise_constraint")
+    assert rows[0][0] == pytest.approx(0.010)
+
+
+def test_times_written_in_nanoseconds():
+    text = writer.text(library.cell_library(flop_results()))
+    assert 'time_unit : "1ns";' in text
+    assert table_values(text, "falling_edge", "cell_rise")[0][0] == pytest.approx(0.3)
+    assert "0.3000000000" in text
+
+
+def test_capacitance_is_mean_with_rise_and_fall():
+    text = writer.text(library.cell_library(flop_results()))
+    pin = text[text.index('pin ("CLK_N")'):]
+    assert "capacitance : 0.0020000000;" in pin
+    assert "rise_capacitance : 0.0021000000;" in pin
+    assert "fall_capacitance : 0.0019000000;" in pin
+
+
+def test_header_from_kit_and_corner():
+    text = writer.text(library.cell_library(flop_results()))
+    assert 'library ("kerf_sky130__tt_025C_1v80")' in text
+    assert "slew_upper_threshold_pct_rise : 80.0000000000;" in text
+    assert "voltage : 1.8000000000;" in text
+    assert 'clocked_on : "!CLK_N";' in text
+
+
+# ----------------------------------------------------------------------------
+# bad input
+# ----------------------------------------------------------------------------
+def test_missing_table_entry():
+    data = flop_results()
+    data["arcs"][1]["tables"]["rise_constraint"][1][2] = None
+    with pytest.raises(LibraryError, match="rise_constraint has a missing entry"):
+        library.cell_library(data)
+
+
+def test_missing_capacitance():
+    data = flop_results()
+    del data["capacitance"]["D"]
+    with pytest.raises(LibraryError, match="pin D"):
+        library.cell_library(data)
+
+
+def test_arc_naming_a_missing_pin(tmp_path, monkeypatch):
+    from kerf import cells
+    text = cells.CELLS.read_text().replace('{ kind = "setup",  pin = "D"',
+                                           '{ kind = "setup",  pin = "SCD"')
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    with pytest.raises(cells.CellError, match="SCD"):
+        cells.load(path)
+
+
+def test_missing_results_file(tmp_path):
+    with pytest.raises(ResultsError, match="kerf__dfntg_1.json"):
+        results.load("kerf__dfntg_1", CORNER, tmp_path)
+
+
+def test_garbled_results_file(tmp_path):
+    path = results.write(flop_results(), tmp_path)
+    path.write_text(path.read_text()[:-200])
+    with pytest.raises(ResultsError, match="garbled"):
+        results.load("kerf__dfntg_1", CORNER, tmp_path)
+
+
+def test_results_file_without_arcs(tmp_path):
+    path = results.write(flop_results(), tmp_path)
+    data = json.loads(path.read_text())
+    del data["arcs"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ResultsError, match="missing arcs"):
+        results.load("kerf__dfntg_1", CORNER, tmp_path)
+
+
+def test_non_finite_figure_refused_and_nothing_written(tmp_path):
+    data = flop_results()
+    data["arcs"][0]["tables"]["cell_rise"][0][0] = float("nan")
+    with pytest.raises(ResultsError, match="non-finite"):
+        results.write(data, tmp_path)
+    assert not list(tmp_path.rglob("*.json")) and not list(tmp_path.rglob(".tmp-*"))
+
+
+def test_failed_liberty_write_leaves_no_file(tmp_path):
+    data = flop_results()
+    data["arcs"][1]["tables"]["fall_constraint"][0][0] = None
+    with pytest.raises(LibraryError):
+        writer.write(library.cell_library(data), tmp_path / "cell.lib")
+    assert not list(tmp_path.iterdir())
+
+
+# ----------------------------------------------------------------------------
+# merge
+# ----------------------------------------------------------------------------
+def _two_files(tmp_path):
+    first = writer.write(library.cell_library(flop_results()), tmp_path / CORNER / "a.lib")
+    second = writer.write(library.cell_library(flop_results()), tmp_path / CORNER / "b.lib")
+    return first, second
+
+
+def test_merge_refuses_duplicate_cell(tmp_path):
+    _two_files(tmp_path)
+    with pytest.raises(LibraryError, match="cell kerf__dfntg_1 is in both"):
+        liberty_files.merge(CORNER, tmp_path)
+
+
+def test_merge_refuses_unequal_headers(tmp_path):
+    _, second = _two_files(tmp_path)
+    second.write_text(second.read_text().replace("input_threshold_pct_rise : 50.0",
+                                                 "input_threshold_pct_rise : 40.0"))
+    with pytest.raises(LibraryError, match="headers differ between .*a.lib and .*b.lib"):
+        liberty_files.merge(CORNER, tmp_path)
+
+
+def test_merge_of_one_file_equals_it(tmp_path):
+    first = writer.write(library.cell_library(flop_results()), tmp_path / CORNER / "a.lib")
+    merged = liberty_files.merge(CORNER, tmp_path)
+    assert merged.read_text() == first.read_text()
+
+
+def test_merge_without_files(tmp_path):
+    (tmp_path / CORNER).mkdir()
+    with pytest.raises(LibraryError, match="no per-cell"):
+        liberty_files.merge(CORNER, tmp_path)

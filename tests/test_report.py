@@ -1,0 +1,33 @@
+# --------------------------------------------------------------------------
+# test_report.py  reference-point report text
+# --------------------------------------------------------------------------
+from kerf import report
+from tests.test_library import figures, flop_results
+
+
+def test_report_rows_hold_each_case():
+    data = flop_results()
+    data["commit"] = "0123456789ab"
+    data["budget"] = {"constraint_points": 40, "constraint_sessions": 41,
+                      "constraint_cpu_seconds": 1360.0, "workers": 8, "wall_seconds": 312.1}
+    data["arcs"][1]["reference"] = {"rise_constraint": figures(0.0069, -0.0026),
+                                    "fall_constraint": figures(0.0705, 0.0611)}
+    data["arcs"][2]["reference"] = {"rise_constraint": figures(0.0425, 0.0293),
+                                    "fall_constraint": figures(-0.0402, -0.0495)}
+    text = report.text("kerf__dfntg_1", [data])
+    lines = text.splitlines()
+    latching_one = next(line for line in lines if "latching 1" in line)
+    assert "-2.6" in latching_one and "6.9" in latching_one and "16.9" in latching_one
+    holding_one = next(line for line in lines if "holding 1" in line)
+    assert "-49.5" in holding_one and "-40.2" in holding_one and "9.3" in holding_one
+    assert "34.0" in text and "1.02" in text
+    assert "0123456789ab" in text
+
+
+def test_report_marks_a_missing_case():
+    data = flop_results()
+    data["commit"] = "0123456789ab"
+    data["budget"] = {"constraint_points": 0, "constraint_sessions": 0,
+                      "constraint_cpu_seconds": 0.0, "workers": 1, "wall_seconds": 1.0}
+    text = report.text("kerf__dfntg_1", [data])
+    assert "missing" in text

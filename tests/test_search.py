@@ -1,0 +1,196 @@
+# --------------------------------------------------------------------------
+# test_search.py  constraint search on synthetic t_cq curves
+# --------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from kerf.measure import search
+from kerf.measure.search import Outcome, PointSearch, SearchError
+
+
+def regeneration(failing, tcq_min=0.300, tau=0.025):
+    """t_cq = t_cq,min - tau ln(1 - exp(-u / tau)), u above the failing time."""
+    def model(x):
+        if x <= failing:
+            return Outcome(False)
+        u = x - failing
+        return Outcome(True, tcq_min - tau * math.log(1.0 - math.exp(-u / tau)))
+    return model
+
+
+def run(model, clock=0.1, data=0.1, search_object=None):
+    point = search_object or PointSearch("synthetic", clock, data)
+    while not point.done:
+        xs = point.plan()
+        point.feed({x: model(x) for x in xs})
+    return point.result
+
+
+def pushout_crossing(failing, tcq_min=0.300, tau=0.025, pushout=0.10):
+    return failing - tau * math.log(1.0 - math.exp(-pushout * tcq_min / tau))
+
+
+# ----------------------------------------------------------------------------
+# normal operation
+# ----------------------------------------------------------------------------
+def test_regeneration_curve_figures():
+    result = run(regeneration(0.050))
+    assert result["tcq_min"] == pytest.approx(0.300, abs=1e-6)
+    assert result["failing"] == pytest.approx(0.050, abs=0.001)
+    assert result["passing_at_failure"] - result["failing"] <= 0.001 + 1e-9
+    assert result["value"] == pytest.approx(pushout_crossing(0.050), abs=0.001)
+    # least t_dq where dt_cq/dx = -1, at u = tau ln 2
+    assert result["value2"] == pytest.approx(0.050 + 0.025 * math.log(2), abs=0.005)
+    assert result["gap"] == pytest.approx(result["value"] - result["failing"])
+
+
+def test_setup2_parabola_through_fine_points():
+    result = run(regeneration(0.050))
+    curve = [(x, tcq) for x, tcq in result["curve"] if tcq is not None]
+    xs = [x for x, _ in curve]
+    index = xs.index(result["value2"])
+    assert 0 < index < len(xs) - 1
+    x = np.array(xs[index - 1:index + 2])
+    tdq = np.array([x_ + t for x_, t in curve[index - 1:index + 2]])
+    a, b, _ = np.polyfit(x, tdq, 2)
+    vertex = -b / (2 * a)
+    step = abs(xs[1] - xs[0])
+    assert abs(vertex - result["value2"]) <= step / 2
+
+
+def test_coarse_point_between_pushout_and_least_tdq():
+    """A coarse point 10 ps above the failure lies past the 10% crossing (9 ps)
+    but short of the least t_dq (17 ps); the fine sweep must still reach 17 ps."""
+    low = -(0.1 + 0.1 + 0.300)
+    coarse = np.linspace(2.0, low, search.COARSE)
+    failing = coarse[14] - 0.010
+    assert coarse[13] > failing + 0.030
+    result = run(regeneration(failing))
+    assert result["value2"] - failing == pytest.approx(0.025 * math.log(2), abs=0.005)
+    assert result["value"] == pytest.approx(pushout_crossing(failing), abs=0.001)
+
+
+def test_dip_and_narrow_band():
+    """t_cq,min 259.7 ps, 10% crossing at 100.1 ps, failure at 82.5 ps and a
+    0.54% dip at 220 ps."""
+    tcq_min, failing, crossing = 0.2597, 0.0825, 0.1001
+    band = crossing - failing
+    tau = brentq(lambda t: -t * math.log(1.0 - math.exp(-band / t)) - 0.1 * tcq_min, 1e-4, 1.0)
+
+    def model(x):
+        if x <= failing:
+            return Outcome(False)
+        u = x - failing
+        base = tcq_min - tau * math.log(1.0 - math.exp(-u / tau))
+        dip = 0.0054 * tcq_min * math.exp(-((x - 0.220) / 0.04) ** 2)
+        return Outcome(True, base - dip)
+
+    result = run(model)
+    assert result["failing"] == pytest.approx(failing, abs=0.001)
+    assert result["value"] == pytest.approx(crossing, abs=0.001)
+    # the figure is the least t_cq of the runs, which need not hit 220 ps
+    assert -0.54 <= result["dip_pct"] < -0.3
+
+
+def test_crossing_nearest_failure_is_taken():
+    """A bump over 10% far from the failure must not become setup."""
+    base = regeneration(0.050)
+
+    def bumped(x):
+        outcome = base(x)
+        if outcome.latched and 0.30 < x < 0.34:
+            return Outcome(True, outcome.tcq * 1.2)
+        return outcome
+
+    result = run(bumped)
+    assert result["value"] == pytest.approx(pushout_crossing(0.050), abs=0.001)
+
+
+def test_abrupt_failure_is_an_error():
+    """With no pushout before the failure the least t_dq sits on the failing
+    end of every sweep, so no setup 2 exists."""
+    def model(x):
+        return Outcome(False) if x <= 0.120 else Outcome(True, 0.300)
+
+    with pytest.raises(SearchError, match="failing end"):
+        run(model)
+
+
+def test_plateau_on_both_sides_of_the_bound():
+    def plateau(ratio):
+        base = regeneration(0.050, tau=0.005)
+
+        def model(x):
+            outcome = base(x)
+            if outcome.latched and x < 0.150:
+                return Outcome(True, outcome.tcq * ratio)
+            return outcome
+        return model
+
+    # 10.1% over t_cq,min counts as pushed out, 9.9% does not
+    assert run(plateau(1.101))["value"] == pytest.approx(0.150, abs=0.001)
+    assert run(plateau(1.099))["value"] < 0.100
+
+
+# ----------------------------------------------------------------------------
+# far point
+# ----------------------------------------------------------------------------
+def test_far_point_just_inside_and_just_past_tolerance():
+    def drifting(change):
+        def model(x):
+            if x <= 0.050:
+                return Outcome(False)
+            if x >= 1.0:
+                return Outcome(True, 0.300 * (1.0 + change * (x - 1.0)))
+            return regeneration(0.050)(x)
+        return model
+
+    result = run(drifting(0.0009))
+    assert result["t_far"] == 2.0
+    with pytest.raises(SearchError, match="t_cq still moves"):
+        run(drifting(0.0011 * 16))
+
+
+def test_far_point_that_does_not_latch_fails():
+    with pytest.raises(SearchError, match="does not latch at the far point"):
+        run(lambda x: Outcome(False))
+
+
+# ----------------------------------------------------------------------------
+# errors
+# ----------------------------------------------------------------------------
+def test_sweep_that_never_fails():
+    with pytest.raises(SearchError, match="never fails"):
+        run(lambda x: Outcome(True, 0.300))
+
+
+def test_pass_and_fail_alternating():
+    def model(x):
+        if x > 0.2:
+            return Outcome(True, 0.300)
+        return Outcome(bool(int(x * 1000) % 2), 0.300)
+
+    with pytest.raises(SearchError, match="alternate"):
+        run(model)
+
+
+def test_halving_limit(monkeypatch):
+    monkeypatch.setattr(search, "HALVINGS", 1)
+    with pytest.raises(SearchError, match="halvings"):
+        run(regeneration(0.050))
+
+
+def test_missing_outcome():
+    point = PointSearch("synthetic", 0.1, 0.1)
+    xs = point.plan()
+    with pytest.raises(SearchError, match="no outcome"):
+        point.feed({xs[0]: Outcome(True, 0.3)})
+
+
+def test_error_names_the_point():
+    point = PointSearch("kerf__dfntg_1 setup_falling D at tt", 0.1, 0.1)
+    with pytest.raises(SearchError, match="kerf__dfntg_1 setup_falling D at tt"):
+        run(lambda x: Outcome(True, 0.300), search_object=point)

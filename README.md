@@ -1,0 +1,97 @@
+# kerf-timing
+
+kerf-timing characterises flip-flops and latches of the sky130 kit with ngspice and
+writes Liberty that OpenSTA and Yosys read. Setup and hold are taken where the
+clock-to-Q delay has risen 10% over its minimum, and the point where the cell stops
+latching is reported beside them, so the margin between the two stays visible.
+
+## 1 Use
+
+On a fresh machine, one command sets up the virtual environment and builds the
+library (every built cell at both corners, then Liberty and the report):
+
+```
+make library
+```
+
+Another runs the tests:
+
+```
+make test
+```
+
+`make library` runs one resumable target a cell and corner, `results/CORNER/CELL.json`,
+so an interrupted build goes on where it stopped. `make liberty` writes every Liberty
+file again from the committed results, with no simulation. `make sample` builds the CI
+sample below under `build/sample/`.
+
+## 2 Tools
+
+The project needs the tools below on the machine. `.ci/run` installs the Python
+packages and the Debian packages it uses, and stops when one of these is missing.
+
+| Tool | Use |
+|---|---|
+| Python 3.11 | the package, with numpy, scipy, lark and matplotlib; pytest and spicelib for the tests |
+| ngspice 45 | every simulation, in batch mode |
+| the sky130A kit under `$PDK_ROOT` | device models (`libs.tech/combined`), the tt Liberty header and the named index tables |
+| `signoff` | the project's sign-off, kind `models`: `signoff run signoff/kerf.toml` |
+
+Only a run of `signoff run signoff/kerf.toml` whose last line reads `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`,
+which lists every figure not met yet and every cell, fault and study not built yet.
+
+## 3 Cells and corners
+
+The cells built so far are given below. The other cells of the specification stand on
+`signoff/pending`.
+
+| Cell | Function | Active edge | Pins |
+|---|---|---|---|
+| kerf__inv_1 | Y = !A | none | A, Y |
+| kerf__dfntg_1 | transmission-gate master-slave D flop | CLK_N falling | CLK_N, D, Q |
+
+Each is characterised at tt_025C_1v80 (tt models, 25 C, 1.80 V) and ss_125C_1v60
+(ss models, 125 C, 1.60 V). Delay and transition tables use the kit's dfrtn_1 CLK_N-to-Q
+index with the midpoint of every interval added (13 by 13). Constraint tables use the
+kit's 3 by 3 setup_falling index.
+
+## 4 CI
+
+`.ci/run` makes the virtual environment, runs `make test`, builds the CI sample from an
+empty cache, writes every Liberty file again from the committed results and fails if
+`lib/` then differs from what is committed, runs `signoff run signoff/kerf.toml` whole,
+and prints `signoff/pending`. It fails when signoff fails and when the pending list holds
+a row of an accuracy check (arcs, reference, the offgrid, definition and paths benches,
+and the kit median goals).
+
+The CI sample is kerf__dfntg_1 at tt_025C_1v80 with every arc: CLK_N-to-Q cell_rise,
+cell_fall, rise_transition and fall_transition on the 13 by 13 index; setup_falling and
+hold_falling rise_constraint and fall_constraint on the 3 by 3 index; the four reference
+points; and the rise and fall capacitance of CLK_N and D. signoff compares its Liberty
+with the committed one.
+
+The step times of `.ci/run` are given below.
+
+| Step | Time |
+|---|---|
+| install | not measured yet |
+| pytest | not measured yet |
+| sample | not measured yet |
+| liberty | not measured yet |
+| signoff | not measured yet |
+| total | not measured yet |
+
+## 5 Layout
+
+| Path | Contents |
+|---|---|
+| kerf/ | the package: kit, cells, spice (decks, sessions, raw reader, cache), measure (edges, search, constraint runs, tables), characterise, results, library, liberty, report, cli |
+| cells/ | cells.toml and one SPICE netlist a cell |
+| decks/ | ngspice deck templates |
+| results/ | numbers of every search, a file a cell and corner |
+| lib/ | Liberty a cell and corner, and the merged library of each corner |
+| reports/ | the reference-point report, written by `kerf report` |
+| signoff/ | kerf.toml, the locked kerf.limits.toml and pending |
+| doc/ | design_review.rst |
+| tests/ | unit tests; cases/ holds inputs the project writes |
