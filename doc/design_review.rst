@@ -150,10 +150,11 @@ each.
      - A coarse point between the 10% crossing and the point of least t_dq starts the
        fine sweep past the least t_dq, so setup 2 lands on the sweep's end.
      - Fixed. The fine sweep starts one coarse step before the last coarse point under
-       the pushout bound. If the least t_dq is still at the far end, the sweep is
-       widened once on that side; if it is at the failing end, a second sweep of 16
-       values covers the last two passing points up to the failure. Either one staying
-       at an end is an error.
+       the pushout bound, and is widened once on the far side if its least t_dq is at
+       that end. After bisection a curve sweep of 16 values, spaced geometrically from
+       the passing side of the failure up to the start of the fine sweep, resolves the
+       least t_dq. Setup 2 is taken over both sweeps, and a least t_dq at either end of
+       them is an error.
      - tests/test_search.py: the 300 ps regeneration curve with a coarse point 10 ps
        above the failure gives setup 2 at 17 ps, and a setup 2 parabola through three
        fine-sweep points agrees within half a fine step.

@@ -29,7 +29,7 @@ def _characterise(args):
                                                                  flush=True))
     path = results.write(data, args.results)
     budget = data["budget"]
-    print(f"{path.relative_to(ROOT)}: {budget['cpu_seconds']} CPU-s, "
+    print(f"{_show(path)}: {budget['cpu_seconds']} CPU-s, "
           f"{budget['sessions']} sessions ({budget['simulated_sessions']} simulated)")
 
 
@@ -50,7 +50,7 @@ def _liberty_merge(args):
 def _report(args):
     from kerf import report
     for name in args.cell:
-        path = report.write(name, plots=not args.no_plots, jobs=args.jobs)
+        path = report.write(name, plots=not args.no_plots)
         print(path.relative_to(ROOT))
 
 
@@ -87,7 +87,6 @@ def main(argv=None):
     command = commands.add_parser("report", help="reference-point report and plots")
     command.add_argument("cell", nargs="+")
     command.add_argument("--no-plots", action="store_true")
-    command.add_argument("--jobs", type=int)
     command.set_defaults(run=_report)
 
     command = commands.add_parser("netlist", help="resolve cell netlists into build/netlists")

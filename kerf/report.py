@@ -67,7 +67,7 @@ def text(name, datasets):
         "",
         "Setup is the data-to-clock time at which t_cq has risen 10% over t_cq,min, taken at "
         "the crossing nearest the failure. Setup 2 is the time of least data-to-Q delay on the "
-        "fine sweep. The gap is setup less the failing time, the margin that a pass-fail "
+        "fine and curve sweeps. The gap is setup less the failing time, the margin that a pass-fail "
         "search hides. The dip is the least t_cq of the search against t_cq,min.",
         "",
     ]
@@ -89,7 +89,7 @@ def text(name, datasets):
                 rows.append([data["corner"]["name"], label, _ps(figures["tcq_min"]),
                              _ps(figures["failing"]), _ps(figures["value"]),
                              _ps(figures["value2"]), _ps(figures["gap"]),
-                             f"{figures['dip_pct']:.2f}%"])
+                             f"{figures['dip_pct'] + 0.0:.2f}%".replace("-0.00", "0.00")])
         lines.append(_table(rows, ["corner", "case", "t_cq,min", f"failing {axis}", kind,
                                    f"{kind} 2", "gap", "dip"]))
         lines.append("")
@@ -145,14 +145,10 @@ def _curve_plot(name, data, folder):
         bottom.set_ylabel(f"{axis} + t_cq (ps)")
         bottom.set_xlabel(f"{axis} (ps)")
         top.legend(fontsize=7)
-    figure.tight_layout()
-    path = folder / f"{name}_{data['corner']['name']}_curves.png"
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
-    return path
+    return _save(figure, folder / f"{name}_{data['corner']['name']}_curves.png")
 
 
-def _waveform_plot(name, data, folder, jobs):
+def _waveform_plot(name, data, folder):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -169,9 +165,10 @@ def _waveform_plot(name, data, folder, jobs):
         figures = _reference(data, kind, table)
         if figures is None:
             continue
-        point = constraint.Point(cell.name, corner.name, kind, table, "D", cell.clock["pin"],
-                                 cell.clock["edge"], cell.outputs[0], 0.1, 0.1, True)
-        low = -(0.2 + figures["tcq_min"])
+        arc = next(arc for arc in cell.arcs if arc["kind"] == kind)
+        point = constraint.Point(cell.name, corner.name, kind, table, arc["pin"], arc["clock"],
+                                 cell.clock["edge"], cell.outputs[0], *characterise.REFERENCE, True)
+        low = -(sum(characterise.REFERENCE) + figures["tcq_min"])
         coarse = np.linspace(figures["t_far"], low, COARSE)
         coarse_fail = max(x for x in coarse if x <= figures["failing"])
         coarse_pass = min(x for x in coarse if x >= figures["passing_at_failure"])
@@ -182,32 +179,40 @@ def _waveform_plot(name, data, folder, jobs):
                                   ("fine", fine_pass, "passing"), ("fine", fine_fail, "failing")):
             line = constraint.timeline(point, x, 4 * figures["tcq_min"], thresholds, corner.vdd)
             run_name = f"w{len(runs)}"
-            runs.append(spice.Run(run_name, line.stop, {"v_clk_n": line.clock, "v_d": line.data},
-                                  ("v(clk_n)", "v(d)", "v(q)")))
-            plans.append((label, sweep, outcome, x, axis, line))
-    session = spice.Session("constraint.sp", characterise.fields(cell, corner, "Q", netlists),
+            vectors = tuple(f"v({characterise.node(pin)})"
+                            for pin in (point.clock, point.pin, point.output))
+            runs.append(spice.Run(run_name, line.stop,
+                                  {characterise.source(point.clock): line.clock,
+                                   characterise.source(point.pin): line.data}, vectors))
+            plans.append((label, sweep, outcome, x, axis, line, vectors))
+    session = spice.Session("constraint.sp", characterise.fields(cell, corner, cell.outputs[0], netlists),
                             runs, f"{name} waveforms")
     plots = spice.simulate(session)
     figure, axes = pyplot.subplots(len(plans) // 4, 4, figsize=(16, 3 * len(plans) // 4),
                                    squeeze=False)
     for index, (plan, plot) in enumerate(zip(plans, plots)):
-        label, sweep, outcome, x, axis, line = plan
+        label, sweep, outcome, x, axis, line, vectors = plan
         subplot = axes[index // 4][index % 4]
         time = plot["time"] * 1e9
-        for vector in ("v(clk_n)", "v(d)", "v(q)"):
+        for vector in vectors:
             subplot.plot(time, plot[vector], label=vector)
         subplot.set_xlim(line.edge - 1.0, line.stop)
         subplot.set_title(f"{label}: {sweep} {outcome}, {axis} {x * 1e3:.1f} ps", fontsize=8)
         subplot.set_xlabel("ns")
         subplot.legend(fontsize=6)
+    return _save(figure, folder / f"{name}_{corner.name}_waveforms.png")
+
+
+def _save(figure, path):
+    from matplotlib import pyplot
+
     figure.tight_layout()
-    path = folder / f"{name}_{corner.name}_waveforms.png"
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=85)
     pyplot.close(figure)
     return path
 
 
-def write(name, plots=True, jobs=None):
+def write(name, plots=True):
     datasets = []
     for corner in kit.corners():
         try:
@@ -228,5 +233,5 @@ def write(name, plots=True, jobs=None):
         for data in datasets:
             if any(_reference(data, kind, table) for kind, table, _, _ in CASES):
                 _curve_plot(name, data, PLOTS)
-                _waveform_plot(name, data, PLOTS, jobs)
+                _waveform_plot(name, data, PLOTS)
     return target

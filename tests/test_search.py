@@ -57,7 +57,7 @@ def test_setup2_parabola_through_fine_points():
     tdq = np.array([x_ + t for x_, t in curve[index - 1:index + 2]])
     a, b, _ = np.polyfit(x, tdq, 2)
     vertex = -b / (2 * a)
-    step = abs(xs[1] - xs[0])
+    step = max(x[2] - x[1], x[1] - x[0])
     assert abs(vertex - result["value2"]) <= step / 2
 
 

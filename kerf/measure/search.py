@@ -15,6 +15,7 @@ COARSE = 16
 FINE = 16
 RESOLUTION = 0.001
 HALVINGS = 12
+SPREAD = 30.0
 
 
 class SearchError(MeasureError):
@@ -30,6 +31,17 @@ class Outcome:
 
 def _key(x):
     return round(float(x), 7)
+
+
+def fine_values(start, end, count=FINE, spread=SPREAD):
+    """COUNT values from START to END, closest together at END (the failing side).
+
+    t_cq rises with the log of the distance from the failure, so the steps
+    grow geometrically away from it, by a factor of (1 + SPREAD) over the sweep.
+    """
+    k = np.arange(count) / (count - 1)
+    distance = ((1.0 + spread) ** (1.0 - k) - 1.0) / spread
+    return end + (start - end) * distance
 
 
 class PointSearch:
@@ -53,7 +65,7 @@ class PointSearch:
         self.coarse = []
         self.fine = []
         self.widened = False
-        self.refined = False
+        self.curve = []
         self.halvings = 0
         self.fail_bracket = None
         self.push_bracket = None
@@ -154,7 +166,6 @@ class PointSearch:
         step = self.coarse[0] - self.coarse[1]
         start, end = self.fine_span
         push = self._push_pair(self.fine)
-        least = self._least_tdq(passing) if passing else None
 
         if not failing or not passing or push is None:
             if self.widened:
@@ -162,20 +173,13 @@ class PointSearch:
             self.widened = True
             self._sweep(min(start + step, self.t_far), end - step)
             return
-        if least == passing[0] and start < self.t_far:
+        if self._least_tdq(passing) == passing[0] and start < self.t_far:
             if self.widened:
-                self._fail(f"least t_dq stays at the far end of the fine sweep ({least:.4f} ns)")
+                self._fail(f"least t_dq stays at the far end of the fine sweep ({passing[0]:.4f} ns)")
             self.widened = True
             self._sweep(min(start + step, self.t_far), end)
             return
-        if least == passing[-1]:
-            if self.refined or len(passing) < 2:
-                self._fail(f"least t_dq stays at the failing end of the fine sweep ({least:.4f} ns)")
-            self.refined = True
-            self._sweep(passing[-2], failing[0])
-            return
 
-        self.setup2 = least
         self.fail_bracket = (failing[0], passing[-1])
         self.push_bracket = push
         self.phase = "bisect"
@@ -190,9 +194,26 @@ class PointSearch:
             if lo < x < hi:
                 self.push_bracket = (lo, x) if self._good(x) else (x, hi)
         if not self._open_brackets():
-            self._finish()
+            # the curve sweep resolves the least t_dq, which lies close to the failure
+            self.curve = fine_values(self.fine_span[0], self.fail_bracket[1])
+            self._pending = list(self.curve)
+            self.phase = "curve"
         elif self.halvings >= HALVINGS:
             self._fail(f"brackets still wider than {RESOLUTION * 1e3:g} ps after {HALVINGS} halvings")
+
+    def _after_curve(self):
+        low = _key(self.fail_bracket[1]) - 1e-9
+        top = _key(self.fine_span[0]) + 1e-9
+        swept = sorted(x for x in self.runs if low <= x <= top)
+        passing = [x for x in swept if self.runs[x].latched]
+        self._check_alternation(swept + [self.fail_bracket[0]], "curve sweep")
+        least = self._least_tdq(passing)
+        if least == passing[-1]:
+            self._fail(f"least t_dq lies at the far end of the curve sweep ({least:.4f} ns)")
+        if least == passing[0]:
+            self._fail(f"least t_dq lies at the failing end of the curve sweep ({least:.4f} ns)")
+        self.setup2 = least
+        self._finish()
 
     def _open_brackets(self):
         return [bracket for bracket in (self.fail_bracket, self.push_bracket)
@@ -245,7 +266,7 @@ class PointSearch:
             "dip_pct": 100.0 * (least_tcq / self.tcq_min - 1.0),
             "gap": value - self.fail_bracket[0],
             "curve": [[x, self._outcome(x).tcq if self._outcome(x).latched else None]
-                      for x in sorted(self.fine)],
+                      for x in sorted(self.runs) if x <= _key(self.fine_span[0]) + 1e-9],
             "runs": len(self.runs),
             "rounds": self.rounds,
         }

@@ -1,0 +1,308 @@
+library ("kerf_sky130__ss_125C_1v60") {
+    technology("cmos");
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    input_threshold_pct_fall : 50.0000000000;
+    input_threshold_pct_rise : 50.0000000000;
+    output_threshold_pct_fall : 50.0000000000;
+    output_threshold_pct_rise : 50.0000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.0000000000;
+    slew_lower_threshold_pct_rise : 20.0000000000;
+    slew_upper_threshold_pct_fall : 80.0000000000;
+    slew_upper_threshold_pct_rise : 80.0000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : 125.0000000000;
+    nom_voltage : 1.6000000000;
+    default_operating_conditions : "ss_125C_1v60";
+    operating_conditions ("ss_125C_1v60") {
+        process : 1.0000000000;
+        temperature : 125.0000000000;
+        voltage : 1.6000000000;
+        tree_type : "balanced_tree";
+    }
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.6000000000);
+    voltage_map("VPWR", 1.6000000000);
+    lu_table_template ("kerf_delay_13_13") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
+        index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
+    }
+    lu_table_template ("kerf_constraint_3_3") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1("0.0100000000, 0.5000000000, 1.5000000000");
+        index_2("0.0100000000, 0.5000000000, 1.5000000000");
+    }
+    cell ("kerf__inv_1") {
+        area : 3.7536000000;
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0015176473;
+            direction : input;
+            fall_capacitance : 0.0015174347;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0015178600;
+        }
+        pin ("Y") {
+            direction : output;
+            function : "!A";
+            max_capacitance : 0.1748760000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("kerf_delay_13_13") {
+                    index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
+                    values("0.0225859141, 0.0280708171, 0.0332897727, 0.0466166703, 0.0596569472, 0.0938993294, 0.1279768900, 0.2182502760, 0.3084559640, 0.5478164670, 0.7871100080, 1.4214778200, 2.0542489700", \
+                        "0.0252651968, 0.0307179000, 0.0359646431, 0.0493957129, 0.0625125913, 0.0968580187, 0.1309856590, 0.2213155280, 0.3115412260, 0.5509254620, 0.7902273220, 1.4246152400, 2.0574093200", \
+                        "0.0281356843, 0.0335347238, 0.0387668049, 0.0522427434, 0.0654090884, 0.0998363467, 0.1340057340, 0.2243848980, 0.3146330390, 0.5540385190, 0.7933513340, 1.4277579700, 2.0605735800", \
+                        "0.0351010780, 0.0403647027, 0.0455386636, 0.0589963773, 0.0722086128, 0.1067592910, 0.1410059950, 0.2314858660, 0.3217776690, 0.5612324620, 0.8005666060, 1.4350144000, 2.0678696800", \
+                        "0.0418628636, 0.0474260156, 0.0525310664, 0.0659205812, 0.0791306256, 0.1137375810, 0.1480356140, 0.2385941180, 0.3289250130, 0.5684241700, 0.8077787360, 1.4422681400, 2.0751683700", \
+                        "0.0541004178, 0.0619317292, 0.0684086841, 0.0822282226, 0.0953723538, 0.1299807450, 0.1643344120, 0.2550143560, 0.3454164450, 0.5850048040, 0.8244016420, 1.4589821600, 2.0919848800", \
+                        "0.0641633622, 0.0737967476, 0.0817402941, 0.0984720912, 0.1118410200, 0.1463819160, 0.1807396850, 0.2714820940, 0.3619337380, 0.6015937540, 0.8410280040, 1.4756930200, 2.1087945500", \
+                        "0.0827554441, 0.0960316669, 0.1069359920, 0.1297361440, 0.1476344770, 0.1845367090, 0.2188341840, 0.3095876710, 0.4000958900, 0.6398676550, 0.8793709780, 1.5142079400, 2.1475236800", \
+                        "0.0976218777, 0.1140372850, 0.1275258310, 0.1556558740, 0.1776457000, 0.2220840350, 0.2571597460, 0.3478485940, 0.4383610900, 0.6781884610, 0.9177388790, 1.5527196000, 2.1862316200", \
+                        "0.1244762880, 0.1469515700, 0.1654875320, 0.2041844800, 0.2343625950, 0.2949155700, 0.3411192460, 0.4363965000, 0.5268427820, 0.7666654450, 1.0062656400, 1.6414860500, 2.2753869100", \
+                        "0.1456968700, 0.1731147320, 0.1958543030, 0.2435321930, 0.2807789040, 0.3554047690, 0.4120994490, 0.5245676270, 0.6155706510, 0.8553071170, 1.0948995100, 1.7302588500, 2.3644699800", \
+                        "0.1842804020, 0.2205777970, 0.2510417020, 0.3156682050, 0.3665839530, 0.4689448110, 0.5465878430, 0.6994693760, 0.8147950790, 1.0600382800, 1.2995224600, 1.9349521400, 2.5696393000", \
+                        "0.2153501620, 0.2585092460, 0.2950301680, 0.3732688650, 0.4354592780, 0.5612876950, 0.6569858520, 0.8451404190, 0.9863947250, 1.2650066100, 1.5044463800, 2.1397709500, 2.7746923900");
+                }
+                rise_transition ("kerf_delay_13_13") {
+                    index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
+                    values("0.0159951070, 0.0228679832, 0.0296974706, 0.0478682960, 0.0660434209, 0.1142496890, 0.1624566360, 0.2904117690, 0.4183663810, 0.7580037050, 1.0976407800, 1.9991583200, 2.9006824900", \
+                        "0.0160282092, 0.0228761931, 0.0297010423, 0.0478809105, 0.0660435974, 0.1142504620, 0.1624572860, 0.2904117030, 0.4183661460, 0.7580034120, 1.0976407300, 1.9991584100, 2.9006823900", \
+                        "0.0159972372, 0.0228480571, 0.0297218626, 0.0478823955, 0.0660359882, 0.1142500600, 0.1624544390, 0.2904096910, 0.4183660020, 0.7580032960, 1.0976405400, 1.9991584200, 2.9006825700", \
+                        "0.0171331480, 0.0231228888, 0.0297069925, 0.0478737370, 0.0660398243, 0.1142510520, 0.1624561010, 0.2904114850, 0.4183647940, 0.7580034150, 1.0976408000, 1.9991582700, 2.9006824800", \
+                        "0.0198851890, 0.0249934694, 0.0307802242, 0.0478707201, 0.0660365367, 0.1142501310, 0.1624569260, 0.2904119700, 0.4183661480, 0.7580034350, 1.0976406500, 1.9991584300, 2.9006825500", \
+                        "0.0275684249, 0.0321484127, 0.0365472732, 0.0508216928, 0.0670367043, 0.1142470450, 0.1624570000, 0.2904110210, 0.4183660000, 0.7580030850, 1.0976406200, 1.9991584200, 2.9006824300", \
+                        "0.0337012724, 0.0396590533, 0.0446292394, 0.0565599567, 0.0709582246, 0.1147503130, 0.1624532740, 0.2904113080, 0.4183662010, 0.7580030200, 1.0976405900, 1.9991584200, 2.9006825000", \
+                        "0.0467018338, 0.0542828517, 0.0606491498, 0.0744968872, 0.0858995277, 0.1227331140, 0.1653829250, 0.2904107630, 0.4183663960, 0.7580036700, 1.0976406100, 1.9991583000, 2.9006823000", \
+                        "0.0583289887, 0.0674867124, 0.0750349211, 0.0912004082, 0.1044381870, 0.1363750610, 0.1745126370, 0.2913784080, 0.4183656070, 0.7580036860, 1.0976404000, 1.9991583400, 2.9006825700", \
+                        "0.0815017656, 0.0940797391, 0.1042739060, 0.1254951950, 0.1423364850, 0.1778227660, 0.2084674000, 0.3081440650, 0.4233317800, 0.7580037100, 1.0976401700, 1.9991584100, 2.9006824800", \
+                        "0.1012839260, 0.1170226520, 0.1297151290, 0.1557547550, 0.1760383960, 0.2177649440, 0.2511926530, 0.3377455040, 0.4418816780, 0.7586043160, 1.0976407700, 1.9991582100, 2.9006824700", \
+                        "0.1395985750, 0.1615664260, 0.1794092180, 0.2158226110, 0.2436197770, 0.2989642820, 0.3417335460, 0.4308110070, 0.5146136980, 0.7893102520, 1.1032369900, 1.9991580600, 2.9006824700", \
+                        "0.1723251210, 0.1992895240, 0.2214763320, 0.2671228600, 0.3019247800, 0.3702021030, 0.4218224630, 0.5265381790, 0.6101114120, 0.8502041680, 1.1372521800, 1.9991584300, 2.9006824800");
+                }
+                cell_fall ("kerf_delay_13_13") {
+                    index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
+                    values("0.0190800549, 0.0232549107, 0.0272095594, 0.0372733832, 0.0470975254, 0.0728639227, 0.0984892613, 0.1663598510, 0.2341742480, 0.4141220230, 0.5940476390, 1.0716124700, 1.5491725100", \
+                        "0.0213836954, 0.0255917512, 0.0296042777, 0.0397890498, 0.0496855691, 0.0755369310, 0.1012028340, 0.1691185850, 0.2369500860, 0.4169146030, 0.5968466230, 1.0744178300, 1.5519803000", \
+                        "0.0238614087, 0.0280582250, 0.0320987876, 0.0423574165, 0.0523070348, 0.0782359323, 0.1039349610, 0.1718879890, 0.2397349660, 0.4197158650, 0.5996542730, 1.0772320500, 1.5547969300", \
+                        "0.0297188944, 0.0340842246, 0.0380916609, 0.0484035771, 0.0584281600, 0.0844827253, 0.1102506030, 0.1782838880, 0.2461645980, 0.4261810470, 0.6061334710, 1.0837252700, 1.5612955900", \
+                        "0.0344793425, 0.0398289783, 0.0443223377, 0.0545975975, 0.0646397861, 0.0907683452, 0.1165865770, 0.1846855080, 0.2525961970, 0.4326449730, 0.6126101580, 1.0902152700, 1.5677906500", \
+                        "0.0431947101, 0.0502614951, 0.0562089869, 0.0689411790, 0.0792378787, 0.1053962150, 0.1312731050, 0.1994759470, 0.2674395580, 0.4475504140, 0.6275415390, 1.1051740500, 1.5827601100", \
+                        "0.0501083644, 0.0586332844, 0.0657978867, 0.0811495834, 0.0934555955, 0.1201874640, 0.1460652080, 0.2143138180, 0.2823115330, 0.4624684150, 0.6424802770, 1.1201355600, 1.5977307400", \
+                        "0.0623691570, 0.0737367168, 0.0832770107, 0.1036709680, 0.1199964470, 0.1537322440, 0.1805012180, 0.2486878910, 0.3167016790, 0.4969074550, 0.6769481530, 1.1546388100, 1.6322491300", \
+                        "0.0716590167, 0.0854575943, 0.0970211603, 0.1216993340, 0.1414229940, 0.1820947760, 0.2139209700, 0.2832777780, 0.3512346850, 0.5314177740, 0.7114623650, 1.1891654400, 1.6667829000", \
+                        "0.0870800422, 0.1056075940, 0.1211128370, 0.1541422340, 0.1804692310, 0.2345725570, 0.2767411510, 0.3624548110, 0.4313228930, 0.6112258650, 0.7911925860, 1.2688410300, 1.7464451900", \
+                        "0.0977786857, 0.1202844320, 0.1391210800, 0.1792282690, 0.2111684190, 0.2766802280, 0.3276149660, 0.4308047730, 0.5107533230, 0.6913740960, 0.8711552570, 1.3486403800, 1.8261912200", \
+                        "0.1133281910, 0.1433342970, 0.1685082490, 0.2222029940, 0.2649897130, 0.3526393340, 0.4206065190, 0.5577209060, 0.6633950260, 0.8769601780, 1.0562994800, 1.5330389100, 2.0103231100", \
+                        "0.1220031110, 0.1580849350, 0.1884457680, 0.2533928520, 0.3052540450, 0.4115849650, 0.4939959300, 0.6599190600, 0.7874361150, 1.0441209800, 1.2424309800, 1.7180484800, 2.1948801300");
+                }
+                fall_transition ("kerf_delay_13_13") {
+                    index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
+                    values("0.0108409980, 0.0156941200, 0.0205635399, 0.0334168955, 0.0463121716, 0.0805073015, 0.1147078520, 0.2054944240, 0.2962839910, 0.5372757090, 0.7782677760, 1.4179480300, 2.0576330100", \
+                        "0.0108398798, 0.0156834646, 0.0205559440, 0.0334118956, 0.0463121594, 0.0805033728, 0.1147076510, 0.2054947070, 0.2962845310, 0.5372757210, 0.7782678400, 1.4179481100, 2.0576332100", \
+                        "0.0108889482, 0.0157146039, 0.0205524541, 0.0334296707, 0.0463120166, 0.0805073387, 0.1147053360, 0.2054937710, 0.2962839020, 0.5372756420, 0.7782679520, 1.4179479800, 2.0576330500", \
+                        "0.0129907605, 0.0168122168, 0.0210766984, 0.0334258581, 0.0463036033, 0.0805059303, 0.1147048090, 0.2054946810, 0.2962840710, 0.5372757070, 0.7782677260, 1.4179481200, 2.0576332400", \
+                        "0.0160731843, 0.0194003050, 0.0230952262, 0.0341877647, 0.0463717904, 0.0805046215, 0.1147052190, 0.2054950540, 0.2962824390, 0.5372756520, 0.7782675260, 1.4179481100, 2.0576333100", \
+                        "0.0219725390, 0.0264217446, 0.0302448876, 0.0392444626, 0.0496269335, 0.0808842135, 0.1147081700, 0.2054941470, 0.2962845280, 0.5372750890, 0.7782678430, 1.4179477800, 2.0576332500", \
+                        "0.0272874602, 0.0325333090, 0.0369770916, 0.0467661393, 0.0556080127, 0.0837919498, 0.1154281760, 0.2054945670, 0.2962821980, 0.5372753780, 0.7782679300, 1.4179479300, 2.0576331000", \
+                        "0.0382370399, 0.0450652266, 0.0507670378, 0.0631044046, 0.0732797859, 0.0968820027, 0.1239721030, 0.2065176230, 0.2962836390, 0.5372746630, 0.7782677350, 1.4179477000, 2.0576332700", \
+                        "0.0479723609, 0.0562121740, 0.0630194771, 0.0775872139, 0.0894374937, 0.1148568150, 0.1382339470, 0.2131567220, 0.2976207690, 0.5372750290, 0.7782678580, 1.4179478500, 2.0576331700", \
+                        "0.0678537581, 0.0788840323, 0.0879161382, 0.1069302540, 0.1221452970, 0.1541281320, 0.1800302130, 0.2425058400, 0.3157911590, 0.5383822110, 0.7782677930, 1.4179477300, 2.0576332600", \
+                        "0.0855105985, 0.0989679310, 0.1099349890, 0.1328582280, 0.1510064520, 0.1887129660, 0.2188680820, 0.2830031330, 0.3468866240, 0.5508107240, 0.7793233760, 1.4179478300, 2.0576332200", \
+                        "0.1213864590, 0.1396285990, 0.1544696480, 0.1852440180, 0.2093090010, 0.2584692670, 0.2970975530, 0.3776045430, 0.4425697310, 0.6120907820, 0.8133215510, 1.4181209500, 2.0576330400", \
+                        "0.1531885780, 0.1754959560, 0.1936880950, 0.2313455290, 0.2606385630, 0.3198864720, 0.3659136580, 0.4606482370, 0.5361419720, 0.6998737060, 0.8777149600, 1.4370406500, 2.0576334900");
+                }
+            }
+        }
+    }
+    cell ("kerf__dfntg_1") {
+        area : 20.0192000000;
+        ff ("IQ","IQ_N") {
+            clocked_on : "!CLK_N";
+            next_state : "D";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pin ("CLK_N") {
+            clock : true;
+            capacitance : 0.0015176404;
+            direction : input;
+            fall_capacitance : 0.0015173591;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0015179216;
+        }
+        pin ("D") {
+            capacitance : 0.0015178039;
+            direction : input;
+            fall_capacitance : 0.0015176362;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.0015179715;
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "setup_falling";
+                rise_constraint ("kerf_constraint_3_3") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.0508981202, 0.2015800790, 0.3599999460", \
+                        "-0.1508973000, -0.0051676413, 0.1513215010", \
+                        "-0.3673587290, -0.2293733130, -0.0765134607");
+                }
+                fall_constraint ("kerf_constraint_3_3") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.1157289070, 0.2880343460, 0.4912277450", \
+                        "-0.0066418668, 0.1703710750, 0.3637637290", \
+                        "-0.1329569060, 0.0444742485, 0.2333972410");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "hold_falling";
+                rise_constraint ("kerf_constraint_3_3") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.0330977930, -0.0869150403, -0.1863087460", \
+                        "0.2162645600, 0.0939068763, -0.0177522432", \
+                        "0.4103211750, 0.2923871860, 0.1745899650");
+                }
+                fall_constraint ("kerf_constraint_3_3") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("-0.0642315619, -0.2396064860, -0.4270495990", \
+                        "0.0384074089, -0.1346155510, -0.3183924090", \
+                        "0.1473673470, -0.0276101005, -0.2107323100");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : output;
+            function : "IQ";
+            max_capacitance : 0.1748760000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                related_pin : "CLK_N";
+                timing_sense : "non_unate";
+                timing_type : "falling_edge";
+                cell_rise ("kerf_delay_13_13") {
+                    index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
+                    values("0.2936917860, 0.3011946420, 0.3079531460, 0.3239829420, 0.3384164000, 0.3740419570, 0.4085855230, 0.4993253620, 0.5896989660, 0.8292175650, 1.0686000600, 1.7038611400, 2.3389562300", \
+                        "0.2964735320, 0.3039767670, 0.3107408410, 0.3267659480, 0.3411964370, 0.3768226060, 0.4113684650, 0.5021068310, 0.5924806150, 0.8319995610, 1.0713865500, 1.7066429300, 2.3417417600", \
+                        "0.2993298710, 0.3068335350, 0.3135979870, 0.3296216350, 0.3440526950, 0.3796811630, 0.4142248120, 0.5049635670, 0.5953387980, 0.8348557690, 1.0742438100, 1.7095023000, 2.3446009300", \
+                        "0.3060731300, 0.3135758650, 0.3203389900, 0.3363642530, 0.3507951720, 0.3864219870, 0.4209663060, 0.5117052160, 0.6020784790, 0.8415983120, 1.0809848300, 1.7162451600, 2.3513467800", \
+                        "0.3129523560, 0.3204565830, 0.3272197510, 0.3432455510, 0.3576778000, 0.3933019440, 0.4278486340, 0.5185858310, 0.6089604770, 0.8484792840, 1.0878665100, 1.7231280500, 2.3582335800", \
+                        "0.3290965900, 0.3365998660, 0.3433639040, 0.3593888610, 0.3738200900, 0.4094479250, 0.4439910290, 0.5347299530, 0.6251041170, 0.8646227330, 1.1040110800, 1.7392755500, 2.3743892500", \
+                        "0.3454206200, 0.3529227090, 0.3596867150, 0.3757125240, 0.3901444140, 0.4257704160, 0.4603154250, 0.5510530940, 0.6414262570, 0.8809459520, 1.1203338700, 1.7556011000, 2.3907242800", \
+                        "0.3820177990, 0.3895214150, 0.3962845080, 0.4123092100, 0.4267405890, 0.4623678060, 0.4969119490, 0.5876515260, 0.6780247770, 0.9175429040, 1.1569314300, 1.7922056300, 2.4273446700", \
+                        "0.4150237740, 0.4225272590, 0.4292914320, 0.4453168570, 0.4597479660, 0.4953752870, 0.5299182950, 0.6206576780, 0.7110312970, 0.9505499510, 1.1899369400, 1.8252163800, 2.4603704000", \
+                        "0.4779049400, 0.4854078630, 0.4921717760, 0.5081953710, 0.5226276830, 0.5582529640, 0.5927967980, 0.6835341900, 0.7739075230, 1.0134254300, 1.2528138700, 1.8880996100, 2.5232798200", \
+                        "0.5295293600, 0.5370321450, 0.5437935560, 0.5598211600, 0.5742510310, 0.6098776230, 0.6444209130, 0.7351568310, 0.8255294390, 1.0650471800, 1.3044356700, 1.9397269200, 2.5749262800", \
+                        "0.6251987760, 0.6326985970, 0.6394608590, 0.6554840050, 0.6699149420, 0.7055390860, 0.7400818670, 0.8308174040, 0.9211891540, 1.1607056200, 1.4000940800, 2.0353906800, 2.6706183000", \
+                        "0.7018009110, 0.7092988990, 0.7160595940, 0.7320813490, 0.7465091600, 0.7821347140, 0.8166757510, 0.9074080960, 0.9977810940, 1.2372987900, 1.4766873700, 2.1119858900, 2.7472287900");
+                }
+                rise_transition ("kerf_delay_13_13") {
+                    index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
+                    values("0.0250035199, 0.0319854973, 0.0386128576, 0.0555468039, 0.0723399998, 0.1179875060, 0.1649620940, 0.2919454930, 0.4197148740, 0.7592609180, 1.0988843000, 2.0003990600, 2.9019287100", \
+                        "0.0250147575, 0.0319844468, 0.0386260283, 0.0555430549, 0.0723453381, 0.1179848090, 0.1649596740, 0.2919464650, 0.4197138590, 0.7592605690, 1.0988855100, 2.0003990700, 2.9019284700", \
+                        "0.0250414079, 0.0319788994, 0.0386341489, 0.0555394953, 0.0723450395, 0.1179797920, 0.1649610700, 0.2919450710, 0.4197158230, 0.7592601090, 1.0988851200, 2.0003995000, 2.9019285100", \
+                        "0.0250004417, 0.0319852046, 0.0386289161, 0.0555465143, 0.0723437907, 0.1179855460, 0.1649625820, 0.2919464710, 0.4197132930, 0.7592606540, 1.0988845500, 2.0003994400, 2.9019284600", \
+                        "0.0250503316, 0.0319749454, 0.0386187414, 0.0555468701, 0.0723379491, 0.1179844080, 0.1649624550, 0.2919452880, 0.4197168490, 0.7592615600, 1.0988843600, 2.0003993400, 2.9019284100", \
+                        "0.0250023394, 0.0319853273, 0.0386289718, 0.0555348497, 0.0723437901, 0.1179870960, 0.1649625180, 0.2919473930, 0.4197159260, 0.7592605760, 1.0988857400, 2.0003989300, 2.9019285900", \
+                        "0.0250047814, 0.0319853457, 0.0386173580, 0.0555442303, 0.0723343363, 0.1179844560, 0.1649626150, 0.2919453910, 0.4197142150, 0.7592613770, 1.0988852900, 2.0003988400, 2.9019285500", \
+                        "0.0250222534, 0.0319735837, 0.0386290185, 0.0555463448, 0.0723450511, 0.1179800150, 0.1649625640, 0.2919469100, 0.4197153720, 0.7592594950, 1.0988841700, 2.0003979600, 2.9019284100", \
+                        "0.0250197416, 0.0319803077, 0.0386190553, 0.0555444419, 0.0723430456, 0.1179877720, 0.1649622370, 0.2919462640, 0.4197143310, 0.7592612200, 1.0988858500, 2.0003974000, 2.9019282700", \
+                        "0.0250422516, 0.0319762712, 0.0386262443, 0.0555328631, 0.0723297656, 0.1179853460, 0.1649598230, 0.2919470310, 0.4197141540, 0.7592598590, 1.0988852800, 2.0004049000, 2.9019277300", \
+                        "0.0249973326, 0.0319745314, 0.0386176802, 0.0555352105, 0.0723321517, 0.1179802650, 0.1649576360, 0.2919459140, 0.4197151380, 0.7592589570, 1.0988845000, 2.0003971100, 2.9019270200", \
+                        "0.0249848831, 0.0319587179, 0.0386093172, 0.0555323789, 0.0723287742, 0.1179775340, 0.1649554310, 0.2919457480, 0.4197148930, 0.7592591310, 1.0988832300, 2.0003966000, 2.9019261700", \
+                        "0.0249903513, 0.0319558210, 0.0386063605, 0.0555235953, 0.0723273169, 0.1179755760, 0.1649549390, 0.2919381060, 0.4197092910, 0.7592586520, 1.0988840800, 2.0003963300, 2.9019255000");
+                }
+                cell_fall ("kerf_delay_13_13") {
+                    index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
+                    values("0.2305868350, 0.2375067420, 0.2436474570, 0.2575057410, 0.2694201990, 0.2976233710, 0.3240857890, 0.3925275990, 0.4604643560, 0.6402812040, 0.8187300640, 1.2813206800, 1.7300619700", \
+                        "0.2333557610, 0.2402805710, 0.2464198290, 0.2602761680, 0.2721932880, 0.3003936320, 0.3268581820, 0.3952991460, 0.4632361080, 0.6430622890, 0.8215629670, 1.2844201200, 1.7334452700", \
+                        "0.2362074390, 0.2431307750, 0.2492692050, 0.2631252940, 0.2750427060, 0.3032427070, 0.3297066470, 0.3981473860, 0.4660849400, 0.6459222040, 0.8244708940, 1.2875898200, 1.7368987600", \
+                        "0.2429439250, 0.2498666100, 0.2560045710, 0.2698593170, 0.2817763530, 0.3099750060, 0.3364398050, 0.4048791830, 0.4728165940, 0.6526771300, 0.8313314900, 1.2950383000, 1.7449953500", \
+                        "0.2498335750, 0.2567575600, 0.2628957500, 0.2767504940, 0.2886657540, 0.3168644450, 0.3433284300, 0.4117681790, 0.4797057020, 0.6595873580, 0.8383394210, 1.3026121700, 1.7532065800", \
+                        "0.2660459410, 0.2729682440, 0.2791061070, 0.2929612320, 0.3048770090, 0.3330756240, 0.3595394950, 0.4279790280, 0.4959166770, 0.6758374390, 0.8547893180, 1.3202893200, 1.7723159200", \
+                        "0.2824744130, 0.2893970150, 0.2955360840, 0.3093914030, 0.3213067180, 0.3495052610, 0.3759689650, 0.4444092430, 0.5123473080, 0.6922982810, 0.8714170640, 1.3380411800, 1.7914471000", \
+                        "0.3197125080, 0.3266354120, 0.3327737290, 0.3466300810, 0.3585461830, 0.3867457760, 0.4132102520, 0.4816507890, 0.5495889800, 0.7295848240, 0.9089942230, 1.3778543900, 1.8342358100", \
+                        "0.3537481570, 0.3606705960, 0.3668106440, 0.3806651010, 0.3925804860, 0.4207812350, 0.4472474870, 0.5156895550, 0.5836291110, 0.7636487650, 0.9432504340, 1.4139159400, 1.8729851900", \
+                        "0.4189381730, 0.4258651920, 0.4320076840, 0.4458706300, 0.4577934140, 0.4860035610, 0.5124753420, 0.5809235660, 0.6488652850, 0.8289071640, 1.0087355400, 1.4823038100, 1.9465064700", \
+                        "0.4728461650, 0.4797771110, 0.4859238520, 0.4997867310, 0.5117112450, 0.5399277130, 0.5664026250, 0.6348568300, 0.7028009860, 0.8828491020, 1.0627625400, 1.5380380700, 2.0060806400", \
+                        "0.5735293650, 0.5804692430, 0.5866187030, 0.6004964410, 0.6124291500, 0.6406634360, 0.6671502580, 0.7356174550, 0.8035659400, 0.9836188600, 1.1635777300, 1.6405356000, 2.1138918900", \
+                        "0.6547742660, 0.6617209730, 0.6678751330, 0.6817640200, 0.6937062480, 0.7219578610, 0.7484562360, 0.8169375380, 0.8848909540, 1.0649492600, 1.2449130500, 1.7223392200, 2.1981039000");
+                }
+                fall_transition ("kerf_delay_13_13") {
+                    index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
+                    values("0.0211949658, 0.0266973451, 0.0316348193, 0.0437181555, 0.0553503648, 0.0867405228, 0.1192298310, 0.2080248150, 0.2981971990, 0.5388777850, 0.7798470490, 1.4195253000, 2.0592109900", \
+                        "0.0211973390, 0.0266932364, 0.0316318671, 0.0437111479, 0.0553420883, 0.0867435332, 0.1192257710, 0.2080260550, 0.2981975670, 0.5388783620, 0.7798470540, 1.4195249000, 2.0592111300", \
+                        "0.0211908473, 0.0267093550, 0.0316494833, 0.0437151588, 0.0553471615, 0.0867431298, 0.1192288200, 0.2080257420, 0.2981967650, 0.5388779630, 0.7798467950, 1.4195251200, 2.0592111900", \
+                        "0.0211806233, 0.0266851986, 0.0316450910, 0.0437124965, 0.0553471699, 0.0867428645, 0.1192270950, 0.2080251950, 0.2981964840, 0.5388783950, 0.7798469300, 1.4195254100, 2.0592105200", \
+                        "0.0211942991, 0.0266716934, 0.0316301124, 0.0437040625, 0.0553491977, 0.0867420581, 0.1192263460, 0.2080248730, 0.2981959150, 0.5388783300, 0.7798470020, 1.4195253800, 2.0592108300", \
+                        "0.0211840399, 0.0266858321, 0.0316411558, 0.0437102451, 0.0553430853, 0.0867388459, 0.1192273350, 0.2080246900, 0.2981969150, 0.5388782410, 0.7798469650, 1.4195253100, 2.0592111900", \
+                        "0.0211972439, 0.0266993351, 0.0316248774, 0.0437109161, 0.0553423361, 0.0867423269, 0.1192266570, 0.2080245750, 0.2981957780, 0.5388775990, 0.7798464870, 1.4195253500, 2.0592111200", \
+                        "0.0211944878, 0.0267113176, 0.0316503485, 0.0437033491, 0.0553435086, 0.0867445546, 0.1192272970, 0.2080258530, 0.2981967910, 0.5388785660, 0.7798464830, 1.4195254100, 2.0592111600", \
+                        "0.0212078175, 0.0266836989, 0.0316566611, 0.0437186596, 0.0553618836, 0.0867501074, 0.1192331490, 0.2080270260, 0.2981967580, 0.5388785870, 0.7798466630, 1.4195253700, 2.0592110500", \
+                        "0.0212484614, 0.0267573514, 0.0317059785, 0.0437677747, 0.0553924130, 0.0867769886, 0.1192500870, 0.2080345010, 0.2982018590, 0.5388792550, 0.7798465070, 1.4195250200, 2.0592109200", \
+                        "0.0212854813, 0.0267917831, 0.0317220255, 0.0437933763, 0.0554237504, 0.0867851318, 0.1192596380, 0.2080399710, 0.2982062320, 0.5388801700, 0.7798461320, 1.4195249300, 2.0592106900", \
+                        "0.0213476837, 0.0268489079, 0.0318070411, 0.0438514908, 0.0554900617, 0.0868373375, 0.1192938790, 0.2080562140, 0.2982116630, 0.5388804670, 0.7798465490, 1.4195256500, 2.0592105100", \
+                        "0.0214159530, 0.0269045774, 0.0318781002, 0.0439353312, 0.0555539005, 0.0868857780, 0.1193274270, 0.2080744110, 0.2982222020, 0.5388823130, 0.7798471170, 1.4195251200, 2.0592107000");
+                }
+            }
+        }
+    }
+}
