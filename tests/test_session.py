@@ -53,14 +53,14 @@ def tcq_of(bench, runs, cache=False):
 
 
 def test_run_in_session_equals_run_alone(bench):
-    xs = [1.0, 0.3, 0.12, 0.5]
+    xs = [1.0, 0.3, 0.012, 0.5]
     together, _ = tcq_of(bench, [constraint_run(bench, x, f"r{i}") for i, x in enumerate(xs)])
-    alone, _ = tcq_of(bench, [constraint_run(bench, 0.12, "r0")])
+    alone, _ = tcq_of(bench, [constraint_run(bench, 0.012, "r0")])
     assert abs(together[2] - alone[0]) * 1e3 <= 0.1
 
 
 def test_max_step_against_one_picosecond(bench):
-    xs = [1.0, 0.12]
+    xs = [1.0, 0.012]
     chosen, _ = tcq_of(bench, [constraint_run(bench, x, f"r{i}") for i, x in enumerate(xs)])
     fine, _ = tcq_of(bench, [constraint_run(bench, x, f"r{i}", step="1p") for i, x in enumerate(xs)])
     assert np.max(np.abs(np.array(chosen) - np.array(fine))) * 1e3 <= 0.1
@@ -125,13 +125,13 @@ def test_two_searches_at_once_share_no_file(bench, tmp_path, monkeypatch):
     """Two processes in one build folder, same run names, different points."""
     processes = [subprocess.Popen([sys.executable, "-c", SCRIPT.format(root=str(ROOT), x=x)],
                                   cwd=ROOT, stdout=subprocess.PIPE, text=True)
-                 for x in (1.0, 0.12)]
+                 for x in (1.0, 0.012)]
     outputs = [json.loads(process.communicate()[0].strip().splitlines()[-1])
                for process in processes]
     assert all(process.returncode == 0 for process in processes)
     far, near = outputs
     assert set(far["folders"]).isdisjoint(near["folders"])
-    alone, _ = tcq_of(bench, [constraint_run(bench, 0.12, "r0")])
+    alone, _ = tcq_of(bench, [constraint_run(bench, 0.012, "r0")])
     assert abs(near["tcq"] - alone[0]) * 1e3 <= 0.1
     assert abs(far["tcq"] - near["tcq"]) * 1e3 > 1.0
 
