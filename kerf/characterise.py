@@ -229,9 +229,39 @@ def search_points(cell, corner, points, thresholds, netlists, jobs, progress=Non
     return [search.result for search in searches], rounds
 
 
+def constraint_arcs(cell, points, found, axes):
+    """Setup and hold arcs with a grid of figures a table, and the reference point."""
+    arcs = []
+    for arc in cell.arcs:
+        if arc["kind"] not in ("setup", "hold"):
+            continue
+        entry = dict(arc, edge=cell.clock["edge"], tables={}, reference={})
+        for table in ("rise_constraint", "fall_constraint"):
+            grid = [[None] * len(axes[1]) for _ in axes[0]]
+            for point, figures in zip(points, found):
+                if (point.kind, point.pin, point.table) != (arc["kind"], arc["pin"], table):
+                    continue
+                if point.reference:
+                    entry["reference"][table] = dict(figures, clock_transition=REFERENCE[0],
+                                                     data_transition=REFERENCE[1])
+                    continue
+                i = axes[0].index(point.clock_transition)
+                j = axes[1].index(point.data_transition)
+                grid[i][j] = figures
+            entry["tables"][table] = grid
+        arcs.append(entry)
+    return arcs
+
+
 # ----------------------------------------------------------------------------
 # one cell at one corner
 # ----------------------------------------------------------------------------
+def _cpu():
+    """CPU seconds of every finished child process (the ngspice runs)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def characterise(name, corner_name, jobs=None, progress=None):
     cell = cells.get(name)
     corner = kit.corner(corner_name)
@@ -245,7 +275,7 @@ def characterise(name, corner_name, jobs=None, progress=None):
         netlists.append(cells.write_netlist(LOAD_CELL))
 
     started = clock.time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_start = _cpu()
     spice.counter.reset()
 
     arcs = []
@@ -257,36 +287,14 @@ def characterise(name, corner_name, jobs=None, progress=None):
     table_sessions = spice.counter.sessions
 
     points = constraint_points(cell, corner, constraint_axes)
-    constraint_cpu = 0.0
-    rounds = 0
-    if points:
-        middle = resource.getrusage(resource.RUSAGE_CHILDREN)
-        found, rounds = search_points(cell, corner, points, thresholds, netlists, jobs, progress)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        constraint_cpu = (after.ru_utime + after.ru_stime) - (middle.ru_utime + middle.ru_stime)
-        for arc in cell.arcs:
-            if arc["kind"] not in ("setup", "hold"):
-                continue
-            entry = dict(arc, edge=cell.clock["edge"], tables={}, reference={})
-            for table in ("rise_constraint", "fall_constraint"):
-                grid = [[None] * len(constraint_axes[1]) for _ in constraint_axes[0]]
-                for point, figures in zip(points, found):
-                    if point.kind != arc["kind"] or point.pin != arc["pin"] or point.table != table:
-                        continue
-                    if point.reference:
-                        entry["reference"][table] = dict(figures, clock_transition=REFERENCE[0],
-                                                         data_transition=REFERENCE[1])
-                        continue
-                    i = constraint_axes[0].index(point.clock_transition)
-                    j = constraint_axes[1].index(point.data_transition)
-                    grid[i][j] = figures
-                entry["tables"][table] = grid
-            arcs.append(entry)
+    search_start = _cpu()
+    found, rounds = search_points(cell, corner, points, thresholds, netlists, jobs, progress)
+    constraint_cpu = _cpu() - search_start
+    arcs += constraint_arcs(cell, points, found, constraint_axes)
     constraint_sessions = spice.counter.sessions - table_sessions
 
     capacitance = capacitances(cell, corner, thresholds, delay_axes, netlists, jobs)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = _cpu() - cpu_start
 
     return results.make(
         cell=cell.name, corner=corner, header=header,

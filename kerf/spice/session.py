@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -50,11 +51,19 @@ class Counter:
     """Sessions asked for and sessions simulated, for the budget figures."""
 
     def __init__(self):
+        self.lock = threading.Lock()
         self.reset()
 
     def reset(self):
         self.sessions = 0
         self.simulated = 0
+
+    def add(self, simulated=False):
+        with self.lock:
+            if simulated:
+                self.simulated += 1
+            else:
+                self.sessions += 1
 
 
 counter = Counter()
@@ -213,7 +222,7 @@ def simulate(session, cache=True):
     """Run one session, or take it from the cache; returns a plot per run."""
     deck = render(session)
     key = cache_key(deck)
-    counter.sessions += 1
+    counter.add()
     entry = BUILD / "cache" / key[:2] / key
     if cache and entry.is_dir():
         try:
@@ -222,7 +231,7 @@ def simulate(session, cache=True):
             shutil.rmtree(entry, ignore_errors=True)
 
     # a failed session keeps its folder for inspection
-    counter.simulated += 1
+    counter.add(simulated=True)
     folder = run_folder()
     deck_path = folder / f"{key[:16]}.sp"
     log_path = folder / f"{key[:16]}.log"
