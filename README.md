@@ -71,16 +71,21 @@ hold_falling rise_constraint and fall_constraint on the 3 by 3 index; the four r
 points; and the rise and fall capacitance of CLK_N and D. signoff compares its Liberty
 with the committed one.
 
-The step times of `.ci/run` are given below.
+The step times below were printed by `.ci/run` on a clean clone at commit 957d9a8,
+with an empty HOME, on this 8-core machine (the sample ran 8 ngspice workers). The whole
+run must stay under 45 minutes.
 
 | Step | Time |
 |---|---|
-| install | not measured yet |
-| pytest | not measured yet |
-| sample | not measured yet |
-| liberty | not measured yet |
-| signoff | not measured yet |
-| total | not measured yet |
+| install | 47 s |
+| pytest | 155 s |
+| sample | 361 s |
+| liberty and its comparison with lib/ | 1 s |
+| signoff | 8 s |
+| total | 572 s |
+
+The sample took 1655 CPU-seconds when `make library` built the same cell and corner
+from an empty cache at commit 3800b22, so on 2 cores it needs about 14 minutes.
 
 ## 5 Layout
 
