@@ -205,7 +205,8 @@ def test_workers_setting(monkeypatch):
 
 def test_split_keeps_order_and_minimum():
     runs = list(range(50))
-    chunks = spice.split(runs, 8)
+    chunks = spice.split(runs, 8, minimum=24)
     assert [run for chunk in chunks for run in chunk] == runs
     assert len(chunks) == 3 and min(len(chunk) for chunk in chunks) >= 16
+    assert len(spice.split(list(range(600)), 8)) == 8
     assert spice.split(list(range(7)), 8) == [list(range(7))]

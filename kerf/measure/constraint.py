@@ -7,9 +7,11 @@ from kerf.measure.edges import MeasureError, crossing, crossings, ramp_points, v
 from kerf.measure.search import Outcome
 
 SETTLE = 0.3
-RECOVER = 1.5
+RECOVER = 1.0
 FAST = 0.01
-HOLD_MARGIN = 4.0
+
+# hold runs set the held value up 2 ns before the edge, where setup t_cq has settled
+HOLD_MARGIN = 2.0
 FAR_WINDOW = 8.0
 LATCH_BAND = 0.10
 WINDOW_FACTOR = 4.0

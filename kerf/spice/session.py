@@ -285,7 +285,7 @@ def simulate_all(sessions, cache=True, jobs=None):
         return list(pool.map(lambda session: simulate(session, cache), sessions))
 
 
-MINIMUM_RUNS = 24
+MINIMUM_RUNS = 40
 
 
 def split(runs, parts, minimum=MINIMUM_RUNS):

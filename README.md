@@ -85,7 +85,8 @@ run must stay under 45 minutes.
 | total | 572 s |
 
 The sample took 1655 CPU-seconds when `make library` built the same cell and corner
-from an empty cache at commit 3800b22, so on 2 cores it needs about 14 minutes.
+from an empty cache at commit 3800b22. On 2 cores that is an estimated 14 minutes; no
+run on 2 cores has been timed.
 
 ## 5 Layout
 
