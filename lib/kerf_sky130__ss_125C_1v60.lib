@@ -193,16 +193,16 @@ library ("kerf_sky130__ss_125C_1v60") {
                 rise_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0508981202, 0.2015800790, 0.3599999460", \
-                        "-0.1508973000, -0.0051676413, 0.1513215010", \
-                        "-0.3673587290, -0.2293733130, -0.0765134607");
+                    values("0.0508920867, 0.2015942050, 0.3523241070", \
+                        "-0.1508970920, -0.0051931897, 0.1513153760", \
+                        "-0.3673679820, -0.2293733130, -0.0765086366");
                 }
                 fall_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1157289070, 0.2880343460, 0.4912277450", \
-                        "-0.0066418668, 0.1703710750, 0.3637637290", \
-                        "-0.1329569060, 0.0444742485, 0.2333972410");
+                    values("0.1157234660, 0.2880511330, 0.5078833140", \
+                        "-0.0066526089, 0.1703773010, 0.3647144160", \
+                        "-0.1329565440, 0.0444714975, 0.2334044210");
                 }
             }
             timing () {
@@ -211,16 +211,16 @@ library ("kerf_sky130__ss_125C_1v60") {
                 rise_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0330977930, -0.0869150403, -0.1863087460", \
-                        "0.2162645600, 0.0939068763, -0.0177522432", \
-                        "0.4103211750, 0.2923871860, 0.1745899650");
+                    values("0.0330963749, -0.0869125045, -0.1863567080", \
+                        "0.2162627890, 0.0939048523, -0.0177936453", \
+                        "0.4103211730, 0.2923964330, 0.1745899720");
                 }
                 fall_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0642315619, -0.2396064860, -0.4270495990", \
-                        "0.0384074089, -0.1346155510, -0.3183924090", \
-                        "0.1473673470, -0.0276101005, -0.2107323100");
+                    values("-0.0642309858, -0.2396178360, -0.4270564250", \
+                        "0.0383981148, -0.1346232310, -0.3183829160", \
+                        "0.1473727070, -0.0276083039, -0.2107323100");
                 }
             }
         }

@@ -193,16 +193,16 @@ library ("kerf_sky130__tt_025C_1v80") {
                 rise_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0219989500, 0.1114599690, 0.1546616300", \
-                        "-0.1569586950, -0.0707676040, -0.0307315570", \
-                        "-0.3476316370, -0.2747296670, -0.2375187250");
+                    values("0.0219885791, 0.1114558270, 0.1479301930", \
+                        "-0.1569611370, -0.0707696485, -0.0307288128", \
+                        "-0.3476358390, -0.2747075310, -0.2375229280");
                 }
                 fall_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0626244866, 0.2249002280, 0.4167690260", \
-                        "-0.0607144298, 0.0982939659, 0.2806015710", \
-                        "-0.2101080730, -0.0527783313, 0.1232608000");
+                    values("0.0626271850, 0.2249026360, 0.4235798610", \
+                        "-0.0607190210, 0.0983000174, 0.2806126340", \
+                        "-0.2101080740, -0.0527783820, 0.1232608000");
                 }
             }
             timing () {
@@ -211,16 +211,16 @@ library ("kerf_sky130__tt_025C_1v80") {
                 rise_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0277349592, -0.0336233727, -0.0333385737", \
-                        "0.1894753560, 0.1275292170, 0.1147369500", \
-                        "0.3687392340, 0.3109575150, 0.2929505910");
+                    values("0.0277364290, -0.0336455034, -0.0333532850", \
+                        "0.1894780620, 0.1275288330, 0.1147453230", \
+                        "0.3687392380, 0.3109575020, 0.2929462370");
                 }
                 fall_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0319207494, -0.1841048010, -0.3491001980", \
-                        "0.0829343294, -0.0693910330, -0.2351111780", \
-                        "0.2210006800, 0.0672458097, -0.1001773900");
+                    values("-0.0319275863, -0.1840907030, -0.3490919460", \
+                        "0.0829330941, -0.0693888426, -0.2351166960", \
+                        "0.2210006680, 0.0672478367, -0.1001773770");
                 }
             }
         }

@@ -84,8 +84,8 @@ run must stay under 45 minutes.
 | signoff | 8 s |
 | total | 572 s |
 
-The sample took 1655 CPU-seconds when `make library` built the same cell and corner
-from an empty cache at commit 3800b22. On 2 cores that is an estimated 14 minutes; no
+The sample took 1511 CPU-seconds when `make library` built the same cell and corner
+from an empty cache at commit 3434a53. On 2 cores that is an estimated 13 minutes; no
 run on 2 cores has been timed.
 
 ## 5 Layout
