@@ -71,18 +71,19 @@ hold_falling rise_constraint and fall_constraint on the 3 by 3 index; the four r
 points; and the rise and fall capacitance of CLK_N and D. signoff compares its Liberty
 with the committed one.
 
-The step times below were printed by `.ci/run` on a clean clone at commit 957d9a8,
+The step times below were printed by `.ci/run` on a clean clone at commit 97cf204,
 with an empty HOME, on this 8-core machine (the sample ran 8 ngspice workers). The whole
 run must stay under 45 minutes.
 
 | Step | Time |
 |---|---|
-| install | 47 s |
-| pytest | 155 s |
-| sample | 361 s |
+| install | 48 s |
+| pytest | 140 s |
+| sample | 410 s |
 | liberty and its comparison with lib/ | 1 s |
-| signoff | 8 s |
-| total | 572 s |
+| signoff | 6 s |
+| pending filter | 1 s |
+| total | 606 s |
 
 The sample took 1511 CPU-seconds when `make library` built the same cell and corner
 from an empty cache at commit 3434a53. On 2 cores that is an estimated 13 minutes; no
