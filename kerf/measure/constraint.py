@@ -102,7 +102,7 @@ def outcome(point, line, time, clock, output, thresholds, vdd):
     clock_full = thresholds.ramp(point.clock_transition, point.edge == "rise")
     rising = point.edge == "rise"
     clock_at = crossing(time, clock, thresholds.input_level(rising) * vdd, rising,
-                        after=line.edge - clock_full)
+                        after=line.edge - clock_full / 2)
     if clock_at is None:
         raise MeasureError(f"{point.label}: clock edge missing near {line.edge:.4f} ns")
     target = point.value * vdd

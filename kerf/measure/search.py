@@ -82,8 +82,8 @@ class PointSearch:
     def plan(self):
         if self.phase == "far":
             # two far values first; the longer ones only where t_cq still moves
-            done = sum(1 for k in range(FAR_DOUBLINGS + 1) if _key(FAR_START * 2 ** k) in self.runs)
-            count = 2 if done == 0 else FAR_DOUBLINGS + 1
+            known = sum(1 for k in range(FAR_DOUBLINGS + 1) if _key(FAR_START * 2 ** k) in self.runs)
+            count = 2 if known == 0 else FAR_DOUBLINGS + 1
             self._pending = [FAR_START * 2 ** k for k in range(count)]
         elif self.phase == "bisect":
             self._pending = [0.5 * (lo + hi) for lo, hi in self._open_brackets()]
