@@ -86,8 +86,10 @@ run must stay under 45 minutes.
 | total | 606 s |
 
 The sample took 1511 CPU-seconds when `make library` built the same cell and corner
-from an empty cache at commit 3434a53. On 2 cores that is an estimated 13 minutes; no
-run on 2 cores has been timed.
+from an empty cache at commit 3434a53 with 8 workers. With 2 workers (KERF_WORKERS=2) at
+commit 66e833d it took 1275 CPU-seconds and 730 s of wall time, on this machine while
+another CI run shared it, and wrote a Liberty file equal to the committed one. No run on
+a 2-core machine has been timed.
 
 ## 5 Layout
 
