@@ -14,7 +14,7 @@ SAMPLE        := build/sample
 SOURCES  := $(wildcard kerf/*.py kerf/*/*.py decks/*.sp) cells/cells.toml
 RESULTS  := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),results/$(corner)/$(cell).json))
 
-.PHONY: setup library liberty netlists sample report test clean
+.PHONY: setup library liberty netlists sample report bench test clean
 .DELETE_ON_ERROR:
 
 setup: .venv/.installed
@@ -28,6 +28,8 @@ setup: .venv/.installed
 # ----------------------------------------------------------------------------
 # characterisation, one resumable target per cell and corner
 # ----------------------------------------------------------------------------
+# Run as make -jN library: the targets share make's N job slots, one for each
+# ngspice process, so several cells and corners fill the machine.
 results/%.json: cells/cells.toml $(wildcard cells/*.spice) | setup
 	$(KERF) characterise $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 
@@ -51,6 +53,10 @@ sample: netlists
 
 report: | setup
 	$(KERF) report kerf__dfntg_1
+
+# kerf's search beside a plain bisection, at tt
+bench: netlists
+	$(KERF) bench
 
 test: | setup
 	$(PYTHON) -m pytest -q

@@ -19,6 +19,9 @@ xload2 ${output} 0 0 vdd vdd load2 kerf__inv_1
 xload3 ${output} 0 0 vdd vdd load3 kerf__inv_1
 xload4 ${output} 0 0 vdd vdd load4 kerf__inv_1
 
+* starting state of the storage nodes
+${preset}
+
 .control
 ${control}
 .endc

@@ -35,12 +35,14 @@ The table gives the eleven findings of the first review.
      - Multi-instance decks cost 69 to 120 s a point, so the CI sample would run past
        60 minutes on 2 cores.
      - Batch sessions that load the models once and run many transients with
-       ``alter``; the points of a cell and corner advance through the phases together;
-       a session holds at least 24 runs so the 8 s model load is shared.
+       ``alter``; the points of a cell and corner advance through the phases together,
+       and a round is one session unless it holds more than 360 runs.
      - tests/test_session.py: a transient in a session against the same point alone
-       within 0.1 ps, and the chosen step against 1 ps within 0.1 ps (t_cq and the
-       clock-to-Q delay and transition). The measured cost a point is in
-       reports/kerf__dfntg_1.rst and the step times in the README.
+       within 0.1 ps, two points in both orders within 0.01 ps, and the chosen step
+       against 1 ps within 0.1 ps (t_cq and the clock-to-Q delay and transition).
+       Within 3 ps of the failing point the step misses 0.1 ps, a listed miss. The
+       measured cost a point is in reports/kerf__dfntg_1.rst and the step times in
+       the README.
    * - 3
      - high
      - With every vector saved the sample cache is about 4.8 GB, over signoff's copy
@@ -151,10 +153,72 @@ each.
        fine sweep past the least t_dq, so setup 2 lands on the sweep's end.
      - Fixed. The fine sweep starts one coarse step before the last coarse point under
        the pushout bound, and is widened once on the far side if its least t_dq is at
-       that end. After bisection a curve sweep of 16 values, spaced geometrically from
-       the passing side of the failure up to the start of the fine sweep, resolves the
-       least t_dq. Setup 2 is taken over both sweeps, and a least t_dq at either end of
-       them is an error.
+       that end. A Brent minimiser then finds the least t_dq to 1 ps between the
+       failing fine value and the first fine value above the least fine t_dq, and a
+       least t_dq at either end of that span is an error.
      - tests/test_search.py: the 300 ps regeneration curve with a coarse point 10 ps
-       above the failure gives setup 2 at 17 ps, and a setup 2 parabola through three
-       fine-sweep points agrees within half a fine step.
+       above the failure gives setup 2 at 17 ps, and setup 2 agrees with the vertex of
+       a parabola through the three runs around it within 1.1 ps.
+
+4 Review of the changes for the cost of a point
+-----------------------------------------------
+The table gives the six findings of the review of the plan's changes for the cost of
+a constraint point and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - medium
+     - A minimiser over the passing side of the fine sweep starts above the least
+       t_dq about half the time at 1.5 ns transitions, and converges to its lower end.
+     - The minimiser's span starts at the failing fine value, so it holds the failing
+       bracket and the least t_dq. A failing run counts as an infinite t_dq, which lets
+       the minimiser run beside the bisection instead of after it.
+     - tests/test_search.py: a minimum between two sweep values, a span whose lower
+       part fails, and a least t_dq at either end of the span, which must fail.
+   * - 13
+     - medium
+     - A latch hold run starts from Q at the held value, so a check that wants the
+       opposite value would stop every latch hold run.
+     - Each mode checks the state of its own definition. The flop check is built; the
+       latch's comes with the latch mode.
+     - tests/test_constraint.py and tests/test_session.py: a flop run whose Q is not at
+       the opposite value is an error. The latch case comes with kerf__dlxtg_1, whose
+       row stands on signoff/pending.
+   * - 14
+     - medium
+     - The 10 CPU-s target left out the least-t_dq runs, which add 10 to 16
+       transients a point.
+     - The minimiser runs beside the bisection, so its runs cost no extra model
+       loads, and the sweep sizes were set by measurement.
+     - The cost section of reports/kerf__dfntg_1.rst and ``kerf bench``.
+   * - 15
+     - medium
+     - One ngspice process a worker in pipe mode drops batch mode and the exit-code
+       check that caught truncated raw files.
+     - Batch mode is kept; a raw file whose last time point falls short of its run's
+       stop time is an error.
+     - tests/test_session.py: an aborted transient and an ngspice error in the second
+       of two runs.
+   * - 16
+     - medium
+     - kerf__nor2_1 was missing from the locked cell list, which the project cannot
+       extend.
+     - The lock names kerf__nor2_1; signoff/kerf.limits.toml is copied from it and the
+       cell stands on signoff/pending as not built yet.
+     - signoff lock and liberty.
+   * - 17
+     - low
+     - max_capacitance at the last load index gives output transitions beyond the
+       library's 1.5 ns max_transition.
+     - max_capacitance is to be written at the load where the slowest output
+       transition reaches the transition limit.
+     - Not built yet; comes with the limits in the written library, listed on
+       signoff/pending.

@@ -27,6 +27,7 @@ class Cell:
     arcs: list
     ff: dict = field(default_factory=dict)
     clock: dict = field(default_factory=dict)
+    preset: dict = field(default_factory=dict)
 
     @property
     def ports(self):
@@ -52,7 +53,8 @@ def load(path=CELLS):
             cell = Cell(name=name, netlist=ROOT / entry["netlist"], area=float(entry["area"]),
                         inputs=list(entry["inputs"]), outputs=list(entry["outputs"]),
                         function=dict(entry["function"]), arcs=list(entry["arcs"]),
-                        ff=dict(entry.get("ff", {})), clock=dict(entry.get("clock", {})))
+                        ff=dict(entry.get("ff", {})), clock=dict(entry.get("clock", {})),
+                        preset=dict(entry.get("preset", {})))
         except KeyError as error:
             raise CellError(f"{path}: cell {name} lacks {error}") from None
         pins = set(cell.inputs) | set(cell.outputs)
@@ -60,6 +62,10 @@ def load(path=CELLS):
             for key in ("from", "to", "pin", "clock"):
                 if key in arc and arc[key] not in pins:
                     raise CellError(f"{path}: {name} arc names pin {arc[key]!r} that the cell lacks")
+        for node, sense in cell.preset.items():
+            if sense.lstrip("!") not in cell.outputs or sense.count("!") > 1:
+                raise CellError(f"{path}: {name} preset node {node} follows {sense!r}, which is "
+                                "not an output or its complement")
         cells[name] = cell
     return cells
 

@@ -1,6 +1,7 @@
 # --------------------------------------------------------------------------
 # characterise.py  tables and constraint searches of one cell and corner
 # --------------------------------------------------------------------------
+import dataclasses
 import itertools
 import resource
 import time as clock
@@ -47,6 +48,7 @@ def source_lines(cell, levels, vdd):
 
 
 def fields(cell, corner, output, netlists, levels=None, load=0.0):
+    """Deck fields; the preset lines serve the constraint template alone."""
     return {
         "cell": cell.name,
         "corner": corner.name,
@@ -57,12 +59,13 @@ def fields(cell, corner, output, netlists, levels=None, load=0.0):
         "ports": ports(cell),
         "output": node(output),
         "load": f"{load:g}p",
+        "preset": constraint.preset_deck(cell.preset),
     }
 
 
-def sessions_of(runs, template, deck_fields, label, jobs):
+def sessions_of(runs, template, deck_fields, label):
     return [spice.Session(template, deck_fields, chunk, f"{label} {i}")
-            for i, chunk in enumerate(spice.split(runs, jobs))]
+            for i, chunk in enumerate(spice.split(runs))]
 
 
 def _plots_by_name(sessions, plots):
@@ -99,7 +102,7 @@ def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs):
         plans[name] = (i, j, edges, rising_input, transition)
 
     deck_fields = fields(cell, corner, output, netlists, load=loads[0])
-    sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} {related}->{output}", jobs)
+    sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} {related}->{output}")
     plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs))
 
     shape = (len(transitions), len(loads))
@@ -140,7 +143,7 @@ def capacitances(cell, corner, thresholds, axes, netlists, jobs):
     if cell.clock:
         levels[cell.clock["pin"]] = 1 if cell.clock["edge"] == "fall" else 0
     deck_fields = fields(cell, corner, output, netlists, levels=levels, load=axes[1][0])
-    deck_sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} capacitance", jobs)
+    deck_sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} capacitance")
     plots = _plots_by_name(deck_sessions, spice.simulate_all(deck_sessions, jobs=jobs))
     found = {}
     for name, (pin, window) in windows.items():
@@ -188,8 +191,18 @@ def constraint_points(cell, corner, axes):
     return points
 
 
+def far_form(point):
+    """The setup form of a point's far runs, which the setup and hold cases
+    that store the same value share."""
+    table = "rise_constraint" if point.value else "fall_constraint"
+    return dataclasses.replace(point, kind="setup", table=table, reference=False)
+
+
 def search_points(cell, corner, points, thresholds, netlists, jobs, progress=None):
     vdd = corner.vdd
+    if points and not cell.preset:
+        raise MeasureError(f"{cell.name}: cells.toml names no preset nodes, so its constraint "
+                           "runs have no starting state")
     searches = [PointSearch(point.label, point.clock_transition, point.data_transition)
                 for point in points]
     deck_fields = fields(cell, corner, cell.outputs[0], netlists)
@@ -198,29 +211,41 @@ def search_points(cell, corner, points, thresholds, netlists, jobs, progress=Non
         rounds += 1
         runs = []
         plans = {}
+        shared = {}
         for index, (point, search) in enumerate(zip(points, searches)):
             if search.done:
                 continue
-            window = (constraint.FAR_WINDOW if search.tcq_min is None
-                      else constraint.WINDOW_FACTOR * search.tcq_min)
-            for k, x in enumerate(search.plan()):
-                line = constraint.timeline(point, x, window, thresholds, vdd)
-                name = f"p{index}r{k}"
+            if search.tcq_min is None:
+                form, window = far_form(point), constraint.FAR_WINDOW
+            else:
+                form = dataclasses.replace(point, reference=False)
+                window = constraint.WINDOW_FACTOR * search.tcq_min
+            for x in search.plan():
+                # equal runs of several points are simulated once
+                key = (form, window, round(x, 7))
+                if key in shared:
+                    plans[shared[key]][3].append(index)
+                    continue
+                line = constraint.timeline(form, x, window, thresholds, vdd)
+                name = f"r{len(runs)}"
                 runs.append(spice.Run(name, line.stop,
                                       {source(point.clock): line.clock, source(point.pin): line.data},
                                       (f"v({node(point.clock)})", f"v({node(point.pin)})",
-                                       f"v({node(point.output)})")))
-                plans[name] = (index, x, line)
+                                       f"v({node(point.output)})"),
+                                      extra=constraint.preset_lines(cell.preset, form, vdd)))
+                shared[key] = name
+                plans[name] = (form, x, line, [index])
         sessions = sessions_of(runs, "constraint.sp", deck_fields,
-                               f"{cell.name} {corner.name} round {rounds}", jobs)
+                               f"{cell.name} {corner.name} round {rounds}")
         plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs))
         outcomes = {}
-        for name, (index, x, line) in plans.items():
+        for name, (form, x, line, indexes) in plans.items():
             plot = plots[name]
-            point = points[index]
-            outcomes.setdefault(index, {})[x] = constraint.outcome(
-                point, line, plot["time"] * 1e9, plot[f"v({node(point.clock)})"],
-                plot[f"v({node(point.output)})"], thresholds, vdd)
+            outcome = constraint.outcome(
+                form, line, plot["time"] * 1e9, plot[f"v({node(form.clock)})"],
+                plot[f"v({node(form.output)})"], thresholds, vdd)
+            for index in indexes:
+                outcomes.setdefault(index, {})[x] = outcome
         for index, search in enumerate(searches):
             if not search.done:
                 search.feed(outcomes.get(index, {}))
@@ -284,17 +309,18 @@ def characterise(name, corner_name, jobs=None, progress=None):
             entry = dict(arc)
             entry["tables"] = delay_tables(cell, arc, corner, thresholds, delay_axes, netlists, jobs)
             arcs.append(entry)
-    table_sessions = spice.counter.sessions
+    before = spice.counter.snapshot()
 
     points = constraint_points(cell, corner, constraint_axes)
     search_start = _cpu()
     found, rounds = search_points(cell, corner, points, thresholds, netlists, jobs, progress)
     constraint_cpu = _cpu() - search_start
     arcs += constraint_arcs(cell, points, found, constraint_axes)
-    constraint_sessions = spice.counter.sessions - table_sessions
+    after = spice.counter.snapshot()
 
     capacitance = capacitances(cell, corner, thresholds, delay_axes, netlists, jobs)
     cpu = _cpu() - cpu_start
+    total = spice.counter.snapshot()
 
     return results.make(
         cell=cell.name, corner=corner, header=header,
@@ -304,10 +330,12 @@ def characterise(name, corner_name, jobs=None, progress=None):
             "workers": jobs,
             "wall_seconds": round(clock.time() - started, 1),
             "cpu_seconds": round(cpu, 1),
-            "sessions": spice.counter.sessions,
-            "simulated_sessions": spice.counter.simulated,
+            "sessions": total["sessions"],
+            "simulated_sessions": total["simulated"],
+            "transients": total["transients"],
             "constraint_points": len(points),
             "constraint_rounds": rounds,
-            "constraint_sessions": constraint_sessions,
+            "constraint_sessions": after["simulated"] - before["simulated"],
+            "constraint_transients": after["transients"] - before["transients"],
             "constraint_cpu_seconds": round(constraint_cpu, 1),
         })

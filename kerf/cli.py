@@ -13,9 +13,11 @@ from kerf.liberty_files import LIB
 from kerf.measure.edges import MeasureError
 from kerf.results import ResultsError
 from kerf.spice.raw import RawError
+from kerf.spice.jobs import JobserverError
 from kerf.spice.session import SimulationError
 
-ERRORS = (KitError, CellError, LibraryError, MeasureError, ResultsError, RawError, SimulationError)
+ERRORS = (KitError, CellError, LibraryError, MeasureError, ResultsError, RawError, SimulationError,
+          JobserverError)
 
 
 def _show(path):
@@ -54,6 +56,15 @@ def _report(args):
         print(path.relative_to(ROOT))
 
 
+def _bench(args):
+    from kerf import bench
+    data = bench.bench(args.cell, args.corner, jobs=args.jobs,
+                       progress=lambda text: print(f"bench: {text}", flush=True))
+    print()
+    print(bench.table(data))
+    print(_show(bench.write(data)))
+
+
 def _netlist(args):
     for name in args.cell:
         print(cells.write_netlist(name).relative_to(ROOT))
@@ -88,6 +99,12 @@ def main(argv=None):
     command.add_argument("cell", nargs="+")
     command.add_argument("--no-plots", action="store_true")
     command.set_defaults(run=_report)
+
+    command = commands.add_parser("bench", help="constraint search beside plain bisection")
+    command.add_argument("--cell", default="kerf__dfntg_1")
+    command.add_argument("--corner", default="tt_025C_1v80", choices=corners)
+    command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores)")
+    command.set_defaults(run=_bench)
 
     command = commands.add_parser("netlist", help="resolve cell netlists into build/netlists")
     command.add_argument("cell", nargs="+")

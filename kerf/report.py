@@ -97,22 +97,32 @@ def text(name, datasets):
     heading = "3 Cost"
     lines += [heading, "-" * len(heading), ""]
     lines.append("The table gives the cost of the constraint searches of each corner, from "
-                 "the run that wrote its results file with an empty cache. CPU seconds are "
-                 "those of the ngspice processes.")
+                 "the run that wrote its results file. CPU seconds are those of the ngspice "
+                 "processes. A session loads the models once, and a transient is one "
+                 "simulated run; runs taken from the cache count as neither.")
     lines.append("")
     rows = []
     for data in datasets:
         budget = data["budget"]
         points = budget["constraint_points"] or 1
+        transients = budget.get("constraint_transients")
         rows.append([data["corner"]["name"], budget["constraint_points"],
-                     budget["constraint_sessions"],
+                     budget.get("constraint_rounds", "n/a"),
                      f"{budget['constraint_sessions'] / points:.2f}",
+                     "n/a" if transients is None else f"{transients / points:.1f}",
                      f"{budget['constraint_cpu_seconds'] / points:.1f}",
                      budget["workers"], budget["wall_seconds"]])
-    lines.append(_table(rows, ["corner", "points", "sessions", "sessions a point",
-                               "CPU-s a point", "workers", "wall s (cell)"]))
+    lines.append(_table(rows, ["corner", "points", "rounds", "sessions a point",
+                               "transients a point", "CPU-s a point", "workers",
+                               "wall s (cell)"]))
     lines.append("")
+    lines += bench_text(name)
     return "\n".join(lines)
+
+
+def bench_text(name):
+    """The benchmark section, from the file that kerf bench wrote, if any."""
+    return []
 
 
 # ----------------------------------------------------------------------------
@@ -177,13 +187,15 @@ def _waveform_plot(name, data, folder):
         fine_pass = min(x for x in fine if x >= figures["passing_at_failure"])
         for sweep, x, outcome in (("coarse", coarse_pass, "passing"), ("coarse", coarse_fail, "failing"),
                                   ("fine", fine_pass, "passing"), ("fine", fine_fail, "failing")):
-            line = constraint.timeline(point, x, 4 * figures["tcq_min"], thresholds, corner.vdd)
+            line = constraint.timeline(point, x, constraint.WINDOW_FACTOR * figures["tcq_min"],
+                                       thresholds, corner.vdd)
             run_name = f"w{len(runs)}"
             vectors = tuple(f"v({characterise.node(pin)})"
                             for pin in (point.clock, point.pin, point.output))
             runs.append(spice.Run(run_name, line.stop,
                                   {characterise.source(point.clock): line.clock,
-                                   characterise.source(point.pin): line.data}, vectors))
+                                   characterise.source(point.pin): line.data}, vectors,
+                                  extra=constraint.preset_lines(cell.preset, point, corner.vdd)))
             plans.append((label, sweep, outcome, x, axis, line, vectors))
     session = spice.Session("constraint.sp", characterise.fields(cell, corner, cell.outputs[0], netlists),
                             runs, f"{name} waveforms")

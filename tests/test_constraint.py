@@ -38,25 +38,30 @@ def test_setup_data_moves_before_the_edge(table, rising):
     assert edge == pytest.approx(line.edge, abs=1e-4)
     assert edge - moved == pytest.approx(0.25, abs=1e-4)
     assert data[0] == (0.0 if rising else VDD)
+    assert min(t for t, _ in line.clock[1:] + line.data[1:]) >= constraint.START - 1e-9
 
 
 @pytest.mark.parametrize("table, rising", [("rise_constraint", True), ("fall_constraint", False)])
 def test_hold_data_moves_after_the_edge(table, rising):
-    line = constraint.timeline(point("hold", table), 0.04, 1.0, THRESHOLDS, VDD)
+    spot = point("hold", table)
+    line = constraint.timeline(spot, 0.04, 1.0, THRESHOLDS, VDD)
     data = waveform(line.data, TIME)
     clock = waveform(line.clock, TIME)
     edge = crossing(TIME, clock, VDD / 2, False, after=line.edge - 0.2)
-    moved = crossing(TIME, data, VDD / 2, rising, after=edge - 1.0)
+    moved = crossing(TIME, data, VDD / 2, rising)
     assert moved - edge == pytest.approx(0.04, abs=1e-4)
-    # before the late change starts, data holds the opposite level
+
+    # data sits at the stored value from the start until the late change
     start = moved - THRESHOLDS.ramp(0.1, rising) / 2 - 0.001
-    assert np.interp(start, TIME, data) == (0.0 if rising else VDD)
+    assert data[0] == spot.value * VDD
+    assert np.all(data[TIME <= start] == spot.value * VDD)
 
 
 def test_negative_hold_time_keeps_edges_apart():
     line = constraint.timeline(point("hold", "rise_constraint", data=1.5), -1.2, 1.0, THRESHOLDS, VDD)
     times = [t for t, _ in line.data]
     assert times == sorted(times)
+    assert times[1] >= constraint.START - 1e-9
 
 
 def test_setup_slews_are_straight_ramps():
@@ -99,10 +104,18 @@ def test_crossing_after_the_window_does_not_latch():
     assert not outcome.latched
 
 
-def test_wrong_sense_does_not_latch():
-    outcome, _ = judged(lambda e: [(0, VDD), (e + 0.2, VDD), (e + 0.3, 0), (20, 0)],
-                        table="rise_constraint")
-    assert not outcome.latched
+def test_q_at_the_new_value_before_the_edge():
+    with pytest.raises(MeasureError, match="does not start from the state"):
+        judged(lambda e: [(0, VDD), (20, VDD)])
+    with pytest.raises(MeasureError, match="does not start from the state"):
+        judged(lambda e: [(0, 0), (20, 0)], table="fall_constraint")
+
+    # an early move of Q is caught where the clock ramp starts
+    with pytest.raises(MeasureError, match="does not start from the state"):
+        judged(lambda e: [(0, 0), (e - 0.2, 0), (e - 0.1, VDD), (20, VDD)])
+    inside, _ = judged(lambda e: [(0, 0.099 * VDD), (e + 0.2, 0.099 * VDD), (e + 0.3, VDD),
+                                  (20, VDD)])
+    assert inside.latched
 
 
 def test_missing_clock_edge():

@@ -33,6 +33,23 @@ def pushout_crossing(failing, tcq_min=0.300, tau=0.025, pushout=0.10):
     return failing - tau * math.log(1.0 - math.exp(-pushout * tcq_min / tau))
 
 
+def coarse_values(clock=0.1, data=0.1, tcq_min=0.300):
+    return np.linspace(2.0, -(clock + data + tcq_min), search.COARSE)
+
+
+def minimise(tdq, low, high, x):
+    """Brent's minimiser on its own; returns its least x and the values it ran."""
+    minimiser = search.brent(low, high, x, tdq(x), search.RESOLUTION)
+    u = next(minimiser)
+    runs = 1
+    while True:
+        try:
+            u = minimiser.send(tdq(u))
+        except StopIteration as stop:
+            return stop.value[0], runs
+        runs += 1
+
+
 # ----------------------------------------------------------------------------
 # normal operation
 # ----------------------------------------------------------------------------
@@ -47,27 +64,25 @@ def test_regeneration_curve_figures():
     assert result["gap"] == pytest.approx(result["value"] - result["failing"])
 
 
-def test_setup2_parabola_through_fine_points():
+def test_setup2_parabola_through_nearest_runs():
     result = run(regeneration(0.050))
-    curve = [(x, tcq) for x, tcq in result["curve"] if tcq is not None]
-    xs = [x for x, _ in curve]
-    index = xs.index(result["value2"])
-    assert 0 < index < len(xs) - 1
-    x = np.array(xs[index - 1:index + 2])
-    tdq = np.array([x_ + t for x_, t in curve[index - 1:index + 2]])
-    a, b, _ = np.polyfit(x, tdq, 2)
-    vertex = -b / (2 * a)
-    step = max(x[2] - x[1], x[1] - x[0])
-    assert abs(vertex - result["value2"]) <= step / 2
+    curve = [(x, x + tcq) for x, tcq in result["curve"] if tcq is not None]
+    index = [x for x, _ in curve].index(result["value2"])
+    assert 0 < index < len(curve) - 1
+    x, tdq = np.array(curve[index - 1:index + 2]).T
+    a, b, _ = np.polyfit(x - result["value2"], tdq, 2)
+    vertex = result["value2"] - b / (2 * a)
+
+    # the three runs lie within a ps or so, where the curve is near enough a parabola
+    assert abs(vertex - result["value2"]) <= search.RESOLUTION + 0.0001
 
 
 def test_coarse_point_between_pushout_and_least_tdq():
     """A coarse point 10 ps above the failure lies past the 10% crossing (9 ps)
     but short of the least t_dq (17 ps); the fine sweep must still reach 17 ps."""
-    low = -(0.1 + 0.1 + 0.300)
-    coarse = np.linspace(2.0, low, search.COARSE)
-    failing = coarse[14] - 0.010
-    assert coarse[13] > failing + 0.030
+    coarse = coarse_values()
+    failing = coarse[-2] - 0.010
+    assert coarse[-3] > failing + 0.030
     result = run(regeneration(failing))
     assert result["value2"] - failing == pytest.approx(0.025 * math.log(2), abs=0.005)
     assert result["value"] == pytest.approx(pushout_crossing(failing), abs=0.001)
@@ -115,7 +130,26 @@ def test_abrupt_failure_is_an_error():
     def model(x):
         return Outcome(False) if x <= 0.120 else Outcome(True, 0.300)
 
-    with pytest.raises(SearchError, match="failing end"):
+    with pytest.raises(SearchError, match="failing end of its span"):
+        run(model)
+
+
+def test_least_tdq_at_top_of_span_is_an_error():
+    base = regeneration(0.050)
+    point = PointSearch("synthetic", 0.1, 0.1)
+    run(base, search_object=point)
+    top = point.span[1]
+    least = point.fine[point.fine.index(top) + 1]
+
+    # t_dq falls all the way from the least fine value to the top of the span,
+    # then jumps back onto the curve there, so the fine sweep is unchanged
+    def model(x):
+        outcome = base(x)
+        if least < x < top:
+            return Outcome(True, outcome.tcq - 1.5 * (x - least))
+        return outcome
+
+    with pytest.raises(SearchError, match="far end of its span"):
         run(model)
 
 
@@ -133,6 +167,61 @@ def test_plateau_on_both_sides_of_the_bound():
     # 10.1% over t_cq,min counts as pushed out, 9.9% does not
     assert run(plateau(1.101))["value"] == pytest.approx(0.150, abs=0.001)
     assert run(plateau(1.099))["value"] < 0.100
+
+
+def test_setup_unchanged_by_rewrite():
+    # setup found on each curve by the search before its rewrite, at de3e1ba
+    before = [(0.050, 0.058962412), (coarse_values()[-2] - 0.010, -0.143892202)]
+    for failing, setup in before:
+        assert run(regeneration(failing))["value"] == pytest.approx(setup, abs=0.0001)
+
+
+def test_feed_order_does_not_matter():
+    model = regeneration(0.050)
+    point = PointSearch("synthetic", 0.1, 0.1)
+    while not point.done:
+        outcomes = {x: model(x) for x in point.plan()}
+        point.feed(dict(reversed(outcomes.items())))
+    assert point.result == run(model)
+
+
+# ----------------------------------------------------------------------------
+# least t_dq minimiser
+# ----------------------------------------------------------------------------
+def test_minimiser_finds_minimum_between_sweep_values():
+    """Least t_dq at 61 ps, between the sweep values at 40 and 80 ps."""
+    rise, tau, start = 0.030, 0.010, 0.050
+
+    def tdq(x):
+        return x + 0.300 + rise * math.exp(-(x - start) / tau)
+
+    least, runs = minimise(tdq, 0.040, 0.120, 0.080)
+
+    # dt_cq/dx = -1 at the minimum
+    assert least == pytest.approx(start + tau * math.log(rise / tau), abs=search.RESOLUTION)
+    assert runs <= search.MINIMISER_RUNS
+
+
+def test_minimiser_with_failing_lower_span():
+    base = regeneration(0.050)
+
+    def tdq(x):
+        outcome = base(x)
+        return x + outcome.tcq if outcome.latched else math.inf
+
+    least, runs = minimise(tdq, -0.100, 0.150, 0.100)
+    assert least == pytest.approx(0.050 + 0.025 * math.log(2), abs=search.RESOLUTION)
+    assert runs <= search.MINIMISER_RUNS
+
+
+def test_minimiser_run_limit(monkeypatch):
+    needed = run(regeneration(0.050))["minimiser_runs"]
+    monkeypatch.setattr(search, "MINIMISER_RUNS", needed)
+    assert run(regeneration(0.050))["minimiser_runs"] == needed
+
+    monkeypatch.setattr(search, "MINIMISER_RUNS", needed - 1)
+    with pytest.raises(SearchError, match="minimiser runs"):
+        run(regeneration(0.050))
 
 
 # ----------------------------------------------------------------------------
@@ -168,13 +257,40 @@ def test_sweep_that_never_fails():
 
 
 def test_pass_and_fail_alternating():
-    def model(x):
-        if x > 0.2:
-            return Outcome(True, 0.300)
-        return Outcome(bool(int(x * 1000) % 2), 0.300)
+    """A failing island above the failure, between two coarse values."""
+    base = regeneration(-0.100)
 
-    with pytest.raises(SearchError, match="alternate"):
+    def model(x):
+        return Outcome(False) if 0.100 < x < 0.200 else base(x)
+
+    with pytest.raises(SearchError, match="alternate .* fine sweep"):
         run(model)
+
+
+def test_fine_sweep_widens_only_once():
+    """Pushout over a band above the failure, but for a notch at one coarse value."""
+    coarse = coarse_values()
+    step = coarse[0] - coarse[1]
+    notch = coarse[coarse > 0.050][-1]
+    base = regeneration(0.050)
+
+    def banded(top):
+        def model(x):
+            outcome = base(x)
+            if outcome.latched and x < top and abs(x - notch) > 0.005:
+                return Outcome(True, 1.2 * outcome.tcq)
+            return outcome
+        return model
+
+    # the fine sweep starts a coarse step above the notch, two once widened;
+    # both bands end below the 1 ns far value
+    point = PointSearch("synthetic", 0.1, 0.1)
+    result = run(banded(notch + 1.5 * step), search_object=point)
+    assert point.widened
+    assert result["value"] == pytest.approx(notch + 1.5 * step, abs=0.001)
+
+    with pytest.raises(SearchError, match="still missing after widening"):
+        run(banded(notch + 2 * step + 0.020))
 
 
 def test_halving_limit(monkeypatch):

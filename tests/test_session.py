@@ -1,8 +1,10 @@
 # --------------------------------------------------------------------------
 # test_session.py  sessions against lone runs, step, meas and run folders
 # --------------------------------------------------------------------------
+import dataclasses
 import json
 import re
+import shutil
 import subprocess
 import sys
 
@@ -14,6 +16,7 @@ from kerf.kit import ROOT
 from kerf.measure import constraint, tables
 from kerf.measure.edges import MeasureError, Thresholds
 from kerf.spice import session as spice
+from kerf.spice.raw import Plot, RawError
 from kerf.spice.session import SimulationError
 
 CORNER = "tt_025C_1v80"
@@ -30,21 +33,30 @@ def bench():
     return cell, corner, thresholds, netlists, point
 
 
-def constraint_run(bench, x, name, step=spice.MAX_STEP, after=()):
-    cell, corner, thresholds, netlists, point = bench
+def constraint_run(bench, x, name, step=spice.MAX_STEP, after=(), point=None, start=None):
+    """A run at x of POINT, its storage nodes preset for the state of START."""
+    cell, corner, thresholds, netlists, default = bench
+    point = point or default
     line = constraint.timeline(point, x, 1.2, thresholds, corner.vdd)
     run = spice.Run(name, line.stop, {"v_clk_n": line.clock, "v_d": line.data},
-                    ("v(clk_n)", "v(d)", "v(q)"), step=step, after=list(after))
-    return run, line
+                    ("v(clk_n)", "v(d)", "v(q)"), step=step,
+                    extra=constraint.preset_lines(cell.preset, start or point, corner.vdd),
+                    after=list(after))
+    return run, line, point
+
+
+def session_of(bench, runs, label="test"):
+    cell, corner, thresholds, netlists, _ = bench
+    return spice.Session("constraint.sp", characterise.fields(cell, corner, "Q", netlists),
+                         runs, label)
 
 
 def tcq_of(bench, runs, cache=False):
-    cell, corner, thresholds, netlists, point = bench
-    session = spice.Session("constraint.sp", characterise.fields(cell, corner, "Q", netlists),
-                            [run for run, _ in runs], "test")
+    cell, corner, thresholds, netlists, _ = bench
+    session = session_of(bench, [run for run, _, _ in runs])
     plots = spice.simulate(session, cache=cache)
     found = []
-    for (run, line), plot in zip(runs, plots):
+    for (run, line, point), plot in zip(runs, plots):
         outcome = constraint.outcome(point, line, plot["time"] * 1e9, plot["v(clk_n)"],
                                      plot["v(q)"], thresholds, corner.vdd)
         assert outcome.latched
@@ -52,11 +64,43 @@ def tcq_of(bench, runs, cache=False):
     return found, session
 
 
+def entry(key):
+    return spice.BUILD / "cache" / key[:2] / f"{key}.raw"
+
+
+@pytest.fixture
+def folders(monkeypatch):
+    """Run folders of the test, removed afterwards with those a failure keeps."""
+    made = []
+    original = spice.run_folder
+
+    def recording():
+        folder = original()
+        made.append(folder)
+        return folder
+
+    monkeypatch.setattr(spice, "run_folder", recording)
+    yield made
+    for folder in made:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
 def test_run_in_session_equals_run_alone(bench):
     xs = [1.0, 0.3, 0.012, 0.5]
     together, _ = tcq_of(bench, [constraint_run(bench, x, f"r{i}") for i, x in enumerate(xs)])
     alone, _ = tcq_of(bench, [constraint_run(bench, 0.012, "r0")])
     assert abs(together[2] - alone[0]) * 1e3 <= 0.1
+
+
+def test_order_of_runs_in_a_session(bench):
+    cell, corner, thresholds, netlists, point = bench
+    falling = dataclasses.replace(point, table="fall_constraint")
+    forward, _ = tcq_of(bench, [constraint_run(bench, 0.012, "r0"),
+                                constraint_run(bench, 0.3, "r1", point=falling)])
+    backward, _ = tcq_of(bench, [constraint_run(bench, 0.3, "r0", point=falling),
+                                 constraint_run(bench, 0.012, "r1")])
+    assert abs(forward[0] - backward[1]) * 1e3 <= 0.01
+    assert abs(forward[1] - backward[0]) * 1e3 <= 0.01
 
 
 def test_max_step_against_one_picosecond(bench):
@@ -67,11 +111,11 @@ def test_max_step_against_one_picosecond(bench):
 
 
 def test_tcq_against_ngspice_meas(bench):
-    cell, corner, thresholds, netlists, point = bench
-    run, line = constraint_run(bench, 0.3, "r0")
+    corner = bench[1]
+    run, line, point = constraint_run(bench, 0.3, "r0")
     half = corner.vdd / 2
-    run.after = [f"meas tran tcq trig v(clk_n) val={half:g} fall=2 targ v(q) val={half:g} rise=1"]
-    found, session = tcq_of(bench, [(run, line)])
+    run.after = [f"meas tran tcq trig v(clk_n) val={half:g} fall=1 targ v(q) val={half:g} rise=1"]
+    found, session = tcq_of(bench, [(run, line, point)])
     match = re.search(r"^tcq\s*=\s*([-+0-9.eE]+)", session.log, re.M)
     assert match, "no .meas result in the log"
     assert abs(float(match.group(1)) * 1e9 - found[0]) * 1e3 <= 0.05
@@ -136,28 +180,57 @@ def test_two_searches_at_once_share_no_file(bench, tmp_path, monkeypatch):
     assert abs(far["tcq"] - near["tcq"]) * 1e3 > 1.0
 
 
-def test_unreadable_cache_entry_is_simulated_again(bench):
+def test_unreadable_cache_entry_is_simulated_again(bench, capsys):
     runs = [constraint_run(bench, 0.4, "r0")]
     first, session = tcq_of(bench, runs, cache=True)
-    key = spice.cache_key(spice.render(session))
-    entry = spice.BUILD / "cache" / key[:2] / key / "r0.raw"
-    entry.write_bytes(entry.read_bytes()[:-500])
+    path = entry(spice.run_keys(session)[0])
+    path.write_bytes(path.read_bytes()[:-500])
+    capsys.readouterr()
     again, _ = tcq_of(bench, runs, cache=True)
     assert again == first
-    assert entry.stat().st_size > 1000
+    assert path.stat().st_size > 1000
+    assert "cache entry dropped" in capsys.readouterr().err
 
 
-def test_cache_key_follows_included_netlist(bench, tmp_path, monkeypatch):
+def test_run_key_ignores_companions_and_name(bench):
+    near = constraint_run(bench, 0.012, "r0")[0]
+    keys = spice.run_keys(session_of(bench, [constraint_run(bench, 0.3, "r0")[0],
+                                             constraint_run(bench, 0.012, "r1")[0]]))
+    other = spice.run_keys(session_of(bench, [near], "other"))
+    assert keys[1] == other[0]
+    assert keys[0] != keys[1]
+
+    # a changed tran line or alter line makes another entry
+    fine = spice.run_keys(session_of(bench, [dataclasses.replace(near, step="1p")]))
+    extra = [line.replace("dc = 0", "dc = 0.1") for line in near.extra]
+    assert extra != near.extra
+    altered = spice.run_keys(session_of(bench, [dataclasses.replace(near, extra=extra)]))
+    assert len({other[0], fine[0], altered[0]}) == 3
+
+
+def test_run_key_follows_included_netlist(bench, tmp_path, monkeypatch):
     cell, corner, thresholds, netlists, point = bench
-    deck = spice.render(spice.Session("constraint.sp",
-                                      characterise.fields(cell, corner, "Q", netlists),
-                                      [constraint_run(bench, 0.4, "r0")[0]]))
-    before = spice.cache_key(deck)
-    copy = tmp_path / "kerf__dfntg_1.spice"
-    copy.write_text(netlists[0].read_text().replace("w=0.42 l=0.15", "w=0.42 l=0.30", 1))
+    run = constraint_run(bench, 0.4, "r0")[0]
+
+    def key(paths):
+        deck = characterise.fields(cell, corner, "Q", paths)
+        return spice.run_keys(spice.Session("constraint.sp", deck, [run]))[0]
+
+    before = key(netlists)
+
+    # copies under another root, one with a longer transistor
+    same = [tmp_path / "same" / path.name for path in netlists]
+    changed = [tmp_path / "changed" / path.name for path in netlists]
+    for folder in (same, changed):
+        folder[0].parent.mkdir()
+        for source, copy in zip(netlists, folder):
+            copy.write_text(source.read_text())
+    text = netlists[0].read_text()
+    assert "w=0.42 l=0.15" in text
+    changed[0].write_text(text.replace("w=0.42 l=0.15", "w=0.42 l=0.30", 1))
     monkeypatch.setattr(spice, "ROOT", tmp_path)
-    changed = spice.cache_key(deck.replace(str(netlists[0]), str(copy)))
-    assert before != changed
+    assert key(same) == before
+    assert key(changed) != before
 
 
 # ----------------------------------------------------------------------------
@@ -169,11 +242,47 @@ def test_missing_ngspice(bench, monkeypatch):
         spice.ngspice()
 
 
-def test_ngspice_error_names_the_deck(bench):
+def test_short_plot_is_a_raw_error():
+    run = spice.Run("r0", 1.0, {}, ("v(q)",))
+    variables = ["time", "v(q)"]
+    full = np.linspace(0.0, 1e-9, 101)
+    short = full[:60]
+    plot = Plot("t", "Transient Analysis", "real", variables,
+                {"time": full, "v(q)": np.zeros_like(full)})
+    assert spice.check_plot("r0.raw", [plot], run) is plot
+    plot = Plot("t", "Transient Analysis", "real", variables,
+                {"time": short, "v(q)": np.zeros_like(short)})
+    with pytest.raises(RawError, match="ends at"):
+        spice.check_plot("r0.raw", [plot], run)
+
+
+def test_short_transient_fails_the_session(bench, folders):
+    # a second, shorter tran leaves the write line a plot that ends early
+    run = constraint_run(bench, 0.3, "r0", after=["tran 1p 0.3n 0 10p"])[0]
+    session = session_of(bench, [run], "short")
+    with pytest.raises(SimulationError, match=r"session short \(.*\.sp\): .*ends at"):
+        spice.simulate(session, cache=False)
+
+
+def test_error_in_second_run_caches_nothing(bench, folders):
+    first = constraint_run(bench, 0.61, "r0")[0]
+    second = constraint_run(bench, 0.3, "r1")[0]
+    second.extra.append("alter vnothing dc = 1")
+    session = session_of(bench, [first, second], "second")
+    key = spice.run_keys(session)[0]
+    entry(key).unlink(missing_ok=True)
+    with pytest.raises(SimulationError) as caught:
+        spice.simulate(session, cache=True)
+    deck = folders[0] / f"{spice.cache_key(spice.render(session))[:16]}.sp"
+    assert f"session second ({deck})" in str(caught.value)
+    assert not entry(key).exists()
+
+
+def test_ngspice_error_names_the_deck(bench, folders):
     cell, corner, thresholds, netlists, point = bench
     deck = characterise.fields(cell, corner, "Q", netlists)
     deck["sources"] += "\nxbroken q 0 no_such_subcircuit"
-    run, _ = constraint_run(bench, 0.4, "r0")
+    run = constraint_run(bench, 0.4, "r0")[0]
     with pytest.raises(SimulationError, match=r"session broken \(.*\.sp\)"):
         spice.simulate(spice.Session("constraint.sp", deck, [run], "broken"), cache=False)
 
@@ -184,6 +293,16 @@ def test_unfilled_deck_field(bench):
     del deck["ports"]
     with pytest.raises(SimulationError, match="ports"):
         spice.render(spice.Session("constraint.sp", deck, []))
+
+
+def test_preset_for_the_other_table_is_a_measure_error(bench):
+    cell, corner, thresholds, netlists, point = bench
+    falling = dataclasses.replace(point, table="fall_constraint")
+    run, line, point = constraint_run(bench, 0.3, "r0", start=falling)
+    plot = spice.simulate(session_of(bench, [run], "preset"), cache=False)[0]
+    with pytest.raises(MeasureError, match="does not start from the state"):
+        constraint.outcome(point, line, plot["time"] * 1e9, plot["v(clk_n)"], plot["v(q)"],
+                           thresholds, corner.vdd)
 
 
 def test_failed_measure_names_the_edge(bench):
@@ -203,10 +322,12 @@ def test_workers_setting(monkeypatch):
         spice.workers()
 
 
-def test_split_keeps_order_and_minimum():
-    runs = list(range(50))
-    chunks = spice.split(runs, 8, minimum=24)
+def test_split_past_the_limit():
+    assert spice.split([]) == []
+    assert spice.split(list(range(spice.MAX_RUNS))) == [list(range(spice.MAX_RUNS))]
+    runs = list(range(spice.MAX_RUNS + 1))
+    chunks = spice.split(runs)
+    assert [len(chunk) for chunk in chunks] == [181, 180]
     assert [run for chunk in chunks for run in chunk] == runs
-    assert len(chunks) == 3 and min(len(chunk) for chunk in chunks) >= 16
-    assert len(spice.split(list(range(600)), 8)) == 8
-    assert spice.split(list(range(7)), 8) == [list(range(7))]
+    chunks = spice.split(list(range(25)), limit=12)
+    assert len(chunks) == 3 and max(len(chunk) for chunk in chunks) <= 12

@@ -7,14 +7,14 @@ from kerf.measure.edges import MeasureError, crossing, crossings, ramp_points, v
 from kerf.measure.search import Outcome
 
 SETTLE = 0.3
-RECOVER = 1.0
-FAST = 0.01
 
-# hold runs set the held value up 2 ns before the edge, where setup t_cq has settled
-HOLD_MARGIN = 2.0
-FAR_WINDOW = 8.0
+# storage nodes are held at the starting state until RELEASE, and no source
+# moves before START
+RELEASE = 0.02
+START = 0.05
+FAR_WINDOW = 4.0
 LATCH_BAND = 0.10
-WINDOW_FACTOR = 4.0
+WINDOW_FACTOR = 2.5
 
 # value stored at the edge, by constraint group and table
 STORED = {
@@ -59,46 +59,74 @@ class Timeline:
     window: float
 
 
+def preset_deck(nodes):
+    """Switches that hold each storage node of the cell until RELEASE."""
+    if not nodes:
+        return ""
+    lines = [f"vrelease release 0 pwl(0 1 {RELEASE:g}n 1 {RELEASE + 0.001:g}n 0)",
+             ".model preset sw vt=0.5 vh=0.1 ron=10 roff=1e15"]
+    for node in nodes:
+        name = node.replace(".", "_")
+        lines += [f"vpreset_{name} preset_{name} 0 0",
+                  f"spreset_{name} xdut.{node} preset_{name} release 0 preset"]
+    return "\n".join(lines)
+
+
+def preset_lines(nodes, point, vdd):
+    """Control lines that set the storage nodes for Q at the opposite value."""
+    old = 1 - point.value
+    lines = []
+    for node, sense in nodes.items():
+        level = 1 - old if sense.startswith("!") else old
+        lines.append(f"alter vpreset_{node.replace('.', '_')} dc = {level * vdd:g}")
+    return lines
+
+
 def timeline(point, x, window, thresholds, vdd):
-    """Source corners for one run at x (t_dc for setup, t_cd for hold), in ns."""
+    """Source corners for one run at x (t_dc for setup, t_cd for hold), in ns.
+
+    Q starts at the opposite of the stored value, from the preset of the
+    storage nodes; D starts at the old value for setup and at the stored
+    value for hold, so the operating point settles the open latch.
+    """
     clock_full = thresholds.ramp(point.clock_transition, point.edge == "rise")
     data_full = max(thresholds.ramp(point.data_transition, True),
                     thresholds.ramp(point.data_transition, False))
     active_rising = point.edge == "rise"
     level = thresholds.input_rise
-
-    # a fast first edge sets Q to the old value, and Q settles before the return edge
-    fast = thresholds.ramp(FAST, active_rising)
-    first_edge = 0.2
-    back_edge = first_edge + RECOVER
-    earliest = back_edge + fast / 2 + SETTLE + clock_full / 2
-    data_free = first_edge + fast / 2 + SETTLE + data_full / 2
+    clock_lead = (level if active_rising else 1.0 - level) * clock_full
 
     old = 1 - point.value
     if point.kind == "setup":
-        edge = max(earliest, data_free + x)
-        data_edges = [(edge - x, point.value)]
+        edge = max(START + clock_lead, START + data_full / 2 + x)
+        data = [(0.0, old * vdd)] + ramp_points(edge - x, data_full, bool(point.value), vdd, level)
+        stop = edge + window
     else:
-        edge = max(earliest, data_free + data_full / 2 + HOLD_MARGIN + clock_full / 2,
-                   data_free + data_full + 0.1 - x)
-        data_edges = [(data_free, point.value), (edge + x, old)]
+        edge = max(START + clock_lead, START + data_full / 2 - x)
+        data = [(0.0, point.value * vdd)] + ramp_points(edge + x, data_full, bool(old), vdd, level)
+        stop = max(edge + window, data[-1][0] + SETTLE)
 
-    clock = [(0.0, vdd if not active_rising else 0.0)]
-    for time, rising, full in ((first_edge, active_rising, fast), (back_edge, not active_rising, fast),
-                               (edge, active_rising, clock_full)):
-        clock += ramp_points(time, full, rising, vdd, level)
-
-    data = [(0.0, old * vdd)]
-    for time, value in data_edges:
-        data += ramp_points(time, data_full, bool(value), vdd, level)
-
-    last = max(data[-1][0], clock[-1][0])
-    stop = max(edge + window, last + SETTLE)
+    clock = [(0.0, 0.0 if active_rising else vdd)]
+    clock += ramp_points(edge, clock_full, active_rising, vdd, level)
     return Timeline(clock, data, edge, stop, window)
+
+
+def start_check(point, line, time, output, thresholds, vdd):
+    """Q must sit at the opposite of the stored value as the clock edge starts."""
+    clock_full = thresholds.ramp(point.clock_transition, point.edge == "rise")
+    start = line.clock[-2][0]
+    level = value_at(time, output, start)
+    old = (1 - point.value) * vdd
+    if abs(level - old) > LATCH_BAND * vdd:
+        raise MeasureError(f"{point.label}: Q is at {level:.3f} V at {start:.4f} ns, where the "
+                           f"clock edge starts, not at {old:g} V; the run does not start from the "
+                           f"state of its definition (edge at {line.edge:.4f} ns, clock ramp "
+                           f"{clock_full:.4f} ns)")
 
 
 def outcome(point, line, time, clock, output, thresholds, vdd):
     """Did the run store the value, and its t_cq; times in ns."""
+    start_check(point, line, time, output, thresholds, vdd)
     clock_full = thresholds.ramp(point.clock_transition, point.edge == "rise")
     rising = point.edge == "rise"
     clock_at = crossing(time, clock, thresholds.input_level(rising) * vdd, rising,
@@ -110,7 +138,6 @@ def outcome(point, line, time, clock, output, thresholds, vdd):
     level = thresholds.output_level(bool(point.value)) * vdd
     moves = [c for c in crossings(time, output, level) if c[0] >= line.edge - clock_full / 2]
     settled = abs(value_at(time, output, min(end, time[-1])) - target) <= LATCH_BAND * vdd
-    sense = 1 if point.value else -1
-    if not settled or len(moves) != 1 or moves[0][1] != sense or moves[0][0] > end:
+    if not settled or len(moves) != 1 or moves[0][0] > end:
         return Outcome(False)
     return Outcome(True, moves[0][0] - clock_at)

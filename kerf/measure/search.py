@@ -1,6 +1,7 @@
 # --------------------------------------------------------------------------
 # search.py  setup and hold search of one constraint point
 # --------------------------------------------------------------------------
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -11,11 +12,14 @@ PUSHOUT = 0.10
 FAR_START = 1.0
 FAR_DOUBLINGS = 4
 FAR_TOLERANCE = 0.001
-COARSE = 16
-FINE = 16
+COARSE = 8
+FINE = 6
 RESOLUTION = 0.001
 HALVINGS = 12
-SPREAD = 30.0
+MINIMISER_RUNS = 16
+
+# (3 - sqrt 5) / 2, the golden-section fraction
+GOLDEN = 0.3819660112501051
 
 
 class SearchError(MeasureError):
@@ -33,19 +37,70 @@ def _key(x):
     return round(float(x), 7)
 
 
-def fine_values(start, end, count=FINE, spread=SPREAD):
-    """COUNT values from START to END, closest together at END (the failing side).
+# ----------------------------------------------------------------------------
+# least t_dq
+# ----------------------------------------------------------------------------
+def brent(low, high, x, fx, tolerance):
+    """Brent's minimiser over [LOW, HIGH] from the inner point X, as a generator.
 
-    t_cq rises with the log of the distance from the failure, so the steps
-    grow geometrically away from it, by a factor of (1 + SPREAD) over the sweep.
+    It yields the next x to run and is sent its value; a run that fails is
+    sent as infinity, so the failing side of the span needs no special case.
+    Parabolic steps are taken only through three finite values, golden-section
+    steps otherwise. It returns (x, f(x), low, high) once the minimum lies
+    within TOLERANCE of x.
     """
-    k = np.arange(count) / (count - 1)
-    distance = ((1.0 + spread) ** (1.0 - k) - 1.0) / spread
-    return end + (start - end) * distance
+    w = v = x
+    fw = fv = fx
+    step = last = 0.0
+    while True:
+        middle = 0.5 * (low + high)
+        if max(x - low, high - x) <= tolerance:
+            return x, fx, low, high
+        half = 0.5 * tolerance
+        golden = True
+        if abs(last) > half and math.isfinite(fx + fw + fv):
+            r = (x - w) * (fx - fv)
+            q = (x - v) * (fx - fw)
+            p = (x - v) * q - (x - w) * r
+            q = 2.0 * (q - r)
+            if q > 0:
+                p = -p
+            q = abs(q)
+            previous, last = last, step
+            if abs(p) < abs(0.5 * q * previous) and q * (low - x) < p < q * (high - x):
+                step = p / q
+                golden = False
+                if x + step - low < tolerance or high - x - step < tolerance:
+                    step = half if x < middle else -half
+        if golden:
+            last = (low - x) if x >= middle else (high - x)
+            step = GOLDEN * last
+        u = x + (step if abs(step) >= half else math.copysign(half, step))
+        fu = yield u
+        if fu <= fx:
+            if u >= x:
+                low = x
+            else:
+                high = x
+            v, w, x = w, x, u
+            fv, fw, fx = fw, fx, fu
+        else:
+            if u < x:
+                low = u
+            else:
+                high = u
+            if fu <= fw or w == x:
+                v, w, fv, fw = w, u, fw, fu
+            elif fu <= fv or v == x or v == w:
+                v, fv = u, fu
 
 
+# ----------------------------------------------------------------------------
+# one point
+# ----------------------------------------------------------------------------
 class PointSearch:
-    """Far point, coarse and fine sweeps, then bisection of both brackets.
+    """Far point, coarse and fine sweeps, then bisection of both brackets
+    beside the least-t_dq minimiser.
 
     x is t_dc for setup and t_cd for hold, in ns; large x passes.
     Call plan() for the x values to run, then feed() their outcomes,
@@ -65,10 +120,14 @@ class PointSearch:
         self.coarse = []
         self.fine = []
         self.widened = False
-        self.curve = []
         self.halvings = 0
         self.fail_bracket = None
         self.push_bracket = None
+        self.minimiser = None
+        self.minimiser_runs = 0
+        self.minimiser_next = None
+        self.minimum = None
+        self.span = None
         self._pending = []
         self.result = None
 
@@ -87,6 +146,8 @@ class PointSearch:
             self._pending = [FAR_START * 2 ** k for k in range(count)]
         elif self.phase == "bisect":
             self._pending = [0.5 * (lo + hi) for lo, hi in self._open_brackets()]
+            if self.minimiser_next is not None:
+                self._pending.append(self.minimiser_next)
         return [x for x in self._pending if _key(x) not in self.runs]
 
     def feed(self, outcomes):
@@ -112,6 +173,10 @@ class PointSearch:
     def _good(self, x):
         outcome = self._outcome(x)
         return outcome.latched and outcome.tcq < self.threshold
+
+    def _tdq(self, x):
+        outcome = self._outcome(x)
+        return x + outcome.tcq if outcome.latched else math.inf
 
     # ------------------------------------------------------------------
     # phases
@@ -173,19 +238,29 @@ class PointSearch:
             self.widened = True
             self._sweep(min(start + step, self.t_far), end - step)
             return
-        if self._least_tdq(passing) == passing[0] and start < self.t_far:
+        least = min(passing, key=self._tdq)
+        if least == passing[0] and start < self.t_far:
             if self.widened:
                 self._fail(f"least t_dq stays at the far end of the fine sweep ({passing[0]:.4f} ns)")
             self.widened = True
             self._sweep(min(start + step, self.t_far), end)
             return
+        if least == passing[0]:
+            self._fail(f"least t_dq lies at the far end of the fine sweep ({least:.4f} ns)")
 
         self.fail_bracket = (failing[0], passing[-1])
         self.push_bracket = push
+        # the span starts at the failing fine value, where t_dq counts as infinite,
+        # so that the minimiser runs beside the bisection of the failing bracket
+        above = self.fine[self.fine.index(least) - 1]
+        self.span = (failing[0], above)
+        self.minimiser = brent(failing[0], above, least, self._tdq(least), RESOLUTION)
         self.phase = "bisect"
+        self._step_minimiser(None)
 
     def _after_bisect(self):
         self.halvings += 1
+        # every new run narrows a bracket that it falls in, the minimiser's too
         for x in self._pending:
             lo, hi = self.fail_bracket
             if lo < x < hi:
@@ -193,27 +268,24 @@ class PointSearch:
             lo, hi = self.push_bracket
             if lo < x < hi:
                 self.push_bracket = (lo, x) if self._good(x) else (x, hi)
-        if not self._open_brackets():
-            # the curve sweep resolves the least t_dq, which lies close to the failure
-            self.curve = fine_values(self.fine_span[0], self.fail_bracket[1])
-            self._pending = list(self.curve)
-            self.phase = "curve"
-        elif self.halvings >= HALVINGS:
+        if self.minimiser_next is not None:
+            self.minimiser_runs += 1
+            self._step_minimiser(self._tdq(self.minimiser_next))
+        if not self._open_brackets() and self.minimiser_next is None:
+            self._finish()
+        elif self._open_brackets() and self.halvings >= HALVINGS:
             self._fail(f"brackets still wider than {RESOLUTION * 1e3:g} ps after {HALVINGS} halvings")
 
-    def _after_curve(self):
-        low = _key(self.fail_bracket[1]) - 1e-9
-        top = _key(self.fine_span[0]) + 1e-9
-        swept = sorted(x for x in self.runs if low <= x <= top)
-        passing = [x for x in swept if self.runs[x].latched]
-        self._check_alternation(swept + [self.fail_bracket[0]], "curve sweep")
-        least = self._least_tdq(passing)
-        if least == passing[-1]:
-            self._fail(f"least t_dq lies at the far end of the curve sweep ({least:.4f} ns)")
-        if least == passing[0]:
-            self._fail(f"least t_dq lies at the failing end of the curve sweep ({least:.4f} ns)")
-        self.setup2 = least
-        self._finish()
+    def _step_minimiser(self, value):
+        try:
+            self.minimiser_next = self.minimiser.send(value)
+        except StopIteration as stop:
+            self.minimum = stop.value
+            self.minimiser_next = None
+            return
+        if self.minimiser_runs >= MINIMISER_RUNS:
+            self._fail(f"least t_dq not within {RESOLUTION * 1e3:g} ps after "
+                       f"{MINIMISER_RUNS} minimiser runs")
 
     def _open_brackets(self):
         return [bracket for bracket in (self.fail_bracket, self.push_bracket)
@@ -240,10 +312,12 @@ class PointSearch:
                 return (ordered[i - 1], x)
         return None
 
-    def _least_tdq(self, passing):
-        return min(passing, key=lambda x: x + self._outcome(x).tcq)
-
     def _finish(self):
+        least, tdq, low, high = self.minimum
+        if least - self.fail_bracket[1] <= RESOLUTION * (1 + 1e-6):
+            self._fail(f"least t_dq lies at the failing end of its span ({least:.4f} ns)")
+        if self.span[1] - least <= RESOLUTION * (1 + 1e-6):
+            self._fail(f"least t_dq lies at the far end of its span ({least:.4f} ns)")
         lo, hi = self.push_bracket
         good = self._outcome(hi)
         bad = self._outcome(lo)
@@ -261,13 +335,14 @@ class PointSearch:
             "failing": self.fail_bracket[0],
             "passing_at_failure": self.fail_bracket[1],
             "value": value,
-            "value2": self.setup2,
-            "tdq_min": self.setup2 + self._outcome(self.setup2).tcq,
+            "value2": _key(least),
+            "tdq_min": tdq,
             "dip_pct": 100.0 * (least_tcq / self.tcq_min - 1.0),
             "gap": value - self.fail_bracket[0],
             "curve": [[x, self._outcome(x).tcq if self._outcome(x).latched else None]
                       for x in sorted(self.runs) if x <= _key(self.fine_span[0]) + 1e-9],
             "runs": len(self.runs),
             "rounds": self.rounds,
+            "minimiser_runs": self.minimiser_runs,
         }
         self.phase = "done"

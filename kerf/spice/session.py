@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +15,7 @@ from pathlib import Path
 from string import Template
 
 from kerf.kit import ROOT, model_library
+from kerf.spice.jobs import Slots
 from kerf.spice.raw import RawError, read_raw
 
 DECKS = ROOT / "decks"
@@ -48,7 +50,7 @@ class Session:
 
 
 class Counter:
-    """Sessions asked for and sessions simulated, for the budget figures."""
+    """Sessions and runs asked for and simulated, for the budget figures."""
 
     def __init__(self):
         self.lock = threading.Lock()
@@ -57,13 +59,21 @@ class Counter:
     def reset(self):
         self.sessions = 0
         self.simulated = 0
+        self.runs = 0
+        self.transients = 0
 
-    def add(self, simulated=False):
+    def add(self, runs, transients):
         with self.lock:
-            if simulated:
+            self.sessions += 1
+            self.runs += runs
+            if transients:
                 self.simulated += 1
-            else:
-                self.sessions += 1
+                self.transients += transients
+
+    def snapshot(self):
+        with self.lock:
+            return {"sessions": self.sessions, "simulated": self.simulated,
+                    "runs": self.runs, "transients": self.transients}
 
 
 counter = Counter()
@@ -139,28 +149,32 @@ def pwl(points):
     return "pwl(" + " ".join(f"{_number(t)}n {_number(v)}" for t, v in points) + ")"
 
 
-def control(runs):
+def run_lines(run, name=None):
+    """Control lines of one transient; NAME replaces the run's own in the write line."""
     lines = []
-    for run in runs:
-        for source, points in run.sources.items():
-            body = " ".join(f"{_number(t * 1e-9)} {_number(v)}" for t, v in points)
-            lines.append(f"alter @{source}[pwl] = [ {body} ]")
-        lines.extend(run.extra)
-        lines.append(f"tran 1p {_number(run.stop)}n 0 {run.step}")
-        lines.extend(run.after)
-        lines.append(f"write {run.name}.raw {' '.join(run.save)}")
-        lines.append("destroy all")
-    return "\n".join(lines)
+    for source, points in run.sources.items():
+        body = " ".join(f"{_number(t * 1e-9)} {_number(v)}" for t, v in points)
+        lines.append(f"alter @{source}[pwl] = [ {body} ]")
+    lines.extend(run.extra)
+    lines.append(f"tran 1p {_number(run.stop)}n 0 {run.step}")
+    lines.extend(run.after)
+    lines.append(f"write {name or run.name}.raw {' '.join(run.save)}")
+    lines.append("destroy all")
+    return lines
 
 
-def render(session):
+def control(runs):
+    return "\n".join(line for run in runs for line in run_lines(run))
+
+
+def render(session, runs=None):
     path = DECKS / session.template
     try:
         template = Template(path.read_text())
     except OSError as error:
         raise SimulationError(f"{path}: {error.strerror}") from None
     fields = dict(session.fields)
-    fields["control"] = control(session.runs)
+    fields["control"] = control(session.runs if runs is None else runs)
     try:
         return template.substitute(fields)
     except (KeyError, ValueError) as error:
@@ -170,20 +184,37 @@ def render(session):
 _INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.M | re.I)
 
 
-def cache_key(deck):
-    """SHA-256 of the deck with project includes inlined, ngspice and the kit."""
+def _inlined(deck):
     def inline(match):
         path = Path(match.group(1))
         if path.is_relative_to(ROOT) and path.is_file():
             return path.read_text()
         return match.group(0)
 
-    text = _INCLUDE.sub(inline, deck)
+    return _INCLUDE.sub(inline, deck)
+
+
+def _digest(*parts):
     digest = hashlib.sha256()
-    for part in (text, ngspice_version(), kit_stamp()):
+    for part in (*parts, ngspice_version(), kit_stamp()):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()
+
+
+def cache_key(deck):
+    """SHA-256 of a deck with project includes inlined, ngspice and the kit."""
+    return _digest(_inlined(deck))
+
+
+def run_keys(session):
+    """One key a run: the deck header with its includes, and the run's own lines.
+
+    The run's name is left out, so the entry does not depend on the session
+    or the position that ran it.
+    """
+    header = _inlined(render(session, runs=[]))
+    return [_digest(header, "\n".join(run_lines(run, name="run"))) for run in session.runs]
 
 
 # ----------------------------------------------------------------------------
@@ -192,7 +223,7 @@ def cache_key(deck):
 _ERROR = re.compile(r"^.*\b(error|fatal|aborted|timestep too small)\b.*$", re.I | re.M)
 
 
-def _check_plots(path, plots, run):
+def check_plot(path, plots, run):
     if len(plots) != 1:
         raise RawError(f"{path}: {len(plots)} plots, expected 1")
     plot = plots[0]
@@ -207,67 +238,85 @@ def _check_plots(path, plots, run):
     return plot
 
 
-def _load_cached(folder, session):
-    log = folder / "session.log"
-    if log.is_file():
-        session.log = log.read_text(errors="replace")
-    plots = []
-    for run in session.runs:
-        path = folder / f"{run.name}.raw"
-        plots.append(_check_plots(path, read_raw(path), run))
-    return plots
+def _entry(key):
+    return BUILD / "cache" / key[:2] / f"{key}.raw"
 
 
-def simulate(session, cache=True):
-    """Run one session, or take it from the cache; returns a plot per run."""
-    deck = render(session)
+def _cached(key, run):
+    path = _entry(key)
+    if not path.is_file():
+        return None
+    try:
+        return check_plot(path, read_raw(path), run)
+    except RawError as error:
+        print(f"kerf: warning: cache entry dropped and simulated again: {error}", file=sys.stderr)
+        path.unlink(missing_ok=True)
+        return None
+
+
+def _store(source, key):
+    target = _entry(key)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=".tmp-", dir=target.parent)
+    os.close(handle)
+    shutil.copyfile(source, temporary)
+    os.replace(temporary, target)
+
+
+def _run_ngspice(session, runs, slots):
+    """One batch ngspice process for RUNS; returns a plot a run."""
+    deck = render(session, runs)
     key = cache_key(deck)
-    counter.add()
-    entry = BUILD / "cache" / key[:2] / key
-    if cache and entry.is_dir():
-        try:
-            return _load_cached(entry, session)
-        except RawError:
-            shutil.rmtree(entry, ignore_errors=True)
-
-    # a failed session keeps its folder for inspection
-    counter.add(simulated=True)
     folder = run_folder()
     deck_path = folder / f"{key[:16]}.sp"
     log_path = folder / f"{key[:16]}.log"
     deck_path.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        result = subprocess.run([ngspice(), "-b", deck_path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+    token = slots.acquire() if slots else None
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run([ngspice(), "-b", deck_path.name], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+    finally:
+        if slots:
+            slots.release(token)
     text = log_path.read_text(errors="replace")
     session.log = text
+    # a failed session keeps its folder for inspection
     where = f"session {session.label or key[:16]} ({deck_path})"
     if result.returncode != 0:
         raise SimulationError(f"{where}: ngspice exited {result.returncode}\n{_tail(text)}")
-    errors = _ERROR.findall(text)
+    errors = [match.group(0).strip() for match in _ERROR.finditer(text)]
     if errors:
-        raise SimulationError(f"{where}: {errors[0].strip()}")
-    try:
-        plots = _load_cached(folder, session)
-    except RawError as error:
-        raise SimulationError(f"{where}: {error}") from None
-    if cache:
-        _store(folder, session, entry)
+        raise SimulationError(f"{where}: {errors[0]}")
+    plots = []
+    for run in runs:
+        path = folder / f"{run.name}.raw"
+        try:
+            plots.append(check_plot(path, read_raw(path), run))
+        except RawError as error:
+            raise SimulationError(f"{where}: {error}") from None
+    return folder, plots
+
+
+def simulate(session, cache=True, slots=None):
+    """Plots of every run of SESSION, from the cache or one ngspice process."""
+    names = [run.name for run in session.runs]
+    if len(set(names)) != len(names):
+        raise SimulationError(f"session {session.label}: run names repeat")
+    keys = run_keys(session)
+    plots = [_cached(key, run) if cache else None for key, run in zip(keys, session.runs)]
+    missing = [i for i, plot in enumerate(plots) if plot is None]
+    counter.add(len(session.runs), len(missing))
+    if not missing:
+        return plots
+    folder, fresh = _run_ngspice(session, [session.runs[i] for i in missing], slots)
+    for i, plot in zip(missing, fresh):
+        plots[i] = plot
+        if cache:
+            _store(folder / f"{session.runs[i].name}.raw", keys[i])
     shutil.rmtree(folder, ignore_errors=True)
     return plots
-
-
-def _store(folder, session, entry):
-    entry.parent.mkdir(parents=True, exist_ok=True)
-    staging = Path(tempfile.mkdtemp(prefix=".tmp-", dir=entry.parent))
-    for run in session.runs:
-        shutil.copy2(folder / f"{run.name}.raw", staging / f"{run.name}.raw")
-    (staging / "session.log").write_text(session.log)
-    try:
-        staging.rename(entry)
-    except OSError:
-        shutil.rmtree(staging, ignore_errors=True)
 
 
 def _tail(text, lines=12):
@@ -278,24 +327,31 @@ def simulate_all(sessions, cache=True, jobs=None):
     """Run sessions over the workers, one ngspice thread each, in order."""
     if not sessions:
         return []
-    jobs = jobs or workers()
-    if jobs == 1 or len(sessions) == 1:
-        return [simulate(session, cache) for session in sessions]
-    with ThreadPoolExecutor(max_workers=min(jobs, len(sessions))) as pool:
-        return list(pool.map(lambda session: simulate(session, cache), sessions))
+    slots = Slots(jobs or workers())
+    if len(sessions) == 1:
+        return [simulate(sessions[0], cache, slots)]
+    with ThreadPoolExecutor(max_workers=len(sessions)) as pool:
+        return list(pool.map(lambda session: simulate(session, cache, slots), sessions))
 
 
-MINIMUM_RUNS = 40
+# loading the models costs about as much as 45 transients of a flop
+MAX_RUNS = 360
 
 
-def split(runs, parts, minimum=MINIMUM_RUNS):
-    """Split RUNS into at most PARTS chunks of near-equal size.
+def split(runs, limit=MAX_RUNS):
+    """RUNS in near-equal sessions of at most LIMIT runs, in order.
 
-    A session loads the models for about 8 s, so chunks hold at least
-    MINIMUM runs where there are enough.
+    A session loads the models once, so a round is split only where it
+    holds more runs than LIMIT, and loading stays under a tenth of its CPU.
     """
     if not runs:
         return []
-    parts = max(1, min(parts, -(-len(runs) // minimum)))
-    chunk = -(-len(runs) // parts)
-    return [runs[i:i + chunk] for i in range(0, len(runs), chunk)]
+    parts = -(-len(runs) // limit)
+    size, extra = divmod(len(runs), parts)
+    chunks = []
+    start = 0
+    for part in range(parts):
+        end = start + size + (1 if part < extra else 0)
+        chunks.append(runs[start:end])
+        start = end
+    return chunks

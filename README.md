@@ -11,8 +11,12 @@ On a fresh machine, one command sets up the virtual environment and builds the
 library (every built cell at both corners, then Liberty and the report):
 
 ```
-make library
+make -j8 library
 ```
+
+The cell and corner targets run side by side and share make's job slots, one for
+each ngspice process, so `-j` should be the core count. KERF_WORKERS limits each
+target further.
 
 Another runs the tests:
 
@@ -23,7 +27,9 @@ make test
 `make library` runs one resumable target a cell and corner, `results/CORNER/CELL.json`,
 so an interrupted build goes on where it stopped. `make liberty` writes every Liberty
 file again from the committed results, with no simulation. `make sample` builds the CI
-sample below under `build/sample/`.
+sample below under `build/sample/`. `make bench` runs kerf's constraint search beside
+a plain bisection that starts ngspice afresh for each step, and writes the figures
+that the report quotes.
 
 ## 2 Tools
 
