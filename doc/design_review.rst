@@ -3,8 +3,9 @@ Design review findings
 
 1 Scope
 -------
-This table follows the findings of the design review of the architecture and the
-cases of the second review of the plan. Each row gives the failing case, its
+These tables follow the findings of the design review of the architecture, the
+cases of the second review of the plan and the findings of the review of the changes
+for the cost of a point. Each row gives the failing case, its
 severity, the fix taken (or the reason for none) and the test or run that covers
 it. Where the part is not built yet, the row names the build step that brings it,
 and signoff/pending holds a row for it.

@@ -3,8 +3,8 @@
 # --------------------------------------------------------------------------
 import dataclasses
 import itertools
-import resource
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -79,7 +79,7 @@ def _plots_by_name(sessions, plots):
 # ----------------------------------------------------------------------------
 # delay and transition tables
 # ----------------------------------------------------------------------------
-def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs):
+def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs, tally=None):
     transitions, loads = axes
     vdd = corner.vdd
     output = arc["to"]
@@ -103,7 +103,7 @@ def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs):
 
     deck_fields = fields(cell, corner, output, netlists, load=loads[0])
     sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} {related}->{output}")
-    plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs))
+    plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs, tally=tally))
 
     shape = (len(transitions), len(loads))
     found = {name: np.full(shape, np.nan) for name in
@@ -126,7 +126,7 @@ def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs):
 # ----------------------------------------------------------------------------
 # pin capacitance
 # ----------------------------------------------------------------------------
-def capacitances(cell, corner, thresholds, axes, netlists, jobs):
+def capacitances(cell, corner, thresholds, axes, netlists, jobs, tally=None):
     vdd = corner.vdd
     output = cell.outputs[0]
     runs = []
@@ -144,7 +144,8 @@ def capacitances(cell, corner, thresholds, axes, netlists, jobs):
         levels[cell.clock["pin"]] = 1 if cell.clock["edge"] == "fall" else 0
     deck_fields = fields(cell, corner, output, netlists, levels=levels, load=axes[1][0])
     deck_sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} capacitance")
-    plots = _plots_by_name(deck_sessions, spice.simulate_all(deck_sessions, jobs=jobs))
+    plots = _plots_by_name(deck_sessions, spice.simulate_all(deck_sessions, jobs=jobs,
+                                                             tally=tally))
     found = {}
     for name, (pin, window) in windows.items():
         plot = plots[name]
@@ -198,7 +199,7 @@ def far_form(point):
     return dataclasses.replace(point, kind="setup", table=table, reference=False)
 
 
-def search_points(cell, corner, points, thresholds, netlists, jobs, progress=None):
+def search_points(cell, corner, points, thresholds, netlists, jobs, progress=None, tally=None):
     vdd = corner.vdd
     if points and not cell.preset:
         raise MeasureError(f"{cell.name}: cells.toml names no preset nodes, so its constraint "
@@ -237,7 +238,7 @@ def search_points(cell, corner, points, thresholds, netlists, jobs, progress=Non
                 plans[name] = (form, x, line, [index])
         sessions = sessions_of(runs, "constraint.sp", deck_fields,
                                f"{cell.name} {corner.name} round {rounds}")
-        plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs))
+        plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs, tally=tally))
         outcomes = {}
         for name, (form, x, line, indexes) in plans.items():
             plot = plots[name]
@@ -281,12 +282,6 @@ def constraint_arcs(cell, points, found, axes):
 # ----------------------------------------------------------------------------
 # one cell at one corner
 # ----------------------------------------------------------------------------
-def _cpu():
-    """CPU seconds of every finished child process (the ngspice runs)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def characterise(name, corner_name, jobs=None, progress=None):
     cell = cells.get(name)
     corner = kit.corner(corner_name)
@@ -300,27 +295,29 @@ def characterise(name, corner_name, jobs=None, progress=None):
         netlists.append(cells.write_netlist(LOAD_CELL))
 
     started = clock.time()
-    cpu_start = _cpu()
-    spice.counter.reset()
+    side = spice.Counter()
+    searches = spice.Counter()
 
-    arcs = []
-    for arc in cell.arcs:
-        if arc["kind"] in ("edge", "combinational"):
-            entry = dict(arc)
-            entry["tables"] = delay_tables(cell, arc, corner, thresholds, delay_axes, netlists, jobs)
-            arcs.append(entry)
-    before = spice.counter.snapshot()
+    # delay tables and pin capacitance run beside the constraint rounds
+    def tables_and_capacitance():
+        found = []
+        for arc in cell.arcs:
+            if arc["kind"] in ("edge", "combinational"):
+                entry = dict(arc)
+                entry["tables"] = delay_tables(cell, arc, corner, thresholds, delay_axes,
+                                               netlists, jobs, side)
+                found.append(entry)
+        return found, capacitances(cell, corner, thresholds, delay_axes, netlists, jobs, side)
 
     points = constraint_points(cell, corner, constraint_axes)
-    search_start = _cpu()
-    found, rounds = search_points(cell, corner, points, thresholds, netlists, jobs, progress)
-    constraint_cpu = _cpu() - search_start
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(tables_and_capacitance)
+        found, rounds = search_points(cell, corner, points, thresholds, netlists, jobs, progress,
+                                      searches)
+        arcs, capacitance = pending.result()
     arcs += constraint_arcs(cell, points, found, constraint_axes)
-    after = spice.counter.snapshot()
-
-    capacitance = capacitances(cell, corner, thresholds, delay_axes, netlists, jobs)
-    cpu = _cpu() - cpu_start
-    total = spice.counter.snapshot()
+    tables = side.snapshot()
+    constraints = searches.snapshot()
 
     return results.make(
         cell=cell.name, corner=corner, header=header,
@@ -329,13 +326,13 @@ def characterise(name, corner_name, jobs=None, progress=None):
         budget={
             "workers": jobs,
             "wall_seconds": round(clock.time() - started, 1),
-            "cpu_seconds": round(cpu, 1),
-            "sessions": total["sessions"],
-            "simulated_sessions": total["simulated"],
-            "transients": total["transients"],
+            "cpu_seconds": round(tables["cpu"] + constraints["cpu"], 1),
+            "sessions": tables["sessions"] + constraints["sessions"],
+            "simulated_sessions": tables["simulated"] + constraints["simulated"],
+            "transients": tables["transients"] + constraints["transients"],
             "constraint_points": len(points),
             "constraint_rounds": rounds,
-            "constraint_sessions": after["simulated"] - before["simulated"],
-            "constraint_transients": after["transients"] - before["transients"],
-            "constraint_cpu_seconds": round(constraint_cpu, 1),
+            "constraint_sessions": constraints["simulated"],
+            "constraint_transients": constraints["transients"],
+            "constraint_cpu_seconds": round(constraints["cpu"], 1),
         })

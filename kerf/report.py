@@ -1,6 +1,7 @@
 # --------------------------------------------------------------------------
 # report.py  reference-point report and plots of one cell
 # --------------------------------------------------------------------------
+import json
 import os
 import subprocess
 import tempfile
@@ -121,8 +122,29 @@ def text(name, datasets):
 
 
 def bench_text(name):
-    """The benchmark section, from the file that kerf bench wrote, if any."""
-    return []
+    """Benchmark lines of NAME, from the files that kerf bench wrote."""
+    from kerf import bench
+
+    lines = []
+    for path in sorted(bench.RESULTS.glob(f"{name}_*.json")):
+        try:
+            data = json.loads(path.read_text())
+            body = bench.table(data)
+        except (OSError, ValueError, KeyError) as error:
+            raise results.ResultsError(f"{path}: unreadable benchmark: {error}") from None
+        lines += [
+            f"``{data['command']}`` at commit {data['commit']} set kerf's search beside a plain "
+            "bisection that starts ngspice afresh for each step, on the same deck. kerf's "
+            "figures are those of every constraint point from an empty cache, because the "
+            "reference points advance with the grid; the bisection ran the four reference "
+            "cases to 1 ps. It printed the following.",
+            "",
+            "::",
+            "",
+            *(f"    {line}" if line else "" for line in body.splitlines()),
+            "",
+        ]
+    return lines
 
 
 # ----------------------------------------------------------------------------

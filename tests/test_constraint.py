@@ -57,6 +57,23 @@ def test_hold_data_moves_after_the_edge(table, rising):
     assert np.all(data[TIME <= start] == spot.value * VDD)
 
 
+@pytest.mark.parametrize("clock, data, x", [(0.01, 0.5, 0.22), (0.01, 1.5, 0.3), (1.5, 1.5, -0.8)])
+def test_clock_holds_the_master_open_through_the_data_ramp(clock, data, x):
+    """The data ramp lies wholly where the master is open (CLK_N high).
+
+    The first stimulus moved a 0.5 ns data ramp across the master's opening
+    edge, which put setup at a 0.01 ns clock 4 ps (tt) and 12 ps (ss) early.
+    """
+    line = constraint.timeline(point("setup", "fall_constraint", clock, data), x, 1.0,
+                               THRESHOLDS, VDD)
+    ramp_start, ramp_end = line.data[1][0], line.data[2][0]
+    clock_start = line.clock[-2][0]
+    assert min(ramp_start, clock_start) >= constraint.START
+    levels = waveform(line.clock, np.linspace(0.0, clock_start, 1001))
+    assert np.all(levels == VDD)
+    assert ramp_start < ramp_end
+
+
 def test_negative_hold_time_keeps_edges_apart():
     line = constraint.timeline(point("hold", "rise_constraint", data=1.5), -1.2, 1.0, THRESHOLDS, VDD)
     times = [t for t, _ in line.data]

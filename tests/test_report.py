@@ -1,7 +1,9 @@
 # --------------------------------------------------------------------------
 # test_report.py  reference-point report text
 # --------------------------------------------------------------------------
-from kerf import report
+import pytest
+
+from kerf import report, results
 from tests.test_library import figures, flop_results
 
 
@@ -31,3 +33,25 @@ def test_report_marks_a_missing_case():
                       "constraint_cpu_seconds": 0.0, "workers": 1, "wall_seconds": 1.0}
     text = report.text("kerf__dfntg_1", [data])
     assert "missing" in text
+
+
+def test_bench_section_quotes_the_file(tmp_path, monkeypatch):
+    from kerf import bench
+    monkeypatch.setattr(bench, "RESULTS", tmp_path)
+    row = {"points": 40, "cpu_seconds_per_point": 8.6, "transients_per_point": 33.6,
+           "ngspice_starts_per_point": 0.38}
+    data = {"command": "kerf bench --jobs 4", "commit": "0123456789ab", "cell": "kerf__dfntg_1",
+            "corner": "tt_025C_1v80", "jobs": 4, "kerf": row,
+            "baseline": dict(row, points=4, cpu_seconds_per_point=145.2),
+            "cpu_ratio": 16.88, "cases": []}
+    bench.write(data, tmp_path)
+    text = "\n".join(report.bench_text("kerf__dfntg_1"))
+    assert "kerf bench --jobs 4" in text and "0123456789ab" in text and "16.88" in text
+
+
+def test_garbled_bench_file_fails(tmp_path, monkeypatch):
+    from kerf import bench
+    monkeypatch.setattr(bench, "RESULTS", tmp_path)
+    (tmp_path / "kerf__dfntg_1_tt_025C_1v80.json").write_text("{\"command\": ")
+    with pytest.raises(results.ResultsError, match="unreadable benchmark"):
+        report.bench_text("kerf__dfntg_1")

@@ -103,11 +103,24 @@ def test_order_of_runs_in_a_session(bench):
     assert abs(forward[1] - backward[0]) * 1e3 <= 0.01
 
 
-def test_max_step_against_one_picosecond(bench):
-    xs = [1.0, 0.012]
+@pytest.fixture(scope="module")
+def steps(bench):
+    """t_cq at the chosen step and at 1 ps: far, near setup, 1.1 ps above the failure."""
+    xs = [1.0, 0.012, -0.0015]
     chosen, _ = tcq_of(bench, [constraint_run(bench, x, f"r{i}") for i, x in enumerate(xs)])
     fine, _ = tcq_of(bench, [constraint_run(bench, x, f"r{i}", step="1p") for i, x in enumerate(xs)])
-    assert np.max(np.abs(np.array(chosen) - np.array(fine))) * 1e3 <= 0.1
+    return np.abs(np.array(chosen) - np.array(fine)) * 1e3
+
+
+def test_max_step_against_one_picosecond(steps):
+    assert np.max(steps[:2]) <= 0.1
+
+
+# a listed miss, brief:budget:step_near_failure on signoff/pending
+@pytest.mark.xfail(strict=True, reason="the 10 ps step moves t_cq by 0.7 ps 1.1 ps above "
+                   "the failing point; listed on signoff/pending")
+def test_max_step_near_the_failing_point(steps):
+    assert steps[2] <= 0.1
 
 
 def test_tcq_against_ngspice_meas(bench):

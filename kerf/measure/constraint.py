@@ -14,7 +14,7 @@ RELEASE = 0.02
 START = 0.05
 FAR_WINDOW = 4.0
 LATCH_BAND = 0.10
-WINDOW_FACTOR = 2.5
+WINDOW_FACTOR = 4.0
 
 # value stored at the edge, by constraint group and table
 STORED = {

@@ -61,19 +61,21 @@ class Counter:
         self.simulated = 0
         self.runs = 0
         self.transients = 0
+        self.cpu = 0.0
 
-    def add(self, runs, transients):
+    def add(self, runs, transients, cpu=0.0):
         with self.lock:
             self.sessions += 1
             self.runs += runs
             if transients:
                 self.simulated += 1
                 self.transients += transients
+            self.cpu += cpu
 
     def snapshot(self):
         with self.lock:
             return {"sessions": self.sessions, "simulated": self.simulated,
-                    "runs": self.runs, "transients": self.transients}
+                    "runs": self.runs, "transients": self.transients, "cpu": self.cpu}
 
 
 counter = Counter()
@@ -275,17 +277,26 @@ def _run_ngspice(session, runs, slots):
     token = slots.acquire() if slots else None
     try:
         with open(log_path, "w") as log:
-            result = subprocess.run([ngspice(), "-b", deck_path.name], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+            process = subprocess.Popen([ngspice(), "-b", deck_path.name], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+            try:
+                # wait4 gives this process's own CPU time, whatever else runs beside it
+                _, status, usage = os.wait4(process.pid, 0)
+            except BaseException:
+                process.kill()
+                process.wait()
+                raise
+            process.returncode = os.waitstatus_to_exitcode(status)
     finally:
         if slots:
             slots.release(token)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
     session.log = text
     # a failed session keeps its folder for inspection
     where = f"session {session.label or key[:16]} ({deck_path})"
-    if result.returncode != 0:
-        raise SimulationError(f"{where}: ngspice exited {result.returncode}\n{_tail(text)}")
+    if process.returncode != 0:
+        raise SimulationError(f"{where}: ngspice exited {process.returncode}\n{_tail(text)}")
     errors = [match.group(0).strip() for match in _ERROR.finditer(text)]
     if errors:
         raise SimulationError(f"{where}: {errors[0]}")
@@ -296,21 +307,23 @@ def _run_ngspice(session, runs, slots):
             plots.append(check_plot(path, read_raw(path), run))
         except RawError as error:
             raise SimulationError(f"{where}: {error}") from None
-    return folder, plots
+    return folder, plots, cpu
 
 
-def simulate(session, cache=True, slots=None):
+def simulate(session, cache=True, slots=None, tally=None):
     """Plots of every run of SESSION, from the cache or one ngspice process."""
+    tally = tally or counter
     names = [run.name for run in session.runs]
     if len(set(names)) != len(names):
         raise SimulationError(f"session {session.label}: run names repeat")
     keys = run_keys(session)
     plots = [_cached(key, run) if cache else None for key, run in zip(keys, session.runs)]
     missing = [i for i, plot in enumerate(plots) if plot is None]
-    counter.add(len(session.runs), len(missing))
     if not missing:
+        tally.add(len(session.runs), 0)
         return plots
-    folder, fresh = _run_ngspice(session, [session.runs[i] for i in missing], slots)
+    folder, fresh, cpu = _run_ngspice(session, [session.runs[i] for i in missing], slots)
+    tally.add(len(session.runs), len(missing), cpu)
     for i, plot in zip(missing, fresh):
         plots[i] = plot
         if cache:
@@ -323,15 +336,15 @@ def _tail(text, lines=12):
     return "\n".join(text.splitlines()[-lines:])
 
 
-def simulate_all(sessions, cache=True, jobs=None):
+def simulate_all(sessions, cache=True, jobs=None, tally=None):
     """Run sessions over the workers, one ngspice thread each, in order."""
     if not sessions:
         return []
     slots = Slots(jobs or workers())
     if len(sessions) == 1:
-        return [simulate(sessions[0], cache, slots)]
+        return [simulate(sessions[0], cache, slots, tally)]
     with ThreadPoolExecutor(max_workers=len(sessions)) as pool:
-        return list(pool.map(lambda session: simulate(session, cache, slots), sessions))
+        return list(pool.map(lambda session: simulate(session, cache, slots, tally), sessions))
 
 
 # loading the models costs about as much as 45 transients of a flop

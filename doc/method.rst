@@ -1,0 +1,191 @@
+Setup and hold method
+=====================
+
+1 Design
+--------
+kerf takes setup and hold where the clock-to-Q delay has risen 10% over its minimum,
+and reports the point where the flop stops latching and the point of least data-to-Q
+delay beside it. The method follows the CMPE 315 Lab, Lab Assignment #4, report
+requirements 3 to 5: the data-to-clock time is swept coarsely, then finely around the
+failure, and each boundary is bisected to 1 ps.
+
+Every constraint point of a cell and corner advances through the phases of the search
+together. Python plans the runs of a round, one batch ngspice session runs them with
+``alter`` on the sources, and each run writes a raw file that holds only the clock,
+data and Q.
+
+2 Definitions
+-------------
+The figures are defined below. Times are taken at the thresholds of the kit's tt
+Liberty header (50% today).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Definition
+   * - t_dc, t_cd
+     - data edge to active clock edge, for setup; active clock edge to data edge, for
+       hold
+   * - t_cq,min
+     - t_cq with data changed at t_far before the edge; t_far doubles from 1 ns until
+       t_cq moves by less than 0.1%
+   * - setup, hold
+     - the t_dc (t_cd) nearest the failure at which t_cq is 1.10 × t_cq,min; the
+       Liberty value
+   * - failing t_dc, t_cd
+     - the largest value at which the cell does not latch, to 1 ps
+   * - setup 2, hold 2
+     - the value of least t_dq = t_dc + t_cq, to 1 ps
+
+A run latches when Q ends within 10% of the target rail 4 × t_cq,min after the clock
+edge and never crosses 50% again after its first crossing (4 ns after the edge at the
+far point, where t_cq,min is not known yet).
+
+3 Stimulus
+----------
+A run starts from its definition's state with no initialising clock edges. cells.toml
+names the storage nodes of each flop and whether each follows Q or its complement
+(``s`` and ``sb`` in kerf__dfntg_1). Ideal switches hold them at the levels that put Q
+at the opposite of the stored value through the operating point and release them at
+20 ps. The clock sits at its inactive level from the start, so the master is open and
+the operating point settles it on D. Setup runs start D at the old value; hold runs
+start D at the stored value and move it back t_cd after the edge. No source moves
+before 50 ps.
+
+Every run checks Q where the active clock ramp starts. Q more than 10% of the swing
+away from the opposite rail is an error that names the point, never a failed latch.
+
+Inputs are straight ramps. A Liberty transition S becomes a full-swing ramp of
+S × slew_derate / (upper − lower threshold), which is S / 0.6 with the kit's header.
+
+4 Search
+--------
+The phases of one point are given below. The setup and hold cases that store the same
+value share their far runs, and any run that two points ask for in one round is
+simulated once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Phase
+     - Runs
+   * - far point
+     - t_far of 1 and 2 ns, then up to 16 ns while t_cq still moves
+   * - coarse sweep
+     - 8 values from t_far down to −(clock transition + data transition + t_cq,min)
+   * - fine sweep
+     - 6 values from one coarse step above the last coarse value under the pushout
+       bound to the first failing coarse value; widened once by a coarse step if a
+       bracket is missing or the least t_dq sits at the far end. Pass and fail may
+       change only once along it
+   * - bisection
+     - the failing bracket and the pushout bracket halved to 1 ps, at most 12 rounds
+   * - least t_dq
+     - a Brent minimiser to 1 ps, at most 16 runs, beside the bisection
+
+The minimiser's span runs from the failing fine value to the first fine value above
+the least fine t_dq. A failing run counts as an infinite t_dq, so the span may start
+on the failing side and the minimiser needs no bisected bracket first. A least t_dq
+within 1 ps of the passing end of the bisected failing bracket, or of the top of the
+span, is an error, as is a count limit that is reached. Setup is interpolated between
+the two runs of the final pushout bracket.
+
+5 Cost
+------
+A session loads the sky130 models once, which takes about 9.5 CPU-s, and a round of a
+cell and corner is one session unless it holds more than 360 runs. Several cell and
+corner targets fill the machine under ``make -jN``, sharing make's job slots.
+
+The sweep sizes were set by searching the 40 constraint points of kerf__dfntg_1 at
+tt_025C_1v80 with each pair of sizes below, each from an empty cache of its own, with
+throwaway scripts outside the project on the working tree of commit 16d521e (seven
+searches shared the 8-core machine, which raises CPU-s a little). The table gives the
+figures of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 16 16
+
+   * - Coarse
+     - Fine
+     - Transients a point
+     - Rounds
+     - CPU-s a point
+   * - 6
+     - 6
+     - 33.4
+     - 17
+     - 9.75
+   * - 6
+     - 8
+     - 33.6
+     - 16
+     - 9.61
+   * - 8
+     - 6
+     - 33.6
+     - 15
+     - 9.42
+   * - 8
+     - 8
+     - 34.7
+     - 15
+     - 9.60
+   * - 10
+     - 10
+     - 36.8
+     - 14
+     - 9.74
+   * - 12
+     - 8
+     - 37.0
+     - 14
+     - 10.43
+
+Eight coarse and six fine values are used. The same throwaway runs measured what each
+change of the stimulus saves and moves, at the reference point (100 ps transitions)
+at tt_025C_1v80 unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Change
+     - Saving
+     - Move
+   * - no initialising edges
+     - 0.38 to 0.19 CPU-s a setup transient, 0.48 to 0.16 a hold transient
+     - t_cq within 0.06 ps over 12 setup and 12 hold values from 0.7 to 23 ps above
+       the failure; 0.25 ps at 0.6 ps above it, where the step alone moves t_cq by
+       2.8 ps
+   * - window 4 to 2.5 × t_cq,min (not taken)
+     - about 0.04 CPU-s a transient at 0.01 ns transitions
+     - the failing value of ss_125C_1v60 hold_falling rise_constraint at a 0.01 ns
+       clock and 1.5 ns data transition by 2 ps, because t_cq passes 2.3 × t_cq,min
+       1 ps above the failure there; the window stays at 4 × t_cq,min
+   * - far point shared, 8 coarse and 6 fine values, minimiser beside the bisection
+     - 55 to 33.6 transients a point, 0.38 sessions a point
+     - see section 6
+
+6 Accuracy of the search
+------------------------
+A transient gives the same t_cq within 0.01 ps whichever run came before it in the
+session, and within 0.1 ps of the same point in a session of its own. The 10 ps
+maximum step holds t_cq within 0.1 ps of a 1 ps step away from the failure. Within
+3 ps of the failing point it does not: it moves t_cq by 0.77 ps 1.1 ps above the
+failure and by 2.84 ps 0.6 ps above it (tests/test_session.py), a miss listed on
+signoff/pending.
+
+Replaying the search on synthetic regeneration curves, the new search gives the same
+setup as the search before this change within 0.004 ps (tests/test_search.py).
+
+The first stimulus started the data ramp while the master was still closed after its
+initialising edge whenever half the data ramp plus t_dc exceeded the 0.3 ns settling
+time. The master then opened onto a data input already part way through its swing.
+At a 0.01 ns clock and 0.5 ns data transition this put setup_falling fall_constraint
+3.9 ps (tt) and 11.6 ps (ss) early. A run of the first stimulus with a settling time
+long enough for the ramp gives the new stimulus's t_cq within 0.015 ps, so the
+committed values moved there for that reason.

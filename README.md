@@ -101,12 +101,12 @@ a 2-core machine has been timed.
 
 | Path | Contents |
 |---|---|
-| kerf/ | the package: kit, cells, spice (decks, sessions, raw reader, cache), measure (edges, search, constraint runs, tables), characterise, results, library, liberty, report, cli |
+| kerf/ | the package: kit, cells, spice (decks, sessions, job slots, raw reader, cache), measure (edges, search, constraint runs, tables), characterise, results, library, liberty, report, bench, cli |
 | cells/ | cells.toml and one SPICE netlist a cell |
 | decks/ | ngspice deck templates |
-| results/ | numbers of every search, a file a cell and corner |
+| results/ | numbers of every search, a file a cell and corner; bench/ holds the figures of `kerf bench` |
 | lib/ | Liberty a cell and corner, and the merged library of each corner |
 | reports/ | the reference-point report, written by `kerf report` |
 | signoff/ | kerf.toml, the locked kerf.limits.toml and pending |
-| doc/ | design_review.rst |
+| doc/ | method.rst (definitions, stimulus, search and its cost), design_review.rst |
 | tests/ | unit tests; cases/ holds inputs the project writes |
