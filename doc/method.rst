@@ -179,13 +179,47 @@ maximum step holds t_cq within 0.1 ps of a 1 ps step away from the failure. With
 failure and by 2.84 ps 0.6 ps above it (tests/test_session.py), a miss listed on
 signoff/pending.
 
-Replaying the search on synthetic regeneration curves, the new search gives the same
-setup as the search before this change within 0.004 ps (tests/test_search.py).
+On synthetic regeneration curves the search gives the same setup as the search
+before this method within 0.004 ps (tests/test_search.py). The table below gives the
+largest moves of the results that ``make -j8 library`` wrote from an empty cache at
+commit 7edbbe5, against those written at commit 3434a53, over the 40 points of each
+corner.
 
-The first stimulus started the data ramp while the master was still closed after its
-initialising edge whenever half the data ramp plus t_dc exceeded the 0.3 ns settling
-time. The master then opened onto a data input already part way through its swing.
-At a 0.01 ns clock and 0.5 ns data transition this put setup_falling fall_constraint
-3.9 ps (tt) and 11.6 ps (ss) early. A run of the first stimulus with a settling time
-long enough for the ramp gives the new stimulus's t_cq within 0.015 ps, so the
-committed values moved there for that reason.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - Figure
+     - tt
+     - ss
+     - Points beyond 0.1 ps (setup, hold), 1 ps (failing) or 0.5 ps (least t_dq)
+   * - setup, hold
+     - 3.88 ps
+     - 11.57 ps
+     - setup_falling at a 0.01 ns clock: tt both tables at 0.5 ns data; ss both
+       tables at 0.5 ns data, rise_constraint at 1.5 ns (−0.13 ps), fall_constraint at
+       0.01 ns (+0.20 ps)
+   * - failing value
+     - 2.58 ps
+     - 12.77 ps
+     - setup_falling at a 0.01 ns clock and 0.5 ns data
+   * - least t_dq
+     - 4.25 ps
+     - 11.24 ps
+     - the same points, and 3 (tt) and 7 (ss) others, each lower than before by
+       0.52 to 1.10 ps
+   * - setup 2, hold 2
+     - 4.99 ps
+     - 9.76 ps
+     - not bounded; the curve sweep missed the least t_dq by up to 4 ps
+
+The moves beyond the bounds lie at a 0.01 ns clock transition, or are lower least
+t_dq that the minimiser found. At a 0.01 ns clock the first stimulus gave the master
+0.3 ns after its initialising edges to settle before the active edge, and started the
+data ramp earlier whenever half the ramp plus t_dc exceeded that time, so the master
+opened onto a data input already part way through its swing. A run of the first
+stimulus with 1 ns to settle gives the new stimulus's t_cq within 0.015 ps at a
+0.01 ns clock and 0.5 ns data (tt) and at a 0.01 ns clock and data (ss), where the
+first stimulus was up to 9.5 ps (tt) and 0.35 ps (ss) away. The other two points at a
+0.01 ns clock were not run that way. Where the least t_dq moved by more than 0.5 ps
+elsewhere, the minimiser found a lower t_dq than the 16 curve-sweep values had.

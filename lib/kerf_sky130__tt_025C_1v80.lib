@@ -193,16 +193,16 @@ library ("kerf_sky130__tt_025C_1v80") {
                 rise_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0219885791, 0.1114558270, 0.1479301930", \
-                        "-0.1569611370, -0.0707696485, -0.0307288128", \
-                        "-0.3476358390, -0.2747075310, -0.2375229280");
+                    values("0.0220146905, 0.1106614630, 0.1479012790", \
+                        "-0.1569596650, -0.0707731631, -0.0307400757", \
+                        "-0.3476092260, -0.2747214680, -0.2375091790");
                 }
                 fall_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0626271850, 0.2249026360, 0.4235798610", \
-                        "-0.0607190210, 0.0983000174, 0.2806126340", \
-                        "-0.2101080740, -0.0527783820, 0.1232608000");
+                    values("0.0626342569, 0.2287780820, 0.4235769090", \
+                        "-0.0607165944, 0.0982934434, 0.2806077420", \
+                        "-0.2100680030, -0.0527884033, 0.1232452460");
                 }
             }
             timing () {
@@ -211,16 +211,16 @@ library ("kerf_sky130__tt_025C_1v80") {
                 rise_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0277364290, -0.0336455034, -0.0333532850", \
-                        "0.1894780620, 0.1275288330, 0.1147453230", \
-                        "0.3687392380, 0.3109575020, 0.2929462370");
+                    values("0.0277368138, -0.0336316486, -0.0333193631", \
+                        "0.1894782800, 0.1275347290, 0.1147373430", \
+                        "0.3687473320, 0.3109647350, 0.2929481680");
                 }
                 fall_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0319275863, -0.1840907030, -0.3490919460", \
-                        "0.0829330941, -0.0693888426, -0.2351166960", \
-                        "0.2210006680, 0.0672478367, -0.1001773770");
+                    values("-0.0319155896, -0.1841114400, -0.3491252050", \
+                        "0.0829405966, -0.0693879928, -0.2351174550", \
+                        "0.2210177960, 0.0672561761, -0.1001929330");
                 }
             }
         }

@@ -86,16 +86,16 @@ library ("kerf_sky130__ss_125C_1v60") {
                 rise_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0508920867, 0.2015942050, 0.3523241070", \
-                        "-0.1508970920, -0.0051931897, 0.1513153760", \
-                        "-0.3673679820, -0.2293733130, -0.0765086366");
+                    values("0.0508083117, 0.1986658260, 0.3521984600", \
+                        "-0.1509122850, -0.0051806786, 0.1512419780", \
+                        "-0.3673608500, -0.2293742120, -0.0765158693");
                 }
                 fall_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1157234660, 0.2880511330, 0.5078833140", \
-                        "-0.0066526089, 0.1703773010, 0.3647144160", \
-                        "-0.1329565440, 0.0444714975, 0.2334044210");
+                    values("0.1159195410, 0.2996213360, 0.5078971060", \
+                        "-0.0066456906, 0.1703779650, 0.3647285870", \
+                        "-0.1329474960, 0.0444636474, 0.2334036930");
                 }
             }
             timing () {
@@ -104,16 +104,16 @@ library ("kerf_sky130__ss_125C_1v60") {
                 rise_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0330963749, -0.0869125045, -0.1863567080", \
-                        "0.2162627890, 0.0939048523, -0.0177936453", \
-                        "0.4103211730, 0.2923964330, 0.1745899720");
+                    values("0.0330974806, -0.0869125210, -0.1863308710", \
+                        "0.2162592150, 0.0939076410, -0.0177872599", \
+                        "0.4103255400, 0.2923998380, 0.1746133530");
                 }
                 fall_constraint ("kerf_constraint_3_3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0642309858, -0.2396178360, -0.4270564250", \
-                        "0.0383981148, -0.1346232310, -0.3183829160", \
-                        "0.1473727070, -0.0276083039, -0.2107323100");
+                    values("-0.0642444531, -0.2395914850, -0.4270480390", \
+                        "0.0383963111, -0.1346195510, -0.3183857000", \
+                        "0.1473913090, -0.0276175793, -0.2107298630");
                 }
             }
         }
