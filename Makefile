@@ -2,7 +2,7 @@
 # Makefile  set-up, characterisation targets and tests
 # ----------------------------------------------------------------------------
 PYTHON  ?= .venv/bin/python
-KERF    ?= .venv/bin/kerf
+KERF    ?= $(PYTHON) -m kerf.cli
 CORNERS := tt_025C_1v80 ss_125C_1v60
 CELLS   := kerf__inv_1 kerf__dfntg_1
 

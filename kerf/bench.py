@@ -212,7 +212,8 @@ def bench(name=CELL, corner_name=CORNER, jobs=None, progress=None):
     netlists = [cells.write_netlist(name)]
     if name != characterise.LOAD_CELL:
         netlists.append(cells.write_netlist(characterise.LOAD_CELL))
-    points = characterise.constraint_points(cell, corner, kit.constraint_axes())
+    points = characterise.constraint_points(cell, corner,
+                                            characterise.constraint_index(kit.constraint_axes()))
     references = [point for point in points if point.reference]
     if not references:
         raise MeasureError(f"{name}: no setup or hold arcs to bench")

@@ -175,6 +175,16 @@ def delay_index(axes):
     return dense
 
 
+# points added to the kit's 3 by 3 setup_falling index on both axes, where the
+# off-grid bound missed between its points
+ADDED_CONSTRAINT_INDEX = (0.1, 0.25, 1.0)
+
+
+def constraint_index(axes):
+    """The kit's constraint index with the added points, on both axes."""
+    return [sorted(set(axis) | set(ADDED_CONSTRAINT_INDEX)) for axis in axes]
+
+
 def constraint_points(cell, corner, axes):
     """Every grid point of every constraint table, then the reference point of each."""
     points = []
@@ -288,7 +298,7 @@ def characterise(name, corner_name, jobs=None, progress=None):
     header = kit.read_header(kit.kit_liberty())
     thresholds = Thresholds.from_header(header)
     delay_axes = delay_index(kit.delay_axes())
-    constraint_axes = kit.constraint_axes()
+    constraint_axes = constraint_index(kit.constraint_axes())
     jobs = jobs or spice.workers()
     netlists = [cells.write_netlist(name)]
     if name != LOAD_CELL:
@@ -336,3 +346,29 @@ def characterise(name, corner_name, jobs=None, progress=None):
             "constraint_transients": constraints["transients"],
             "constraint_cpu_seconds": round(constraints["cpu"], 1),
         })
+
+
+def characterise_point(name, corner_name, spec, jobs=None, root=None):
+    """Search one grid point again and write it into the results file."""
+    try:
+        kind, table, clock_text, data_text = spec.split(":")
+        clock_transition, data_transition = float(clock_text), float(data_text)
+    except ValueError:
+        raise MeasureError(f"--point {spec!r} is not KIND:TABLE:CLOCK:DATA") from None
+    cell = cells.get(name)
+    corner = kit.corner(corner_name)
+    data = results.load(name, corner_name, root or results.RESULTS)
+    axes = data["axes"]["constraint"]
+    if clock_transition not in axes[0] or data_transition not in axes[1]:
+        raise MeasureError(f"--point {spec!r} is not on the constraint index {axes}")
+    arc = next((arc for arc in data["arcs"] if arc["kind"] == kind), None)
+    if arc is None or table not in arc.get("tables", {}):
+        raise MeasureError(f"{name} has no {kind} {table} table")
+    point = constraint.Point(cell.name, corner.name, kind, table, arc["pin"], arc["clock"],
+                             cell.clock["edge"], cell.outputs[0], clock_transition,
+                             data_transition)
+    thresholds = Thresholds.from_header(data["header"])
+    netlists = [cells.write_netlist(name), cells.write_netlist(LOAD_CELL)]
+    found, _ = search_points(cell, corner, [point], thresholds, netlists, jobs or spice.workers())
+    arc["tables"][table][axes[0].index(clock_transition)][axes[1].index(data_transition)] = found[0]
+    return data

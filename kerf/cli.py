@@ -20,12 +20,27 @@ ERRORS = (KitError, CellError, LibraryError, MeasureError, ResultsError, RawErro
           JobserverError)
 
 
+def positive(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a count") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is not a positive count")
+    return value
+
+
 def _show(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 def _characterise(args):
     from kerf import characterise
+    if args.point:
+        data = characterise.characterise_point(args.cell, args.corner, args.point, args.jobs,
+                                               args.results)
+        print(_show(results.write(data, args.results)))
+        return
     data = characterise.characterise(args.cell, args.corner, jobs=args.jobs,
                                      progress=lambda text: print(f"{args.cell} {args.corner}: {text}",
                                                                  flush=True))
@@ -65,6 +80,15 @@ def _bench(args):
     print(_show(bench.write(data)))
 
 
+def _verify(args):
+    from kerf import verify
+    if args.bench == "offgrid":
+        points = verify.every_midpoint if args.every else None
+        verify.offgrid(args.cell, args.corner, args.lib, points=points, jobs=args.jobs)
+    else:
+        verify.definition(args.cell, args.corner, args.lib, jobs=args.jobs)
+
+
 def _netlist(args):
     for name in args.cell:
         print(cells.write_netlist(name).relative_to(ROOT))
@@ -78,8 +102,10 @@ def main(argv=None):
     command = commands.add_parser("characterise", help="simulate one cell at one corner")
     command.add_argument("cell")
     command.add_argument("--corner", required=True, choices=corners)
-    command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores)")
+    command.add_argument("--jobs", type=positive, help="parallel ngspice runs (default: cores)")
     command.add_argument("--results", type=Path, default=results.RESULTS, help="results folder")
+    command.add_argument("--point", metavar="KIND:TABLE:CLOCK:DATA",
+                         help="search one grid point again and write it into the results file")
     command.set_defaults(run=_characterise)
 
     liberty = commands.add_parser("liberty", help="write Liberty from results")
@@ -103,8 +129,19 @@ def main(argv=None):
     command = commands.add_parser("bench", help="constraint search beside plain bisection")
     command.add_argument("--cell", default="kerf__dfntg_1")
     command.add_argument("--corner", default="tt_025C_1v80", choices=corners)
-    command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores)")
+    command.add_argument("--jobs", type=positive, help="parallel ngspice runs (default: cores)")
     command.set_defaults(run=_bench)
+
+    command = commands.add_parser("verify", help="off-grid or definition bench of one cell")
+    command.add_argument("bench", choices=["offgrid", "definition"])
+    command.add_argument("cell")
+    command.add_argument("--corner", choices=corners,
+                         help="corner (default: $SIGNOFF_CORNER, as signoff sets it)")
+    command.add_argument("--lib", type=Path, help="Liberty file (default: the merged library)")
+    command.add_argument("--every", action="store_true",
+                         help="offgrid at the midpoint of every interval pair, not one a table")
+    command.add_argument("--jobs", type=positive, help="parallel ngspice runs (default: cores)")
+    command.set_defaults(run=_verify)
 
     command = commands.add_parser("netlist", help="resolve cell netlists into build/netlists")
     command.add_argument("cell", nargs="+")

@@ -1,6 +1,8 @@
 # --------------------------------------------------------------------------
 # library.py  results to Liberty groups
 # --------------------------------------------------------------------------
+import re
+
 from kerf import cells as cell_table
 from kerf.liberty.model import Group
 
@@ -20,8 +22,20 @@ THRESHOLDS = (
 )
 
 
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12}
+
+
 class LibraryError(Exception):
     pass
+
+
+def time_scale(header):
+    """Factor from the nanoseconds of the results to the library's time_unit."""
+    text = str(header.get("time_unit", "")).strip().strip('"')
+    match = re.fullmatch(r"(\d+(?:\.\d*)?)\s*([a-z]+)", text)
+    if not match or match.group(2) not in TIME_UNITS or float(match.group(1)) <= 0:
+        raise LibraryError(f"time_unit {text!r} is not a time")
+    return 1e-9 / (float(match.group(1)) * TIME_UNITS[match.group(2)])
 
 
 def library_name(corner):
@@ -63,23 +77,33 @@ def header(data):
         library.complex("voltage_map", [pin, level])
 
     delay, constraint = _templates(data["axes"])
+    delay_axes, constraint_axes = library_axes(data)
     template = library.group("lu_table_template", delay)
     template.simple("variable_1", "input_net_transition")
     template.simple("variable_2", "total_output_net_capacitance")
-    template.complex("index_1", data["axes"]["delay"][0])
-    template.complex("index_2", data["axes"]["delay"][1])
+    template.complex("index_1", delay_axes[0])
+    template.complex("index_2", delay_axes[1])
     template = library.group("lu_table_template", constraint)
     template.simple("variable_1", "related_pin_transition")
     template.simple("variable_2", "constrained_pin_transition")
-    template.complex("index_1", data["axes"]["constraint"][0])
-    template.complex("index_2", data["axes"]["constraint"][1])
+    template.complex("index_1", constraint_axes[0])
+    template.complex("index_2", constraint_axes[1])
     return library
+
+
+def library_axes(data):
+    """Delay and constraint axes in the library's units; transitions are times."""
+    scale = time_scale(data["header"])
+    delay = data["axes"]["delay"]
+    constraint = data["axes"]["constraint"]
+    return ([[value * scale for value in delay[0]], list(delay[1])],
+            [[value * scale for value in axis] for axis in constraint])
 
 
 # ----------------------------------------------------------------------------
 # tables
 # ----------------------------------------------------------------------------
-def _table(parent, kind, template, axes, rows):
+def _table(parent, kind, template, axes, rows, scale):
     table = parent.group(kind, template)
     table.complex("index_1", axes[0])
     table.complex("index_2", axes[1])
@@ -88,7 +112,7 @@ def _table(parent, kind, template, axes, rows):
             raise LibraryError(f"{kind} has a missing entry")
     if len(rows) != len(axes[0]):
         raise LibraryError(f"{kind} has {len(rows)} rows for {len(axes[0])} index values")
-    table.complex("values", [[float(value) for value in row] for row in rows])
+    table.complex("values", [[float(value) * scale for value in row] for row in rows])
 
 
 def constraint_value(figures):
@@ -106,7 +130,8 @@ def _timing_type(arc):
 # ----------------------------------------------------------------------------
 def cell_group(data, cell):
     delay_template, constraint_template = _templates(data["axes"])
-    axes = data["axes"]
+    delay_axes, constraint_axes = library_axes(data)
+    scale = time_scale(data["header"])
     group = Group("cell", cell.name)
     group.simple("area", float(cell.area))
     if cell.ff:
@@ -142,13 +167,13 @@ def cell_group(data, cell):
                 for kind in CONSTRAINT_TABLES:
                     rows = [[constraint_value(figures) if figures else None for figures in row]
                             for row in arc["tables"][kind]]
-                    _table(timing, kind, constraint_template, axes["constraint"], rows)
+                    _table(timing, kind, constraint_template, constraint_axes, rows, scale)
 
     for pin in cell.outputs:
         group_pin = group.group("pin", pin)
         group_pin.simple("direction", "output")
         group_pin.simple("function", cell.function[pin], quoted=True)
-        group_pin.simple("max_capacitance", float(axes["delay"][1][-1]))
+        group_pin.simple("max_capacitance", float(delay_axes[1][-1]))
         group_pin.simple("related_ground_pin", "VGND", quoted=True)
         group_pin.simple("related_power_pin", "VPWR", quoted=True)
         for arc in arcs:
@@ -164,7 +189,7 @@ def cell_group(data, cell):
                 timing.simple("timing_sense", arc["sense"], quoted=True)
                 timing.simple("timing_type", "combinational", quoted=True)
             for kind in DELAY_TABLES:
-                _table(timing, kind, delay_template, axes["delay"], arc["tables"][kind])
+                _table(timing, kind, delay_template, delay_axes, arc["tables"][kind], scale)
 
     _check_pins(cell, group)
     return group

@@ -1,0 +1,378 @@
+# --------------------------------------------------------------------------
+# verify.py  definition and off-grid benches of own cells
+# --------------------------------------------------------------------------
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+from kerf import cells, characterise, kit, liberty_files, results
+from kerf.liberty.lookup import lookup
+from kerf.measure import constraint
+from kerf.measure.edges import MeasureError, Thresholds
+from kerf.measure.search import PUSHOUT
+from kerf.spice import session as spice
+
+OFFSET = 0.001
+RESOLUTION = 0.001
+BRACKET = 0.050
+WIDENINGS = 4
+HALVINGS = 12
+FAR_VALUES = (1.0, 2.0, 4.0, 8.0, 16.0)
+FAR_TOLERANCE = 0.001
+
+# allowed error: 5% or 2 ps, whichever is larger; 5 ps under 40 ps
+RELATIVE = 0.05
+ABSOLUTE = 0.002
+NEAR_ZERO = 0.040
+NEAR_ZERO_ALLOWED = 0.005
+
+# off-grid point of each table, as (clock, data) interval of the index:
+# the lowest or the last interval, at its midpoint
+OFFGRID = {
+    ("setup", "rise_constraint"): ("lowest", "lowest"),
+    ("setup", "fall_constraint"): ("last", "last"),
+    ("hold", "rise_constraint"): ("lowest", "last"),
+    ("hold", "fall_constraint"): ("last", "lowest"),
+}
+
+# definition bench grid point, as index positions
+GRID_POINT = (1, 1)
+
+
+class VerifyError(MeasureError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Liberty tables
+# ----------------------------------------------------------------------------
+_NUMBERS = re.compile(r'\(\s*"([^"]*)"\s*\)')
+
+
+def _floats(text, path, line):
+    try:
+        return [float(value) for value in text.split(",")]
+    except ValueError:
+        raise VerifyError(f"{path}:{line}: garbled numbers {text!r}") from None
+
+
+def constraint_tables(path, cell_name):
+    """{(kind, table): (index_1, index_2, values)} of one cell in a Liberty file."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise VerifyError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise VerifyError(f"{path}: not text: {error.reason}") from None
+    found = {}
+    inside = False
+    kind = None
+    number = 0
+    while number < len(lines):
+        line = lines[number].strip()
+        number += 1
+        match = re.match(r'cell \("([^"]+)"\)', line)
+        if match:
+            inside = match.group(1) == cell_name
+            continue
+        if not inside:
+            continue
+        match = re.match(r'timing_type : "(setup|hold)_(rising|falling)";', line)
+        if match:
+            kind = match.group(1)
+            continue
+        match = re.match(r'(rise_constraint|fall_constraint) \(', line)
+        if not match or kind is None:
+            continue
+        table = match.group(1)
+        start = number
+        body = []
+        while number < len(lines) and lines[number].strip() != "}":
+            body.append(lines[number].strip().rstrip("\\").strip())
+            number += 1
+        if number == len(lines):
+            raise VerifyError(f"{path}:{start}: {table} of {cell_name} is not closed")
+        text = " ".join(body)
+        parts = {}
+        for name in ("index_1", "index_2"):
+            match = re.search(name + r'\("([^"]*)"\);', text)
+            if not match:
+                raise VerifyError(f"{path}:{start}: {table} of {cell_name} lacks {name}")
+            parts[name] = _floats(match.group(1), path, start)
+        match = re.search(r'values\((.*)\);', text)
+        if not match:
+            raise VerifyError(f"{path}:{start}: {table} of {cell_name} lacks values")
+        rows = [_floats(row, path, start) for row in re.findall(r'"([^"]*)"', match.group(1))]
+        if len(rows) != len(parts["index_1"]) or any(len(row) != len(parts["index_2"])
+                                                     for row in rows):
+            raise VerifyError(f"{path}:{start}: {table} of {cell_name} has values unlike its index")
+        found[(kind, table)] = (parts["index_1"], parts["index_2"], rows)
+    if not found:
+        raise VerifyError(f"{path}: no setup or hold tables of {cell_name}")
+    return found
+
+
+def allowed(direct):
+    """Allowed error of an off-grid value against the direct one, in ns."""
+    if abs(direct) < NEAR_ZERO:
+        return NEAR_ZERO_ALLOWED
+    return max(RELATIVE * abs(direct), ABSOLUTE)
+
+
+def midpoint(axis, which):
+    low, high = (axis[0], axis[1]) if which == "lowest" else (axis[-2], axis[-1])
+    return round(0.5 * (low + high), 7)
+
+
+# ----------------------------------------------------------------------------
+# decks
+# ----------------------------------------------------------------------------
+class Bench:
+    """Deck fields, thresholds and runner of one cell at one corner.
+
+    Under signoff the header and cell netlist are signoff's own; the load
+    cells are included here, because signoff's netlist holds only the cell.
+    """
+
+    def __init__(self, cell_name, corner_name=None, jobs=None):
+        self.cell = cells.get(cell_name)
+        corner_name = corner_name or os.environ.get("SIGNOFF_CORNER")
+        if not corner_name:
+            raise VerifyError("no corner: give --corner or run under signoff")
+        self.corner = kit.corner(corner_name)
+        self.thresholds = Thresholds.from_header(kit.read_header(kit.kit_liberty()))
+        self.jobs = jobs
+        load = cells.write_netlist(characterise.LOAD_CELL)
+        if os.environ.get("SIGNOFF_HEADER"):
+            netlists = [Path(os.environ["SIGNOFF_NETLIST"]), load]
+            self.fields = characterise.fields(self.cell, self.corner, self.cell.outputs[0],
+                                              netlists)
+            self.fields["header"] = f'.include "{os.environ["SIGNOFF_HEADER"]}"'
+        else:
+            netlists = [cells.write_netlist(cell_name), load]
+            self.fields = characterise.fields(self.cell, self.corner, self.cell.outputs[0],
+                                              netlists)
+        self.rounds = 0
+
+    def point(self, kind, table, clock_transition, data_transition):
+        arc = next(arc for arc in self.cell.arcs if arc["kind"] == kind)
+        return constraint.Point(self.cell.name, self.corner.name, kind, table, arc["pin"],
+                                arc["clock"], self.cell.clock["edge"], self.cell.outputs[0],
+                                clock_transition, data_transition)
+
+    def run(self, wanted):
+        """Outcomes of [(point, x, window)], one session a round, never cached."""
+        vdd = self.corner.vdd
+        runs = []
+        for k, (point, x, window) in enumerate(wanted):
+            line = constraint.timeline(point, x, window, self.thresholds, vdd)
+            runs.append((point, line, spice.Run(
+                f"v{k}", line.stop,
+                {characterise.source(point.clock): line.clock,
+                 characterise.source(point.pin): line.data},
+                (f"v({characterise.node(point.clock)})", f"v({characterise.node(point.pin)})",
+                 f"v({characterise.node(point.output)})"),
+                extra=constraint.preset_lines(self.cell.preset, point, vdd))))
+        self.rounds += 1
+        sessions = [spice.Session("constraint.sp", self.fields, [run for _, _, run in chunk],
+                                  f"{self.cell.name} {self.corner.name} bench {self.rounds}")
+                    for chunk in spice.split(runs)]
+        plots = [plot for found in spice.simulate_all(sessions, cache=False, jobs=self.jobs)
+                 for plot in found]
+        return [constraint.outcome(point, line, plot["time"] * 1e9,
+                                   plot[f"v({characterise.node(point.clock)})"],
+                                   plot[f"v({characterise.node(point.output)})"],
+                                   self.thresholds, vdd)
+                for (point, line, _), plot in zip(runs, plots)]
+
+
+# ----------------------------------------------------------------------------
+# direct search
+# ----------------------------------------------------------------------------
+class Direct:
+    """Far point, a bracket about an estimate, and bisection of the 10% bound."""
+
+    def __init__(self, point, estimate):
+        self.point = point
+        self.estimate = estimate
+        self.far = []
+        self.tcq_min = None
+        self.low = self.high = None
+        self.width = BRACKET
+        self.widenings = 0
+        self.halvings = 0
+        self.outcomes = {}
+        self.value = None
+
+    def _fail(self, text):
+        raise VerifyError(f"{self.point.label}: {text}")
+
+    def plan(self):
+        if self.tcq_min is None:
+            count = 2 if not self.far else len(self.far) + 1
+            if count > len(FAR_VALUES):
+                self._fail(f"t_cq still moves at t_far = {FAR_VALUES[-1]:g} ns")
+            form = characterise.far_form(self.point)
+            return [(form, x, constraint.FAR_WINDOW) for x in FAR_VALUES[len(self.far):count]]
+        window = constraint.WINDOW_FACTOR * self.tcq_min
+        if self.low is None:
+            self.low, self.high = self.estimate - self.width, self.estimate + self.width
+            return [(self.point, self.low, window), (self.point, self.high, window)]
+        wanted = [x for x in (self.low, self.high) if round(x, 7) not in self.outcomes]
+        if not wanted:
+            wanted = [0.5 * (self.low + self.high)]
+        return [(self.point, x, window) for x in wanted]
+
+    def good(self, x):
+        outcome = self.outcomes[round(x, 7)]
+        return outcome.latched and outcome.tcq < (1.0 + PUSHOUT) * self.tcq_min
+
+    def feed(self, planned, outcomes):
+        if self.tcq_min is None:
+            for (_, x, _), outcome in zip(planned, outcomes):
+                if not outcome.latched:
+                    self._fail(f"does not latch at the far point t = {x:g} ns")
+                self.far.append(outcome.tcq)
+            for a, b in zip(self.far, self.far[1:]):
+                if abs(b - a) < FAR_TOLERANCE * abs(a):
+                    self.tcq_min = b
+                    break
+            return
+        for (_, x, _), outcome in zip(planned, outcomes):
+            self.outcomes[round(x, 7)] = outcome
+        if len(planned) == 1 and round(planned[0][1], 7) not in (round(self.low, 7),
+                                                                 round(self.high, 7)):
+            x = planned[0][1]
+            self.halvings += 1
+            if self.good(x):
+                self.high = x
+            else:
+                self.low = x
+        else:
+            moved = False
+            if self.good(self.low):
+                self.low -= self.width
+                moved = True
+            if not self.good(self.high):
+                self.high += self.width
+                moved = True
+            if moved:
+                self.widenings += 1
+                self.width *= 2
+                if self.widenings > WIDENINGS:
+                    self._fail(f"no bracket of the {PUSHOUT:.0%} bound within "
+                               f"{BRACKET * 2 ** WIDENINGS * 1e3:g} ps of the table value")
+                return
+        if self.high - self.low <= RESOLUTION * (1 + 1e-6):
+            bad = self.outcomes[round(self.low, 7)]
+            good = self.outcomes[round(self.high, 7)]
+            threshold = (1.0 + PUSHOUT) * self.tcq_min
+            if bad.latched:
+                fraction = (threshold - good.tcq) / (bad.tcq - good.tcq)
+                self.value = self.high + fraction * (self.low - self.high)
+            else:
+                self.value = self.high
+        elif self.halvings >= HALVINGS:
+            self._fail(f"bracket still wider than {RESOLUTION * 1e3:g} ps after {HALVINGS} halvings")
+
+
+def direct_values(bench, points, estimates):
+    searches = [Direct(point, estimate) for point, estimate in zip(points, estimates)]
+    while any(search.value is None for search in searches):
+        plans = [(search, search.plan()) for search in searches if search.value is None]
+        wanted = [item for _, planned in plans for item in planned]
+        outcomes = iter(bench.run(wanted))
+        for search, planned in plans:
+            search.feed(planned, [next(outcomes) for _ in planned])
+    return [search.value for search in searches]
+
+
+# ----------------------------------------------------------------------------
+# benches
+# ----------------------------------------------------------------------------
+def offgrid(cell_name, corner_name=None, lib=None, points=None, jobs=None, out=print):
+    """Worst ratio of table error to allowed error at the off-grid points."""
+    bench = Bench(cell_name, corner_name, jobs)
+    lib = lib or liberty_files.merged_path(bench.corner.name)
+    tables = constraint_tables(lib, cell_name)
+    chosen = []
+    for key, (index_1, index_2, values) in sorted(tables.items()):
+        wanted = points(key, index_1, index_2) if points else [
+            (midpoint(index_1, OFFGRID[key][0]), midpoint(index_2, OFFGRID[key][1]))]
+        for clock_transition, data_transition in wanted:
+            estimate = lookup(index_1, index_2, values, clock_transition, data_transition)
+            chosen.append((bench.point(*key, clock_transition, data_transition), estimate))
+    found = direct_values(bench, [point for point, _ in chosen], [value for _, value in chosen])
+    worst = 0.0
+    rows = []
+    for (point, table), direct in zip(chosen, found):
+        ratio = abs(table - direct) / allowed(direct)
+        worst = max(worst, ratio)
+        rows.append((point, table, direct, ratio))
+        out(f"# {point.kind}_{'falling' if point.edge == 'fall' else 'rising'} "
+            f"{point.table} clock {point.clock_transition:g} ns data "
+            f"{point.data_transition:g} ns: table {table * 1e3:.2f} ps, direct "
+            f"{direct * 1e3:.2f} ps, error {abs(table - direct) * 1e3:.2f} ps, allowed "
+            f"{allowed(direct) * 1e3:.2f} ps")
+    out(f"worst_ratio = {worst:.4f}")
+    out(f"rounds = {bench.rounds}")
+    return worst, rows
+
+
+def definition(cell_name, corner_name=None, lib=None, results_root=None, jobs=None, out=print):
+    """Forward runs either side of each table's value and failing value."""
+    bench = Bench(cell_name, corner_name, jobs)
+    lib = lib or liberty_files.merged_path(bench.corner.name)
+    tables = constraint_tables(lib, cell_name)
+    data = results.load(cell_name, bench.corner.name, results_root or results.RESULTS)
+    i, j = GRID_POINT
+    chosen = []
+    for arc in data["arcs"]:
+        if arc["kind"] not in ("setup", "hold"):
+            continue
+        for table in ("rise_constraint", "fall_constraint"):
+            index_1, index_2, values = tables[(arc["kind"], table)]
+            figures = arc["tables"][table][i][j]
+            if figures is None:
+                raise VerifyError(f"{cell_name} {arc['kind']} {table}: no figures at "
+                                  f"{index_1[i]:g}, {index_2[j]:g} ns in the results")
+            point = bench.point(arc["kind"], table, index_1[i], index_2[j])
+            chosen.append((point, values[i][j], figures))
+
+    far = bench.run([(characterise.far_form(point), figures["t_far"], constraint.FAR_WINDOW)
+                     for point, _, figures in chosen])
+    wanted = []
+    for (point, value, figures), outcome in zip(chosen, far):
+        if not outcome.latched:
+            raise VerifyError(f"{point.label}: does not latch at t_far")
+        window = constraint.WINDOW_FACTOR * outcome.tcq
+        wanted += [(point, value - OFFSET, window), (point, value + OFFSET, window),
+                   (point, figures["failing"] - OFFSET, window),
+                   (point, figures["failing"] + OFFSET, window)]
+    outcomes = bench.run(wanted)
+
+    misses = 0
+    for k, ((point, value, figures), tcq) in enumerate(zip(chosen, far)):
+        threshold = (1.0 + PUSHOUT) * tcq.tcq
+        below, above, failing, passing = outcomes[4 * k:4 * k + 4]
+        checks = {
+            "pushed out 1 ps below the table value": not (below.latched and below.tcq < threshold),
+            "within the bound 1 ps above it": above.latched and above.tcq < threshold,
+            "fails 1 ps below the failing value": not failing.latched,
+            "latches 1 ps above it": passing.latched,
+        }
+        for text, held in checks.items():
+            if not held:
+                misses += 1
+            out(f"# {point.label}: {'holds' if held else 'MISSES'}: {text}")
+    out(f"misses = {misses}")
+    out(f"rounds = {bench.rounds}")
+    return misses
+
+
+def every_midpoint(key, index_1, index_2):
+    """The midpoint of every pair of index intervals, for the full report."""
+    return [(round(0.5 * (a + b), 7), round(0.5 * (c + d), 7))
+            for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])]
