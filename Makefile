@@ -14,7 +14,7 @@ SAMPLE        := build/sample
 SOURCES  := $(wildcard kerf/*.py kerf/*/*.py decks/*.sp) cells/cells.toml
 RESULTS  := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),results/$(corner)/$(cell).json))
 
-.PHONY: setup library liberty netlists sample report bench test clean
+.PHONY: setup library liberty netlists sample report bench offgrid test clean
 .DELETE_ON_ERROR:
 
 setup: .venv/.installed
@@ -36,6 +36,12 @@ results/%.json: cells/cells.toml $(wildcard cells/*.spice) | setup
 library: $(RESULTS)
 	$(MAKE) liberty
 	$(KERF) report kerf__dfntg_1
+	$(MAKE) offgrid
+
+# every off-grid midpoint of the constraint tables against direct searches
+offgrid: netlists
+	$(foreach corner,$(CORNERS),$(KERF) verify offgrid kerf__dfntg_1 --corner $(corner) --every \
+	  --output reports/offgrid_kerf__dfntg_1_$(corner).txt &&) true
 
 netlists: | setup
 	$(KERF) netlist $(CELLS)

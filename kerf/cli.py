@@ -82,11 +82,23 @@ def _bench(args):
 
 def _verify(args):
     from kerf import verify
+    lines = []
+
+    def out(line):
+        print(line, flush=True)
+        lines.append(line)
+
     if args.bench == "offgrid":
         points = verify.every_midpoint if args.every else None
-        verify.offgrid(args.cell, args.corner, args.lib, points=points, jobs=args.jobs)
+        verify.offgrid(args.cell, args.corner, args.lib, points=points, jobs=args.jobs, out=out)
     else:
-        verify.definition(args.cell, args.corner, args.lib, jobs=args.jobs)
+        verify.definition(args.cell, args.corner, args.lib, jobs=args.jobs, out=out)
+    if args.output:
+        command = " ".join(["kerf", "verify", args.bench, args.cell]
+                           + (["--corner", args.corner] if args.corner else [])
+                           + (["--every"] if args.every else []))
+        verify.write_report(args.output, command, lines)
+        print(_show(args.output))
 
 
 def _netlist(args):
@@ -140,6 +152,7 @@ def main(argv=None):
     command.add_argument("--lib", type=Path, help="Liberty file (default: the merged library)")
     command.add_argument("--every", action="store_true",
                          help="offgrid at the midpoint of every interval pair, not one a table")
+    command.add_argument("--output", type=Path, help="also write the lines to this report")
     command.add_argument("--jobs", type=positive, help="parallel ngspice runs (default: cores)")
     command.set_defaults(run=_verify)
 

@@ -32,3 +32,27 @@ def test_liberty_write_and_merge(tmp_path):
     assert cli.main(["liberty", "merge", "--corner", CORNER, "--lib", str(tmp_path / "lib")]) == 0
     merged = (tmp_path / "lib" / f"kerf_sky130__{CORNER}.lib").read_text()
     assert 'cell ("kerf__dfntg_1")' in merged
+
+
+# ----------------------------------------------------------------------------
+# counts, corners and points
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("jobs, text", [("0", "0 is not a positive count"),
+                                        ("-1", "-1 is not a positive count"),
+                                        ("many", "'many' is not a count")])
+def test_jobs_must_be_a_positive_count(jobs, text, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["characterise", "kerf__dfntg_1", "--corner", CORNER, "--jobs", jobs])
+    assert stop.value.code == 2
+    assert text in capsys.readouterr().err
+
+
+def test_verify_without_a_corner(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert cli.main(["verify", "definition", "kerf__dfntg_1"]) == 1
+    assert "no corner: give --corner" in capsys.readouterr().err
+
+
+def test_garbled_point(capsys):
+    assert cli.main(["characterise", "kerf__dfntg_1", "--corner", CORNER, "--point", "garbled"]) == 1
+    assert "--point 'garbled' is not KIND:TABLE:CLOCK:DATA" in capsys.readouterr().err

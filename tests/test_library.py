@@ -205,3 +205,50 @@ def test_merge_without_files(tmp_path):
     (tmp_path / CORNER).mkdir()
     with pytest.raises(LibraryError, match="no per-cell"):
         liberty_files.merge(CORNER, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# time unit
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("unit, scale", [("1ns", 1.0), ("1ps", 1000.0), ("100ps", 10.0),
+                                         (" 1ns ", 1.0)])
+def test_time_scale(unit, scale):
+    assert library.time_scale({"time_unit": unit}) == pytest.approx(scale, rel=1e-12)
+
+
+@pytest.mark.parametrize("header", [{"time_unit": "fortnight"}, {}])
+def test_time_scale_refuses_garbled_or_missing_unit(header):
+    with pytest.raises(LibraryError, match="time_unit"):
+        library.time_scale(header)
+
+
+def table_index(text, timing_type, kind, name):
+    block = text[text.index(f'timing_type : "{timing_type}";'):]
+    block = block[block.index(f"{kind} ("):]
+    start = block.index(f"{name}(")
+    return [float(v) for v in re.search(r'"([^"]+)"', block[start:]).group(1).split(",")]
+
+
+def test_picoseconds_scale_times_but_not_capacitance():
+    nanoseconds = writer.text(library.cell_library(flop_results()))
+    data = flop_results()
+    data["header"]["time_unit"] = "1ps"
+    picoseconds = writer.text(library.cell_library(data))
+    assert 'time_unit : "1ps";' in picoseconds
+
+    for timing_type in ("setup_falling", "hold_falling"):
+        for kind in ("rise_constraint", "fall_constraint"):
+            for name in ("index_1", "index_2"):
+                assert table_index(picoseconds, timing_type, kind, name) == pytest.approx(
+                    [1000 * v for v in table_index(nanoseconds, timing_type, kind, name)])
+            for scaled, row in zip(table_values(picoseconds, timing_type, kind),
+                                   table_values(nanoseconds, timing_type, kind)):
+                assert scaled == pytest.approx([1000 * v for v in row])
+
+    assert table_index(picoseconds, "falling_edge", "cell_rise", "index_1") == pytest.approx(
+        [1000 * v for v in table_index(nanoseconds, "falling_edge", "cell_rise", "index_1")])
+    assert table_index(picoseconds, "falling_edge", "cell_rise", "index_2") == pytest.approx(
+        table_index(nanoseconds, "falling_edge", "cell_rise", "index_2"))
+    capacitance = re.compile(r"^\s*(\w*capacitance) : (\S+);", re.M)
+    assert capacitance.findall(picoseconds) == capacitance.findall(nanoseconds)
+    assert len(capacitance.findall(nanoseconds)) == 7

@@ -1,0 +1,395 @@
+# --------------------------------------------------------------------------
+# test_verify.py  verify benches on synthetic outcomes, no ngspice
+# --------------------------------------------------------------------------
+import math
+import re
+
+import numpy as np
+
+import pytest
+
+from kerf import cells, characterise, kit, library, results, verify
+from kerf.liberty import writer
+from kerf.measure import constraint
+from kerf.measure.search import PUSHOUT, Outcome
+from kerf.results import ResultsError
+from kerf.verify import Direct, VerifyError, allowed, constraint_tables, direct_values
+from tests.test_library import CORNER, flop_results, table_values
+
+CELL = "kerf__dfntg_1"
+LIB = kit.ROOT / "lib" / CORNER / f"{CELL}.lib"
+
+# first line of the setup rise_constraint table, counted from one
+SETUP_RISE_LINE = next(number for number, line in enumerate(LIB.read_text().splitlines(), 1)
+                       if line.strip().startswith("rise_constraint ("))
+
+
+def written(tmp_path):
+    """Liberty file of the test flop results, whose values stay fixed."""
+    return writer.write(library.cell_library(flop_results()), tmp_path / "cell.lib")
+
+
+def point(kind="setup", table="rise_constraint", clock=0.255, data=0.255):
+    return constraint.Point(CELL, CORNER, kind, table, "D", "CLK_N", "fall", "Q", clock, data)
+
+
+# ----------------------------------------------------------------------------
+# Liberty tables
+# ----------------------------------------------------------------------------
+def test_committed_tables():
+    tables = constraint_tables(LIB, CELL)
+    assert sorted(tables) == [("hold", "fall_constraint"), ("hold", "rise_constraint"),
+                              ("setup", "fall_constraint"), ("setup", "rise_constraint")]
+    for index_1, index_2, values in tables.values():
+        axis = characterise.constraint_index(kit.constraint_axes())[0]
+        assert index_1 == index_2 == axis
+        assert len(values) == len(axis) and all(len(row) == len(axis) for row in values)
+    text = LIB.read_text()
+    for kind, table in tables:
+        assert tables[(kind, table)][2] == table_values(text, f"{kind}_falling", table)
+
+
+def test_committed_table_line():
+    lines = LIB.read_text().splitlines()
+    assert lines[SETUP_RISE_LINE - 2].strip() == 'timing_type : "setup_falling";'
+    assert lines[SETUP_RISE_LINE].strip().startswith("index_1(")
+    assert lines[SETUP_RISE_LINE + 2].strip().startswith("values(")
+
+
+def edited(tmp_path, change):
+    lines = LIB.read_text().splitlines()
+    path = tmp_path / "cut.lib"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def test_table_not_closed(tmp_path):
+    path = edited(tmp_path, lambda lines: lines[:SETUP_RISE_LINE + 3])
+    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}:{SETUP_RISE_LINE}: "
+                                          "rise_constraint .* not closed"):
+        constraint_tables(path, CELL)
+
+
+def test_values_row_missing_a_number(tmp_path):
+    def change(lines):
+        row = SETUP_RISE_LINE + 2
+        lines[row] = re.sub(r", [-0-9.]+", "", lines[row], count=1)
+        return lines
+
+    path = edited(tmp_path, change)
+    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}:{SETUP_RISE_LINE}: "
+                                          "rise_constraint .* values unlike its index"):
+        constraint_tables(path, CELL)
+
+
+def test_values_row_with_an_empty_slot(tmp_path):
+    def change(lines):
+        row = SETUP_RISE_LINE + 2
+        lines[row] = re.sub(r", [-0-9.]+", ", ", lines[row], count=1)
+        return lines
+
+    path = edited(tmp_path, change)
+    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}:{SETUP_RISE_LINE}: garbled"):
+        constraint_tables(path, CELL)
+
+
+def test_junk_in_index_1(tmp_path):
+    def change(lines):
+        lines[SETUP_RISE_LINE] = re.sub(r", [-0-9.]+", ", half", lines[SETUP_RISE_LINE], count=1)
+        return lines
+
+    path = edited(tmp_path, change)
+    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}:{SETUP_RISE_LINE}: "
+                                          "garbled numbers .*half"):
+        constraint_tables(path, CELL)
+
+
+def test_file_without_the_cell(tmp_path):
+    path = edited(tmp_path, lambda lines: [line.replace(CELL, "kerf__other_1") for line in lines])
+    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}: no setup or hold tables"):
+        constraint_tables(path, CELL)
+
+
+def test_tables_of_another_timing_type_are_not_taken(tmp_path):
+    def recovery(lines):
+        return [line.replace('"hold_falling"', '"recovery_falling"') for line in lines]
+
+    tables = constraint_tables(edited(tmp_path, recovery), CELL)
+    assert sorted(tables) == [("setup", "fall_constraint"), ("setup", "rise_constraint")]
+
+
+def test_picosecond_library_reads_in_nanoseconds(tmp_path):
+    data = flop_results()
+    nanoseconds = constraint_tables(writer.write(library.cell_library(data), tmp_path / "ns.lib"),
+                                    CELL)
+    data["header"]["time_unit"] = "1ps"
+    picoseconds = constraint_tables(writer.write(library.cell_library(data), tmp_path / "ps.lib"),
+                                    CELL)
+    for key, (index_1, index_2, values) in nanoseconds.items():
+        other = picoseconds[key]
+        assert other[0] == pytest.approx(index_1) and other[1] == pytest.approx(index_2)
+        assert np.allclose(other[2], values, rtol=1e-9, atol=1e-12)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(VerifyError, match=re.escape(str(tmp_path / "none.lib"))):
+        constraint_tables(tmp_path / "none.lib", CELL)
+
+
+# ----------------------------------------------------------------------------
+# allowed error
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("direct, limit", [
+    (0.0399, 0.005),
+    (0.0401, 0.002005),
+    (0.050, 0.0025),
+    (-0.030, 0.005),
+    (-0.050, 0.0025),
+    (0.0, 0.005),
+])
+def test_allowed(direct, limit):
+    assert allowed(direct) == pytest.approx(limit, rel=1e-9)
+
+
+def test_absolute_floor_under_five_percent():
+    # 2 ps floors 5% only below 40 ps, where the 5 ps band already applies
+    assert allowed(0.040) == pytest.approx(0.002)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.01, False), (0.99, True)])
+def test_error_ratio(ratio, passes):
+    direct = 0.050
+    table = direct + ratio * allowed(direct)
+    assert (abs(table - direct) / allowed(direct) <= 1.0) == passes
+
+
+# ----------------------------------------------------------------------------
+# direct search
+# ----------------------------------------------------------------------------
+TCQ_MIN = 0.300
+TAU = 0.025
+
+
+def regeneration(failing):
+    def model(x):
+        if x <= failing:
+            return Outcome(False)
+        return Outcome(True, TCQ_MIN - TAU * math.log(1.0 - math.exp(-(x - failing) / TAU)))
+    return model
+
+
+def crossing(failing):
+    """x where t_cq reaches (1 + PUSHOUT) t_cq,min on the regeneration curve."""
+    return failing - TAU * math.log(1.0 - math.exp(-PUSHOUT * TCQ_MIN / TAU))
+
+
+class CurveBench:
+    """Outcomes from one synthetic curve a point, keyed by its transitions."""
+
+    def __init__(self, curves):
+        self.curves = curves
+        self.rounds = 0
+        self.windows = []
+
+    def run(self, wanted):
+        self.rounds += 1
+        self.windows += [window for _, _, window in wanted]
+        return [self.curves[(item.clock_transition, item.data_transition)](x)
+                for item, x, _ in wanted]
+
+
+def test_crossing_of_curve():
+    x = crossing(0.050)
+    assert regeneration(0.050)(x).tcq == pytest.approx((1 + PUSHOUT) * TCQ_MIN, rel=1e-12)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.020, -0.030, 0.150, -0.150])
+def test_direct_finds_crossing(offset):
+    failing = 0.050
+    bench = CurveBench({(0.255, 0.255): regeneration(failing)})
+    [value] = direct_values(bench, [point()], [crossing(failing) + offset])
+    assert value == pytest.approx(crossing(failing), abs=0.001)
+    assert constraint.FAR_WINDOW in bench.windows
+    assert constraint.WINDOW_FACTOR * TCQ_MIN == pytest.approx(bench.windows[-1])
+
+
+@pytest.mark.parametrize("offset, widenings", [(0.150, 2), (-0.150, 2), (0.700, 4), (-0.700, 4)])
+def test_widenings_of_a_far_estimate(offset, widenings):
+    search = Direct(point(), crossing(0.050) + offset)
+    bench = CurveBench({(0.255, 0.255): regeneration(0.050)})
+    while search.value is None:
+        planned = search.plan()
+        search.feed(planned, bench.run(planned))
+    assert search.widenings == widenings
+    assert search.value == pytest.approx(crossing(0.050), abs=0.001)
+
+
+@pytest.mark.parametrize("offset", [0.900, -0.900])
+def test_estimate_beyond_four_widenings(offset):
+    failing = 0.050
+    bench = CurveBench({(0.255, 0.255): regeneration(failing)})
+    with pytest.raises(VerifyError, match=re.escape(point().label) + ".*no bracket"):
+        direct_values(bench, [point()], [crossing(failing) + offset])
+
+
+def test_far_point_that_does_not_latch():
+    bench = CurveBench({(0.255, 0.255): regeneration(20.0)})
+    with pytest.raises(VerifyError, match=re.escape(point().label) + ".*does not latch"):
+        direct_values(bench, [point()], [0.0])
+
+
+def test_far_tcq_still_moving():
+    bench = CurveBench({(0.255, 0.255): lambda x: Outcome(True, TCQ_MIN + 0.1 / x)})
+    with pytest.raises(VerifyError, match=re.escape(point().label) + ".*still moves at t_far = 16"):
+        direct_values(bench, [point()], [0.0])
+
+
+def test_searches_in_lockstep():
+    setup = point(clock=0.01, data=0.5)
+    hold = point("hold", "fall_constraint", clock=1.0, data=0.255)
+    curves = {(0.01, 0.5): regeneration(0.050), (1.0, 0.255): regeneration(-0.120)}
+
+    alone = []
+    for item, estimate in ((setup, crossing(0.050) + 0.150), (hold, crossing(-0.120) - 0.010)):
+        bench = CurveBench(curves)
+        direct_values(bench, [item], [estimate])
+        alone.append(bench.rounds)
+
+    bench = CurveBench(curves)
+    values = direct_values(bench, [setup, hold], [crossing(0.050) + 0.150, crossing(-0.120) - 0.010])
+    assert values == pytest.approx([crossing(0.050), crossing(-0.120)], abs=0.001)
+    assert bench.rounds == max(alone) < sum(alone)
+
+
+# ----------------------------------------------------------------------------
+# off-grid bench
+# ----------------------------------------------------------------------------
+class StubBench:
+    """Corner and points of a bench, without decks or runs."""
+
+    def __init__(self, cell_name, corner_name=None, jobs=None):
+        self.cell = cells.get(cell_name)
+        self.corner = kit.corner(corner_name)
+        self.rounds = 0
+        self.runs = []
+        self.answers = []
+
+    def point(self, kind, table, clock_transition, data_transition):
+        return point(kind, table, clock_transition, data_transition)
+
+    def run(self, wanted):
+        self.rounds += 1
+        self.runs.append(wanted)
+        return self.answers.pop(0)
+
+
+# direct values lie above 40 ps, where the allowed error is 5% of them
+RATIOS = {(0.01, 0.5): 0.5, (0.01, 1.0): 1.2}
+
+
+def fake_direct(bench, points, estimates):
+    return [estimate / (1.0 + verify.RELATIVE * RATIOS[(item.clock_transition, item.data_transition)])
+            for item, estimate in zip(points, estimates)]
+
+
+@pytest.mark.parametrize("order", [[(0.01, 0.5), (0.01, 1.0)], [(0.01, 1.0), (0.01, 0.5)]])
+def test_offgrid_worst_ratio(monkeypatch, tmp_path, order):
+    monkeypatch.setattr(verify, "Bench", StubBench)
+    monkeypatch.setattr(verify, "direct_values", fake_direct)
+    lines = []
+
+    def chosen(key, index_1, index_2):
+        return order if key == ("setup", "fall_constraint") else []
+
+    worst, rows = verify.offgrid(CELL, CORNER, written(tmp_path), points=chosen, out=lines.append)
+    assert sorted(round(ratio, 9) for *_, ratio in rows) == [0.5, 1.2]
+    assert worst == pytest.approx(1.2)
+    assert "worst_ratio = 1.2000" in lines
+
+
+def test_offgrid_midpoints(monkeypatch, tmp_path):
+    monkeypatch.setattr(verify, "Bench", StubBench)
+    seen = []
+
+    def exact(bench, points, estimates):
+        seen.extend((item.kind, item.table, item.clock_transition, item.data_transition)
+                    for item in points)
+        return list(estimates)
+
+    monkeypatch.setattr(verify, "direct_values", exact)
+    lines = []
+    worst, _ = verify.offgrid(CELL, CORNER, written(tmp_path), out=lines.append)
+    assert sorted(seen) == [("hold", "fall_constraint", 1.0, 0.255),
+                            ("hold", "rise_constraint", 0.255, 1.0),
+                            ("setup", "fall_constraint", 1.0, 1.0),
+                            ("setup", "rise_constraint", 0.255, 0.255)]
+    assert worst == 0.0 and "worst_ratio = 0.0000" in lines
+
+
+# ----------------------------------------------------------------------------
+# definition bench
+# ----------------------------------------------------------------------------
+# 1 ps below and above the table value, then the failing value, of one point
+HOLDS = [Outcome(True, 0.350), Outcome(True, 0.310), Outcome(False), Outcome(True, 0.500)]
+
+
+def definition_with(monkeypatch, tmp_path, outcomes):
+    bench = StubBench(CELL, CORNER)
+    bench.answers = [[Outcome(True, 0.300)] * 4, outcomes]
+    monkeypatch.setattr(verify, "Bench", lambda *args, **kwargs: bench)
+    results.write(flop_results(), tmp_path)
+    lines = []
+    misses = verify.definition(CELL, CORNER, written(tmp_path), results_root=tmp_path,
+                               out=lines.append)
+    return misses, lines, bench
+
+
+def test_definition_all_holding(monkeypatch, tmp_path):
+    misses, lines, bench = definition_with(monkeypatch, tmp_path, HOLDS * 4)
+    assert misses == 0 and "misses = 0" in lines
+    far, runs = bench.runs
+    assert [x for _, x, _ in far] == [2.0] * 4
+
+    # setup rise at (1, 1): table value 0.120 ns, failing value 0.100 ns
+    assert [x for _, x, _ in runs[:4]] == pytest.approx([0.119, 0.121, 0.099, 0.101])
+
+
+def test_definition_value_pushed_out_above(monkeypatch, tmp_path):
+    outcomes = HOLDS * 4
+
+    # +1 ps run of the second point, past the 0.330 ns bound
+    outcomes[5] = Outcome(True, 0.340)
+    misses, lines, _ = definition_with(monkeypatch, tmp_path, outcomes)
+    assert misses == 1 and "misses = 1" in lines
+    assert sum("MISSES: within the bound 1 ps above it" in line for line in lines) == 1
+
+
+def test_definition_without_results(monkeypatch, tmp_path):
+    monkeypatch.setattr(verify, "Bench", StubBench)
+    with pytest.raises((ResultsError, VerifyError), match=f"{CELL}.json"):
+        verify.definition(CELL, CORNER, LIB, results_root=tmp_path / "none", out=print)
+
+
+def test_bench_needs_a_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(VerifyError, match="no corner"):
+        verify.Bench(CELL)
+
+
+def without_hold(lines):
+    start = next(k for k, line in enumerate(lines) if '"hold_falling"' in line) - 2
+    depth = 0
+    for end in range(start, len(lines)):
+        depth += lines[end].count("{") - lines[end].count("}")
+        if depth == 0:
+            return lines[:start] + lines[end + 1:]
+
+
+def test_definition_of_a_library_without_hold(monkeypatch, tmp_path):
+    path = edited(tmp_path, without_hold)
+    assert sorted(constraint_tables(path, CELL)) == [("setup", "fall_constraint"),
+                                                     ("setup", "rise_constraint")]
+    monkeypatch.setattr(verify, "Bench", StubBench)
+    results.write(flop_results(), tmp_path)
+    with pytest.raises(VerifyError, match=re.escape(str(path))):
+        verify.definition(CELL, CORNER, path, results_root=tmp_path, out=print)
