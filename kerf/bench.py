@@ -73,11 +73,13 @@ def bisection(far, run, clock_transition, data_transition, label="", high=FAR):
 class Baseline:
     """Reference cases by bisection, a fresh ngspice process for every run."""
 
-    def __init__(self, cell, corner, thresholds, netlists, progress=None):
+    def __init__(self, cell, corner, thresholds, netlists, progress=None, header=None):
         self.cell = cell
         self.corner = corner
         self.thresholds = thresholds
         self.fields = characterise.fields(cell, corner, cell.outputs[0], netlists)
+        if header:
+            self.fields["header"] = header
         self.progress = progress
 
     def step(self, form, x, window):
@@ -152,17 +154,32 @@ def measured(points, work):
                          counts["simulated"])
 
 
+def library_statement(corner):
+    """The header that plain characterisers write: the model library's .lib statement."""
+    return (f'.lib "{kit.model_library()}" {corner.process}\n'
+            f".temp {corner.temp:g}\n"
+            f".param vdd={corner.vdd:g}")
+
+
 def case_name(point):
     return f"{point.kind} {point.table}"
 
 
-def summary(kerf, baseline, cases):
-    """Figures of both searches; CASES holds (name, kerf value, baseline value) in ns."""
+def summary(kerf, baseline, cases, statement=None):
+    """Figures of the searches; CASES holds (name, kerf value, baseline value) in ns.
+
+    STATEMENT is the baseline again with the model library's .lib statement.
+    """
+    extra = {} if statement is None else {
+        "baseline_lib": statement.figures(),
+        "cpu_ratio_lib": round(statement.cpu_per_point / kerf.cpu_per_point, 2),
+    }
     # adding 0.0 turns a difference rounded to -0.0 into 0.0, which prints unsigned
     return {
         "kerf": kerf.figures(),
         "baseline": baseline.figures(),
         "cpu_ratio": round(baseline.cpu_per_point / kerf.cpu_per_point, 2),
+        **extra,
         "cases": [{"case": name,
                    "kerf_ps": round(ours * 1e3, 2),
                    "baseline_ps": round(theirs * 1e3, 2),
@@ -175,11 +192,18 @@ def table(data):
     lines = [f"{data['cell']} {data['corner']}, {data['jobs']} jobs", "",
              f"{'search':<10}{'points':>8}{'CPU-s/point':>14}{'transients/point':>19}"
              f"{'ngspice starts/point':>23}"]
-    for name in ("kerf", "baseline"):
+    for name in ("kerf", "baseline", "baseline_lib"):
+        if name not in data:
+            continue
         row = data[name]
-        lines.append(f"{name:<10}{row['points']:>8}{row['cpu_seconds_per_point']:>14.2f}"
+        label = "bisection" if name == "baseline" else ("with .lib" if name == "baseline_lib"
+                                                        else name)
+        lines.append(f"{label:<10}{row['points']:>8}{row['cpu_seconds_per_point']:>14.2f}"
                      f"{row['transients_per_point']:>19.1f}{row['ngspice_starts_per_point']:>23.2f}")
-    lines += [f"CPU-s a point, baseline/kerf: {data['cpu_ratio']:.2f}", "",
+    lines.append(f"CPU-s a point, bisection/kerf: {data['cpu_ratio']:.2f}")
+    if "cpu_ratio_lib" in data:
+        lines.append(f"CPU-s a point, bisection with .lib/kerf: {data['cpu_ratio_lib']:.2f}")
+    lines += ["",
               f"{'reference case':<26}{'kerf ps':>10}{'baseline ps':>14}{'difference ps':>16}"]
     for case in data["cases"]:
         lines.append(f"{case['case']:<26}{case['kerf_ps']:>10.2f}{case['baseline_ps']:>14.2f}"
@@ -234,6 +258,11 @@ def bench(name=CELL, corner_name=CORNER, jobs=None, progress=None):
         with ThreadPoolExecutor(max_workers=min(jobs, len(references))) as pool:
             theirs, plain = measured(len(references),
                                      lambda: list(pool.map(baseline.case, references)))
+        statement = Baseline(cell, corner, thresholds, netlists, progress,
+                             header=library_statement(corner))
+        with ThreadPoolExecutor(max_workers=min(jobs, len(references))) as pool:
+            _, with_lib = measured(len(references),
+                                   lambda: list(pool.map(statement.case, references)))
     finally:
         spice.BUILD = saved
 
@@ -244,4 +273,4 @@ def bench(name=CELL, corner_name=CORNER, jobs=None, progress=None):
     command = shlex.join(["kerf", "bench", "--cell", name, "--corner", corner_name,
                           "--jobs", str(jobs)])
     return {"command": command, "commit": results.commit(), "cell": cell.name,
-            "corner": corner.name, "jobs": jobs, **summary(ours, plain, cases)}
+            "corner": corner.name, "jobs": jobs, **summary(ours, plain, cases, with_lib)}

@@ -29,7 +29,8 @@ def source(pin):
 
 
 def header_text(corner):
-    return (f'.lib "{kit.model_library()}" {corner.process}\n'
+    return (f"* {corner.process} section of {kit.model_library()}\n"
+            f"{kit.model_section(corner.process)}\n"
             f".temp {corner.temp:g}\n"
             f".param vdd={corner.vdd:g}")
 
@@ -63,9 +64,9 @@ def fields(cell, corner, output, netlists, levels=None, load=0.0):
     }
 
 
-def sessions_of(runs, template, deck_fields, label):
+def sessions_of(runs, template, deck_fields, label, jobs):
     return [spice.Session(template, deck_fields, chunk, f"{label} {i}")
-            for i, chunk in enumerate(spice.split(runs))]
+            for i, chunk in enumerate(spice.split(runs, jobs))]
 
 
 def _plots_by_name(sessions, plots):
@@ -102,7 +103,7 @@ def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs, tally=None
         plans[name] = (i, j, edges, rising_input, transition)
 
     deck_fields = fields(cell, corner, output, netlists, load=loads[0])
-    sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} {related}->{output}")
+    sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} {related}->{output}", jobs)
     plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs, tally=tally))
 
     shape = (len(transitions), len(loads))
@@ -143,7 +144,7 @@ def capacitances(cell, corner, thresholds, axes, netlists, jobs, tally=None):
     if cell.clock:
         levels[cell.clock["pin"]] = 1 if cell.clock["edge"] == "fall" else 0
     deck_fields = fields(cell, corner, output, netlists, levels=levels, load=axes[1][0])
-    deck_sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} capacitance")
+    deck_sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} capacitance", jobs)
     plots = _plots_by_name(deck_sessions, spice.simulate_all(deck_sessions, jobs=jobs,
                                                              tally=tally))
     found = {}
@@ -247,7 +248,7 @@ def search_points(cell, corner, points, thresholds, netlists, jobs, progress=Non
                 shared[key] = name
                 plans[name] = (form, x, line, [index])
         sessions = sessions_of(runs, "constraint.sp", deck_fields,
-                               f"{cell.name} {corner.name} round {rounds}")
+                               f"{cell.name} {corner.name} round {rounds}", jobs)
         plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs, tally=tally))
         outcomes = {}
         for name, (form, x, line, indexes) in plans.items():

@@ -60,6 +60,33 @@ def model_library(kit=KIT):
     return path
 
 
+def model_section(process, kit=KIT):
+    """The PROCESS section of the model library, with its includes made absolute.
+
+    ngspice's .lib statement spends about 9 s reading the whole library for one
+    section, so decks take the section's lines as they stand instead; the models
+    are the same.
+    """
+    path = model_library(kit)
+    text = path.read_text()
+    name = re.escape(process)
+    match = re.search(rf"^\.lib\s+{name}\s*$(.*?)^\.endl\s+{name}\s*$", text, re.M | re.S)
+    if not match:
+        raise KitError(f"{path}: no section {process!r}")
+    lines = []
+    for line in match.group(1).strip().splitlines():
+        if re.match(r"\s*\.lib\b", line, re.I):
+            raise KitError(f"{path}: section {process!r} calls another section: {line.strip()}")
+        include = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line, re.I)
+        if include:
+            target = (path.parent / include.group(1)).resolve()
+            if not target.is_file():
+                raise KitError(f"{path}: section {process!r} includes {target}, which is missing")
+            line = f'.include "{target}"'
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def kit_liberty(header=REFERENCE_HEADER, kit=KIT):
     path = kit_dir(kit) / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{header}.lib"
     if not path.is_file():

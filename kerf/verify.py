@@ -208,7 +208,7 @@ class Bench:
         self.rounds += 1
         sessions = [spice.Session("constraint.sp", self.fields, [run for _, _, run in chunk],
                                   f"{self.cell.name} {self.corner.name} bench {self.rounds}")
-                    for chunk in spice.split(runs)]
+                    for chunk in spice.split(runs, self.jobs or spice.workers())]
         plots = [plot for found in spice.simulate_all(sessions, cache=False, jobs=self.jobs)
                  for plot in found]
         return [constraint.outcome(point, line, plot["time"] * 1e9,

@@ -99,7 +99,7 @@ def test_baseline_dearer_than_kerf(tmp_path):
     assert data["cases"][0]["difference_ps"] == pytest.approx(0.4)
 
     text = bench.table(data)
-    assert "baseline/kerf: 17.50" in text
+    assert "bisection/kerf: 17.50" in text
     assert "+0.40" in text
 
     path = bench.write(data, tmp_path)
@@ -119,7 +119,7 @@ def test_kerf_dearer_than_baseline(tmp_path):
     assert data["cases"][1]["difference_ps"] == 0.0
 
     text = bench.table(data)
-    assert "baseline/kerf: 0.50" in text
+    assert "bisection/kerf: 0.50" in text
     assert "-0.80" in text
     assert "-0.00" not in text
 
@@ -130,5 +130,16 @@ def test_kerf_dearer_than_baseline(tmp_path):
 
 
 def test_no_jobs_is_refused(capsys):
-    assert cli.main(["bench", "--jobs", "0"]) == 1
-    assert "--jobs 0" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        cli.main(["bench", "--jobs", "0"])
+    assert "positive count" in capsys.readouterr().err
+
+
+def test_library_statement_row_and_ratio():
+    kerf = bench.Tally(40, 80.0, 30.0, 1400, 13)
+    baseline = bench.Tally(4, 40.0, 10.0, 56, 56)
+    statement = bench.Tally(4, 560.0, 40.0, 56, 56)
+    data = dict(bench_data(kerf, baseline, []), **bench.summary(kerf, baseline, [], statement))
+    assert data["cpu_ratio"] == 5.0 and data["cpu_ratio_lib"] == 70.0
+    text = bench.table(data)
+    assert "with .lib" in text and "bisection with .lib/kerf: 70.00" in text

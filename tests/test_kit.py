@@ -1,6 +1,8 @@
 # --------------------------------------------------------------------------
 # test_kit.py  kit header, named index axes and corners
 # --------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
 from kerf import kit
@@ -127,3 +129,26 @@ def test_garbled_limits(tmp_path):
     bad.write_text("[[corner]]\nname = 'tt'\nprocess = \n")
     with pytest.raises(KitError, match="limits.toml"):
         kit.corners(bad)
+
+
+
+def test_model_section_includes_absolute_files():
+    text = kit.model_section("tt")
+    includes = [line.split(None, 1)[1].strip('"') for line in text.splitlines()
+                if line.startswith(".include")]
+    assert len(includes) >= 10
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+    assert any(path.endswith("corners/tt.spice") for path in includes)
+    assert ".param mc_mm_switch=0" in text.lower()
+
+
+def test_model_section_missing(monkeypatch, tmp_path):
+    library = tmp_path / "sky130.lib.spice"
+    library.write_text(".lib tt\n.include missing.spice\n.endl tt\n.lib ss\n.lib nested ff\n.endl ss\n")
+    monkeypatch.setattr(kit, "model_library", lambda kit_name=None: library)
+    with pytest.raises(kit.KitError, match="no section 'nokit'"):
+        kit.model_section("nokit")
+    with pytest.raises(kit.KitError, match="missing"):
+        kit.model_section("tt")
+    with pytest.raises(kit.KitError, match="calls another section"):
+        kit.model_section("ss")

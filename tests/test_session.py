@@ -335,12 +335,29 @@ def test_workers_setting(monkeypatch):
         spice.workers()
 
 
-def test_split_past_the_limit():
-    assert spice.split([]) == []
-    assert spice.split(list(range(spice.MAX_RUNS))) == [list(range(spice.MAX_RUNS))]
-    runs = list(range(spice.MAX_RUNS + 1))
-    chunks = spice.split(runs)
-    assert [len(chunk) for chunk in chunks] == [181, 180]
+def test_split_over_the_workers():
+    assert spice.split([], 8) == []
+    runs = list(range(45))
+    chunks = spice.split(runs, 8)
+    assert [len(chunk) for chunk in chunks] == [23, 22]
     assert [run for chunk in chunks for run in chunk] == runs
-    chunks = spice.split(list(range(25)), limit=12)
-    assert len(chunks) == 3 and max(len(chunk) for chunk in chunks) <= 12
+    assert spice.split(list(range(39)), 8) == [list(range(39))]
+    assert len(spice.split(list(range(40)), 8)) == 2
+    assert [len(chunk) for chunk in spice.split(list(range(1000)), 8)] == [125] * 8
+    assert spice.split(list(range(5)), 1) == [list(range(5))]
+
+
+def test_model_section_against_library_statement(bench):
+    """The deck that inlines the tt section gives the .lib statement's t_cq."""
+    cell, corner, thresholds, netlists, point = bench
+    runs = [constraint_run(bench, x, f"r{i}") for i, x in enumerate((0.3, 0.012))]
+    section, _ = tcq_of(bench, runs)
+    fields = characterise.fields(cell, corner, "Q", netlists)
+    fields["header"] = (f'.lib "{kit.model_library()}" {corner.process}\n.temp {corner.temp:g}\n'
+                        f".param vdd={corner.vdd:g}")
+    session = spice.Session("constraint.sp", fields, [run for run, _, _ in runs], "lib")
+    plots = spice.simulate(session, cache=False)
+    statement = [constraint.outcome(point, line, plot["time"] * 1e9, plot["v(clk_n)"], plot["v(q)"],
+                                    thresholds, corner.vdd).tcq
+                 for (_, line, _), plot in zip(runs, plots)]
+    assert np.max(np.abs(np.array(section) - np.array(statement))) * 1e3 <= 1e-6

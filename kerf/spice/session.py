@@ -347,19 +347,19 @@ def simulate_all(sessions, cache=True, jobs=None, tally=None):
         return list(pool.map(lambda session: simulate(session, cache, slots, tally), sessions))
 
 
-# loading the models costs about as much as 45 transients of a flop
-MAX_RUNS = 360
+# loading the models' section costs about 0.4 CPU-s, as much as two flop transients
+MINIMUM_RUNS = 20
 
 
-def split(runs, limit=MAX_RUNS):
-    """RUNS in near-equal sessions of at most LIMIT runs, in order.
+def split(runs, parts, minimum=MINIMUM_RUNS):
+    """RUNS in at most PARTS near-equal sessions of at least MINIMUM runs, in order.
 
-    A session loads the models once, so a round is split only where it
-    holds more runs than LIMIT, and loading stays under a tenth of its CPU.
+    A session of MINIMUM runs spends under a tenth of its CPU loading the
+    models, so a round is split over the workers down to that size.
     """
     if not runs:
         return []
-    parts = -(-len(runs) // limit)
+    parts = max(1, min(parts, len(runs) // minimum))
     size, extra = divmod(len(runs), parts)
     chunks = []
     start = 0
