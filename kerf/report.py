@@ -136,8 +136,9 @@ def bench_text(name):
             f"``{data['command']}`` at commit {data['commit']} set kerf's search beside a plain "
             "bisection that starts ngspice afresh for each step, on the same deck. kerf's "
             "figures are those of every constraint point from an empty cache, because the "
-            "reference points advance with the grid; the bisection ran the four reference "
-            "cases to 1 ps. It printed the following.",
+            "reference points advance with the grid. The bisection ran the four reference "
+            "cases to 1 ps twice: on kerf's deck, and with the model library's .lib statement "
+            "in its place, as plain characterisers load the models. It printed the following.",
             "",
             "::",
             "",

@@ -8,19 +8,11 @@ import pytest
 
 from kerf import bench, cli
 from kerf.measure.search import Outcome, SearchError
+from tests.test_search import regeneration
 
 TCQ_MIN = 0.300
 TAU = 0.025
 LOW = -(0.1 + 0.1 + TCQ_MIN)
-
-
-def regeneration(failing):
-    """t_cq = t_cq,min - tau ln(1 - exp(-u / tau)), u above the failing time."""
-    def model(x):
-        if x <= failing:
-            return Outcome(False)
-        return Outcome(True, TCQ_MIN - TAU * math.log(1.0 - math.exp(-(x - failing) / TAU)))
-    return model
 
 
 def pushout_crossing(failing):

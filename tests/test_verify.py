@@ -15,6 +15,7 @@ from kerf.measure.search import PUSHOUT, Outcome
 from kerf.results import ResultsError
 from kerf.verify import Direct, VerifyError, allowed, constraint_tables, direct_values
 from tests.test_library import CORNER, flop_results, table_values
+from tests.test_search import regeneration
 
 CELL = "kerf__dfntg_1"
 LIB = kit.ROOT / "lib" / CORNER / f"{CELL}.lib"
@@ -168,14 +169,6 @@ def test_error_ratio(ratio, passes):
 # ----------------------------------------------------------------------------
 TCQ_MIN = 0.300
 TAU = 0.025
-
-
-def regeneration(failing):
-    def model(x):
-        if x <= failing:
-            return Outcome(False)
-        return Outcome(True, TCQ_MIN - TAU * math.log(1.0 - math.exp(-(x - failing) / TAU)))
-    return model
 
 
 def crossing(failing):
