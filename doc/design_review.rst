@@ -50,28 +50,36 @@ The table gives the eleven findings of the first review.
        limit, so each fault would simulate the whole sample again.
      - Each run writes only its clock, data and output vectors; results are committed
        as numbers and Liberty is written from them.
-     - Run.save in kerf/spice/session.py; the fault builds come with the faults
-       (build steps 2 and 5), listed on signoff/pending.
+     - Run.save in kerf/spice/session.py. The faults of tests/faults build by a
+       Liberty rewrite, one grid point or nothing; the three built so far took 42 s
+       together in a whole signoff run on this machine. The other two come with build
+       step 5 and stand on signoff/pending.
    * - 4
      - high
      - The 3×3 constraint grid misses between points (16 ps at a midpoint where 3 ps
        is allowed, on the kit's dfrtn_1).
-     - The constraint index is to be settled on kerf__dfntg_1 by adding points below
-       0.5 ns, with each added point's error recorded.
-     - Not built yet (build step 2). The grid is the kit's 3×3 today.
+     - The constraint index was settled on kerf__dfntg_1: 0.1, 0.25 and 0.375 ns added
+       below 0.5 ns, and 0.75 and 1.0 ns above it, on both axes (8 by 8). The misses that
+       required them are recorded in doc/method.rst, section 7.
+     - The off-grid bench of kerf__dfntg_1 (signoff spec row offgrid_kerf__dfntg_1)
+       at the midpoint of the lowest interval of both axes and of the last interval of
+       both axes, at both corners, and ``make offgrid`` at the midpoint of every pair
+       of intervals (reports/offgrid_kerf__dfntg_1_CORNER.txt).
    * - 5
      - high
      - The definition bench needs each grid point's failing t_dc, which Liberty does
        not hold, and $SIGNOFF_NETLIST holds only the bench's own cell.
      - results/CORNER/CELL.json holds every point's figures (t_cq,min, failing value,
        setup, setup 2, gap, dip and the fine-sweep curve) and is committed. Benches
-       are to include the load netlist themselves.
-     - results/ in the repository; the benches come in build step 2.
+       include the load netlist themselves.
+     - The definition bench of kerf__dfntg_1 (signoff spec row
+       definition_kerf__dfntg_1) at both corners, from the committed results.
    * - 6
      - high
      - Own benches for every cell at both corners take about 25 minutes on 2 cores.
-     - One bench per cell, one off-grid point per table in CI.
-     - Not built yet (build step 2).
+     - One off-grid and one definition bench per cell, one point a table each, with
+       the direct searches of all tables in lockstep, one session a round.
+     - The bench times of kerf__dfntg_1 in the README's CI timing table.
    * - 7
      - medium
      - The kit's lu_table_template groups hold placeholder indexes (1 to 7), which read

@@ -95,15 +95,20 @@ the two runs of the final pushout bracket.
 
 5 Cost
 ------
-A session loads the sky130 models once, which takes about 9.5 CPU-s, and a round of a
-cell and corner is one session unless it holds more than 360 runs. Several cell and
-corner targets fill the machine under ``make -jN``, sharing make's job slots.
+Each deck includes the corner's section of libs.tech/combined/sky130.lib.spice as its
+own lines, with the section's include paths made absolute. Loading the models that
+way takes about 0.4 CPU-s a session. The .lib statement of the same section took
+about 9.5 CPU-s, because ngspice reads the whole library for it, and gives the same
+t_cq to 1e-6 ps (tests/test_session.py). A round is split over the workers as long as
+each session keeps 20 runs, so loading stays under a tenth of a session's CPU. Several
+cell and corner targets fill the machine under ``make -jN``, sharing make's job slots,
+one for each ngspice process.
 
-The sweep sizes were set by searching the 40 constraint points of kerf__dfntg_1 at
-tt_025C_1v80 with each pair of sizes below, each from an empty cache of its own, with
-throwaway scripts outside the project on the working tree of commit 16d521e (seven
-searches shared the 8-core machine, which raises CPU-s a little). The table gives the
-figures of each.
+The sweep sizes were set while loading still cost 9.5 CPU-s a session, by searching
+the 40 points of the 3 by 3 constraint index of kerf__dfntg_1 at tt_025C_1v80 with
+each pair of sizes below, each from an empty cache of its own, with throwaway scripts
+outside the project on the working tree of commit 16d521e (seven searches shared the
+8-core machine, which raises CPU-s a little). The table gives the figures of each.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +150,10 @@ figures of each.
      - 14
      - 10.43
 
-Eight coarse and six fine values are used. The same throwaway runs measured what each
+Eight coarse and six fine values are used. ``make -j8 library`` from an empty cache at
+commit b860f21 spent 7.0 CPU-s a constraint point at tt_025C_1v80 and 7.4 at
+ss_125C_1v60, over the 260 points of the 8 by 8 index, with 33.0 and 33.9 transients
+and 0.42 and 0.43 sessions a point (reports/kerf__dfntg_1.rst, section 3). The same throwaway runs measured what each
 change of the stimulus saves and moves, at the reference point (100 ps transitions)
 at tt_025C_1v80 unless named otherwise.
 
@@ -223,3 +231,135 @@ stimulus with 1 ns to settle gives the new stimulus's t_cq within 0.015 ps at a
 first stimulus was up to 9.5 ps (tt) and 0.35 ps (ss) away. The other two points at a
 0.01 ns clock were not run that way. Where the least t_dq moved by more than 0.5 ps
 elsewhere, the minimiser found a lower t_dq than the 16 curve-sweep values had.
+
+7 Grids
+-------
+Delay and transition tables use the CLK_N-to-Q cell_rise index of the kit's
+sky130_fd_sc_hd__dfrtn_1 with the midpoint of every interval added (13 by 13).
+Constraint tables start from the index of its D setup_falling table (0.01, 0.5 and
+1.5 ns on both axes). The kit's lu_table_template groups hold placeholder indexes, so
+the axes are read from these named tables.
+
+The 3 by 3 constraint index missed the off-grid bound of section 8 at the points
+below. They were found by ``kerf verify offgrid kerf__dfntg_1 --every`` at both
+corners, with the code of commit be38ece on the library of commit 1170f6a, at the
+midpoint of every pair of index intervals (16 points a corner). Times are in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 16 12 12 12 12
+
+   * - Corner
+     - Table
+     - Clock, data (ns)
+     - Table
+     - Direct
+     - Error
+     - Allowed
+   * - tt
+     - setup_falling fall_constraint
+     - 1.0, 0.255
+     - −56.32
+     - −47.53
+     - 8.79
+     - 2.38
+   * - tt
+     - hold_falling fall_constraint
+     - 1.0, 0.255
+     - 75.46
+     - 64.20
+     - 11.26
+     - 3.21
+   * - tt
+     - hold_falling rise_constraint
+     - 0.255, 1.0
+     - 43.83
+     - 50.11
+     - 6.28
+     - 2.51
+   * - tt
+     - hold_falling fall_constraint
+     - 0.255, 0.255
+     - −50.62
+     - −54.30
+     - 3.68
+     - 2.72
+   * - tt
+     - setup_falling rise_constraint
+     - 0.255, 1.0
+     - 39.26
+     - 33.41
+     - 5.85
+     - 5.00
+   * - ss
+     - hold_falling fall_constraint
+     - 1.0, 0.255
+     - 5.89
+     - −3.19
+     - 9.07
+     - 5.00
+   * - ss
+     - setup_falling rise_constraint
+     - 1.0, 1.0
+     - −39.96
+     - −44.07
+     - 4.12
+     - 2.20
+   * - ss
+     - hold_falling rise_constraint
+     - 0.255, 1.0
+     - −49.28
+     - −45.94
+     - 3.34
+     - 2.30
+   * - ss
+     - setup_falling fall_constraint
+     - 1.0, 0.255
+     - 18.81
+     - 25.58
+     - 6.77
+     - 5.00
+
+Every miss lies in the lowest interval of one axis or in the last interval of both, so
+0.1 and 0.25 ns were added below 0.5 ns on both axes, and 1.0 ns in the last interval.
+On that 6 by 6 index the same bench at all 100 midpoints of each corner (``make
+library`` at commit fddd004) gave a worst ratio of 0.98 at tt and one miss at ss:
+setup_falling rise_constraint at a 0.75 ns clock and 1.25 ns data, 3.38 ps off where
+2.50 ps is allowed (table 53.41 ps, direct 50.03 ps). The interval from 0.5 to 1.0 ns
+of the clock axis bent by 3 to 5 ps at every data transition there, so 0.75 ns was
+added on both axes. On the 7 by 7 index (144 midpoints a corner, ``make library`` at
+commit a19af50) tt kept its worst ratio of 0.98 and ss missed at one point:
+hold_falling fall_constraint at a 0.875 ns clock and 0.375 ns data, 2.96 ps off where
+2.75 ps is allowed (table −52.05 ps, direct −55.00 ps). The data interval from 0.25 to
+0.5 ns bent by 1.5 to 3 ps at every clock transition there, so 0.375 ns was added on
+both axes. The constraint index is 0.01, 0.1, 0.25, 0.375, 0.5, 0.75, 1.0 and 1.5 ns
+on both axes (8 by 8).
+
+8 Verification benches
+----------------------
+Two benches of each own flop run under signoff at both corners, on signoff's header
+and netlist with the kerf__inv_1 load netlist included by the bench. They share the
+stimulus, the raw reader and the crossing code with characterisation, but not the
+search.
+
+The off-grid bench (``kerf verify offgrid CELL``) reads each constraint table from
+the merged Liberty of the corner and takes one fixed point a table off the grid:
+setup_falling rise_constraint at the midpoint of the lowest interval of both axes,
+fall_constraint at the midpoint of the last interval of both axes, hold_falling
+rise_constraint at the lowest clock and last data interval, and fall_constraint at
+the last clock and lowest data interval. At each it looks the table up bilinearly
+and finds the value directly: t_cq,min from its own far point, a bracket of ±50 ps
+about the looked-up value (widened up to four times), and bisection of the 10% bound
+to 1 ps. The error is allowed to be 5% of the direct value or 2 ps, whichever is
+larger, and 5 ps where the direct value is under 40 ps in magnitude. The bench prints
+the worst ratio of error to allowed error, which must not exceed 1.
+
+The definition bench (``kerf verify definition CELL``) takes the grid point at the
+second value of both axes (0.1 ns) of each table. A forward run 1 ps below the table
+value must be pushed out by 10% or fail, and one 1 ps above it must latch within the
+bound; a run 1 ps below the committed failing value must fail, and one 1 ps above it
+must latch. t_cq,min comes from a far run of the bench's own. It prints the number of
+runs that miss, which must be 0.
+
+``make library`` runs the off-grid bench at the midpoint of every pair of intervals
+of both corners and writes reports/offgrid_kerf__dfntg_1_CORNER.txt.

@@ -134,7 +134,7 @@ def bench_text(name):
             raise results.ResultsError(f"{path}: unreadable benchmark: {error}") from None
         lines += [
             f"``{data['command']}`` at commit {data['commit']} set kerf's search beside a plain "
-            "bisection that starts ngspice afresh for each step, on the same deck. kerf's "
+            "bisection that starts ngspice afresh for each step. kerf's "
             "figures are those of every constraint point from an empty cache, because the "
             "reference points advance with the grid. The bisection ran the four reference "
             "cases to 1 ps twice: on kerf's deck, and with the model library's .lib statement "

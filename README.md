@@ -29,7 +29,9 @@ so an interrupted build goes on where it stopped. `make liberty` writes every Li
 file again from the committed results, with no simulation. `make sample` builds the CI
 sample below under `build/sample/`. `make bench` runs kerf's constraint search beside
 a plain bisection that starts ngspice afresh for each step, and writes the figures
-that the report quotes.
+that the report quotes. `make offgrid`, the last step of `make library`, runs the
+off-grid bench at the midpoint of every pair of constraint index intervals at both
+corners and writes reports/offgrid_kerf__dfntg_1_CORNER.txt.
 
 ## 2 Tools
 
@@ -60,7 +62,9 @@ The cells built so far are given below. The other cells of the specification sta
 Each is characterised at tt_025C_1v80 (tt models, 25 C, 1.80 V) and ss_125C_1v60
 (ss models, 125 C, 1.60 V). Delay and transition tables use the kit's dfrtn_1 CLK_N-to-Q
 index with the midpoint of every interval added (13 by 13). Constraint tables use the
-kit's 3 by 3 setup_falling index.
+kit's setup_falling index (0.01, 0.5 and 1.5 ns) with 0.1, 0.25, 0.375, 0.75 and 1.0 ns
+added on both axes (8 by 8), where coarser indexes missed the off-grid bound
+(doc/method.rst).
 
 ## 4 CI
 
@@ -73,9 +77,10 @@ and the kit median goals).
 
 The CI sample is kerf__dfntg_1 at tt_025C_1v80 with every arc: CLK_N-to-Q cell_rise,
 cell_fall, rise_transition and fall_transition on the 13 by 13 index; setup_falling and
-hold_falling rise_constraint and fall_constraint on the 3 by 3 index; the four reference
+hold_falling rise_constraint and fall_constraint on the 8 by 8 index; the four reference
 points; and the rise and fall capacitance of CLK_N and D. signoff compares its Liberty
-with the committed one.
+with the committed one. signoff also runs the off-grid and definition benches of
+kerf__dfntg_1 at both corners and plants the faults of tests/faults.
 
 The step times below were printed by `.ci/run` on a clean clone at commit 97cf204,
 with an empty HOME, on this 8-core machine (the sample ran 8 ngspice workers). The whole
@@ -106,7 +111,7 @@ a 2-core machine has been timed.
 | decks/ | ngspice deck templates |
 | results/ | numbers of every search, a file a cell and corner; bench/ holds the figures of `kerf bench` |
 | lib/ | Liberty a cell and corner, and the merged library of each corner |
-| reports/ | the reference-point report, written by `kerf report` |
+| reports/ | the reference-point report, written by `kerf report`, and the off-grid survey of `make offgrid` |
 | signoff/ | kerf.toml, the locked kerf.limits.toml and pending |
 | doc/ | method.rst (definitions, stimulus, search and its cost), design_review.rst |
 | tests/ | unit tests; cases/ holds inputs the project writes |
