@@ -193,7 +193,7 @@ class Bench:
                                 clock_transition, data_transition)
 
     def run(self, wanted):
-        """Outcomes of [(point, x, window)], one session a round, never cached."""
+        """Outcomes of [(point, x, window)], split over the workers, never cached."""
         vdd = self.corner.vdd
         runs = []
         for k, (point, x, window) in enumerate(wanted):

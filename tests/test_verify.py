@@ -71,37 +71,20 @@ def test_table_not_closed(tmp_path):
         constraint_tables(path, CELL)
 
 
-def test_values_row_missing_a_number(tmp_path):
+@pytest.mark.parametrize("offset, pattern, replacement, message", [
+    (2, r", [-0-9.]+", "", "rise_constraint .* values unlike its index"),
+    (2, r", [-0-9.]+", ", ", "garbled"),
+    (0, r", [-0-9.]+", ", half", "garbled numbers .*half"),
+])
+def test_garbled_table_rows(tmp_path, offset, pattern, replacement, message):
+    """A values row short of a number or with an empty slot, and junk in index_1."""
     def change(lines):
-        row = SETUP_RISE_LINE + 2
-        lines[row] = re.sub(r", [-0-9.]+", "", lines[row], count=1)
+        row = SETUP_RISE_LINE + offset
+        lines[row] = re.sub(pattern, replacement, lines[row], count=1)
         return lines
 
     path = edited(tmp_path, change)
-    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}:{SETUP_RISE_LINE}: "
-                                          "rise_constraint .* values unlike its index"):
-        constraint_tables(path, CELL)
-
-
-def test_values_row_with_an_empty_slot(tmp_path):
-    def change(lines):
-        row = SETUP_RISE_LINE + 2
-        lines[row] = re.sub(r", [-0-9.]+", ", ", lines[row], count=1)
-        return lines
-
-    path = edited(tmp_path, change)
-    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}:{SETUP_RISE_LINE}: garbled"):
-        constraint_tables(path, CELL)
-
-
-def test_junk_in_index_1(tmp_path):
-    def change(lines):
-        lines[SETUP_RISE_LINE] = re.sub(r", [-0-9.]+", ", half", lines[SETUP_RISE_LINE], count=1)
-        return lines
-
-    path = edited(tmp_path, change)
-    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}:{SETUP_RISE_LINE}: "
-                                          "garbled numbers .*half"):
+    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}:{SETUP_RISE_LINE}: {message}"):
         constraint_tables(path, CELL)
 
 

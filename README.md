@@ -82,25 +82,25 @@ points; and the rise and fall capacitance of CLK_N and D. signoff compares its L
 with the committed one. signoff also runs the off-grid and definition benches of
 kerf__dfntg_1 at both corners and plants the faults of tests/faults.
 
-The step times below were printed by `.ci/run` on a clean clone at commit 97cf204,
-with an empty HOME, on this 8-core machine (the sample ran 8 ngspice workers). The whole
-run must stay under 45 minutes.
+The step times below were printed by `.ci/run` on a clean clone at commit 7ef82d9,
+with an empty HOME, on this 8-core machine (the sample ran 8 ngspice workers). The
+signoff step holds the off-grid and definition benches of kerf__dfntg_1 at both corners
+(17 s) and the three faults (34 s). The whole run must stay under 45 minutes.
 
 | Step | Time |
 |---|---|
-| install | 48 s |
-| pytest | 140 s |
-| sample | 410 s |
-| liberty and its comparison with lib/ | 1 s |
-| signoff | 6 s |
+| install | 49 s |
+| pytest | 76 s |
+| sample | 310 s |
+| liberty and its comparison with lib/ | 2 s |
+| signoff | 51 s |
 | pending filter | 1 s |
-| total | 606 s |
+| total | 489 s |
 
-The sample took 1511 CPU-seconds when `make library` built the same cell and corner
-from an empty cache at commit 3434a53 with 8 workers. With 2 workers (KERF_WORKERS=2) at
-commit 66e833d it took 1275 CPU-seconds and 730 s of wall time, on this machine while
-another CI run shared it, and wrote a Liberty file equal to the committed one. No run on
-a 2-core machine has been timed.
+The sample is 260 constraint points. `make -j8 library` built the same cell and corner
+from an empty cache at commit b860f21 in 2083 CPU-seconds, 7.0 CPU-s a constraint
+point. The two benches of kerf__dfntg_1 at both corners took 26 s with signoff held to
+two cores (taskset) at commit b860f21.
 
 ## 5 Layout
 
