@@ -128,3 +128,9 @@ def test_missing_fifo_or_closed_descriptors_give_no_jobserver(tmp_path):
     os.close(read)
     os.close(write)
     assert Slots(1, makeflags=f"-j4 --jobserver-auth={read},{write}").server is None
+
+
+def test_side_by_side_rounds_share_one_limit():
+    from kerf.spice import session as spice
+    assert spice.shared_slots(3) is spice.shared_slots(3)
+    assert spice.shared_slots(3) is not spice.shared_slots(4)

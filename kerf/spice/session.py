@@ -336,11 +336,24 @@ def _tail(text, lines=12):
     return "\n".join(text.splitlines()[-lines:])
 
 
+_slots = {}
+_slots_lock = threading.Lock()
+
+
+def shared_slots(count):
+    """One Slots a process for COUNT, so rounds that run side by side share the
+    limit and make's implicit job slot."""
+    with _slots_lock:
+        if count not in _slots:
+            _slots[count] = Slots(count)
+        return _slots[count]
+
+
 def simulate_all(sessions, cache=True, jobs=None, tally=None):
     """Run sessions over the workers, one ngspice thread each, in order."""
     if not sessions:
         return []
-    slots = Slots(jobs or workers())
+    slots = shared_slots(jobs or workers())
     if len(sessions) == 1:
         return [simulate(sessions[0], cache, slots, tally)]
     with ThreadPoolExecutor(max_workers=len(sessions)) as pool:
