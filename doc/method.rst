@@ -363,3 +363,34 @@ runs that miss, which must be 0.
 
 ``make library`` runs the off-grid bench at the midpoint of every pair of intervals
 of both corners and writes reports/offgrid_kerf__dfntg_1_CORNER.txt.
+
+9 Faults
+--------
+Each fault below is a patch under tests/faults that signoff applies to a copy of the
+project before the build shown. In the whole signoff run of .ci/run on a clean clone
+at commit 7ef82d9 the three took 34 s together, and each turned a passing item into a
+failing one as given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 22 30
+
+   * - Fault
+     - Patched part
+     - Build
+     - Caught by
+   * - picoseconds written as nanoseconds
+     - kerf/library.py, time unit
+     - make liberty
+     - signoff arcs (kerf__inv_1 A to Y fall 6.3e5 ps against 2625 ps)
+   * - pushout taken at the failing point
+     - kerf/measure/search.py
+     - one grid point (0.1 ns, setup rise) searched again
+     - definition_kerf__dfntg_1 (1 miss at tt)
+   * - master gate n-device length doubled
+     - cells/kerf__dfntg_1.spice
+     - make netlists; the committed Liberty stays
+     - offgrid_kerf__dfntg_1 (worst ratio 3.05 at tt, 4.48 at ss)
+
+signoff arcs alone passed with the doubled gate length (46 of 46 items), because it
+compares setup and hold only roughly.

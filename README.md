@@ -99,8 +99,12 @@ signoff step holds the off-grid and definition benches of kerf__dfntg_1 at both 
 
 The sample is 260 constraint points. `make -j8 library` built the same cell and corner
 from an empty cache at commit b860f21 in 2083 CPU-seconds, 7.0 CPU-s a constraint
-point. The two benches of kerf__dfntg_1 at both corners took 26 s with signoff held to
-two cores (taskset) at commit b860f21.
+point. With 2 workers held to two cores (KERF_WORKERS=2 under taskset) on a clean clone
+at commit 7ef82d9 the sample took 937 s of wall time and 1788 CPU-seconds, and wrote a
+Liberty file equal to the committed one. That is over the 12 minutes that the sample
+may take on a 2-core machine, a miss listed on signoff/pending. The two benches of
+kerf__dfntg_1 at both corners took 26 s with signoff held to two cores at commit
+b860f21. No whole run of `.ci/run` on two cores has been timed.
 
 ## 5 Layout
 
