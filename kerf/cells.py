@@ -26,6 +26,7 @@ class Cell:
     function: dict
     arcs: list
     ff: dict = field(default_factory=dict)
+    latch: dict = field(default_factory=dict)
     clock: dict = field(default_factory=dict)
     preset: dict = field(default_factory=dict)
 
@@ -35,10 +36,37 @@ class Cell:
 
     @property
     def sequential(self):
-        return bool(self.ff)
+        return bool(self.ff or self.latch)
+
+    @property
+    def mode(self):
+        """Search mode of the constraint arcs: flop or latch."""
+        return "latch" if self.latch else "flop"
+
+    def edge_of(self, arc):
+        """Edge of the related pin that an edge arc times."""
+        return arc.get("edge", self.clock.get("edge"))
 
     def arcs_of(self, kind):
         return [arc for arc in self.arcs if arc["kind"] == kind]
+
+
+# keys of a cell and of each kind of arc; any other key is an error
+CELL_KEYS = {"netlist", "area", "inputs", "outputs", "function", "arcs", "ff", "latch", "clock",
+             "preset"}
+ARC_KEYS = {
+    "combinational": ({"kind", "from", "to", "sense"}, {"side"}),
+    "edge":          ({"kind", "from", "to"}, {"edge"}),
+    "setup":         ({"kind", "pin", "clock"}, set()),
+    "hold":          ({"kind", "pin", "clock"}, set()),
+}
+GROUP_KEYS = {
+    "ff":    {"clocked_on", "next_state"},
+    "latch": {"enable", "data_in"},
+    "clock": {"pin", "edge"},
+}
+SENSES = ("positive_unate", "negative_unate")
+EDGES = ("rise", "fall")
 
 
 def load(path=CELLS):
@@ -49,25 +77,103 @@ def load(path=CELLS):
         raise CellError(f"{path}: {error}") from None
     cells = {}
     for name, entry in data.items():
+        if not isinstance(entry, dict):
+            raise CellError(f"{path}: {name} is not a cell table")
+        unknown = sorted(set(entry) - CELL_KEYS)
+        if unknown:
+            raise CellError(f"{path}: cell {name} has unknown key {unknown[0]!r}")
         try:
             cell = Cell(name=name, netlist=ROOT / entry["netlist"], area=float(entry["area"]),
                         inputs=list(entry["inputs"]), outputs=list(entry["outputs"]),
                         function=dict(entry["function"]), arcs=list(entry["arcs"]),
-                        ff=dict(entry.get("ff", {})), clock=dict(entry.get("clock", {})),
-                        preset=dict(entry.get("preset", {})))
+                        ff=dict(entry.get("ff", {})), latch=dict(entry.get("latch", {})),
+                        clock=dict(entry.get("clock", {})), preset=dict(entry.get("preset", {})))
         except KeyError as error:
             raise CellError(f"{path}: cell {name} lacks {error}") from None
-        pins = set(cell.inputs) | set(cell.outputs)
-        for arc in cell.arcs:
-            for key in ("from", "to", "pin", "clock"):
-                if key in arc and arc[key] not in pins:
-                    raise CellError(f"{path}: {name} arc names pin {arc[key]!r} that the cell lacks")
-        for node, sense in cell.preset.items():
-            if sense.lstrip("!") not in cell.outputs or sense.count("!") > 1:
-                raise CellError(f"{path}: {name} preset node {node} follows {sense!r}, which is "
-                                "not an output or its complement")
+        except (TypeError, ValueError) as error:
+            raise CellError(f"{path}: cell {name}: {error}") from None
+        _check(cell, path)
         cells[name] = cell
     return cells
+
+
+def _check(cell, path):
+    name = cell.name
+
+    def fail(text):
+        raise CellError(f"{path}: {name} {text}")
+
+    pins = set(cell.inputs) | set(cell.outputs)
+    for group, keys in GROUP_KEYS.items():
+        value = getattr(cell, group)
+        if value and set(value) != keys:
+            fail(f"{group} group has keys {sorted(value)}, where {sorted(keys)} are wanted")
+    if cell.ff and cell.latch:
+        fail("has both an ff and a latch group")
+    if cell.sequential and not cell.clock:
+        fail("is a flop or latch without a clock group")
+    if cell.clock:
+        if cell.clock["pin"] not in cell.inputs or cell.clock["edge"] not in EDGES:
+            fail(f"clock group {cell.clock} names no input and edge")
+    if cell.latch:
+        for key in ("enable", "data_in"):
+            if cell.latch[key] not in cell.inputs:
+                fail(f"latch {key} {cell.latch[key]!r} is not an input")
+        if cell.latch["enable"] != cell.clock["pin"]:
+            fail(f"latch enable {cell.latch['enable']} is not the clock pin {cell.clock['pin']}")
+
+    for arc in cell.arcs:
+        kind = arc.get("kind")
+        if kind not in ARC_KEYS:
+            fail(f"arc kind {kind!r} is none of {', '.join(ARC_KEYS)}")
+        needed, optional = ARC_KEYS[kind]
+        if not needed <= set(arc):
+            fail(f"{kind} arc lacks {sorted(needed - set(arc))[0]!r}")
+        unknown = sorted(set(arc) - needed - optional)
+        if unknown:
+            fail(f"{kind} arc has unknown key {unknown[0]!r}")
+        for key in ("from", "to", "pin", "clock"):
+            if key in arc and arc[key] not in pins:
+                fail(f"arc names pin {arc[key]!r} that the cell lacks")
+        if kind == "combinational":
+            if arc["sense"] not in SENSES:
+                fail(f"arc {arc['from']} to {arc['to']} has sense {arc['sense']!r}")
+            for pin, level in arc.get("side", {}).items():
+                if pin not in cell.inputs or pin == arc["from"] or level not in (0, 1):
+                    fail(f"arc {arc['from']} to {arc['to']} holds side input {pin!r} at {level!r}")
+        if kind == "edge" and cell.edge_of(arc) not in EDGES:
+            fail(f"edge arc {arc['from']} to {arc['to']} has no edge")
+        if kind in ("edge", "setup", "hold") and not cell.sequential:
+            fail(f"is combinational but has a {kind} arc")
+        if kind in ("setup", "hold") and arc["clock"] != cell.clock["pin"]:
+            fail(f"{kind} arc is related to {arc['clock']}, not the clock pin")
+    _check_storage_arcs(cell, fail)
+
+    for node, sense in cell.preset.items():
+        if sense.lstrip("!") not in cell.outputs or sense.count("!") > 1:
+            fail(f"preset node {node} follows {sense!r}, which is not an output or its complement")
+
+
+def _check_storage_arcs(cell, fail):
+    """A latch times D to Q and the opening edge; a flop times only its active edge."""
+    if not cell.sequential:
+        return
+    closing = cell.clock["edge"]
+    edges = [arc for arc in cell.arcs if arc["kind"] == "edge"]
+    through = [arc for arc in cell.arcs if arc["kind"] == "combinational"]
+    if cell.latch:
+        data_in = cell.latch["data_in"]
+        if not any(arc["from"] == data_in for arc in through):
+            fail(f"is a latch but has no combinational arc from {data_in}: flop arcs on a latch")
+        if any(cell.edge_of(arc) == closing for arc in edges):
+            fail(f"is a latch but has an edge arc on its closing {closing} edge: flop arcs on a "
+                 "latch")
+    else:
+        if through:
+            fail("is a flop but has a combinational arc: latch arcs on a flop")
+        if any(cell.edge_of(arc) != closing for arc in edges):
+            fail(f"is a flop but has an edge arc off its active {closing} edge: latch arcs on a "
+                 "flop")
 
 
 def get(name, path=CELLS):

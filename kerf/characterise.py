@@ -88,7 +88,11 @@ def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs, tally=None
     runs = []
     plans = {}
     for (i, transition), (j, load) in itertools.product(enumerate(transitions), enumerate(loads)):
-        if arc["kind"] == "edge":
+        if arc["kind"] == "edge" and cell.latch:
+            sources, edges, stop = tables.opening_stimulus(cell, arc, transition, load,
+                                                           thresholds, vdd)
+            rising_input = [cell.edge_of(arc) == "rise"] * len(edges)
+        elif arc["kind"] == "edge":
             sources, edges, stop = tables.edge_stimulus(cell, arc, transition, load, thresholds, vdd)
             falling_clock = cell.clock["edge"] == "fall"
             rising_input = [not falling_clock] * len(edges)
@@ -102,7 +106,7 @@ def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs, tally=None
                               step=tables.STEP, extra=[f"alter cload = {load:g}p"]))
         plans[name] = (i, j, edges, rising_input, transition)
 
-    deck_fields = fields(cell, corner, output, netlists, load=loads[0])
+    deck_fields = fields(cell, corner, output, netlists, levels=arc.get("side"), load=loads[0])
     sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} {related}->{output}", jobs)
     plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs, tally=tally))
 
@@ -127,24 +131,42 @@ def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs, tally=None
 # ----------------------------------------------------------------------------
 # pin capacitance
 # ----------------------------------------------------------------------------
+def input_levels(cell, pin):
+    """Static levels of the other inputs while PIN's charge is measured.
+
+    The clock idles at its inactive level, so the master or latch is open to
+    D, and a gate input sees its arc's side levels, so the output switches.
+    """
+    levels = {}
+    if cell.clock:
+        levels[cell.clock["pin"]] = 1 if cell.clock["edge"] == "fall" else 0
+    for arc in cell.arcs_of("combinational"):
+        if arc["from"] == pin:
+            levels.update(arc.get("side", {}))
+            break
+    levels.pop(pin, None)
+    return levels
+
+
 def capacitances(cell, corner, thresholds, axes, netlists, jobs, tally=None):
     vdd = corner.vdd
     output = cell.outputs[0]
-    runs = []
-    windows = {}
+    groups = {}
     for pin in cell.inputs:
         points, window, stop = tables.capacitance_stimulus(tables.REFERENCE_TRANSITION,
                                                            thresholds, vdd)
         name = f"c_{pin.lower()}"
-        runs.append(spice.Run(name, stop, {source(pin): points},
-                              (f"v({node(pin)})", f"i({source(pin)})"), step=tables.STEP))
-        windows[name] = (pin, window)
-    # the clock idles at its inactive level, so the master is open to D
-    levels = {}
-    if cell.clock:
-        levels[cell.clock["pin"]] = 1 if cell.clock["edge"] == "fall" else 0
-    deck_fields = fields(cell, corner, output, netlists, levels=levels, load=axes[1][0])
-    deck_sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} capacitance", jobs)
+        run = spice.Run(name, stop, {source(pin): points},
+                        (f"v({node(pin)})", f"i({source(pin)})"), step=tables.STEP)
+        levels = input_levels(cell, pin)
+        groups.setdefault(tuple(sorted(levels.items())), []).append((run, pin, window))
+    deck_sessions = []
+    windows = {}
+    for levels, members in groups.items():
+        deck_fields = fields(cell, corner, output, netlists, levels=dict(levels), load=axes[1][0])
+        deck_sessions += sessions_of([run for run, _, _ in members], "arc.sp", deck_fields,
+                                     f"{cell.name} capacitance", jobs)
+        windows.update({run.name: (pin, window) for run, pin, window in members})
     plots = _plots_by_name(deck_sessions, spice.simulate_all(deck_sessions, jobs=jobs,
                                                              tally=tally))
     found = {}
@@ -152,7 +174,7 @@ def capacitances(cell, corner, thresholds, axes, netlists, jobs, tally=None):
         plot = plots[name]
         found[pin] = tables.charge_capacitance(plot["time"] * 1e9, plot[f"i({source(pin)})"],
                                                window, vdd)
-    return found
+    return {pin: found[pin] for pin in cell.inputs}
 
 
 # ----------------------------------------------------------------------------
@@ -199,7 +221,8 @@ def constraint_points(cell, corner, axes):
             for (clock_transition, data_transition), reference in zip(grid + [REFERENCE], marks):
                 points.append(constraint.Point(
                     cell.name, corner.name, arc["kind"], table, arc["pin"], arc["clock"],
-                    cell.clock["edge"], output, clock_transition, data_transition, reference))
+                    cell.clock["edge"], output, clock_transition, data_transition, reference,
+                    cell.mode))
     return points
 
 
@@ -215,7 +238,8 @@ def search_points(cell, corner, points, thresholds, netlists, jobs, progress=Non
     if points and not cell.preset:
         raise MeasureError(f"{cell.name}: cells.toml names no preset nodes, so its constraint "
                            "runs have no starting state")
-    searches = [PointSearch(point.label, point.clock_transition, point.data_transition)
+    searches = [PointSearch(point.label, point.clock_transition, point.data_transition,
+                            mode=point.search_mode)
                 for point in points]
     deck_fields = fields(cell, corner, cell.outputs[0], netlists)
     rounds = 0
@@ -255,7 +279,7 @@ def search_points(cell, corner, points, thresholds, netlists, jobs, progress=Non
             plot = plots[name]
             outcome = constraint.outcome(
                 form, line, plot["time"] * 1e9, plot[f"v({node(form.clock)})"],
-                plot[f"v({node(form.output)})"], thresholds, vdd)
+                plot[f"v({node(form.output)})"], thresholds, vdd, plot[f"v({node(form.pin)})"])
             for index in indexes:
                 outcomes.setdefault(index, {})[x] = outcome
         for index, search in enumerate(searches):
@@ -272,7 +296,7 @@ def constraint_arcs(cell, points, found, axes):
     for arc in cell.arcs:
         if arc["kind"] not in ("setup", "hold"):
             continue
-        entry = dict(arc, edge=cell.clock["edge"], tables={}, reference={})
+        entry = dict(arc, edge=cell.clock["edge"], mode=cell.mode, tables={}, reference={})
         for table in ("rise_constraint", "fall_constraint"):
             grid = [[None] * len(axes[1]) for _ in axes[0]]
             for point, figures in zip(points, found):
@@ -367,7 +391,7 @@ def characterise_point(name, corner_name, spec, jobs=None, root=None):
         raise MeasureError(f"{name} has no {kind} {table} table")
     point = constraint.Point(cell.name, corner.name, kind, table, arc["pin"], arc["clock"],
                              cell.clock["edge"], cell.outputs[0], clock_transition,
-                             data_transition)
+                             data_transition, mode=cell.mode)
     thresholds = Thresholds.from_header(data["header"])
     netlists = [cells.write_netlist(name), cells.write_netlist(LOAD_CELL)]
     found, _ = search_points(cell, corner, [point], thresholds, netlists, jobs or spice.workers())

@@ -138,6 +138,10 @@ def cell_group(data, cell):
         state = group.group("ff", ("IQ", "IQ_N"))
         state.simple("clocked_on", cell.ff["clocked_on"], quoted=True)
         state.simple("next_state", cell.ff["next_state"], quoted=True)
+    if cell.latch:
+        state = group.group("latch", ("IQ", "IQ_N"))
+        state.simple("data_in", cell.latch["data_in"], quoted=True)
+        state.simple("enable", cell.latch["enable"], quoted=True)
     for pin, kind in PG_PINS:
         pg = group.group("pg_pin", pin)
         pg.simple("pg_type", kind)
@@ -183,7 +187,7 @@ def cell_group(data, cell):
             timing.simple("related_pin", arc["from"], quoted=True)
             if arc["kind"] == "edge":
                 timing.simple("timing_sense", "non_unate", quoted=True)
-                edge = "rising_edge" if cell.clock["edge"] == "rise" else "falling_edge"
+                edge = "rising_edge" if cell.edge_of(arc) == "rise" else "falling_edge"
                 timing.simple("timing_type", edge, quoted=True)
             else:
                 timing.simple("timing_sense", arc["sense"], quoted=True)

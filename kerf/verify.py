@@ -11,7 +11,7 @@ from kerf import cells, characterise, kit, library, liberty_files, results
 from kerf.liberty.lookup import lookup
 from kerf.measure import constraint
 from kerf.measure.edges import MeasureError, Thresholds
-from kerf.measure.search import PUSHOUT
+from kerf.measure.search import PUSHOUT, crossing_in, passes
 from kerf.spice import session as spice
 
 OFFSET = 0.001
@@ -190,7 +190,7 @@ class Bench:
         arc = next(arc for arc in self.cell.arcs if arc["kind"] == kind)
         return constraint.Point(self.cell.name, self.corner.name, kind, table, arc["pin"],
                                 arc["clock"], self.cell.clock["edge"], self.cell.outputs[0],
-                                clock_transition, data_transition)
+                                clock_transition, data_transition, mode=self.cell.mode)
 
     def run(self, wanted):
         """Outcomes of [(point, x, window)], split over the workers, never cached."""
@@ -214,7 +214,8 @@ class Bench:
         return [constraint.outcome(point, line, plot["time"] * 1e9,
                                    plot[f"v({characterise.node(point.clock)})"],
                                    plot[f"v({characterise.node(point.output)})"],
-                                   self.thresholds, vdd)
+                                   self.thresholds, vdd,
+                                   plot[f"v({characterise.node(point.pin)})"])
                 for (point, line, _), plot in zip(runs, plots)]
 
 
@@ -256,8 +257,7 @@ class Direct:
         return [(self.point, x, window) for x in wanted]
 
     def good(self, x):
-        outcome = self.outcomes[round(x, 7)]
-        return outcome.latched and outcome.tcq < (1.0 + PUSHOUT) * self.tcq_min
+        return passes(self.point.search_mode, self.outcomes[round(x, 7)], self.tcq_min)
 
     def feed(self, planned, outcomes):
         if self.tcq_min is None:
@@ -296,14 +296,9 @@ class Direct:
                                f"{BRACKET * 2 ** WIDENINGS * 1e3:g} ps of the table value")
                 return
         if self.high - self.low <= RESOLUTION * (1 + 1e-6):
-            bad = self.outcomes[round(self.low, 7)]
-            good = self.outcomes[round(self.high, 7)]
-            threshold = (1.0 + PUSHOUT) * self.tcq_min
-            if bad.latched:
-                fraction = (threshold - good.tcq) / (bad.tcq - good.tcq)
-                self.value = self.high + fraction * (self.low - self.high)
-            else:
-                self.value = self.high
+            self.value = crossing_in(self.point.search_mode, self.tcq_min, self.low,
+                                     self.outcomes[round(self.low, 7)], self.high,
+                                     self.outcomes[round(self.high, 7)])
         elif self.halvings >= HALVINGS:
             self._fail(f"bracket still wider than {RESOLUTION * 1e3:g} ps after {HALVINGS} halvings")
 
@@ -385,11 +380,11 @@ def definition(cell_name, corner_name=None, lib=None, results_root=None, jobs=No
 
     misses = 0
     for k, ((point, value, figures), tcq) in enumerate(zip(chosen, far)):
-        threshold = (1.0 + PUSHOUT) * tcq.tcq
+        mode = point.search_mode
         below, above, failing, passing = outcomes[4 * k:4 * k + 4]
         checks = {
-            "pushed out 1 ps below the table value": not (below.latched and below.tcq < threshold),
-            "within the bound 1 ps above it": above.latched and above.tcq < threshold,
+            "past the bound 1 ps below the table value": not passes(mode, below, tcq.tcq),
+            "within the bound 1 ps above it": passes(mode, above, tcq.tcq),
             "fails 1 ps below the failing value": not failing.latched,
             "latches 1 ps above it": passing.latched,
         }

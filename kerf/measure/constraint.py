@@ -38,10 +38,22 @@ class Point:
     clock_transition: float
     data_transition: float
     reference: bool = False
+    mode: str = "flop"   # flop or latch
 
     @property
     def value(self):
         return STORED[(self.kind, self.table)]
+
+    @property
+    def start(self):
+        """Q before the run: the held value in latch hold runs, else the old one."""
+        if self.mode == "latch" and self.kind == "hold":
+            return self.value
+        return 1 - self.value
+
+    @property
+    def search_mode(self):
+        return "flop" if self.mode == "flop" else f"latch_{self.kind}"
 
     @property
     def label(self):
@@ -73,11 +85,11 @@ def preset_deck(nodes):
 
 
 def preset_lines(nodes, point, vdd):
-    """Control lines that set the storage nodes for Q at the opposite value."""
-    old = 1 - point.value
+    """Control lines that set the storage nodes for Q at the point's starting value."""
+    start = point.start
     lines = []
     for node, sense in nodes.items():
-        level = 1 - old if sense.startswith("!") else old
+        level = 1 - start if sense.startswith("!") else start
         lines.append(f"alter vpreset_{node.replace('.', '_')} dc = {level * vdd:g}")
     return lines
 
@@ -112,20 +124,35 @@ def timeline(point, x, window, thresholds, vdd):
 
 
 def start_check(point, line, time, output, thresholds, vdd):
-    """Q must sit at the opposite of the stored value as the clock edge starts."""
+    """Q must sit at its starting value where the run's first edge starts.
+
+    That is the clock ramp's start for a flop, the data ramp's start in a latch
+    setup run, and the earlier of the two in a latch hold run.
+    """
     clock_full = thresholds.ramp(point.clock_transition, point.edge == "rise")
-    start = line.clock[-2][0]
+    clock_start = line.clock[-2][0]
+    data_start = line.data[-2][0]
+    if point.mode == "flop":
+        start, where = clock_start, "the clock edge starts"
+    elif point.kind == "setup":
+        start, where = data_start, "the data edge starts"
+    else:
+        start = min(clock_start, data_start)
+        where = "the first edge starts"
     level = value_at(time, output, start)
-    old = (1 - point.value) * vdd
-    if abs(level - old) > LATCH_BAND * vdd:
-        raise MeasureError(f"{point.label}: Q is at {level:.3f} V at {start:.4f} ns, where the "
-                           f"clock edge starts, not at {old:g} V; the run does not start from the "
-                           f"state of its definition (edge at {line.edge:.4f} ns, clock ramp "
-                           f"{clock_full:.4f} ns)")
+    wanted = point.start * vdd
+    if abs(level - wanted) > LATCH_BAND * vdd:
+        raise MeasureError(f"{point.label}: Q is at {level:.3f} V at {start:.4f} ns, where {where}, "
+                           f"not at {wanted:g} V; the run does not start from the state of its "
+                           f"definition (edge at {line.edge:.4f} ns, clock ramp {clock_full:.4f} ns)")
 
 
-def outcome(point, line, time, clock, output, thresholds, vdd):
-    """Did the run store the value, and its t_cq; times in ns."""
+def outcome(point, line, time, clock, output, thresholds, vdd, data=None):
+    """Did the run store the value, and its t_cq; times in ns.
+
+    A latch run needs the data trace: its delay is t_dq, and a hold run
+    gives the disturbance of the held Q instead.
+    """
     start_check(point, line, time, output, thresholds, vdd)
     clock_full = thresholds.ramp(point.clock_transition, point.edge == "rise")
     rising = point.edge == "rise"
@@ -133,6 +160,12 @@ def outcome(point, line, time, clock, output, thresholds, vdd):
                         after=line.edge - clock_full / 2)
     if clock_at is None:
         raise MeasureError(f"{point.label}: clock edge missing near {line.edge:.4f} ns")
+    if point.mode == "latch":
+        if data is None:
+            raise MeasureError(f"{point.label}: a latch run needs its data trace")
+        if point.kind == "hold":
+            return _latch_hold(point, line, time, output, vdd)
+        return _latch_setup(point, line, time, data, output, clock_at, thresholds, vdd)
     target = point.value * vdd
     end = clock_at + line.window
     level = thresholds.output_level(bool(point.value)) * vdd
@@ -141,3 +174,30 @@ def outcome(point, line, time, clock, output, thresholds, vdd):
     if not settled or len(moves) != 1 or moves[0][0] > end:
         return Outcome(False)
     return Outcome(True, moves[0][0] - clock_at)
+
+
+def _latch_setup(point, line, time, data, output, clock_at, thresholds, vdd):
+    """t_dq of a latch run, if Q takes the new value and keeps it after the closing edge."""
+    rising = bool(point.value)
+    data_start = line.data[-2][0]
+    data_at = crossing(time, data, thresholds.input_level(rising) * vdd, rising,
+                       after=data_start - 1e-6)
+    if data_at is None:
+        raise MeasureError(f"{point.label}: data edge missing near {line.data[-1][0]:.4f} ns")
+    end = clock_at + line.window
+    level = thresholds.output_level(rising) * vdd
+    moves = [c for c in crossings(time, output, level) if c[0] >= data_start]
+    settled = abs(value_at(time, output, min(end, time[-1])) - point.value * vdd) <= LATCH_BAND * vdd
+    if not settled or len(moves) != 1 or moves[0][0] > end:
+        return Outcome(False)
+    return Outcome(True, moves[0][0] - data_at)
+
+
+def _latch_hold(point, line, time, output, vdd):
+    """Largest move of the held Q after the first edge, and whether Q still holds at the end."""
+    start = min(line.clock[-2][0], line.data[-2][0])
+    held = point.value * vdd
+    after = time >= start
+    disturbance = float(abs(output[after] - held).max()) / vdd
+    holds = abs(value_at(time, output, time[-1]) - held) <= LATCH_BAND * vdd
+    return Outcome(holds and disturbance < 0.5, None, disturbance)

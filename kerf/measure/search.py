@@ -18,6 +18,11 @@ RESOLUTION = 0.001
 HALVINGS = 12
 MINIMISER_RUNS = 16
 
+# a latch holds while a data change moves Q by less than this share of the swing
+DISTURBANCE = 0.10
+
+MODES = ("flop", "latch_setup", "latch_hold")
+
 # (3 - sqrt 5) / 2, the golden-section fraction
 GOLDEN = 0.3819660112501051
 
@@ -28,9 +33,35 @@ class SearchError(MeasureError):
 
 @dataclass(frozen=True)
 class Outcome:
-    """One forward run: did the cell store the value, and its t_cq in ns."""
+    """One forward run: did the cell store the value, and its delay in ns.
+
+    The delay is t_cq for a flop and t_dq for a latch setup run. A latch hold
+    run gives the largest move of the held Q instead, as a share of the swing.
+    """
     latched: bool
     tcq: float | None = None
+    disturbance: float | None = None
+
+
+def passes(mode, outcome, far, pushout=PUSHOUT):
+    """A run inside the bound: stored, and its delay or disturbance under the limit."""
+    if not outcome.latched:
+        return False
+    if mode == "latch_hold":
+        return outcome.disturbance < DISTURBANCE
+    return outcome.tcq < (1.0 + pushout) * far
+
+
+def crossing_in(mode, far, low, bad, high, good, pushout=PUSHOUT):
+    """The bound's crossing inside a final bracket, linear between its two runs."""
+    if not bad.latched:
+        return high
+    if mode == "latch_hold":
+        limit, bad_value, good_value = DISTURBANCE, bad.disturbance, good.disturbance
+    else:
+        limit, bad_value, good_value = (1.0 + pushout) * far, bad.tcq, good.tcq
+    fraction = (limit - good_value) / (bad_value - good_value)
+    return high + fraction * (low - high)
 
 
 def _key(x):
@@ -105,9 +136,17 @@ class PointSearch:
     x is t_dc for setup and t_cd for hold, in ns; large x passes.
     Call plan() for the x values to run, then feed() their outcomes,
     until done is true.
+
+    A latch runs the same phases with t_dq in place of t_cq (latch_setup),
+    or with the disturbance of the held Q as the bound (latch_hold). Its t_dq
+    is flat across the open phase, so the least t_dq is taken over the runs
+    made, and no minimiser runs.
     """
 
-    def __init__(self, label, clock_transition, data_transition, pushout=PUSHOUT):
+    def __init__(self, label, clock_transition, data_transition, pushout=PUSHOUT, mode="flop"):
+        if mode not in MODES:
+            raise SearchError(f"{label}: search mode {mode!r} is none of {', '.join(MODES)}")
+        self.mode = mode
         self.label = label
         self.clock_transition = clock_transition
         self.data_transition = data_transition
@@ -171,8 +210,7 @@ class PointSearch:
         return self.runs[_key(x)]
 
     def _good(self, x):
-        outcome = self._outcome(x)
-        return outcome.latched and outcome.tcq < self.threshold
+        return passes(self.mode, self._outcome(x), self.tcq_min, self.pushout)
 
     def _tdq(self, x):
         outcome = self._outcome(x)
@@ -199,6 +237,9 @@ class PointSearch:
                 return
             self._fail(f"t_cq still moves by over {FAR_TOLERANCE:.1%} at t_far = "
                        f"{self._pending[-1]:g} ns")
+        if self.mode == "latch_hold":
+            # the far runs are setup runs, which give the held Q no disturbance figure
+            self.far_runs, self.runs = self.runs, {}
         low = -(self.clock_transition + self.data_transition + self.tcq_min)
         self.coarse = list(np.linspace(self.t_far, low, COARSE))
         self._pending = self.coarse
@@ -237,6 +278,11 @@ class PointSearch:
                 self._fail("a bracket is still missing after widening the fine sweep")
             self.widened = True
             self._sweep(min(start + step, self.t_far), end - step)
+            return
+        if self.mode != "flop":
+            self.fail_bracket = (failing[0], passing[-1])
+            self.push_bracket = push
+            self.phase = "bisect"
             return
         least = min(passing, key=self._tdq)
         if least == passing[0] and start < self.t_far:
@@ -313,6 +359,9 @@ class PointSearch:
         return None
 
     def _finish(self):
+        if self.mode != "flop":
+            self._finish_latch()
+            return
         least, tdq, low, high = self.minimum
         if least - self.fail_bracket[1] <= RESOLUTION * (1 + 1e-6):
             self._fail(f"least t_dq lies at the failing end of its span ({least:.4f} ns)")
@@ -345,4 +394,34 @@ class PointSearch:
             "rounds": self.rounds,
             "minimiser_runs": self.minimiser_runs,
         }
+        self.phase = "done"
+
+    def _finish_latch(self):
+        lo, hi = self.push_bracket
+        value = crossing_in(self.mode, self.tcq_min, lo, self._outcome(lo), hi,
+                            self._outcome(hi), self.pushout)
+        passing = sorted(x for x, o in self.runs.items() if o.latched)
+        end = _key(self.fine_span[0]) + 1e-9
+        result = {
+            "tdq_far": self.tcq_min,
+            "t_far": self.t_far,
+            "failing": self.fail_bracket[0],
+            "passing_at_failure": self.fail_bracket[1],
+            "value": value,
+            "gap": value - self.fail_bracket[0],
+        }
+        if self.mode == "latch_setup":
+            least = min(passing, key=lambda x: (self.runs[x].tcq, -x))
+            result.update({
+                "value2": least,
+                "tdq_min": self.runs[least].tcq,
+                "dip_pct": 100.0 * (self.runs[least].tcq / self.tcq_min - 1.0),
+                "curve": [[x, self._outcome(x).tcq if self._outcome(x).latched else None]
+                          for x in sorted(self.runs) if x <= end],
+            })
+        else:
+            result["curve"] = [[x, self._outcome(x).disturbance] for x in sorted(self.runs)
+                               if x <= end]
+        result.update({"runs": len(self.runs), "rounds": self.rounds, "minimiser_runs": 0})
+        self.result = result
         self.phase = "done"

@@ -57,6 +57,36 @@ def edge_stimulus(cell, arc, transition, load, thresholds, vdd):
     return sources, edges, time
 
 
+def opening_stimulus(cell, arc, transition, load, thresholds, vdd):
+    """Gate and data of a latch's opening-edge run: one rising and one falling output.
+
+    The latch starts open with D low, so Q starts low. Before each measured
+    opening edge the gate closes on a fast ramp and D changes while it is
+    closed, so the opening edge moves Q.
+    """
+    gate = arc["from"]
+    data = cell.latch["data_in"]
+    opening_rising = cell.edge_of(arc) == "rise"
+    full = thresholds.ramp(transition, opening_rising)
+    fast = thresholds.ramp(FAST, opening_rising)
+    data_full = thresholds.ramp(REFERENCE_TRANSITION, True)
+    level = thresholds.input_rise
+
+    gate_points = [(0.0, vdd if opening_rising else 0.0)]
+    data_points = [(0.0, 0.0)]
+    time = 0.2
+    edges = []
+    for value in (1, 0):
+        gate_points += ramp_points(time, fast, not opening_rising, vdd, level)
+        time += fast / 2 + SETTLE / 2 + data_full / 2
+        data_points += ramp_points(time, data_full, bool(value), vdd, level)
+        time += data_full / 2 + SETTLE + full / 2
+        gate_points += ramp_points(time, full, opening_rising, vdd, level)
+        edges.append((time, value))
+        time += gap(full, load)
+    return {gate: gate_points, data: data_points}, edges, time
+
+
 def combinational_stimulus(cell, arc, transition, load, thresholds, vdd):
     """Input rising then falling; the output moves as the arc's sense says."""
     full = thresholds.ramp(transition, True)

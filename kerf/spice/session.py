@@ -224,6 +224,37 @@ def run_keys(session):
 # ----------------------------------------------------------------------------
 _ERROR = re.compile(r"^.*\b(error|fatal|aborted|timestep too small)\b.*$", re.I | re.M)
 
+# ngspice adds its steps in floating point, so after a few thousand 2 ps steps
+# the time can fall some 1e-21 s short of the stop time; that remainder is
+# below the least step, and the transient stops "timestep too small" at its
+# stop time with every point simulated. Such a stop is accepted when the time
+# it names is one of the session's stop times and the raw file reaches it.
+_END_STOP = re.compile(r"timestep too small; time = ([-+0-9.eE]+), timestep = ([-+0-9.eE]+)", re.I)
+END_STOP_STEP = 1e-18
+END_STOP_MATCH = 1e-5
+_AFTER_ABORT = ("tran simulation(s) aborted", "error: incomplete or empty netlist")
+
+
+def stops_at_end(text, runs):
+    """Error lines of a log that are not transients stopped at their own stop time."""
+    stops = [run.stop * 1e-9 for run in runs]
+    errors = [match.group(0).strip() for match in _ERROR.finditer(text)]
+    remaining = []
+    ended = 0
+    for line in errors:
+        match = _END_STOP.search(line)
+        if match:
+            time, step = float(match.group(1)), float(match.group(2))
+            if step < END_STOP_STEP and any(abs(time - stop) <= END_STOP_MATCH * stop
+                                            for stop in stops):
+                ended += 1
+                continue
+        remaining.append(line)
+    aborted = [line for line in remaining if line.lower().startswith(_AFTER_ABORT)]
+    if ended and len([line for line in aborted if "aborted" in line]) <= ended:
+        remaining = [line for line in remaining if line not in aborted]
+    return ended, remaining
+
 
 def check_plot(path, plots, run):
     if len(plots) != 1:
@@ -295,9 +326,9 @@ def _run_ngspice(session, runs, slots):
     session.log = text
     # a failed session keeps its folder for inspection
     where = f"session {session.label or key[:16]} ({deck_path})"
-    if process.returncode != 0:
+    ended, errors = stops_at_end(text, runs)
+    if process.returncode != 0 and not (ended and process.returncode == 1 and not errors):
         raise SimulationError(f"{where}: ngspice exited {process.returncode}\n{_tail(text)}")
-    errors = [match.group(0).strip() for match in _ERROR.finditer(text)]
     if errors:
         raise SimulationError(f"{where}: {errors[0]}")
     plots = []
