@@ -166,3 +166,93 @@ def test_reference_point_on_the_grid_is_kept_apart():
 def test_delay_index_adds_every_midpoint():
     dense = characterise.delay_index([[0.01, 0.5, 1.5], [1.0, 3.0]])
     assert dense == [[0.01, 0.255, 0.5, 1.0, 1.5], [1.0, 2.0, 3.0]]
+
+
+# ----------------------------------------------------------------------------
+# latch runs
+# ----------------------------------------------------------------------------
+def latch_point(kind, table, clock=0.1, data=0.1):
+    return constraint.Point("kerf__dlxtg_1", "tt_025C_1v80", kind, table, "D", "GATE", "fall",
+                            "Q", clock, data, mode="latch")
+
+
+def latch_judged(kind, table, x, q_points):
+    spot = latch_point(kind, table)
+    line = constraint.timeline(spot, x, 1.0, THRESHOLDS, VDD)
+    data_at = crossing(TIME, waveform(line.data, TIME), VDD / 2, spot.value == 1 if kind == "setup"
+                       else spot.value == 0)
+    return constraint.outcome(spot, line, TIME, waveform(line.clock, TIME),
+                              waveform(q_points(line.edge, data_at), TIME), THRESHOLDS, VDD,
+                              waveform(line.data, TIME))
+
+
+def test_latch_starting_values():
+    assert latch_point("setup", "rise_constraint").start == 0
+    assert latch_point("setup", "fall_constraint").start == 1
+    # hold runs start from the held value, where a flop starts from the other one
+    assert latch_point("hold", "rise_constraint").start == 0
+    assert latch_point("hold", "fall_constraint").start == 1
+    assert point("hold", "rise_constraint").start == 1
+    assert latch_point("hold", "fall_constraint").search_mode == "latch_hold"
+    assert point("hold", "fall_constraint").search_mode == "flop"
+
+
+def test_latch_preset_follows_the_held_value():
+    nodes = {"m": "!Q", "mb": "Q"}
+    held_one = constraint.preset_lines(nodes, latch_point("hold", "fall_constraint"), VDD)
+    flop_one = constraint.preset_lines(nodes, point("hold", "fall_constraint"), VDD)
+    assert held_one == ["alter vpreset_m dc = 0", "alter vpreset_mb dc = 1.8"]
+    assert flop_one == ["alter vpreset_m dc = 1.8", "alter vpreset_mb dc = 0"]
+
+
+def test_latch_setup_gives_tdq_from_the_data_edge():
+    # Q follows D 0.16 ns after its 50% point, well before the closing edge
+    outcome = latch_judged("setup", "rise_constraint", 0.5,
+                           lambda e, d: [(0, 0), (d + 0.15, 0), (d + 0.17, VDD), (20, VDD)])
+    assert outcome.latched and outcome.tcq == pytest.approx(0.16, abs=1e-3)
+
+
+def test_latch_setup_that_falls_back_after_closing_fails():
+    outcome = latch_judged("setup", "rise_constraint", 0.05,
+                           lambda e, d: [(0, 0), (d + 0.15, 0), (d + 0.17, VDD), (e + 0.1, VDD),
+                                         (e + 0.2, 0), (20, 0)])
+    assert not outcome.latched
+
+
+def test_latch_setup_starts_at_the_old_value_before_the_data_edge():
+    with pytest.raises(MeasureError, match="where the data edge starts"):
+        latch_judged("setup", "rise_constraint", 0.5, lambda e, d: [(0, VDD), (20, VDD)])
+
+
+def test_latch_hold_disturbance_and_end_value():
+    # holding 0: D rises after the closing edge and lifts Q by 0.3 V for a moment
+    outcome = latch_judged("hold", "rise_constraint", 0.02,
+                           lambda e, d: [(0, 0), (d + 0.1, 0), (d + 0.15, 0.3), (d + 0.3, 0),
+                                         (20, 0)])
+    assert outcome.latched
+    assert outcome.disturbance == pytest.approx(0.3 / VDD, abs=1e-3)
+
+    flipped = latch_judged("hold", "rise_constraint", -0.05,
+                           lambda e, d: [(0, 0), (d + 0.1, 0), (d + 0.2, VDD), (20, VDD)])
+    assert not flipped.latched and flipped.disturbance == pytest.approx(1.0)
+
+
+def test_latch_hold_starts_at_the_held_value():
+    with pytest.raises(MeasureError, match="where the first edge starts"):
+        latch_judged("hold", "fall_constraint", 0.02, lambda e, d: [(0, 0), (20, 0)])
+
+
+def test_latch_run_needs_its_data_trace():
+    spot = latch_point("setup", "rise_constraint")
+    line = constraint.timeline(spot, 0.3, 1.0, THRESHOLDS, VDD)
+    with pytest.raises(MeasureError, match="needs its data trace"):
+        constraint.outcome(spot, line, TIME, waveform(line.clock, TIME),
+                           waveform([(0, 0), (20, VDD)], TIME), THRESHOLDS, VDD)
+
+
+def test_points_of_the_latch():
+    cell = cells.get("kerf__dlxtg_1")
+    points = characterise.constraint_points(cell, kit.corner("tt_025C_1v80"),
+                                            [[0.01, 0.5], [0.01, 0.5]])
+    assert {p.mode for p in points} == {"latch"}
+    assert {p.clock for p in points} == {"GATE"} and {p.edge for p in points} == {"fall"}

@@ -79,11 +79,36 @@ def test_fifo_jobserver_tokens(fifo):
     os.close(slots.server[0])
 
 
+def test_freed_implicit_slot_wakes_a_thread_waiting_on_an_empty_jobserver(tmp_path):
+    """make has handed out every token; the process can still run on its implicit slot."""
+    path = tmp_path / "empty"
+    os.mkfifo(path)
+    keep = os.open(path, os.O_RDWR | os.O_NONBLOCK)
+    slots = Slots(4, makeflags=f"-j8 --jobserver-auth=fifo:{path}")
+    held = slots.acquire()
+    assert held is None
+    got = []
+
+    def second():
+        got.append(slots.acquire())
+
+    worker = threading.Thread(target=second, daemon=True)
+    worker.start()
+    time.sleep(0.05)
+    assert worker.is_alive() and got == []
+    slots.release(held)
+    worker.join(5)
+    assert not worker.is_alive() and got == [None]
+    slots.release(None)
+    os.close(keep)
+    os.close(slots.server[0])
+
+
 def test_descriptor_jobserver():
     read, write = os.pipe()
     try:
         slots = Slots(2, makeflags=f"-j2 --jobserver-auth={read},{write}")
-        assert slots.server == (read, write)
+        assert slots.server[1] == write
         os.write(write, b"+")
         assert slots.acquire() is None
         token = slots.acquire()

@@ -310,3 +310,133 @@ def test_error_names_the_point():
     point = PointSearch("kerf__dfntg_1 setup_falling D at tt", 0.1, 0.1)
     with pytest.raises(SearchError, match="kerf__dfntg_1 setup_falling D at tt"):
         run(lambda x: Outcome(True, 0.300), search_object=point)
+
+
+# ----------------------------------------------------------------------------
+# latch mode
+# ----------------------------------------------------------------------------
+def latch_setup(failing, tdq_min=0.160, tau=0.008, dip=None):
+    """t_dq flat at t_dq,min far from the closing edge, rising to the failure.
+
+    DIP, as (t_dc, depth), lowers t_dq by depth in a 20 ps wide notch.
+    """
+    base = regeneration(failing, tdq_min, tau)
+
+    def model(x):
+        outcome = base(x)
+        if dip and outcome.latched and abs(x - dip[0]) < 0.010:
+            return Outcome(True, outcome.tcq - dip[1] * (1 - abs(x - dip[0]) / 0.010))
+        return outcome
+    return model
+
+
+def latch_hold(failing, tdq_min=0.200, tau=0.010):
+    """Disturbance of the held Q: half the swing at the failure, decaying above it."""
+    def model(x):
+        if x <= failing:
+            return Outcome(False, None, 1.0)
+        return Outcome(True, None, 0.5 * math.exp(-(x - failing) / tau))
+    return model
+
+
+def run_latch(model, mode, tdq_min, clock=0.1, data=0.1, search_object=None):
+    """The driver's far runs are setup runs, which give t_dq whatever the mode."""
+    point = search_object or PointSearch("synthetic latch", clock, data, mode=mode)
+    while not point.done:
+        xs = point.plan()
+        if point.phase == "far":
+            point.feed({x: Outcome(True, tdq_min) for x in xs})
+        else:
+            point.feed({x: model(x) for x in xs})
+    return point.result
+
+
+def test_latch_setup_figures():
+    result = run_latch(latch_setup(0.020), "latch_setup", 0.160)
+    assert result["tdq_far"] == pytest.approx(0.160)
+    assert result["failing"] == pytest.approx(0.020, abs=0.001)
+    assert result["value"] == pytest.approx(pushout_crossing(0.020, 0.160, 0.008), abs=0.001)
+    assert result["gap"] == pytest.approx(result["value"] - result["failing"])
+    assert result["minimiser_runs"] == 0
+    assert "tcq_min" not in result
+
+
+def test_latch_least_tdq_is_the_least_run():
+    coarse = coarse_values(tcq_min=0.160)
+    notch = coarse[coarse > 0.100][-1]
+    point = PointSearch("synthetic latch", 0.1, 0.1, mode="latch_setup")
+    result = run_latch(latch_setup(0.020, dip=(notch, 0.004)), "latch_setup", 0.160,
+                       search_object=point)
+    least = min((outcome.tcq, x) for x, outcome in point.runs.items() if outcome.latched)
+    assert result["value2"] == pytest.approx(notch, abs=1e-6)
+    assert result["tdq_min"] == pytest.approx(least[0])
+    assert result["tdq_min"] == pytest.approx(0.156, abs=1e-6)
+    assert result["dip_pct"] == pytest.approx(100 * (0.156 / 0.160 - 1))
+
+
+def test_latch_least_tdq_on_a_flat_curve_is_the_far_value():
+    result = run_latch(latch_setup(0.020), "latch_setup", 0.160)
+    assert result["tdq_min"] == pytest.approx(0.160, abs=1e-9)
+    assert result["dip_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_latch_hold_figures():
+    result = run_latch(latch_hold(0.003), "latch_hold", 0.200)
+    assert result["failing"] == pytest.approx(0.003, abs=0.001)
+    # the 10% crossing of 0.5 exp(-u / tau)
+    assert result["value"] == pytest.approx(0.003 + 0.010 * math.log(5), abs=0.001)
+    assert "value2" not in result and "tdq_min" not in result
+    assert all(0.0 <= share <= 1.0 for _, share in result["curve"])
+
+
+def test_latch_hold_disturbance_just_inside_and_past_the_bound():
+    assert search.passes("latch_hold", Outcome(True, None, 0.0999), 0.2)
+    assert not search.passes("latch_hold", Outcome(True, None, 0.1001), 0.2)
+    assert not search.passes("latch_hold", Outcome(False, None, 0.01), 0.2)
+
+
+def test_latch_hold_runs_its_own_far_end():
+    """The far runs give no disturbance, so the coarse sweep runs t_far again as hold."""
+    point = PointSearch("synthetic latch", 0.1, 0.1, mode="latch_hold")
+    run_latch(latch_hold(0.003), "latch_hold", 0.200, search_object=point)
+    assert all(outcome.disturbance is not None for outcome in point.runs.values())
+    assert point.t_far in point.runs
+
+
+def test_latch_halving_limit(monkeypatch):
+    point = PointSearch("synthetic latch", 0.1, 0.1, mode="latch_setup")
+    run_latch(latch_setup(0.020), "latch_setup", 0.160, search_object=point)
+    needed = point.halvings
+    monkeypatch.setattr(search, "HALVINGS", needed)
+    run_latch(latch_setup(0.020), "latch_setup", 0.160)
+    monkeypatch.setattr(search, "HALVINGS", needed - 1)
+    with pytest.raises(SearchError, match="halvings"):
+        run_latch(latch_setup(0.020), "latch_setup", 0.160)
+
+
+def test_latch_far_point_just_inside_and_past_tolerance():
+    def drifting(change):
+        def model(x):
+            return Outcome(True, 0.160 * (1.0 + change * (x - 1.0)))
+        return model
+
+    point = PointSearch("synthetic latch", 0.1, 0.1, mode="latch_setup")
+    xs = point.plan()
+    point.feed({x: drifting(0.0009)(x) for x in xs})
+    assert point.t_far == 2.0
+    point = PointSearch("synthetic latch", 0.1, 0.1, mode="latch_setup")
+    with pytest.raises(SearchError, match="t_cq still moves"):
+        while True:
+            xs = point.plan()
+            point.feed({x: drifting(0.0011 * 16)(x) for x in xs})
+
+
+def test_latch_that_does_not_follow_d_names_the_point():
+    point = PointSearch("kerf__dlxtg_1 setup_falling D at tt", 0.1, 0.1, mode="latch_setup")
+    with pytest.raises(SearchError, match="kerf__dlxtg_1 setup_falling D at tt: does not latch"):
+        run(lambda x: Outcome(False), search_object=point)
+
+
+def test_unknown_search_mode():
+    with pytest.raises(SearchError, match="search mode 'latch'"):
+        PointSearch("synthetic", 0.1, 0.1, mode="latch")
