@@ -75,26 +75,58 @@ def load(path=CELLS):
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CellError(f"{path}: {error}") from None
+    except UnicodeDecodeError as error:
+        raise CellError(f"{path}: not text: {error.reason}") from None
     cells = {}
     for name, entry in data.items():
-        if not isinstance(entry, dict):
-            raise CellError(f"{path}: {name} is not a cell table")
-        unknown = sorted(set(entry) - CELL_KEYS)
-        if unknown:
-            raise CellError(f"{path}: cell {name} has unknown key {unknown[0]!r}")
-        try:
-            cell = Cell(name=name, netlist=ROOT / entry["netlist"], area=float(entry["area"]),
-                        inputs=list(entry["inputs"]), outputs=list(entry["outputs"]),
-                        function=dict(entry["function"]), arcs=list(entry["arcs"]),
-                        ff=dict(entry.get("ff", {})), latch=dict(entry.get("latch", {})),
-                        clock=dict(entry.get("clock", {})), preset=dict(entry.get("preset", {})))
-        except KeyError as error:
-            raise CellError(f"{path}: cell {name} lacks {error}") from None
-        except (TypeError, ValueError) as error:
-            raise CellError(f"{path}: cell {name}: {error}") from None
+        cell = _cell(name, entry, path)
         _check(cell, path)
         cells[name] = cell
     return cells
+
+
+def _cell(name, entry, path):
+    """One cell's entry, each key of the type it must have."""
+    def fail(text):
+        raise CellError(f"{path}: cell {name} {text}")
+
+    if not isinstance(entry, dict):
+        fail("is not a table")
+    unknown = sorted(set(entry) - CELL_KEYS)
+    if unknown:
+        fail(f"has unknown key {unknown[0]!r}")
+    for key in ("netlist", "area", "inputs", "outputs", "function", "arcs"):
+        if key not in entry:
+            fail(f"lacks {key!r}")
+    if not isinstance(entry["netlist"], str):
+        fail("netlist is not a path")
+    if isinstance(entry["area"], bool) or not isinstance(entry["area"], (int, float)) \
+            or entry["area"] <= 0:
+        fail(f"area {entry['area']!r} is not a positive number")
+    for key in ("inputs", "outputs"):
+        value = entry[key]
+        if not isinstance(value, list) or not value or \
+                not all(isinstance(pin, str) and pin for pin in value):
+            fail(f"{key} is not a list of pin names")
+    if not isinstance(entry["arcs"], list) or not all(isinstance(arc, dict) for arc in entry["arcs"]):
+        fail("arcs is not a list of tables")
+    for key in ("function", "ff", "latch", "clock", "preset"):
+        value = entry.get(key, None)
+        if value is None:
+            continue
+        if not isinstance(value, dict) or not value:
+            fail(f"{key} group is not a table of keys")
+        if not all(isinstance(item, str) for item in value.values()):
+            fail(f"{key} group holds a value that is not a string")
+    for arc in entry["arcs"]:
+        side = arc.get("side", {})
+        if not isinstance(side, dict):
+            fail(f"arc {arc} has a side that is not a table")
+    return Cell(name=name, netlist=ROOT / entry["netlist"], area=float(entry["area"]),
+                inputs=list(entry["inputs"]), outputs=list(entry["outputs"]),
+                function=dict(entry["function"]), arcs=list(entry["arcs"]),
+                ff=dict(entry.get("ff", {})), latch=dict(entry.get("latch", {})),
+                clock=dict(entry.get("clock", {})), preset=dict(entry.get("preset", {})))
 
 
 def _check(cell, path):
@@ -104,6 +136,10 @@ def _check(cell, path):
         raise CellError(f"{path}: {name} {text}")
 
     pins = set(cell.inputs) | set(cell.outputs)
+    if len(pins) != len(cell.inputs) + len(cell.outputs):
+        fail("lists a pin twice, or as both input and output")
+    if set(cell.function) != set(cell.outputs):
+        fail(f"function names {sorted(cell.function)}, where the outputs are {cell.outputs}")
     for group, keys in GROUP_KEYS.items():
         value = getattr(cell, group)
         if value and set(value) != keys:
@@ -112,6 +148,13 @@ def _check(cell, path):
         fail("has both an ff and a latch group")
     if cell.sequential and not cell.clock:
         fail("is a flop or latch without a clock group")
+    if cell.clock and not cell.sequential:
+        fail("has a clock group but no ff or latch group")
+    if cell.ff:
+        if cell.ff["clocked_on"].lstrip("!") not in cell.inputs:
+            fail(f"ff clocked_on {cell.ff['clocked_on']!r} is not an input")
+        if cell.ff["next_state"] not in cell.inputs:
+            fail(f"ff next_state {cell.ff['next_state']!r} is not an input")
     if cell.clock:
         if cell.clock["pin"] not in cell.inputs or cell.clock["edge"] not in EDGES:
             fail(f"clock group {cell.clock} names no input and edge")
@@ -135,16 +178,22 @@ def _check(cell, path):
         for key in ("from", "to", "pin", "clock"):
             if key in arc and arc[key] not in pins:
                 fail(f"arc names pin {arc[key]!r} that the cell lacks")
+        for key, side in (("from", cell.inputs), ("pin", cell.inputs), ("clock", cell.inputs),
+                          ("to", cell.outputs)):
+            if key in arc and arc[key] not in side:
+                fail(f"{kind} arc {key} {arc[key]!r} is not an "
+                     f"{'output' if key == 'to' else 'input'}")
         if kind == "combinational":
             if arc["sense"] not in SENSES:
                 fail(f"arc {arc['from']} to {arc['to']} has sense {arc['sense']!r}")
             for pin, level in arc.get("side", {}).items():
-                if pin not in cell.inputs or pin == arc["from"] or level not in (0, 1):
+                if pin not in cell.inputs or pin == arc["from"] or isinstance(level, bool) \
+                        or level not in (0, 1):
                     fail(f"arc {arc['from']} to {arc['to']} holds side input {pin!r} at {level!r}")
         if kind == "edge" and cell.edge_of(arc) not in EDGES:
             fail(f"edge arc {arc['from']} to {arc['to']} has no edge")
         if kind in ("edge", "setup", "hold") and not cell.sequential:
-            fail(f"is combinational but has a {kind} arc")
+            fail(f"is combinational but has {kind} arcs")
         if kind in ("setup", "hold") and arc["clock"] != cell.clock["pin"]:
             fail(f"{kind} arc is related to {arc['clock']}, not the clock pin")
     _check_storage_arcs(cell, fail)
@@ -165,6 +214,11 @@ def _check_storage_arcs(cell, fail):
         data_in = cell.latch["data_in"]
         if not any(arc["from"] == data_in for arc in through):
             fail(f"is a latch but has no combinational arc from {data_in}: flop arcs on a latch")
+        enable = cell.latch["enable"]
+        opened = 1 if closing == "fall" else 0
+        for arc in through:
+            if arc.get("side", {}).get(enable, opened) != opened:
+                fail(f"holds {enable} closed on its {arc['from']} to {arc['to']} arc")
         if any(cell.edge_of(arc) == closing for arc in edges):
             fail(f"is a latch but has an edge arc on its closing {closing} edge: flop arcs on a "
                  "latch")

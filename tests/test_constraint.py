@@ -256,3 +256,13 @@ def test_points_of_the_latch():
                                             [[0.01, 0.5], [0.01, 0.5]])
     assert {p.mode for p in points} == {"latch"}
     assert {p.clock for p in points} == {"GATE"} and {p.edge for p in points} == {"fall"}
+
+
+def test_latch_setup_run_reaches_a_late_data_edge():
+    """Data after the closing edge: the run must still hold the data edge."""
+    late = latch_point("setup", "rise_constraint", clock=0.01, data=1.0)
+    line = constraint.timeline(late, -1.18, 0.6, THRESHOLDS, VDD)
+    assert line.stop >= line.data[-1][0] + constraint.SETTLE - 1e-9
+    flop = constraint.timeline(point("setup", "rise_constraint", clock=0.01, data=1.0), -1.18,
+                               0.6, THRESHOLDS, VDD)
+    assert flop.stop == pytest.approx(flop.edge + 0.6)

@@ -113,6 +113,9 @@ def timeline(point, x, window, thresholds, vdd):
         edge = max(START + clock_lead, START + data_full / 2 + x)
         data = [(0.0, old * vdd)] + ramp_points(edge - x, data_full, bool(point.value), vdd, level)
         stop = edge + window
+        if point.mode == "latch":
+            # a latch's t_dq needs the data edge, which can come after the closing edge
+            stop = max(stop, data[-1][0] + SETTLE)
     else:
         edge = max(START + clock_lead, START + data_full / 2 - x)
         data = [(0.0, point.value * vdd)] + ramp_points(edge + x, data_full, bool(old), vdd, level)
