@@ -252,3 +252,67 @@ def test_picoseconds_scale_times_but_not_capacitance():
     capacitance = re.compile(r"^\s*(\w*capacitance) : (\S+);", re.M)
     assert capacitance.findall(picoseconds) == capacitance.findall(nanoseconds)
     assert len(capacitance.findall(nanoseconds)) == 7
+
+
+# ----------------------------------------------------------------------------
+# latch
+# ----------------------------------------------------------------------------
+def latch_figures(value, failing):
+    return {"tdq_far": 0.16, "t_far": 2.0, "failing": failing,
+            "passing_at_failure": failing + 0.001, "value": value, "gap": value - failing,
+            "curve": [], "runs": 25, "rounds": 11, "minimiser_runs": 0}
+
+
+def latch_results(rise=0.020, fall=0.100):
+    """kerf__dlxtg_1 results whose latching 1 and latching 0 differ."""
+    data = flop_results()
+    delay = data["arcs"][0]["tables"]
+
+    def grid(base):
+        return [[latch_figures(base + 0.1 * i + 0.01 * j, base + 0.1 * i + 0.01 * j - 0.02)
+                 for j in range(3)] for i in range(3)]
+
+    data["cell"] = "kerf__dlxtg_1"
+    data["arcs"] = [
+        {"kind": "combinational", "from": "D", "to": "Q", "sense": "positive_unate",
+         "side": {"GATE": 1}, "tables": delay},
+        {"kind": "edge", "from": "GATE", "to": "Q", "edge": "rise", "tables": delay},
+        {"kind": "setup", "pin": "D", "clock": "GATE", "edge": "fall", "mode": "latch",
+         "tables": {"rise_constraint": grid(rise), "fall_constraint": grid(fall)}},
+        {"kind": "hold", "pin": "D", "clock": "GATE", "edge": "fall", "mode": "latch",
+         "tables": {"rise_constraint": grid(-rise), "fall_constraint": grid(-fall)}},
+    ]
+    data["capacitance"] = {"D": {"rise": 0.0015, "fall": 0.0015},
+                           "GATE": {"rise": 0.0015, "fall": 0.0015}}
+    return data
+
+
+def test_latch_groups_in_the_kit_convention():
+    text = writer.text(library.cell_library(latch_results()))
+    assert 'latch ("IQ","IQ_N") {' in text
+    state = text[text.index("latch ("):]
+    assert 'data_in : "D";' in state[:200] and 'enable : "GATE";' in state[:200]
+    assert "ff (" not in text
+    output = text[text.index('pin ("Q")'):]
+    assert 'function : "IQ";' in output
+    through = output[output.index('related_pin : "D";'):]
+    assert through.index('timing_sense : "positive_unate";') < through.index("cell_rise")
+    assert 'timing_type : "combinational";' in through[:200]
+    opening = output[output.index('related_pin : "GATE";'):]
+    assert 'timing_sense : "non_unate";' in opening[:200]
+    assert 'timing_type : "rising_edge";' in opening[:200]
+    data_pin = text[text.index('pin ("D")'):text.index('pin ("GATE")')]
+    assert 'timing_type : "setup_falling";' in data_pin
+    assert 'timing_type : "hold_falling";' in data_pin
+    assert data_pin.count('related_pin : "GATE";') == 2
+    gate_pin = text[text.index('pin ("GATE")'):text.index('pin ("Q")')]
+    assert "clock : true;" in gate_pin
+
+
+@pytest.mark.parametrize("rise, fall", [(0.020, 0.100), (0.100, 0.020)])
+def test_latch_tables_keep_their_cases(rise, fall):
+    text = writer.text(library.cell_library(latch_results(rise, fall)))
+    assert table_values(text, "setup_falling", "rise_constraint")[0][0] == pytest.approx(rise)
+    assert table_values(text, "setup_falling", "fall_constraint")[0][0] == pytest.approx(fall)
+    assert table_values(text, "hold_falling", "rise_constraint")[0][0] == pytest.approx(-rise)
+    assert table_values(text, "hold_falling", "fall_constraint")[0][0] == pytest.approx(-fall)

@@ -361,3 +361,75 @@ def test_model_section_against_library_statement(bench):
                                     thresholds, corner.vdd).tcq
                  for (_, line, _), plot in zip(runs, plots)]
     assert np.max(np.abs(np.array(section) - np.array(statement))) * 1e3 <= 1e-6
+
+
+# ----------------------------------------------------------------------------
+# transients stopped at their stop time
+# ----------------------------------------------------------------------------
+STOPS = [spice.Run("d0", 19.944, {}, ("v(b)", "v(y)")), spice.Run("d1", 9.5, {}, ("v(b)", "v(y)"))]
+BATCH_END = ("Error: incomplete or empty netlist\n"
+             '       or no ".plot", ".print", or ".fourier" lines in batch mode;\n'
+             "no simulations run!\n")
+
+
+def stopped(time="1.9944e-08", step="2.5e-24"):
+    return ("doAnalyses: TRAN:  Timestep too small; "
+            f'time = {time}, timestep = {step}: trouble with node "v_b#branch"\n\n\n'
+            "tran simulation(s) aborted\n")
+
+
+def test_stop_at_the_stop_time_is_accepted():
+    assert spice.stops_at_end(stopped() + BATCH_END, STOPS) == (1, [])
+
+
+def test_stop_before_the_stop_time_is_an_error():
+    ended, remaining = spice.stops_at_end(stopped(time="1.5e-08") + BATCH_END, STOPS)
+    assert ended == 0
+    assert any("Timestep too small" in line for line in remaining)
+
+
+def test_stop_on_a_real_step_is_an_error():
+    ended, remaining = spice.stops_at_end(stopped(step="1e-15") + BATCH_END, STOPS)
+    assert ended == 0
+    assert any("timestep = 1e-15" in line for line in remaining)
+
+
+def test_other_errors_remain_beside_an_accepted_stop():
+    unknown = "Error: unknown subckt: xdut a b 0 0 vdd vdd y kerf__nand3_1"
+    ended, remaining = spice.stops_at_end(f"{unknown}\n" + stopped() + BATCH_END, STOPS)
+    assert ended == 1
+    assert remaining == [unknown]
+
+
+def test_second_abort_remains_beside_an_accepted_stop():
+    # the second transient's cause is a line the error pattern does not catch
+    other = "doAnalyses: TRAN:  iteration limit reached\n\ntran simulation(s) aborted\n"
+    ended, remaining = spice.stops_at_end(stopped() + other + BATCH_END, STOPS)
+    assert ended == 1
+    assert "tran simulation(s) aborted" in remaining
+
+
+def test_transient_stopped_at_its_stop_time():
+    """ngspice 45 ends nand2 B to Y at 1.5 ns and 0.1749 pF with a tiny step at 19.944 ns."""
+    cell = cells.get("kerf__nand2_1")
+    corner = kit.corner(CORNER)
+    thresholds = Thresholds.from_header(kit.read_header(kit.kit_liberty()))
+    arc = next(arc for arc in cell.arcs_of("combinational") if arc["from"] == "B")
+    sources, edges, stop = tables.combinational_stimulus(cell, arc, 1.5, 0.1749, thresholds,
+                                                         corner.vdd)
+    assert stop == pytest.approx(19.944)
+
+    stimulus = {characterise.source(pin): points for pin, points in sources.items()}
+    run = spice.Run("d0", stop, stimulus, ("v(b)", "v(y)"), step=tables.STEP,
+                    extra=["alter cload = 0.1749p"])
+    deck = characterise.fields(cell, corner, "Y", [cells.write_netlist(cell.name)],
+                               levels=arc["side"], load=0.1749)
+    session = spice.Session("arc.sp", deck, [run], "end stop")
+    plot = spice.simulate(session, cache=False)[0]
+    assert abs(plot["time"][-1] - stop * 1e-9) <= stop * 1e-9 * 1e-6
+    assert re.search(r"Timestep too small; time = 1\.9944e-0?8", session.log)
+
+    values = tables.measure_delays(plot["time"] * 1e9, plot["v(b)"], plot["v(y)"], edges,
+                                   [True, False], 1.5, thresholds, corner.vdd)
+    assert set(values) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert all(np.isfinite(value) and value > 0 for value in values.values())
