@@ -200,7 +200,7 @@ def delay_index(axes):
 
 # points added to the kit's 3 by 3 setup_falling index on both axes, where the
 # off-grid bound missed between its points
-ADDED_CONSTRAINT_INDEX = (0.1, 0.25, 0.375, 0.75, 1.0)
+ADDED_CONSTRAINT_INDEX = (0.05, 0.1, 0.25, 0.375, 0.75, 1.0)
 
 
 def constraint_index(axes):
