@@ -66,9 +66,13 @@ def _liberty_merge(args):
 
 def _report(args):
     from kerf import report
+    if not args.cell and not args.flops:
+        raise CellError("kerf report: name a cell or give --flops")
     for name in args.cell:
         path = report.write(name, plots=not args.no_plots)
         print(path.relative_to(ROOT))
+    if args.flops:
+        print(report.flops().relative_to(ROOT))
 
 
 def _bench(args):
@@ -134,7 +138,9 @@ def main(argv=None):
     command.set_defaults(run=_liberty_merge)
 
     command = commands.add_parser("report", help="reference-point report and plots")
-    command.add_argument("cell", nargs="+")
+    command.add_argument("cell", nargs="*", help="cells to report")
+    command.add_argument("--flops", action="store_true",
+                         help="also write reports/flops.rst, the two flops side by side")
     command.add_argument("--no-plots", action="store_true")
     command.set_defaults(run=_report)
 
