@@ -6,8 +6,11 @@ KERF    ?= $(PYTHON) -m kerf.cli
 CORNERS := tt_025C_1v80 ss_125C_1v60
 CELLS   := kerf__inv_1 kerf__nand2_1 kerf__nor2_1 kerf__dfntg_1 kerf__dfnnand_1 kerf__dlxtg_1
 
-# CI sample: one cell at one corner, every arc
-SAMPLE_CELL   := kerf__dfntg_1
+# flops and latches, with reports and benches
+STORAGE := kerf__dfntg_1 kerf__dfnnand_1 kerf__dlxtg_1
+
+# CI sample: fixed cells at one corner, every arc
+SAMPLE_CELLS  := kerf__dlxtg_1
 SAMPLE_CORNER := tt_025C_1v80
 SAMPLE        := build/sample
 
@@ -35,13 +38,13 @@ results/%.json: cells/cells.toml $(wildcard cells/*.spice) | setup
 
 library: $(RESULTS)
 	$(MAKE) liberty
-	$(KERF) report kerf__dfntg_1
+	$(MAKE) report
 	$(MAKE) offgrid
 
 # every off-grid midpoint of the constraint tables against direct searches
 offgrid: netlists
-	$(foreach corner,$(CORNERS),$(KERF) verify offgrid kerf__dfntg_1 --corner $(corner) --every \
-	  --output reports/offgrid_kerf__dfntg_1_$(corner).txt &&) true
+	$(foreach corner,$(CORNERS),$(foreach cell,$(STORAGE),$(KERF) verify offgrid $(cell) \
+	  --corner $(corner) --every --output reports/offgrid_$(cell)_$(corner).txt &&)) true
 
 netlists: | setup
 	$(KERF) netlist $(CELLS)
@@ -54,11 +57,14 @@ liberty: netlists
 
 sample: netlists
 	rm -rf $(SAMPLE)
-	$(KERF) characterise $(SAMPLE_CELL) --corner $(SAMPLE_CORNER) --results $(SAMPLE)/results
-	$(KERF) liberty write $(SAMPLE_CELL) --corner $(SAMPLE_CORNER) --results $(SAMPLE)/results --lib $(SAMPLE)/lib
+	$(foreach cell,$(SAMPLE_CELLS),$(KERF) characterise $(cell) --corner $(SAMPLE_CORNER) \
+	  --results $(SAMPLE)/results &&) true
+	$(KERF) liberty write $(SAMPLE_CELLS) --corner $(SAMPLE_CORNER) --results $(SAMPLE)/results \
+	  --lib $(SAMPLE)/lib
 
 report: | setup
-	$(KERF) report kerf__dfntg_1
+	$(KERF) report $(STORAGE)
+	$(KERF) report --flops
 
 # kerf's search beside a plain bisection, at tt
 bench: netlists

@@ -29,8 +29,11 @@ The table gives the eleven findings of the first review.
        not exist and every latch point of kerf__dlxtg_1 would end in an error.
      - A latch mode on the D-to-Q path: setup at 1.10 × t_dq,min, hold by a 10%
        disturbance of the held Q, GATE to Q on the opening edge.
-     - Not built yet; comes with kerf__dlxtg_1 (build step 4), whose missing Liberty
-       stands on signoff/pending.
+     - kerf/measure/search.py (modes latch_setup and latch_hold) and
+       kerf/measure/constraint.py. tests/test_search.py runs both modes on synthetic
+       t_dq and disturbance curves; tests/test_latch.py sets t_dq,min beside ngspice's
+       .meas and the hold value beside a 1 ps sweep of the disturbance; the offgrid
+       and definition benches of kerf__dlxtg_1 run in signoff at both corners.
    * - 2
      - high
      - Multi-instance decks cost 69 to 120 s a point, so the CI sample would run past
@@ -196,11 +199,12 @@ a constraint point and what became of each.
      - medium
      - A latch hold run starts from Q at the held value, so a check that wants the
        opposite value would stop every latch hold run.
-     - Each mode checks the state of its own definition. The flop check is built; the
-       latch's comes with the latch mode.
+     - Each mode checks the state of its own definition: a flop's Q where the clock
+       ramp starts, a latch setup run's Q at the old value where the data ramp starts,
+       and a latch hold run's Q at the held value where its first ramp starts.
      - tests/test_constraint.py and tests/test_session.py: a flop run whose Q is not at
-       the opposite value is an error. The latch case comes with kerf__dlxtg_1, whose
-       row stands on signoff/pending.
+       the opposite value is an error; a latch setup run whose Q is not at the old
+       value and a latch hold run whose Q is not at the held value are errors.
    * - 14
      - medium
      - The 10 CPU-s target left out the least-t_dq runs, which add 10 to 16
@@ -220,9 +224,10 @@ a constraint point and what became of each.
      - medium
      - kerf__nor2_1 was missing from the locked cell list, which the project cannot
        extend.
-     - The lock names kerf__nor2_1; signoff/kerf.limits.toml is copied from it and the
-       cell stands on signoff/pending as not built yet.
-     - signoff lock and liberty.
+     - The lock names kerf__nor2_1; signoff/kerf.limits.toml is copied from it, and the
+       cell is built with kerf__nand2_1 in build step 4.
+     - signoff lock, liberty, logic and arcs; tests/test_mapping.py maps a counter onto
+       the merged tt library with Yosys's ABC.
    * - 17
      - low
      - max_capacitance at the last load index gives output transitions beyond the

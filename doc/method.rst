@@ -93,6 +93,43 @@ within 1 ps of the passing end of the bisected failing bracket, or of the top of
 span, is an error, as is a count limit that is reached. Setup is interpolated between
 the two runs of the final pushout bracket.
 
+A transparent latch (kerf__dlxtg_1) moves Q while GATE is high, so its closing edge
+moves nothing and t_cq does not exist. Its points run the same phases on the D-to-Q
+path instead, with the figures below. GATE's falling edge takes the place of the
+active clock edge, and the Liberty tables keep the flop's mapping of cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Latch definition
+   * - t_dq,min
+     - t_dq, from D's 50% point to Q's, with D changed t_far before the closing edge
+   * - setup
+     - the t_dc nearest the failure at which t_dq is 1.10 × t_dq,min
+   * - failing t_dc
+     - the largest t_dc at which Q does not take the new value and keep it 4 × t_dq,min
+       after the closing edge
+   * - hold
+     - the t_cd at which a data change after the closing edge moves the held Q by 10%
+       of the swing, interpolated in the final bracket
+   * - failing t_cd
+     - the largest t_cd at which Q does not end within 10% of the held value, or
+       crosses 50% on the way
+   * - least t_dq
+     - the least t_dq of the search's runs and its t_dc
+
+Setup runs start with Q at the old value and check it where the data ramp starts.
+Hold runs start with Q at the held value, the storage nodes preset to it, and check it
+where the earlier of the two ramps starts. The far runs of a hold point are the setup
+runs that store the same value, which give t_dq,min for the window and the coarse
+span. No minimiser runs, because t_dq is flat across the open phase. In the results
+that ``kerf characterise kerf__dlxtg_1 --corner tt_025C_1v80`` wrote at commit 76a2fe2,
+latching 1 at the reference point, t_dq is 163.34 ps at every run from 650 ps down to
+244 ps before the closing edge and 163.58 ps at 109 ps, then rises to 180.8 ps at
+20.7 ps and 391 ps at 1.7 ps, just above the failing t_dc of 1.2 ps.
+
 5 Cost
 ------
 Each deck includes the corner's section of libs.tech/combined/sky130.lib.spice as its
@@ -332,8 +369,56 @@ commit a19af50) tt kept its worst ratio of 0.98 and ss missed at one point:
 hold_falling fall_constraint at a 0.875 ns clock and 0.375 ns data, 2.96 ps off where
 2.75 ps is allowed (table −52.05 ps, direct −55.00 ps). The data interval from 0.25 to
 0.5 ns bent by 1.5 to 3 ps at every clock transition there, so 0.375 ns was added on
-both axes. The constraint index is 0.01, 0.1, 0.25, 0.375, 0.5, 0.75, 1.0 and 1.5 ns
-on both axes (8 by 8).
+both axes. On the 8 by 8 index, kerf__dfntg_1 gave a worst ratio of 0.98 at tt and
+0.65 at ss over 196 midpoints a corner (``make library`` at commit b860f21).
+
+kerf__dfnnand_1, the gate-level flop, missed on the 8 by 8 index in its lowest
+interval. ``kerf verify offgrid kerf__dfnnand_1 --every`` at tt, with the code of
+commit 76a2fe2 on the results of commit fc6e899, found the four misses below, all at a
+0.055 ns clock and data, and no other midpoint past a ratio of 0.79. Its setup falls
+from 65.4 to 58.2 ps between the 0.01 and 0.1 ns clock transitions (latching 1, 0.01 ns
+data) and rises again at 0.25 ns, so the surface is curved inside the lowest interval.
+The offgrid bench of the same commit missed at ss at the same point (setup_falling
+rise_constraint, table 111.07 ps, direct 104.36 ps, 6.71 ps where 5.22 ps is allowed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 12 12 14
+
+   * - Table (tt)
+     - Table
+     - Direct
+     - Error
+     - Allowed
+     - Ratio
+   * - setup_falling rise_constraint
+     - 72.66
+     - 67.31
+     - 5.35
+     - 3.37
+     - 1.59
+   * - hold_falling rise_constraint
+     - −65.80
+     - −62.04
+     - 3.76
+     - 3.10
+     - 1.21
+   * - setup_falling fall_constraint
+     - 120.25
+     - 113.64
+     - 6.61
+     - 5.68
+     - 1.16
+   * - hold_falling fall_constraint
+     - −113.13
+     - −107.68
+     - 5.45
+     - 5.38
+     - 1.01
+
+0.05 ns was added on both axes for every cell. The constraint index is 0.01, 0.05,
+0.1, 0.25, 0.375, 0.5, 0.75, 1.0 and 1.5 ns on both axes (9 by 9), and the off-grid
+survey of each flop and latch on it is in reports/offgrid_CELL_CORNER.txt.
 
 8 Verification benches
 ----------------------

@@ -36,11 +36,11 @@ library ("kerf_sky130__ss_125C_1v60") {
         index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
         index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
     }
-    lu_table_template ("kerf_constraint_8_8") {
+    lu_table_template ("kerf_constraint_9_9") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-        index_2("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
     }
     cell ("kerf__dfntg_1") {
         area : 20.0192000000;
@@ -74,66 +74,70 @@ library ("kerf_sky130__ss_125C_1v60") {
             rise_capacitance : 0.0015179216;
         }
         pin ("D") {
-            capacitance : 0.0015178039;
+            capacitance : 0.0015175990;
             direction : input;
-            fall_capacitance : 0.0015176362;
+            fall_capacitance : 0.0015174365;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015179715;
+            rise_capacitance : 0.0015177615;
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
-                rise_constraint ("kerf_constraint_8_8") {
-                    index_1("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0508083117, 0.0855554456, 0.1357048440, 0.1696725250, 0.1986658260, 0.2471838490, 0.2873919920, 0.3521984600", \
-                        "0.0048039114, 0.0394578989, 0.0903710682, 0.1248819370, 0.1542676930, 0.2033587560, 0.2439225580, 0.3092324790", \
-                        "-0.0633403273, -0.0290923943, 0.0199774093, 0.0540513831, 0.0834863122, 0.1329777880, 0.1739201110, 0.2398210140", \
-                        "-0.1104391320, -0.0758860262, -0.0272438278, 0.0064383548, 0.0355727830, 0.0849430268, 0.1260235200, 0.1923133310", \
-                        "-0.1509122850, -0.1162754480, -0.0676715815, -0.0341691678, -0.0051806786, 0.0438803184, 0.0848368525, 0.1512419780", \
-                        "-0.2194306420, -0.1848385040, -0.1365949150, -0.1032807900, -0.0744073151, -0.0256796669, 0.0149420281, 0.0809933133", \
-                        "-0.2763652380, -0.2419824320, -0.1944785710, -0.1616856440, -0.1330511740, -0.0845112532, -0.0440750490, 0.0216210815", \
-                        "-0.3673608500, -0.3336853740, -0.2883572980, -0.2570336620, -0.2293742120, -0.1817730970, -0.1417542120, -0.0765158693");
+                rise_constraint ("kerf_constraint_9_9") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0508083117, 0.0664197848, 0.0855554456, 0.1357048440, 0.1696725250, 0.1986658260, 0.2471838490, 0.2873919920, 0.3521984600", \
+                        "0.0293910764, 0.0451189733, 0.0646956005, 0.1157056950, 0.1500570310, 0.1793230920, 0.2281920320, 0.2685856870, 0.3336197990", \
+                        "0.0048039114, 0.0201262942, 0.0394578989, 0.0903710682, 0.1248819370, 0.1542676930, 0.2033587560, 0.2439225580, 0.3092324790", \
+                        "-0.0633403273, -0.0477123656, -0.0290923943, 0.0199774093, 0.0540513831, 0.0834863122, 0.1329777880, 0.1739201110, 0.2398210140", \
+                        "-0.1104391320, -0.0945689554, -0.0758860262, -0.0272438278, 0.0064383548, 0.0355727830, 0.0849430268, 0.1260235200, 0.1923133310", \
+                        "-0.1509122850, -0.1349354300, -0.1162754480, -0.0676715815, -0.0341691678, -0.0051806786, 0.0438803184, 0.0848368525, 0.1512419780", \
+                        "-0.2194306420, -0.2033529580, -0.1848385040, -0.1365949150, -0.1032807900, -0.0744073151, -0.0256796669, 0.0149420281, 0.0809933133", \
+                        "-0.2763652380, -0.2603317080, -0.2419824320, -0.1944785710, -0.1616856440, -0.1330511740, -0.0845112532, -0.0440750490, 0.0216210815", \
+                        "-0.3673608500, -0.3515913500, -0.3336853740, -0.2883572980, -0.2570336620, -0.2293742120, -0.1817730970, -0.1417542120, -0.0765158693");
                 }
-                fall_constraint ("kerf_constraint_8_8") {
-                    index_1("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1159195410, 0.1567096420, 0.2192251690, 0.2627192000, 0.2996213360, 0.3627149110, 0.4165667920, 0.5078971060", \
-                        "0.0783172744, 0.1191833000, 0.1811999220, 0.2237575600, 0.2600276960, 0.3220918800, 0.3752191370, 0.4654683190", \
-                        "0.0407131673, 0.0809970771, 0.1416774620, 0.1832036400, 0.2185038760, 0.2787607030, 0.3302198400, 0.4173390740", \
-                        "0.0155087099, 0.0558636251, 0.1163775290, 0.1576061590, 0.1925681740, 0.2521023250, 0.3028874970, 0.3887131610", \
-                        "-0.0066456906, 0.0338403976, 0.0944519551, 0.1355847180, 0.1703779650, 0.2294164810, 0.2797646110, 0.3647285870", \
-                        "-0.0448740659, -0.0043268863, 0.0565131117, 0.0976558376, 0.1323181130, 0.1907825890, 0.2405321740, 0.3243674700", \
-                        "-0.0776928427, -0.0371741768, 0.0237700412, 0.0649994675, 0.0996346715, 0.1577766570, 0.2071383170, 0.2902477530", \
-                        "-0.1329474960, -0.0925260041, -0.0315852108, 0.0097900251, 0.0444636474, 0.1022879190, 0.1512235390, 0.2334036930");
+                fall_constraint ("kerf_constraint_9_9") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.1159195410, 0.1339648160, 0.1567096420, 0.2192251690, 0.2627192000, 0.2996213360, 0.3627149110, 0.4165667920, 0.5078971060", \
+                        "0.0964648256, 0.1145297830, 0.1373094480, 0.1998821690, 0.2431404940, 0.2799689460, 0.3429335690, 0.3967284710, 0.4879477810", \
+                        "0.0783172744, 0.0963852912, 0.1191833000, 0.1811999220, 0.2237575600, 0.2600276960, 0.3220918800, 0.3752191370, 0.4654683190", \
+                        "0.0407131673, 0.0586638857, 0.0809970771, 0.1416774620, 0.1832036400, 0.2185038760, 0.2787607030, 0.3302198400, 0.4173390740", \
+                        "0.0155087099, 0.0335122139, 0.0558636251, 0.1163775290, 0.1576061590, 0.1925681740, 0.2521023250, 0.3028874970, 0.3887131610", \
+                        "-0.0066456906, 0.0114021444, 0.0338403976, 0.0944519551, 0.1355847180, 0.1703779650, 0.2294164810, 0.2797646110, 0.3647285870", \
+                        "-0.0448740659, -0.0268386270, -0.0043268863, 0.0565131117, 0.0976558376, 0.1323181130, 0.1907825890, 0.2405321740, 0.3243674700", \
+                        "-0.0776928427, -0.0596852208, -0.0371741768, 0.0237700412, 0.0649994675, 0.0996346715, 0.1577766570, 0.2071383170, 0.2902477530", \
+                        "-0.1329474960, -0.1149887160, -0.0925260041, -0.0315852108, 0.0097900251, 0.0444636474, 0.1022879190, 0.1512235390, 0.2334036930");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
-                rise_constraint ("kerf_constraint_8_8") {
-                    index_1("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0330974806, -0.0007245312, -0.0405469342, -0.0658719242, -0.0869125210, -0.1206066850, -0.1469678440, -0.1863308710", \
-                        "0.0731661533, 0.0387218664, -0.0008592126, -0.0259159282, -0.0469228920, -0.0810947066, -0.1081372770, -0.1490404210", \
-                        "0.1376749800, 0.1027759710, 0.0624083900, 0.0368731575, 0.0154519515, -0.0195534341, -0.0477015941, -0.0912232008", \
-                        "0.1801955020, 0.1455757380, 0.1051407700, 0.0793572643, 0.0576016134, 0.0219202183, -0.0069171779, -0.0520168211", \
-                        "0.2162592150, 0.1820151620, 0.1416895010, 0.1158691860, 0.0939076410, 0.0577167277, 0.0283738038, -0.0177872599", \
-                        "0.2765705680, 0.2429547310, 0.2030442950, 0.1773717830, 0.1552922050, 0.1184821390, 0.0884108266, 0.0407560514", \
-                        "0.3269714490, 0.2938345440, 0.2543721700, 0.2288907960, 0.2069195830, 0.1698497440, 0.1393020720, 0.0906677300", \
-                        "0.4103255400, 0.3778549510, 0.3391588750, 0.3140718790, 0.2923998380, 0.2554062180, 0.2244720370, 0.1746133530");
+                rise_constraint ("kerf_constraint_9_9") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0330974806, 0.0166862723, -0.0007245312, -0.0405469342, -0.0658719242, -0.0869125210, -0.1206066850, -0.1469678440, -0.1863308710", \
+                        "0.0504028772, 0.0338119598, 0.0163261163, -0.0230542357, -0.0481388995, -0.0691641173, -0.1030779710, -0.1297480940, -0.1697466210", \
+                        "0.0731661533, 0.0566018986, 0.0387218664, -0.0008592126, -0.0259159282, -0.0469228920, -0.0810947066, -0.1081372770, -0.1490404210", \
+                        "0.1376749800, 0.1210172880, 0.1027759710, 0.0624083900, 0.0368731575, 0.0154519515, -0.0195534341, -0.0477015941, -0.0912232008", \
+                        "0.1801955020, 0.1637064590, 0.1455757380, 0.1051407700, 0.0793572643, 0.0576016134, 0.0219202183, -0.0069171779, -0.0520168211", \
+                        "0.2162592150, 0.1999636100, 0.1820151620, 0.1416895010, 0.1158691860, 0.0939076410, 0.0577167277, 0.0283738038, -0.0177872599", \
+                        "0.2765705680, 0.2606129060, 0.2429547310, 0.2030442950, 0.1773717830, 0.1552922050, 0.1184821390, 0.0884108266, 0.0407560514", \
+                        "0.3269714490, 0.3112421540, 0.2938345440, 0.2543721700, 0.2288907960, 0.2069195830, 0.1698497440, 0.1393020720, 0.0906677300", \
+                        "0.4103255400, 0.3949112600, 0.3778549510, 0.3391588750, 0.3140718790, 0.2923998380, 0.2554062180, 0.2244720370, 0.1746133530");
                 }
-                fall_constraint ("kerf_constraint_8_8") {
-                    index_1("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0642444531, -0.1050953280, -0.1661040280, -0.2056004170, -0.2395914850, -0.2972757020, -0.3459845840, -0.4270480390", \
-                        "-0.0379531380, -0.0781999571, -0.1381639820, -0.1771788840, -0.2107580050, -0.2677392370, -0.3159783520, -0.3965361540", \
-                        "-0.0032680591, -0.0435996427, -0.1032885140, -0.1421638280, -0.1753908580, -0.2318882990, -0.2797920000, -0.3599354180", \
-                        "0.0190825884, -0.0214218353, -0.0813115701, -0.1203794330, -0.1535121750, -0.2098211680, -0.2575814260, -0.3376269770", \
-                        "0.0383963111, -0.0020999926, -0.0622143409, -0.1015391880, -0.1346195510, -0.1907996300, -0.2384419530, -0.3183857000", \
-                        "0.0712857591, 0.0308092838, -0.0295175906, -0.0692970939, -0.1024388710, -0.1585507420, -0.2060530370, -0.2858081370", \
-                        "0.0994581286, 0.0590460868, -0.0014242639, -0.0415547022, -0.0748146506, -0.1309307590, -0.1784153510, -0.2580059380", \
-                        "0.1473913090, 0.1070454210, 0.0465780502, 0.0059956521, -0.0276175793, -0.0837936264, -0.1312765750, -0.2107298630");
+                fall_constraint ("kerf_constraint_9_9") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0642444531, -0.0822948870, -0.1050953280, -0.1661040280, -0.2056004170, -0.2395914850, -0.2972757020, -0.3459845840, -0.4270480390", \
+                        "-0.0517667963, -0.0697913126, -0.0924893727, -0.1529231380, -0.1921640050, -0.2259178740, -0.2832403750, -0.3316749220, -0.4125561960", \
+                        "-0.0379531380, -0.0558658550, -0.0781999571, -0.1381639820, -0.1771788840, -0.2107580050, -0.2677392370, -0.3159783520, -0.3965361540", \
+                        "-0.0032680591, -0.0212964062, -0.0435996427, -0.1032885140, -0.1421638280, -0.1753908580, -0.2318882990, -0.2797920000, -0.3599354180", \
+                        "0.0190825884, 0.0009956139, -0.0214218353, -0.0813115701, -0.1203794330, -0.1535121750, -0.2098211680, -0.2575814260, -0.3376269770", \
+                        "0.0383963111, 0.0203683593, -0.0020999926, -0.0622143409, -0.1015391880, -0.1346195510, -0.1907996300, -0.2384419530, -0.3183857000", \
+                        "0.0712857591, 0.0533230701, 0.0308092838, -0.0295175906, -0.0692970939, -0.1024388710, -0.1585507420, -0.2060530370, -0.2858081370", \
+                        "0.0994581286, 0.0815010538, 0.0590460868, -0.0014242639, -0.0415547022, -0.0748146506, -0.1309307590, -0.1784153510, -0.2580059380", \
+                        "0.1473913090, 0.1294232990, 0.1070454210, 0.0465780502, 0.0059956521, -0.0276175793, -0.0837936264, -0.1312765750, -0.2107298630");
                 }
             }
         }

@@ -36,11 +36,11 @@ library ("kerf_sky130__tt_025C_1v80") {
         index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
         index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
     }
-    lu_table_template ("kerf_constraint_8_8") {
+    lu_table_template ("kerf_constraint_9_9") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-        index_2("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
     }
     cell ("kerf__dfntg_1") {
         area : 20.0192000000;
@@ -74,66 +74,70 @@ library ("kerf_sky130__tt_025C_1v80") {
             rise_capacitance : 0.0015415992;
         }
         pin ("D") {
-            capacitance : 0.0015414657;
+            capacitance : 0.0015415262;
             direction : input;
-            fall_capacitance : 0.0015414026;
+            fall_capacitance : 0.0015414142;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015415288;
+            rise_capacitance : 0.0015416382;
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
-                rise_constraint ("kerf_constraint_8_8") {
-                    index_1("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0220146905, 0.0503881841, 0.0813485174, 0.0981796384, 0.1106614630, 0.1278319350, 0.1384192890, 0.1479012790", \
-                        "-0.0204167664, 0.0068761922, 0.0380131481, 0.0551834585, 0.0679287903, 0.0855367540, 0.0964677887, 0.1064236190", \
-                        "-0.0815780173, -0.0544338083, -0.0242815778, -0.0072306884, 0.0057314079, 0.0238184922, 0.0351711148, 0.0458128899", \
-                        "-0.1219930620, -0.0948574406, -0.0647821550, -0.0479716349, -0.0352370374, -0.0172705742, -0.0058196594, 0.0051631135", \
-                        "-0.1569596650, -0.1300513790, -0.1001553790, -0.0833837014, -0.0707731631, -0.0530865997, -0.0417383956, -0.0307400757", \
-                        "-0.2158406290, -0.1899620340, -0.1612674210, -0.1447020220, -0.1322118560, -0.1148678760, -0.1038434680, -0.0931055920", \
-                        "-0.2650017110, -0.2403306010, -0.2133979040, -0.1974434610, -0.1852220490, -0.1680753380, -0.1572076780, -0.1466742860", \
-                        "-0.3476092260, -0.3245404620, -0.3005690780, -0.2861085410, -0.2747214680, -0.2583417990, -0.2478189370, -0.2375091790");
+                rise_constraint ("kerf_constraint_9_9") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0220146905, 0.0356288108, 0.0503881841, 0.0813485174, 0.0981796384, 0.1106614630, 0.1278319350, 0.1384192890, 0.1479012790", \
+                        "0.0027115837, 0.0162548963, 0.0311232436, 0.0624033835, 0.0794291931, 0.0920931134, 0.1095231340, 0.1203207740, 0.1299599020", \
+                        "-0.0204167664, -0.0074095144, 0.0068761922, 0.0380131481, 0.0551834585, 0.0679287903, 0.0855367540, 0.0964677887, 0.1064236190", \
+                        "-0.0815780173, -0.0682766344, -0.0544338083, -0.0242815778, -0.0072306884, 0.0057314079, 0.0238184922, 0.0351711148, 0.0458128899", \
+                        "-0.1219930620, -0.1087066130, -0.0948574406, -0.0647821550, -0.0479716349, -0.0352370374, -0.0172705742, -0.0058196594, 0.0051631135", \
+                        "-0.1569596650, -0.1437691330, -0.1300513790, -0.1001553790, -0.0833837014, -0.0707731631, -0.0530865997, -0.0417383956, -0.0307400757", \
+                        "-0.2158406290, -0.2030199490, -0.1899620340, -0.1612674210, -0.1447020220, -0.1322118560, -0.1148678760, -0.1038434680, -0.0931055920", \
+                        "-0.2650017110, -0.2526222460, -0.2403306010, -0.2133979040, -0.1974434610, -0.1852220490, -0.1680753380, -0.1572076780, -0.1466742860", \
+                        "-0.3476092260, -0.3357674180, -0.3245404620, -0.3005690780, -0.2861085410, -0.2747214680, -0.2583417990, -0.2478189370, -0.2375091790");
                 }
-                fall_constraint ("kerf_constraint_8_8") {
-                    index_1("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0626342569, 0.1025369940, 0.1590615990, 0.1961891990, 0.2287780820, 0.2857112180, 0.3356467850, 0.4235769090", \
-                        "0.0309943592, 0.0705215766, 0.1257844640, 0.1620322810, 0.1938556940, 0.2494388580, 0.2983504200, 0.3847692810", \
-                        "-0.0084703714, 0.0307501971, 0.0852523239, 0.1206800220, 0.1517646430, 0.2060502040, 0.2537841050, 0.3380903390", \
-                        "-0.0360572359, 0.0033041882, 0.0576930608, 0.0927425794, 0.1234731700, 0.1771012400, 0.2242650300, 0.3075416770", \
-                        "-0.0607165944, -0.0213203563, 0.0330209421, 0.0678333262, 0.0982934434, 0.1514209720, 0.1981287080, 0.2806077420", \
-                        "-0.1042120810, -0.0648861974, -0.0106384019, 0.0239081639, 0.0539964191, 0.1064147970, 0.1524304870, 0.2336303640", \
-                        "-0.1424884760, -0.1032086230, -0.0490222739, -0.0146360771, 0.0153016564, 0.0672479485, 0.1128241990, 0.1931300910", \
-                        "-0.2100680030, -0.1708628780, -0.1167762290, -0.0824830061, -0.0527884033, -0.0012608448, 0.0438314290, 0.1232452460");
+                fall_constraint ("kerf_constraint_9_9") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0626342569, 0.0802641906, 0.1025369940, 0.1590615990, 0.1961891990, 0.2287780820, 0.2857112180, 0.3356467850, 0.4235769090", \
+                        "0.0471487788, 0.0647794279, 0.0870756251, 0.1429860390, 0.1797288370, 0.2119870900, 0.2683312610, 0.3178614480, 0.4051838380", \
+                        "0.0309943592, 0.0485124447, 0.0705215766, 0.1257844640, 0.1620322810, 0.1938556940, 0.2494388580, 0.2983504200, 0.3847692810", \
+                        "-0.0084703714, 0.0090184833, 0.0307501971, 0.0852523239, 0.1206800220, 0.1517646430, 0.2060502040, 0.2537841050, 0.3380903390", \
+                        "-0.0360572359, -0.0184912318, 0.0033041882, 0.0576930608, 0.0927425794, 0.1234731700, 0.1771012400, 0.2242650300, 0.3075416770", \
+                        "-0.0607165944, -0.0431600900, -0.0213203563, 0.0330209421, 0.0678333262, 0.0982934434, 0.1514209720, 0.1981287080, 0.2806077420", \
+                        "-0.1042120810, -0.0866750609, -0.0648861974, -0.0106384019, 0.0239081639, 0.0539964191, 0.1064147970, 0.1524304870, 0.2336303640", \
+                        "-0.1424884760, -0.1249263250, -0.1032086230, -0.0490222739, -0.0146360771, 0.0153016564, 0.0672479485, 0.1128241990, 0.1931300910", \
+                        "-0.2100680030, -0.1925384270, -0.1708628780, -0.1167762290, -0.0824830061, -0.0527884033, -0.0012608448, 0.0438314290, 0.1232452460");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
-                rise_constraint ("kerf_constraint_8_8") {
-                    index_1("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0277368138, 0.0036748998, -0.0168892538, -0.0270850575, -0.0336316486, -0.0401077859, -0.0410830914, -0.0333193631", \
-                        "0.0671298110, 0.0425058480, 0.0219891777, 0.0118842892, 0.0051526667, -0.0020796212, -0.0038650217, 0.0021587680", \
-                        "0.1228566850, 0.0988000181, 0.0779762629, 0.0673671811, 0.0601403242, 0.0517862084, 0.0485784188, 0.0515872008", \
-                        "0.1586513120, 0.1351776270, 0.1145516740, 0.1037059340, 0.0962003995, 0.0872841564, 0.0834896746, 0.0851051367", \
-                        "0.1894782800, 0.1664722540, 0.1461326270, 0.1352254800, 0.1275347290, 0.1182105850, 0.1140239700, 0.1147373430", \
-                        "0.2424632590, 0.2201207250, 0.2003449900, 0.1895470270, 0.1817075320, 0.1718979130, 0.1671475470, 0.1666966100", \
-                        "0.2884514960, 0.2665700470, 0.2472518950, 0.2366696170, 0.2288237780, 0.2187590350, 0.2136649250, 0.2124159030", \
-                        "0.3687473320, 0.3474721930, 0.3289000490, 0.3186328170, 0.3109647350, 0.3007143170, 0.2952069210, 0.2929481680");
+                rise_constraint ("kerf_constraint_9_9") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0277368138, 0.0147086064, 0.0036748998, -0.0168892538, -0.0270850575, -0.0336316486, -0.0401077859, -0.0410830914, -0.0333193631", \
+                        "0.0446963991, 0.0315226736, 0.0203977576, 0.0001826500, -0.0099204126, -0.0165631572, -0.0234009493, -0.0247229400, -0.0177263469", \
+                        "0.0671298110, 0.0538802510, 0.0425058480, 0.0219891777, 0.0118842892, 0.0051526667, -0.0020796212, -0.0038650217, 0.0021587680", \
+                        "0.1228566850, 0.1100920980, 0.0988000181, 0.0779762629, 0.0673671811, 0.0601403242, 0.0517862084, 0.0485784188, 0.0515872008", \
+                        "0.1586513120, 0.1462246180, 0.1351776270, 0.1145516740, 0.1037059340, 0.0962003995, 0.0872841564, 0.0834896746, 0.0851051367", \
+                        "0.1894782800, 0.1772930000, 0.1664722540, 0.1461326270, 0.1352254800, 0.1275347290, 0.1182105850, 0.1140239700, 0.1147373430", \
+                        "0.2424632590, 0.2306049100, 0.2201207250, 0.2003449900, 0.1895470270, 0.1817075320, 0.1718979130, 0.1671475470, 0.1666966100", \
+                        "0.2884514960, 0.2768037550, 0.2665700470, 0.2472518950, 0.2366696170, 0.2288237780, 0.2187590350, 0.2136649250, 0.2124159030", \
+                        "0.3687473320, 0.3573566110, 0.3474721930, 0.3289000490, 0.3186328170, 0.3109647350, 0.3007143170, 0.2952069210, 0.2929481680");
                 }
-                fall_constraint ("kerf_constraint_8_8") {
-                    index_1("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0319155896, -0.0714276468, -0.1226480110, -0.1556423570, -0.1841114400, -0.2328752730, -0.2751245050, -0.3491252050", \
-                        "-0.0013556599, -0.0401932753, -0.0909592825, -0.1237488210, -0.1521159120, -0.2007367060, -0.2426985910, -0.3158854340", \
-                        "0.0363435977, -0.0028356935, -0.0539263794, -0.0866149459, -0.1149549990, -0.1637111280, -0.2059107100, -0.2791491610", \
-                        "0.0610409522, 0.0218167805, -0.0296791064, -0.0624317105, -0.0908404047, -0.1397683510, -0.1822004580, -0.2559184410", \
-                        "0.0829405966, 0.0436764422, -0.0080839932, -0.0409439178, -0.0693879928, -0.1184473340, -0.1610333000, -0.2351174550", \
-                        "0.1220104760, 0.0827639989, 0.0306021317, -0.0023763792, -0.0308993269, -0.0801290943, -0.1228637360, -0.1974022980", \
-                        "0.1572647760, 0.1179753900, 0.0656330464, 0.0325991235, 0.0039658907, -0.0453265076, -0.0881588118, -0.1629443350", \
-                        "0.2210177960, 0.1816440040, 0.1290914240, 0.0959408400, 0.0672561761, 0.0177991213, -0.0251511966, -0.1001929330");
+                fall_constraint ("kerf_constraint_9_9") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0319155896, -0.0495439506, -0.0714276468, -0.1226480110, -0.1556423570, -0.1841114400, -0.2328752730, -0.2751245050, -0.3491252050", \
+                        "-0.0187200443, -0.0360445738, -0.0575713206, -0.1086954710, -0.1417567340, -0.1703526060, -0.2193699430, -0.2616433690, -0.3354883570", \
+                        "-0.0013556599, -0.0187412622, -0.0401932753, -0.0909592825, -0.1237488210, -0.1521159120, -0.2007367060, -0.2426985910, -0.3158854340", \
+                        "0.0363435977, 0.0187776510, -0.0028356935, -0.0539263794, -0.0866149459, -0.1149549990, -0.1637111280, -0.2059107100, -0.2791491610", \
+                        "0.0610409522, 0.0434864105, 0.0218167805, -0.0296791064, -0.0624317105, -0.0908404047, -0.1397683510, -0.1822004580, -0.2559184410", \
+                        "0.0829405966, 0.0653663303, 0.0436764422, -0.0080839932, -0.0409439178, -0.0693879928, -0.1184473340, -0.1610333000, -0.2351174550", \
+                        "0.1220104760, 0.1044447830, 0.0827639989, 0.0306021317, -0.0023763792, -0.0308993269, -0.0801290943, -0.1228637360, -0.1974022980", \
+                        "0.1572647760, 0.1396889220, 0.1179753900, 0.0656330464, 0.0325991235, 0.0039658907, -0.0453265076, -0.0881588118, -0.1629443350", \
+                        "0.2210177960, 0.2033655470, 0.1816440040, 0.1290914240, 0.0959408400, 0.0672561761, 0.0177991213, -0.0251511966, -0.1001929330");
                 }
             }
         }

@@ -31,7 +31,9 @@ sample below under `build/sample/`. `make bench` runs kerf's constraint search b
 a plain bisection that starts ngspice afresh for each step, and writes the figures
 that the report quotes. `make offgrid`, the last step of `make library`, runs the
 off-grid bench at the midpoint of every pair of constraint index intervals at both
-corners and writes reports/offgrid_kerf__dfntg_1_CORNER.txt.
+corners for each flop and latch, and writes reports/offgrid_CELL_CORNER.txt.
+`make report` writes reports/CELL.rst for each flop and latch and reports/flops.rst,
+which sets the two flops side by side, with plots under build/plots.
 
 ## 2 Tools
 
@@ -44,6 +46,7 @@ packages and the Debian packages it uses, and stops when one of these is missing
 | ngspice 45 | every simulation, in batch mode |
 | the sky130A kit under `$PDK_ROOT` | device models (`libs.tech/combined`), the tt Liberty header and the named index tables |
 | `signoff` | the project's sign-off, kind `models`: `signoff run signoff/kerf.toml` |
+| Yosys and OpenSTA (`yosys`, `sta`) | the mapping test, which maps a counter onto the merged tt library and times it |
 
 Only a run of `signoff run signoff/kerf.toml` whose last line reads `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`,
@@ -57,13 +60,22 @@ The cells built so far are given below. The other cells of the specification sta
 | Cell | Function | Active edge | Pins |
 |---|---|---|---|
 | kerf__inv_1 | Y = !A | none | A, Y |
+| kerf__nand2_1 | Y = !(A&B) | none | A, B, Y |
+| kerf__nor2_1 | Y = !(A\|B) | none | A, B, Y |
 | kerf__dfntg_1 | transmission-gate master-slave D flop | CLK_N falling | CLK_N, D, Q |
+| kerf__dfnnand_1 | the same flop from kerf__nand2_1 and kerf__inv_1 instances | CLK_N falling | CLK_N, D, Q |
+| kerf__dlxtg_1 | transmission-gate D latch, transparent while GATE is high | GATE falling closes | D, GATE, Q |
+
+kerf__nor2_1 is not a cell of the specification. It is there because Yosys's ABC
+refuses a library with fewer than three gate classes. The latch is characterised on
+the D-to-Q path, with setup where t_dq has risen 10% and hold where a late data change
+moves the held Q by 10% of the swing (doc/method.rst, section 4).
 
 Each is characterised at tt_025C_1v80 (tt models, 25 C, 1.80 V) and ss_125C_1v60
 (ss models, 125 C, 1.60 V). Delay and transition tables use the kit's dfrtn_1 CLK_N-to-Q
 index with the midpoint of every interval added (13 by 13). Constraint tables use the
-kit's setup_falling index (0.01, 0.5 and 1.5 ns) with 0.1, 0.25, 0.375, 0.75 and 1.0 ns
-added on both axes (8 by 8), where coarser indexes missed the off-grid bound
+kit's setup_falling index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25, 0.375, 0.75 and
+1.0 ns added on both axes (9 by 9), where coarser indexes missed the off-grid bound
 (doc/method.rst).
 
 ## 4 CI
@@ -75,36 +87,26 @@ and prints `signoff/pending`. It fails when signoff fails and when the pending l
 a row of an accuracy check (arcs, reference, the offgrid, definition and paths benches,
 and the kit median goals).
 
-The CI sample is kerf__dfntg_1 at tt_025C_1v80 with every arc: CLK_N-to-Q cell_rise,
-cell_fall, rise_transition and fall_transition on the 13 by 13 index; setup_falling and
-hold_falling rise_constraint and fall_constraint on the 8 by 8 index; the four reference
-points; and the rise and fall capacitance of CLK_N and D. signoff compares its Liberty
-with the committed one. signoff also runs the off-grid and definition benches of
-kerf__dfntg_1 at both corners and plants the faults of tests/faults.
+The CI sample is kerf__dlxtg_1 at tt_025C_1v80 with every arc: D-to-Q and GATE-to-Q
+cell_rise, cell_fall, rise_transition and fall_transition on the 13 by 13 index;
+setup_falling and hold_falling rise_constraint and fall_constraint on the 9 by 9 index;
+the four reference points; and the rise and fall capacitance of D and GATE. signoff
+compares its Liberty with the committed one. signoff also runs the off-grid and
+definition benches of kerf__dfntg_1, kerf__dfnnand_1 and kerf__dlxtg_1 at both corners
+and plants the faults of tests/faults.
 
-The step times below were printed by `.ci/run` on a clean clone at commit 7ef82d9,
-with an empty HOME, on this 8-core machine (the sample ran 8 ngspice workers). The
-signoff step holds the off-grid and definition benches of kerf__dfntg_1 at both corners
-(17 s) and the three faults (34 s). The whole run must stay under 45 minutes.
+The sample was narrowed by a measured budget. With 2 workers held to two cores
+(KERF_WORKERS=2 under taskset) on a clean clone at commit cec725e, 328 constraint
+points a cell, `kerf characterise` at tt_025C_1v80 took 569 s of wall time for
+kerf__dlxtg_1 and 1046 s for kerf__dfntg_1. Both together (1615 s) pass the 15 minutes
+allowed for the sample with the latch added, and kerf__dfntg_1 alone passes them too,
+so the sample is kerf__dlxtg_1 alone, which keeps the new latch mode rebuilt on every
+landing and fits the 12 minutes of the 2-core budget. The flop search still runs in CI
+in the fault that searches one kerf__dfntg_1 grid point again, and the flops' tables
+are checked by the benches above. No whole run of `.ci/run` on two cores has been
+timed.
 
-| Step | Time |
-|---|---|
-| install | 49 s |
-| pytest | 76 s |
-| sample | 310 s |
-| liberty and its comparison with lib/ | 2 s |
-| signoff | 51 s |
-| pending filter | 1 s |
-| total | 489 s |
-
-The sample is 260 constraint points. `make -j8 library` built the same cell and corner
-from an empty cache at commit b860f21 in 2083 CPU-seconds, 7.0 CPU-s a constraint
-point. With 2 workers held to two cores (KERF_WORKERS=2 under taskset) on a clean clone
-at commit 7ef82d9 the sample took 937 s of wall time and 1788 CPU-seconds, and wrote a
-Liberty file equal to the committed one. That is over the 12 minutes that the sample
-may take on a 2-core machine, a miss listed on signoff/pending. The two benches of
-kerf__dfntg_1 at both corners took 26 s with signoff held to two cores at commit
-b860f21. No whole run of `.ci/run` on two cores has been timed.
+STEP_TIMES
 
 ## 5 Layout
 
@@ -115,7 +117,7 @@ b860f21. No whole run of `.ci/run` on two cores has been timed.
 | decks/ | ngspice deck templates |
 | results/ | numbers of every search, a file a cell and corner; bench/ holds the figures of `kerf bench` |
 | lib/ | Liberty a cell and corner, and the merged library of each corner |
-| reports/ | the reference-point report, written by `kerf report`, and the off-grid survey of `make offgrid` |
+| reports/ | the reference-point report of each flop and latch and flops.rst, written by `kerf report`, and the off-grid surveys of `make offgrid` |
 | signoff/ | kerf.toml, the locked kerf.limits.toml and pending |
 | doc/ | method.rst (definitions, stimulus, search and its cost), design_review.rst |
-| tests/ | unit tests; cases/ holds inputs the project writes |
+| tests/ | unit tests; cases/ holds inputs the project writes (a raw-file deck, the counter that the Yosys mapping test maps); faults/ holds the patches that signoff plants |
