@@ -2,6 +2,7 @@
 # verify.py  definition and off-grid benches of own cells
 # --------------------------------------------------------------------------
 import dataclasses
+import math
 import os
 import re
 import tempfile
@@ -37,8 +38,8 @@ OFFGRID = {
     ("hold", "fall_constraint"): ("last", "lowest"),
 }
 
-# definition bench grid point, as index positions
-GRID_POINT = (1, 1)
+# definition bench grid point, clock and data transition in ns
+GRID_POINT = (0.1, 0.1)
 
 
 class VerifyError(MeasureError):
@@ -352,13 +353,22 @@ def definition(cell_name, corner_name=None, lib=None, results_root=None, jobs=No
     lib = lib or liberty_files.merged_path(bench.corner.name)
     tables = cell_tables(lib, bench.cell)
     data = results.load(cell_name, bench.corner.name, results_root or results.RESULTS)
-    i, j = GRID_POINT
+    axes = data["axes"]["constraint"]
+    try:
+        i, j = (axis.index(value) for axis, value in zip(axes, GRID_POINT))
+    except ValueError:
+        raise VerifyError(f"{cell_name}: the grid point {GRID_POINT} ns is not on the results' "
+                          f"constraint index {axes}") from None
     chosen = []
     for arc in data["arcs"]:
         if arc["kind"] not in ("setup", "hold"):
             continue
         for table in ("rise_constraint", "fall_constraint"):
             index_1, index_2, values = tables[(arc["kind"], table)]
+            if not (math.isclose(index_1[i], GRID_POINT[0]) and
+                    math.isclose(index_2[j], GRID_POINT[1])):
+                raise VerifyError(f"{lib}: {cell_name} {arc['kind']} {table} index differs from "
+                                  "the results' index")
             figures = arc["tables"][table][i][j]
             if figures is None:
                 raise VerifyError(f"{cell_name} {arc['kind']} {table}: no figures at "

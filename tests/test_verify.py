@@ -310,6 +310,8 @@ HOLDS = [Outcome(True, 0.350), Outcome(True, 0.310), Outcome(False), Outcome(Tru
 
 
 def definition_with(monkeypatch, tmp_path, outcomes):
+    # the test flop has the kit's 3 by 3 index, which lacks 0.1 ns
+    monkeypatch.setattr(verify, "GRID_POINT", (0.5, 0.5))
     bench = StubBench(CELL, CORNER)
     bench.answers = [[Outcome(True, 0.300)] * 4, outcomes]
     monkeypatch.setattr(verify, "Bench", lambda *args, **kwargs: bench)
@@ -338,6 +340,20 @@ def test_definition_value_pushed_out_above(monkeypatch, tmp_path):
     misses, lines, _ = definition_with(monkeypatch, tmp_path, outcomes)
     assert misses == 1 and "misses = 1" in lines
     assert sum("MISSES: within the bound 1 ps above it" in line for line in lines) == 1
+
+
+def test_definition_grid_point_off_the_index(monkeypatch, tmp_path):
+    monkeypatch.setattr(verify, "Bench", StubBench)
+    monkeypatch.setattr(verify, "GRID_POINT", (0.1, 0.1))
+    results.write(flop_results(), tmp_path)
+    with pytest.raises(VerifyError, match=r"grid point \(0.1, 0.1\) ns is not on"):
+        verify.definition(CELL, CORNER, written(tmp_path), results_root=tmp_path, out=print)
+
+
+def test_definition_on_the_committed_index_is_the_reference_point():
+    axes = characterise.constraint_index(kit.constraint_axes())
+    assert verify.GRID_POINT[0] in axes[0] and verify.GRID_POINT[1] in axes[1]
+    assert verify.GRID_POINT == characterise.REFERENCE
 
 
 def test_definition_without_results(monkeypatch, tmp_path):
