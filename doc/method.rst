@@ -417,12 +417,43 @@ rise_constraint, table 111.07 ps, direct 104.36 ps, 6.71 ps where 5.22 ps is all
      - 1.01
 
 0.05 ns was added on both axes for every cell. The constraint index is 0.01, 0.05,
-0.1, 0.25, 0.375, 0.5, 0.75, 1.0 and 1.5 ns on both axes (9 by 9), and the off-grid
-survey of each flop and latch on it is in reports/offgrid_CELL_CORNER.txt.
+0.1, 0.25, 0.375, 0.5, 0.75, 1.0 and 1.5 ns on both axes (9 by 9). On it, ``make
+offgrid`` (the tt surveys at commit 4ba5782, the ss surveys at 39bf84e, on the results
+of cec725e) found no midpoint past the bound among the 256 of each cell and corner.
+The table gives the worst ratio of each, and reports/offgrid_CELL_CORNER.txt holds
+every midpoint.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Cell
+     - Corner
+     - Worst ratio, at
+   * - kerf__dfntg_1
+     - tt
+     - 0.85, setup_falling rise_constraint, 0.175 ns clock, 0.03 ns data
+   * - kerf__dfntg_1
+     - ss
+     - 0.65, hold_falling fall_constraint, 0.175 ns clock, 0.075 ns data
+   * - kerf__dfnnand_1
+     - tt
+     - 0.76, hold_falling rise_constraint, 0.03 ns clock and data
+   * - kerf__dfnnand_1
+     - ss
+     - 0.52, setup_falling rise_constraint, 0.075 ns clock, 0.03 ns data
+   * - kerf__dlxtg_1
+     - tt
+     - 0.99, hold_falling rise_constraint, 0.03 ns clock, 0.175 ns data
+   * - kerf__dlxtg_1
+     - ss
+     - 0.89, setup_falling rise_constraint, 0.175 ns clock and data
+
+The latch at tt has the least margin: 2.40 ps of error where 2.43 ps is allowed.
 
 8 Verification benches
 ----------------------
-Two benches of each own flop run under signoff at both corners, on signoff's header
+Two benches of each own flop and latch run under signoff at both corners, on signoff's header
 and netlist with the kerf__inv_1 load netlist included by the bench. They share the
 stimulus, the raw reader and the crossing code with characterisation, but not the
 search.
@@ -435,26 +466,30 @@ rise_constraint at the lowest clock and last data interval, and fall_constraint 
 the last clock and lowest data interval. At each it looks the table up bilinearly
 and finds the value directly: t_cq,min from its own far point, a bracket of ±50 ps
 about the looked-up value (widened up to four times), and bisection of the 10% bound
-to 1 ps. The error is allowed to be 5% of the direct value or 2 ps, whichever is
+to 1 ps, with the latch's own bound in latch mode. The error is allowed to be 5% of
+the direct value or 2 ps, whichever is
 larger, and 5 ps where the direct value is under 40 ps in magnitude. The bench prints
 the worst ratio of error to allowed error, which must not exceed 1.
 
-The definition bench (``kerf verify definition CELL``) takes the grid point at the
-second value of both axes (0.1 ns) of each table. A forward run 1 ps below the table
-value must be pushed out by 10% or fail, and one 1 ps above it must latch within the
-bound; a run 1 ps below the committed failing value must fail, and one 1 ps above it
-must latch. t_cq,min comes from a far run of the bench's own. It prints the number of
-runs that miss, which must be 0.
+The definition bench (``kerf verify definition CELL``) takes the grid point at a
+0.1 ns clock and data transition of each table. A forward run 1 ps below the table
+value must be past the bound (pushed out by 10%, disturbed by 10% for a latch hold, or
+failed), and one 1 ps above it must store within the bound; a run 1 ps below the
+committed failing value must fail, and one 1 ps above it must store. t_cq,min (t_dq,min)
+comes from a far run of the bench's own. It prints the number of runs that miss, which
+must be 0.
 
 ``make library`` runs the off-grid bench at the midpoint of every pair of intervals
-of both corners and writes reports/offgrid_kerf__dfntg_1_CORNER.txt.
+of both corners for each flop and latch and writes reports/offgrid_CELL_CORNER.txt.
 
 9 Faults
 --------
 Each fault below is a patch under tests/faults that signoff applies to a copy of the
-project before the build shown. In the whole signoff run of .ci/run on a clean clone
-at commit 7ef82d9 the three took 34 s together, and each turned a passing item into a
-failing one as given.
+project before the build shown, and each turned a passing item into a failing one as
+given. The first three took 34 s together in the whole signoff run of .ci/run on a
+clean clone at commit 7ef82d9. The figures of the swapped cases come from a whole
+signoff run at commit 4ba5782; the latch, whose latching 1 and latching 0 differ by
+85 ps at the reference point at tt, was chosen to carry that fault.
 
 .. list-table::
    :header-rows: 1
@@ -476,6 +511,10 @@ failing one as given.
      - cells/kerf__dfntg_1.spice
      - make netlists; the committed Liberty stays
      - offgrid_kerf__dfntg_1 (worst ratio 3.05 at tt, 4.48 at ss)
+   * - latching 1 and latching 0 swapped
+     - kerf/library.py, results to tables
+     - make liberty
+     - offgrid_kerf__dlxtg_1 (worst ratio 34.1 at tt, 47.0 at ss)
 
 signoff arcs alone passed with the doubled gate length (46 of 46 items), because it
 compares setup and hold only roughly.
