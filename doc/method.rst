@@ -190,7 +190,48 @@ outside the project on the working tree of commit 16d521e (seven searches shared
 Eight coarse and six fine values are used. ``make -j8 library`` from an empty cache at
 commit b860f21 spent 7.0 CPU-s a constraint point at tt_025C_1v80 and 7.4 at
 ss_125C_1v60, over the 260 points of the 8 by 8 index, with 33.0 and 33.9 transients
-and 0.42 and 0.43 sessions a point (reports/kerf__dfntg_1.rst, section 3). The same throwaway runs measured what each
+and 0.42 and 0.43 sessions a point.
+
+On the 9 by 9 index (328 points a cell and corner), ``make -j6`` held to six cores
+by taskset, building the two flops and the latch at both corners at once from an
+empty cache at commit cec725e, spent the CPU-seconds a point below (reports/CELL.rst,
+section 3). The latch runs no minimiser,
+and its runs end 4 × t_dq,min after the closing edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Cell
+     - Corner
+     - CPU-s a point
+     - Transients a point
+   * - kerf__dfntg_1
+     - tt
+     - 5.57
+     - 33.0
+   * - kerf__dfntg_1
+     - ss
+     - 5.89
+     - 33.9
+   * - kerf__dfnnand_1
+     - tt
+     - 7.93
+     - 31.2
+   * - kerf__dfnnand_1
+     - ss
+     - 9.14
+     - 33.9
+   * - kerf__dlxtg_1
+     - tt
+     - 2.73
+     - 25.4
+   * - kerf__dlxtg_1
+     - ss
+     - 2.90
+     - 25.9
+
+The same throwaway runs of commit 16d521e measured what each
 change of the stimulus saves and moves, at the reference point (100 ps transitions)
 at tt_025C_1v80 unless named otherwise.
 

@@ -3,16 +3,14 @@
 # --------------------------------------------------------------------------
 import dataclasses
 import json
-import os
 import resource
 import shlex
 import shutil
-import tempfile
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kerf import cells, characterise, kit, results
+from kerf import cells, characterise, files, kit, results
 from kerf.kit import ROOT
 from kerf.measure import constraint
 from kerf.measure.edges import MeasureError, Thresholds
@@ -212,15 +210,8 @@ def table(data):
 
 
 def write(data, folder=RESULTS):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / f"{data['cell']}_{data['corner']}.json"
-    handle, temporary = tempfile.mkstemp(prefix=".tmp-", dir=folder)
-    with os.fdopen(handle, "w") as stream:
-        stream.write(json.dumps(data, indent=1) + "\n")
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, target)
-    return target
+    target = Path(folder) / f"{data['cell']}_{data['corner']}.json"
+    return files.write_text(target, json.dumps(data, indent=1) + "\n")
 
 
 # ----------------------------------------------------------------------------

@@ -1,12 +1,11 @@
 # --------------------------------------------------------------------------
 # liberty_files.py  per-cell and merged Liberty files under lib/
 # --------------------------------------------------------------------------
-import os
 import re
-import tempfile
 from pathlib import Path
 
 from kerf import cells, library, results
+from kerf.files import write_text
 from kerf.kit import ROOT
 from kerf.liberty import writer
 
@@ -71,10 +70,4 @@ def merge(corner, root=LIB):
                 raise library.LibraryError(f"cell {name} is in both {seen[name]} and {path}")
             seen[name] = path
             pieces.append(piece)
-    target = merged_path(corner, root)
-    handle, temporary = tempfile.mkstemp(prefix=".tmp-", dir=target.parent)
-    with os.fdopen(handle, "w") as stream:
-        stream.write(head + "".join(pieces) + "}\n")
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, target)
-    return target
+    return write_text(merged_path(corner, root), head + "".join(pieces) + "}\n")

@@ -2,14 +2,12 @@
 # report.py  reference-point reports of one cell and of the flops
 # --------------------------------------------------------------------------
 import json
-import os
 import re
 import subprocess
-import tempfile
 
 import numpy as np
 
-from kerf import cells, kit, results
+from kerf import cells, files, kit, results
 from kerf.kit import ROOT
 from kerf.measure import constraint
 from kerf.measure.edges import MeasureError, Thresholds
@@ -90,12 +88,7 @@ def _replace(target, body):
     """Write atomically, and leave an unchanged file alone."""
     if target.exists() and target.read_text() == body:
         return target
-    handle, temporary = tempfile.mkstemp(prefix=".tmp-", dir=target.parent)
-    with os.fdopen(handle, "w") as stream:
-        stream.write(body)
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, target)
-    return target
+    return files.write_text(target, body)
 
 
 # ----------------------------------------------------------------------------

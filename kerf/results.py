@@ -3,11 +3,10 @@
 # --------------------------------------------------------------------------
 import json
 import math
-import os
 import subprocess
-import tempfile
 from pathlib import Path
 
+from kerf import files
 from kerf.kit import ROOT
 
 RESULTS = ROOT / "results"
@@ -66,15 +65,8 @@ def make(cell, corner, header, axes, arcs, capacitance, budget):
 
 def write(data, root=RESULTS):
     """Write atomically, so no half-written results file is ever left."""
-    target = path_of(data["cell"], data["corner"]["name"], root)
-    target.parent.mkdir(parents=True, exist_ok=True)
     text = json.dumps(_clean(data), indent=1, sort_keys=False) + "\n"
-    handle, temporary = tempfile.mkstemp(prefix=".tmp-", dir=target.parent)
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, target)
-    return target
+    return files.write_text(path_of(data["cell"], data["corner"]["name"], root), text)
 
 
 REQUIRED = ("format", "cell", "corner", "header", "axes", "arcs", "capacitance")

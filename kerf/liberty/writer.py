@@ -1,10 +1,7 @@
 # --------------------------------------------------------------------------
 # writer.py  deterministic Liberty text writer
 # --------------------------------------------------------------------------
-import os
-import tempfile
-from pathlib import Path
-
+from kerf import files
 from kerf.liberty.model import Complex, Group, Simple
 
 INDENT = "    "
@@ -66,11 +63,4 @@ def text(group):
 
 def write(group, path):
     """Write atomically, so a failed write leaves no half file."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=".tmp-", dir=path.parent)
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text(group))
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, path)
-    return path
+    return files.write_text(path, text(group))
