@@ -527,10 +527,10 @@ of both corners for each flop and latch and writes reports/offgrid_CELL_CORNER.t
 --------
 Each fault below is a patch under tests/faults that signoff applies to a copy of the
 project before the build shown, and each turned a passing item into a failing one as
-given. The first three took 34 s together in the whole signoff run of .ci/run on a
-clean clone at commit 7ef82d9. The figures of the swapped cases come from a whole
-signoff run at commit 4ba5782; the latch, whose latching 1 and latching 0 differ by
-85 ps at the reference point at tt, was chosen to carry that fault.
+given. The four took 50 s together in the whole signoff run of .ci/run on a clean
+clone at commit 3287e1f, which gave the figures below. The latch carries the fault of
+the swapped cases, because its latching 1 and latching 0 differ by 85 ps at the
+reference point at tt.
 
 .. list-table::
    :header-rows: 1
@@ -546,12 +546,13 @@ signoff run at commit 4ba5782; the latch, whose latching 1 and latching 0 differ
      - signoff arcs (kerf__inv_1 A to Y fall 6.3e5 ps against 2625 ps)
    * - pushout taken at the failing point
      - kerf/measure/search.py
-     - one grid point (0.1 ns, setup rise) searched again
+     - one grid point (0.1 ns, setup rise) searched again; the definition bench
+       checks the same point
      - definition_kerf__dfntg_1 (1 miss at tt)
    * - master gate n-device length doubled
      - cells/kerf__dfntg_1.spice
      - make netlists; the committed Liberty stays
-     - offgrid_kerf__dfntg_1 (worst ratio 3.05 at tt, 4.48 at ss)
+     - offgrid_kerf__dfntg_1 (worst ratio 3.05 at tt, 4.49 at ss)
    * - latching 1 and latching 0 swapped
      - kerf/library.py, results to tables
      - make liberty

@@ -106,7 +106,21 @@ in the fault that searches one kerf__dfntg_1 grid point again, and the flops' ta
 are checked by the benches above. No whole run of `.ci/run` on two cores has been
 timed.
 
-STEP_TIMES
+The step times below were printed by `.ci/run` on a clean clone at commit 3287e1f,
+with an empty HOME, on this 8-core machine (the sample ran 8 ngspice workers). The
+signoff step holds the off-grid and definition benches of the three sequential cells
+at both corners (25 s) and the four faults (50 s). The whole run must stay under 45
+minutes.
+
+| Step | Time |
+|---|---|
+| install | 31 s |
+| pytest | 68 s |
+| sample | 152 s |
+| liberty and its comparison with lib/ | 1 s |
+| signoff | 77 s |
+| pending filter | 0 s |
+| total | 329 s |
 
 ## 5 Layout
 
