@@ -9,6 +9,7 @@ from kerf import cells, kit, results
 from kerf.kit import ROOT, KitError
 from kerf.cells import CellError
 from kerf.library import LibraryError
+from kerf.liberty import LibertyError
 from kerf.liberty_files import LIB
 from kerf.measure.edges import MeasureError
 from kerf.results import ResultsError
@@ -16,8 +17,8 @@ from kerf.spice.raw import RawError
 from kerf.spice.jobs import JobserverError
 from kerf.spice.session import SimulationError
 
-ERRORS = (KitError, CellError, LibraryError, MeasureError, ResultsError, RawError, SimulationError,
-          JobserverError)
+ERRORS = (KitError, CellError, LibraryError, LibertyError, MeasureError, ResultsError, RawError,
+          SimulationError, JobserverError)
 
 
 def positive(text):
@@ -62,6 +63,21 @@ def _liberty_merge(args):
     from kerf import liberty_files
     for corner in args.corner:
         print(_show(liberty_files.merge(corner, args.lib)))
+
+
+def _liberty_parse(args):
+    from kerf.liberty import parser, toolkit
+    for path in args.file:
+        library = parser.read(path)
+        names = [cell.name for cell in toolkit.cells(library)]
+        print(f"{path}: library {library.name}, {len(names)} cell{'' if len(names) == 1 else 's'}")
+
+
+def _liberty_subset(args):
+    from kerf.liberty import parser, toolkit, writer
+    library = parser.read(args.file)
+    chosen = toolkit.subset(library, args.cell, args.name)
+    print(_show(writer.write(chosen, args.output)))
 
 
 def _report(args):
@@ -124,7 +140,7 @@ def main(argv=None):
                          help="search one grid point again and write it into the results file")
     command.set_defaults(run=_characterise)
 
-    liberty = commands.add_parser("liberty", help="write Liberty from results")
+    liberty = commands.add_parser("liberty", help="write, merge, read and subset Liberty")
     actions = liberty.add_subparsers(dest="action", required=True)
     command = actions.add_parser("write", help="one file per cell and corner")
     command.add_argument("cell", nargs="*")
@@ -136,6 +152,15 @@ def main(argv=None):
     command.add_argument("--corner", action="append", choices=corners, required=True)
     command.add_argument("--lib", type=Path, default=LIB, help="Liberty folder")
     command.set_defaults(run=_liberty_merge)
+    command = actions.add_parser("parse", help="read Liberty files, check their tables")
+    command.add_argument("file", nargs="+", type=Path)
+    command.set_defaults(run=_liberty_parse)
+    command = actions.add_parser("subset", help="a library of some cells of another")
+    command.add_argument("file", type=Path, help="Liberty file to take the cells from")
+    command.add_argument("cell", nargs="+", help="cells to keep, in this order")
+    command.add_argument("--output", type=Path, required=True, help="Liberty file to write")
+    command.add_argument("--name", help="library name (default: that of the file)")
+    command.set_defaults(run=_liberty_subset)
 
     command = commands.add_parser("report", help="reference-point report and plots")
     command.add_argument("cell", nargs="*", help="cells to report")

@@ -42,6 +42,11 @@ def library_name(corner):
     return f"{LIBRARY_PREFIX}{corner}"
 
 
+def cell_library_name(corner, cell):
+    """Name of a per-cell file's library, so that any set of them reads together."""
+    return f"{LIBRARY_PREFIX}{corner}__{cell}"
+
+
 def _templates(axes):
     delay = DELAY_TEMPLATE.format(len(axes["delay"][0]), len(axes["delay"][1]))
     constraint = CONSTRAINT_TEMPLATE.format(len(axes["constraint"][0]), len(axes["constraint"][1]))
@@ -51,10 +56,10 @@ def _templates(axes):
 # ----------------------------------------------------------------------------
 # header
 # ----------------------------------------------------------------------------
-def header(data):
+def header(data, name=None):
     corner = data["corner"]
     values = data["header"]
-    library = Group("library", library_name(corner["name"]))
+    library = Group("library", name or library_name(corner["name"]))
     library.complex("technology", ["cmos"])
     library.simple("delay_model", "table_lookup")
     for name in UNITS:
@@ -209,6 +214,6 @@ def _check_pins(cell, group):
 
 def cell_library(data):
     cell = cell_table.get(data["cell"])
-    library = header(data)
+    library = header(data, cell_library_name(data["corner"]["name"], cell.name))
     library.items.append(cell_group(data, cell))
     return library

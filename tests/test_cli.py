@@ -4,6 +4,7 @@
 import pytest
 
 from kerf import cli
+from kerf.kit import ROOT
 from tests.test_library import CORNER, flop_results
 from kerf import results
 
@@ -26,12 +27,35 @@ def test_liberty_from_missing_results(tmp_path, capsys):
 
 
 def test_liberty_write_and_merge(tmp_path):
+    lib = tmp_path / "lib"
+    assert cli.main(["liberty", "write", "--corner", CORNER, "--lib", str(lib)]) == 0
+    assert cli.main(["liberty", "merge", "--corner", CORNER, "--lib", str(lib)]) == 0
+    merged = lib / f"kerf_sky130__{CORNER}.lib"
+    assert merged.read_text() == (ROOT / "lib" / merged.name).read_text()
+
+
+def test_liberty_merge_refuses_a_missing_cell(tmp_path, capsys):
     results.write(flop_results(), tmp_path / "results")
     assert cli.main(["liberty", "write", "kerf__dfntg_1", "--corner", CORNER,
                      "--results", str(tmp_path / "results"), "--lib", str(tmp_path / "lib")]) == 0
-    assert cli.main(["liberty", "merge", "--corner", CORNER, "--lib", str(tmp_path / "lib")]) == 0
-    merged = (tmp_path / "lib" / f"kerf_sky130__{CORNER}.lib").read_text()
-    assert 'cell ("kerf__dfntg_1")' in merged
+    assert cli.main(["liberty", "merge", "--corner", CORNER, "--lib", str(tmp_path / "lib")]) == 1
+    assert "no Liberty file of cell kerf__inv_1" in capsys.readouterr().err
+    assert not (tmp_path / "lib" / f"kerf_sky130__{CORNER}.lib").exists()
+
+
+def test_liberty_parse_and_subset(tmp_path, capsys):
+    merged = ROOT / "lib" / f"kerf_sky130__{CORNER}.lib"
+    assert cli.main(["liberty", "parse", str(merged)]) == 0
+    assert "6 cells" in capsys.readouterr().out
+    out = tmp_path / "two.lib"
+    assert cli.main(["liberty", "subset", str(merged), "kerf__nor2_1", "kerf__inv_1",
+                     "--output", str(out)]) == 0
+    assert cli.main(["liberty", "parse", str(out)]) == 0
+    assert "2 cells" in capsys.readouterr().out
+    cut = tmp_path / "cut.lib"
+    cut.write_text(merged.read_text()[:5000])
+    assert cli.main(["liberty", "parse", str(cut)]) == 1
+    assert str(cut) in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------

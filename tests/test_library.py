@@ -8,7 +8,8 @@ import pytest
 
 from kerf import kit, library, liberty_files, results
 from kerf.library import LibraryError
-from kerf.liberty import writer
+from kerf.liberty import LibertyError, parser, toolkit, writer
+from kerf.liberty.compare import same
 from kerf.measure.constraint import STORED
 from kerf.results import ResultsError
 
@@ -102,7 +103,7 @@ def test_capacitance_is_mean_with_rise_and_fall():
 
 def test_header_from_kit_and_corner():
     text = writer.text(library.cell_library(flop_results()))
-    assert 'library ("kerf_sky130__tt_025C_1v80")' in text
+    assert 'library ("kerf_sky130__tt_025C_1v80__kerf__dfntg_1")' in text
     assert "slew_upper_threshold_pct_rise : 80.0000000000;" in text
     assert "voltage : 1.8000000000;" in text
     assert 'clocked_on : "!CLK_N";' in text
@@ -175,36 +176,87 @@ def test_failed_liberty_write_leaves_no_file(tmp_path):
 # ----------------------------------------------------------------------------
 # merge
 # ----------------------------------------------------------------------------
-def _two_files(tmp_path):
-    first = writer.write(library.cell_library(flop_results()), tmp_path / CORNER / "a.lib")
-    second = writer.write(library.cell_library(flop_results()), tmp_path / CORNER / "b.lib")
-    return first, second
+def _cell_files(tmp_path, monkeypatch):
+    """Per-cell files of the test flop and latch, the only cells of a stubbed cells.toml."""
+    flop = writer.write(library.cell_library(flop_results()),
+                        tmp_path / CORNER / "kerf__dfntg_1.lib")
+    latch = writer.write(library.cell_library(latch_results()),
+                         tmp_path / CORNER / "kerf__dlxtg_1.lib")
+    names = {"kerf__dfntg_1": None, "kerf__dlxtg_1": None}
+    monkeypatch.setattr(liberty_files.cells, "load", lambda *args: names)
+    return flop, latch
 
 
-def test_merge_refuses_duplicate_cell(tmp_path):
-    _two_files(tmp_path)
-    with pytest.raises(LibraryError, match="cell kerf__dfntg_1 is in both"):
+def test_merge_in_cells_toml_order_under_the_corner_name(tmp_path, monkeypatch):
+    flop, latch = _cell_files(tmp_path, monkeypatch)
+    merged = parser.read(liberty_files.merge(CORNER, tmp_path))
+    assert merged.name == library.library_name(CORNER)
+    assert [cell.name for cell in toolkit.cells(merged)] == ["kerf__dfntg_1", "kerf__dlxtg_1"]
+    assert same(toolkit.header(merged), toolkit.header(parser.read(flop), merged.name)) is None
+
+
+def test_per_cell_files_carry_names_of_their_own(tmp_path, monkeypatch):
+    flop, latch = _cell_files(tmp_path, monkeypatch)
+    names = {parser.read(flop).name, parser.read(latch).name, library.library_name(CORNER)}
+    assert len(names) == 3
+
+
+def test_merge_refuses_duplicate_cell(tmp_path, monkeypatch):
+    flop, latch = _cell_files(tmp_path, monkeypatch)
+    both = toolkit.merge([(flop, parser.read(flop)), (latch, parser.read(latch))], "two")
+    writer.write(both, latch)
+    with pytest.raises(LibraryError, match=r"cell kerf__dfntg_1 is in both .*kerf__dfntg_1.lib "
+                                           r"and .*kerf__dlxtg_1.lib"):
         liberty_files.merge(CORNER, tmp_path)
 
 
-def test_merge_refuses_unequal_headers(tmp_path):
-    _, second = _two_files(tmp_path)
-    second.write_text(second.read_text().replace("input_threshold_pct_rise : 50.0",
-                                                 "input_threshold_pct_rise : 40.0"))
-    with pytest.raises(LibraryError, match="headers differ between .*a.lib and .*b.lib"):
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_merge_refuses_headers_that_differ_in_one_threshold(tmp_path, monkeypatch, order):
+    files = _cell_files(tmp_path, monkeypatch)
+    changed = files[order[1]]
+    changed.write_text(changed.read_text().replace("input_threshold_pct_rise : 50.0",
+                                                   "input_threshold_pct_rise : 40.0"))
+    with pytest.raises(LibraryError, match=r"headers differ between .*kerf__dfntg_1.lib and "
+                                           r".*kerf__dlxtg_1.lib: .*input_threshold_pct_rise"):
         liberty_files.merge(CORNER, tmp_path)
 
 
-def test_merge_of_one_file_equals_it(tmp_path):
-    first = writer.write(library.cell_library(flop_results()), tmp_path / CORNER / "a.lib")
-    merged = liberty_files.merge(CORNER, tmp_path)
-    assert merged.read_text() == first.read_text()
+def test_merge_refuses_a_missing_cell_and_an_unknown_file(tmp_path, monkeypatch):
+    flop, latch = _cell_files(tmp_path, monkeypatch)
+    latch.unlink()
+    with pytest.raises(LibraryError, match="no Liberty file of cell kerf__dlxtg_1"):
+        liberty_files.merge(CORNER, tmp_path)
+    (tmp_path / CORNER / "kerf__dlxtg_2.lib").write_text(flop.read_text())
+    with pytest.raises(LibraryError, match="kerf__dlxtg_2 is not a cell"):
+        liberty_files.merge(CORNER, tmp_path)
+
+
+def test_merge_refuses_a_file_cut_at_a_closing_brace(tmp_path, monkeypatch):
+    flop, latch = _cell_files(tmp_path, monkeypatch)
+    lines = latch.read_text().splitlines()
+    cut = max(number for number, line in enumerate(lines) if line.strip() == "}" and
+              number < len(lines) // 2)
+    latch.write_text("\n".join(lines[:cut + 1]) + "\n")
+    merged = liberty_files.merged_path(CORNER, tmp_path)
+    with pytest.raises(LibraryError, match=rf"{re.escape(str(latch))}:\d+: "):
+        liberty_files.merge(CORNER, tmp_path)
+    assert not merged.exists()
 
 
 def test_merge_without_files(tmp_path):
     (tmp_path / CORNER).mkdir()
     with pytest.raises(LibraryError, match="no per-cell"):
         liberty_files.merge(CORNER, tmp_path)
+
+
+def test_subset_keeps_the_order_asked_for_and_refuses_a_missing_cell(tmp_path, monkeypatch):
+    flop, latch = _cell_files(tmp_path, monkeypatch)
+    both = toolkit.merge([(flop, parser.read(flop)), (latch, parser.read(latch))], "two")
+    chosen = toolkit.subset(both, ["kerf__dlxtg_1", "kerf__dfntg_1"])
+    assert [cell.name for cell in toolkit.cells(chosen)] == ["kerf__dlxtg_1", "kerf__dfntg_1"]
+    assert toolkit.subset(both, ["kerf__dlxtg_1"], "one").name == "one"
+    with pytest.raises(LibertyError, match="has no cell kerf__inv_1"):
+        toolkit.subset(both, ["kerf__inv_1"])
 
 
 # ----------------------------------------------------------------------------

@@ -167,3 +167,18 @@ def test_default_abc_script_maps_the_counter(tmp_path):
     script.write_text(YOSYS_SCRIPT.replace(" -script {abc}", "").format(
         design=DESIGN, top=TOP, lib=LIB, netlist=NETLIST))
     run(["yosys", "-s", script.name], tmp_path, "yosys.log")
+
+
+# ----------------------------------------------------------------------------
+# per-cell files read together
+# ----------------------------------------------------------------------------
+def test_opensta_reads_every_per_cell_file_together(tmp_path):
+    files = sorted((ROOT / "lib" / "tt_025C_1v80").glob("*.lib"))
+    assert len(files) >= 2
+    script = tmp_path / "read.tcl"
+    script.write_text("".join(f"read_liberty {{{path}}}\n" for path in files) +
+                      'puts "kerf: sta script done"\n')
+    output = run(["sta", "-no_init", "-no_splash", "-exit", script.name], tmp_path, "sta.log")
+    flagged = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
+    assert not flagged, "\n".join(flagged)
+    assert "kerf: sta script done" in output

@@ -2,7 +2,7 @@
 # writer.py  deterministic Liberty text writer
 # --------------------------------------------------------------------------
 from kerf import files
-from kerf.liberty.model import Complex, Group, Simple
+from kerf.liberty.model import Complex, Define, Group, Simple
 
 INDENT = "    "
 
@@ -33,13 +33,21 @@ def _lines(group, depth):
         if isinstance(item, Group):
             yield from _lines(item, depth + 1)
         elif isinstance(item, Simple):
-            yield f"{inner}{item.name} : {_value(item.value, item.quoted)};"
+            value = item.text if item.text is not None else _value(item.value, item.quoted)
+            yield f"{inner}{item.name} : {value};"
         elif isinstance(item, Complex):
             yield from _complex(item, inner)
+        elif isinstance(item, Define):
+            yield f"{inner}define({item.name},{item.group},{item.type});"
     yield f"{pad}}}"
 
 
 def _complex(item, pad):
+    # source text of parsed items
+    if item.text is not None:
+        joiner = ", \\\n" + pad + INDENT if item.name == "values" else ", "
+        yield f"{pad}{item.name}({joiner.join(item.text)});"
+        return
     if item.name == "values" and item.values and isinstance(item.values[0], (list, tuple)):
         rows = ['"' + ", ".join(number(v) for v in row) + '"' for row in item.values]
         joiner = ", \\\n" + pad + INDENT

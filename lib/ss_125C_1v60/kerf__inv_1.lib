@@ -1,4 +1,4 @@
-library ("kerf_sky130__ss_125C_1v60") {
+library ("kerf_sky130__ss_125C_1v60__kerf__inv_1") {
     technology("cmos");
     delay_model : table_lookup;
     time_unit : "1ns";

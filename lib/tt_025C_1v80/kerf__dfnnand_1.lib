@@ -1,4 +1,4 @@
-library ("kerf_sky130__tt_025C_1v80") {
+library ("kerf_sky130__tt_025C_1v80__kerf__dfnnand_1") {
     technology("cmos");
     delay_model : table_lookup;
     time_unit : "1ns";

@@ -32,6 +32,19 @@ a plain bisection that starts ngspice afresh for each step, and writes the figur
 that the report quotes. `make offgrid`, the last step of `make library`, runs the
 off-grid bench at the midpoint of every pair of constraint index intervals at both
 corners for each flop and latch, and writes reports/offgrid_CELL_CORNER.txt.
+`kerf liberty parse FILE` reads any Liberty file with the project's lark grammar and
+checks every table against its index, `kerf liberty subset FILE CELL... --output OUT`
+writes a library of some of its cells, and `kerf liberty merge --corner C` builds the
+corner's library from the per-cell files of every cell in cells/cells.toml, refusing
+a missing cell, a file that does not parse, unequal headers and a duplicate cell.
+Every Liberty file under lib/ is written by the same writer, and the tests parse the
+kit's tt Liberty, write it and parse it again with no difference.
+
+As a benchmark, not a timed test, reading the kit's tt Liberty (12.8 MB, 428 cells)
+with `kerf.liberty.parser.read` took 8.94, 3.90 and 3.83 s in three runs on this
+8-core machine at commit fac96dd with the parser of this change in the work tree, and
+writing it back took under 0.2 s.
+
 `make report` writes reports/CELL.rst for each flop and latch and reports/flops.rst,
 which sets the two flops side by side, with plots under build/plots.
 
@@ -126,7 +139,7 @@ minutes.
 
 | Path | Contents |
 |---|---|
-| kerf/ | the package: kit, cells, spice (decks, sessions, job slots, raw reader, cache), measure (edges, search, constraint runs, tables), characterise, results, library, liberty, report, bench, cli |
+| kerf/ | the package: kit, cells, files (atomic writes), spice (decks, sessions, job slots, raw reader, cache), measure (edges, search, constraint runs, tables), characterise, results, library (results to Liberty groups), liberty (grammar and parser, model, writer, compare, subset and merge, look-up), liberty_files, verify, report, bench, cli |
 | cells/ | cells.toml and one SPICE netlist a cell |
 | decks/ | ngspice deck templates |
 | results/ | numbers of every search, a file a cell and corner; bench/ holds the figures of `kerf bench` |
