@@ -33,7 +33,9 @@ setup: .venv/.installed
 # ----------------------------------------------------------------------------
 # Run as make -jN library: the targets share make's N job slots, one for each
 # ngspice process, so several cells and corners fill the machine.
-results/%.json: cells/cells.toml $(wildcard cells/*.spice) | setup
+# A change to the package, a deck or a cell runs the target again; the deck
+# cache keeps every unchanged run free.
+results/%.json: $(SOURCES) $(wildcard cells/*.spice) | setup
 	$(KERF) characterise $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 
 library: $(RESULTS)
@@ -49,9 +51,9 @@ offgrid: netlists
 netlists: | setup
 	$(KERF) netlist $(CELLS)
 
-# every committed Liberty written again from the committed results
+# every committed Liberty written again from the committed results; a per-cell
+# file of a cell no longer in cells.toml makes the merge stop, and is removed by hand
 liberty: netlists
-	rm -rf lib/tt_025C_1v80 lib/ss_125C_1v60
 	$(KERF) liberty write $(addprefix --corner ,$(CORNERS))
 	$(KERF) liberty merge $(addprefix --corner ,$(CORNERS))
 

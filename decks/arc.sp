@@ -5,7 +5,8 @@ kerf arc session ${cell} ${corner}
 ${header}
 ${netlist}
 
-* a 10 ps maximum step with these tolerances stays within 0.1 ps of a 1 ps step
+* tolerances under which the runs' maximum step (tables.STEP in kerf/measure/tables.py) was
+* set against a 1 ps step in tests/test_session.py
 .options reltol=1e-4 chgtol=1e-16 trtol=1
 
 * supplies and stimulus

@@ -40,7 +40,8 @@ The table gives the eleven findings of the first review.
        60 minutes on 2 cores.
      - Batch sessions that load the models once and run many transients with
        ``alter``; the points of a cell and corner advance through the phases together,
-       and a round is one session unless it holds more than 360 runs.
+       and a round is split over the workers down to sessions of MINIMUM_RUNS runs
+       (kerf/spice/session.py), because the models' section loads in about 0.4 CPU-s.
      - tests/test_session.py: a transient in a session against the same point alone
        within 0.1 ps, two points in both orders within 0.01 ps, and the chosen step
        against 1 ps within 0.1 ps (t_cq and the clock-to-Q delay and transition).

@@ -6,7 +6,7 @@ import json
 import resource
 import shlex
 import shutil
-import time as clock
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -145,10 +145,10 @@ def measured(points, work):
     """WORK's answer and its tally over ngspice children and the counter."""
     spice.counter.reset()
     cpu = _cpu()
-    started = clock.time()
+    started = time.time()
     answer = work()
     counts = spice.counter.snapshot()
-    return answer, Tally(points, _cpu() - cpu, clock.time() - started, counts["transients"],
+    return answer, Tally(points, _cpu() - cpu, time.time() - started, counts["transients"],
                          counts["simulated"])
 
 

@@ -3,7 +3,7 @@
 # --------------------------------------------------------------------------
 import dataclasses
 import itertools
-import time as clock
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -329,7 +329,7 @@ def characterise(name, corner_name, jobs=None, progress=None):
     if name != LOAD_CELL:
         netlists.append(cells.write_netlist(LOAD_CELL))
 
-    started = clock.time()
+    started = time.time()
     side = spice.Counter()
     searches = spice.Counter()
 
@@ -360,7 +360,7 @@ def characterise(name, corner_name, jobs=None, progress=None):
         arcs=arcs, capacitance=capacitance,
         budget={
             "workers": jobs,
-            "wall_seconds": round(clock.time() - started, 1),
+            "wall_seconds": round(time.time() - started, 1),
             "cpu_seconds": round(tables["cpu"] + constraints["cpu"], 1),
             "sessions": tables["sessions"] + constraints["sessions"],
             "simulated_sessions": tables["simulated"] + constraints["simulated"],

@@ -2,7 +2,9 @@
 # cli.py  kerf command line
 # --------------------------------------------------------------------------
 import argparse
+import signal
 import sys
+import threading
 from pathlib import Path
 
 from kerf import cells, kit, results
@@ -15,7 +17,7 @@ from kerf.measure.edges import MeasureError
 from kerf.results import ResultsError
 from kerf.spice.raw import RawError
 from kerf.spice.jobs import JobserverError
-from kerf.spice.session import SimulationError
+from kerf.spice.session import SimulationError, on_interrupt, stop_sessions
 
 ERRORS = (KitError, CellError, LibraryError, LibertyError, MeasureError, ResultsError, RawError,
           SimulationError, JobserverError)
@@ -53,10 +55,8 @@ def _characterise(args):
 
 def _liberty_write(args):
     from kerf import liberty_files
-    for corner in args.corner:
-        names = args.cell or liberty_files.built_cells(corner, args.results)
-        for name in names:
-            print(_show(liberty_files.write_cell(name, corner, args.lib, args.results)))
+    for path in liberty_files.write_cells(args.cell, args.corner, args.lib, args.results):
+        print(_show(path))
 
 
 def _liberty_merge(args):
@@ -132,8 +132,8 @@ def main(argv=None):
     corners = list(kit.corners())
 
     command = commands.add_parser("characterise", help="simulate one cell at one corner")
-    command.add_argument("cell")
-    command.add_argument("--corner", required=True, choices=corners)
+    command.add_argument("cell", help="a cell of cells/cells.toml")
+    command.add_argument("--corner", required=True, choices=corners, help="corner to simulate")
     command.add_argument("--jobs", type=positive, help="parallel ngspice runs (default: cores)")
     command.add_argument("--results", type=Path, default=results.RESULTS, help="results folder")
     command.add_argument("--point", metavar="KIND:TABLE:CLOCK:DATA",
@@ -143,13 +143,15 @@ def main(argv=None):
     liberty = commands.add_parser("liberty", help="write, merge, read and subset Liberty")
     actions = liberty.add_subparsers(dest="action", required=True)
     command = actions.add_parser("write", help="one file per cell and corner")
-    command.add_argument("cell", nargs="*")
-    command.add_argument("--corner", action="append", choices=corners, required=True)
+    command.add_argument("cell", nargs="*", help="cells to write (default: every cell with results)")
+    command.add_argument("--corner", action="append", choices=corners, required=True,
+                         help="corner to write; give it once for each corner")
     command.add_argument("--results", type=Path, default=results.RESULTS, help="results folder")
     command.add_argument("--lib", type=Path, default=LIB, help="Liberty folder")
     command.set_defaults(run=_liberty_write)
     command = actions.add_parser("merge", help="the library of one corner from its cell files")
-    command.add_argument("--corner", action="append", choices=corners, required=True)
+    command.add_argument("--corner", action="append", choices=corners, required=True,
+                         help="corner to merge; give it once for each corner")
     command.add_argument("--lib", type=Path, default=LIB, help="Liberty folder")
     command.set_defaults(run=_liberty_merge)
     command = actions.add_parser("parse", help="read Liberty files, check their tables")
@@ -171,13 +173,14 @@ def main(argv=None):
 
     command = commands.add_parser("bench", help="constraint search beside plain bisection")
     command.add_argument("--cell", default="kerf__dfntg_1")
-    command.add_argument("--corner", default="tt_025C_1v80", choices=corners)
+    command.add_argument("--corner", default="tt_025C_1v80", choices=corners,
+                         help="corner of the bench (default: tt_025C_1v80)")
     command.add_argument("--jobs", type=positive, help="parallel ngspice runs (default: cores)")
     command.set_defaults(run=_bench)
 
     command = commands.add_parser("verify", help="off-grid or definition bench of one cell")
     command.add_argument("bench", choices=["offgrid", "definition"])
-    command.add_argument("cell")
+    command.add_argument("cell", help="a flop or latch of cells/cells.toml")
     command.add_argument("--corner", choices=corners,
                          help="corner (default: $SIGNOFF_CORNER, as signoff sets it)")
     command.add_argument("--lib", type=Path, help="Liberty file (default: the merged library)")
@@ -188,15 +191,29 @@ def main(argv=None):
     command.set_defaults(run=_verify)
 
     command = commands.add_parser("netlist", help="resolve cell netlists into build/netlists")
-    command.add_argument("cell", nargs="+")
+    command.add_argument("cell", nargs="+", help="cells whose netlists to resolve")
     command.set_defaults(run=_netlist)
 
     args = parser.parse_args(argv)
+
+    # ngspice is killed in the handler, not after the main thread has waited for its workers
+    handler = signal.getsignal(signal.SIGINT)
+    catch = (handler is signal.default_int_handler
+             and threading.current_thread() is threading.main_thread())
+    if catch:
+        signal.signal(signal.SIGINT, on_interrupt)
     try:
         args.run(args)
     except ERRORS as error:
         print(f"kerf: error: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        stop_sessions()
+        print("kerf: interrupted", file=sys.stderr)
+        return 130
+    finally:
+        if catch:
+            signal.signal(signal.SIGINT, handler)
     return 0
 
 

@@ -1,6 +1,7 @@
 # --------------------------------------------------------------------------
 # kit.py  sky130 kit files, corners and the tt Liberty header
 # --------------------------------------------------------------------------
+import codecs
 import os
 import re
 import tomllib
@@ -132,8 +133,64 @@ def corner(name, limits=LIMITS):
 # ----------------------------------------------------------------------------
 # Liberty text scanning
 # ----------------------------------------------------------------------------
+HEADER_BYTES = 200_000
+
 _SIMPLE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*:\s*(.*?)\s*;\s*$", re.M)
 _CAPACITIVE = re.compile(r"capacitive_load_unit\s*\(\s*([^,]+)\s*,\s*\"?(\w+)\"?\s*\)")
+_BRACE = re.compile(r"[{}]")
+
+
+class _Text:
+    """Liberty text and the file it came from, so that errors give file and line."""
+
+    def __init__(self, text, path="Liberty text"):
+        self.text = text
+        self.path = path
+
+    def at(self, position):
+        return f"{self.path}:{self.text.count(chr(10), 0, position) + 1}"
+
+    def unclosed(self, opening):
+        """Error for the group whose brace is at OPENING, open at the end of the text."""
+        start = self.text.rfind("\n", 0, opening) + 1
+        group = self.text[start:opening].strip()
+        last = self.text.count("\n") + 1
+        return KitError(f"{self.at(opening)}: {group} is not closed before the file ends "
+                        f"at line {last}")
+
+
+def _read(path, size=-1):
+    """A Liberty file, or its first SIZE bytes, as UTF-8; returns the text and
+    whether the whole file was read."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            blob = handle.read(size)
+    except OSError as error:
+        raise KitError(f"{path}: {error.strerror}") from None
+    whole = size < 0 or len(blob) < size
+
+    # a character cut by SIZE is left out, not taken for a bad byte
+    try:
+        text = codecs.getincrementaldecoder("utf-8")().decode(blob, final=whole)
+    except UnicodeDecodeError as error:
+        line = blob.count(b"\n", 0, error.start) + 1
+        raise KitError(f"{path}:{line}: byte 0x{blob[error.start]:02x} is not UTF-8") from None
+    return _Text(text, path), whole
+
+
+def _check_closed(source):
+    """Raise if the text ends inside a group, naming the outermost one under the library."""
+    open_braces = []
+    for match in _BRACE.finditer(source.text):
+        if match.group() == "{":
+            open_braces.append(match.start())
+        elif open_braces:
+            open_braces.pop()
+    if len(open_braces) > 1:
+        raise source.unclosed(open_braces[1])
+    if open_braces:
+        raise source.unclosed(open_braces[0])
 
 
 def _strip(value):
@@ -142,72 +199,79 @@ def _strip(value):
 
 def read_header(path):
     """Thresholds, derate and units of a kit Liberty, from its library header."""
-    path = Path(path)
-    try:
-        with open(path, encoding="latin-1") as handle:
-            text = handle.read(200_000)
-    except OSError as error:
-        raise KitError(f"{path}: {error.strerror}") from None
-    cut = text.find("cell (")
-    head = text if cut < 0 else text[:cut]
+    source, whole = _read(path, HEADER_BYTES)
+    cut = source.text.find("cell (")
+    if cut < 0 and whole:
+        _check_closed(source)
+    head = source.text if cut < 0 else source.text[:cut]
     values = {}
-    for name, value in _SIMPLE.findall(head):
-        values.setdefault(name, _strip(value))
+    for match in _SIMPLE.finditer(head):
+        values.setdefault(match.group(1), (_strip(match.group(2)), match.start(2)))
     match = _CAPACITIVE.search(head)
     if match:
-        values["capacitive_load_unit"] = (float(match.group(1)), match.group(2))
+        try:
+            scale = float(match.group(1))
+        except ValueError:
+            raise KitError(f"{source.at(match.start())}: capacitive_load_unit scale "
+                           f"{match.group(1).strip()!r} is not a number") from None
+        values["capacitive_load_unit"] = ((scale, match.group(2)), match.start())
     missing = [name for name in HEADER_ATTRIBUTES if name not in values]
     if missing:
         raise KitError(f"{path}: header lacks {', '.join(missing)}")
+
     header = {}
     for name in HEADER_ATTRIBUTES:
-        value = values[name]
+        value, position = values[name]
         if name.endswith("_pct_rise") or name.endswith("_pct_fall") or name == "slew_derate_from_library":
             try:
                 value = float(value)
             except ValueError:
-                raise KitError(f"{path}: {name} is not a number: {value!r}") from None
+                raise KitError(f"{source.at(position)}: {name} is not a number: "
+                               f"{value!r}") from None
         header[name] = value
     if header["time_unit"] != "1ns":
-        raise KitError(f"{path}: time_unit {header['time_unit']!r}, expected 1ns")
+        raise KitError(f"{source.at(values['time_unit'][1])}: time_unit "
+                       f"{header['time_unit']!r}, expected 1ns")
     if header["capacitive_load_unit"] != (1.0, "pf"):
-        raise KitError(f"{path}: capacitive_load_unit {header['capacitive_load_unit']!r}, expected 1 pf")
+        raise KitError(f"{source.at(values['capacitive_load_unit'][1])}: capacitive_load_unit "
+                       f"{header['capacitive_load_unit']!r}, expected 1 pf")
     return header
 
 
-def _group_end(text, start):
+def _group_end(source, start):
+    """Position after the brace that closes the group whose name starts at START."""
+    opening = source.text.index("{", start)
     depth = 0
-    for index in range(text.index("{", start), len(text)):
-        char = text[index]
-        if char == "{":
+    for match in _BRACE.finditer(source.text, opening):
+        if match.group() == "{":
             depth += 1
-        elif char == "}":
+        else:
             depth -= 1
             if depth == 0:
-                return index + 1
-    raise KitError("unbalanced braces")
+                return match.end()
+    raise source.unclosed(opening)
 
 
-def _groups(text, kind, name=None):
-    """Yield (name, body) of every group KIND(NAME) at any depth of TEXT."""
+def _groups(source, kind, name=None):
+    """(name, body start, body end) of every group KIND(NAME) at any depth."""
     pattern = re.compile(rf"\b{kind}\s*\(\s*\"?([^\")]*)\"?\s*\)\s*\{{")
-    for match in pattern.finditer(text):
+    for match in pattern.finditer(source.text):
         if name is None or match.group(1) == name:
-            end = _group_end(text, match.start())
-            yield match.group(1), text[match.end():end - 1]
+            end = _group_end(source, match.start())
+            yield match.group(1), match.end(), end - 1
 
 
-def _children(body):
-    """Top-level groups of BODY as (kind, name, text)."""
+def _children(source, start, end):
+    """Top-level groups between START and END as (kind, name, body start, body end)."""
     pattern = re.compile(r"\b(\w+)\s*\(\s*\"?([^\")]*)\"?\s*\)\s*\{")
-    position = 0
+    position = start
     while True:
-        match = pattern.search(body, position)
+        match = pattern.search(source.text, position, end)
         if not match:
             return
-        end = _group_end(body, match.start())
-        yield match.group(1), match.group(2), body[match.end():end - 1]
-        position = end
+        close = _group_end(source, match.start())
+        yield match.group(1), match.group(2), match.end(), close - 1
+        position = close
 
 
 def _top_simple(body):
@@ -224,46 +288,59 @@ def _top_simple(body):
     return {name: _strip(value) for name, value in _SIMPLE.findall("".join(flat))}
 
 
-def _index(body, number):
-    match = re.search(rf"index_{number}\s*\(\s*\"([^\"]*)\"\s*\)", body)
+def _index(source, start, end, number):
+    pattern = re.compile(rf"index_{number}\s*\(\s*\"([^\"]*)\"\s*\)")
+    match = pattern.search(source.text, start, end)
     if not match:
         return None
-    return [float(value) for value in match.group(1).split(",")]
+    values = []
+    for value in match.group(1).split(","):
+        try:
+            values.append(float(value))
+        except ValueError:
+            raise KitError(f"{source.at(match.start())}: index_{number} holds "
+                           f"{value.strip()!r}, which is not a number") from None
+    return values
 
 
-def cell_text(liberty, cell):
-    with open(liberty, encoding="latin-1") as handle:
-        text = handle.read()
-    for _, body in _groups(text, "cell", cell):
-        return text, body
-    raise KitError(f"{liberty}: no cell {cell!r}")
+def _cell(source, cell):
+    """Body span of CELL; a text cut before the cell ends is named as such."""
+    for _, start, end in _groups(source, "cell", cell):
+        return start, end
+    _check_closed(source)
+    raise KitError(f"{source.path}: no cell {cell!r}")
 
 
-def templates(text):
-    """Index counts of every lu_table_template, by name."""
+def _templates(source):
     counts = {}
-    for name, body in _groups(text, "lu_table_template"):
-        counts[name] = tuple(len(_index(body, n) or []) for n in (1, 2))
+    for name, start, end in _groups(source, "lu_table_template"):
+        counts[name] = tuple(len(_index(source, start, end, n) or []) for n in (1, 2))
     return counts
+
+
+def templates(text, path="Liberty text"):
+    """Index counts of every lu_table_template, by name."""
+    return _templates(_Text(text, path))
 
 
 def named_table(liberty, cell, pin, related, timing_type, table):
     """Index axes of one kit table, checked against its template's index count."""
-    text, body = cell_text(liberty, cell)
-    counts = templates(text)
-    for kind, name, pin_body in _children(body):
+    source, _ = _read(liberty)
+    counts = _templates(source)
+    cell_start, cell_end = _cell(source, cell)
+    for kind, name, pin_start, pin_end in _children(source, cell_start, cell_end):
         if kind != "pin" or name != pin:
             continue
-        for child, _, timing in _children(pin_body):
+        for child, _, timing_start, timing_end in _children(source, pin_start, pin_end):
             if child != "timing":
                 continue
-            attributes = _top_simple(timing)
+            attributes = _top_simple(source.text[timing_start:timing_end])
             if attributes.get("related_pin") != related or attributes.get("timing_type") != timing_type:
                 continue
-            for group, template, values in _children(timing):
+            for group, template, start, end in _children(source, timing_start, timing_end):
                 if group != table:
                     continue
-                axes = [_index(values, 1), _index(values, 2)]
+                axes = [_index(source, start, end, 1), _index(source, start, end, 2)]
                 axes = [axis for axis in axes if axis is not None]
                 expected = counts.get(template)
                 if expected is None:

@@ -23,9 +23,22 @@ def built_cells(corner, root=results.RESULTS):
     return [name for name in cells.load() if results.path_of(name, corner, root).is_file()]
 
 
+def write_cells(names, corners, root=LIB, results_root=results.RESULTS):
+    """Per-cell files of NAMES (default: the built cells) at CORNERS.
+
+    Every results file is read and turned into Liberty before the first file is
+    written, so a cut or garbled one stops the run with lib/ unchanged.
+    """
+    built = []
+    for corner in corners:
+        for name in names or built_cells(corner, results_root):
+            data = results.load(name, corner, results_root)
+            built.append((library.cell_library(data), cell_path(name, corner, root)))
+    return [writer.write(group, path) for group, path in built]
+
+
 def write_cell(name, corner, root=LIB, results_root=results.RESULTS):
-    data = results.load(name, corner, results_root)
-    return writer.write(library.cell_library(data), cell_path(name, corner, root))
+    return write_cells([name], [corner], root, results_root)[0]
 
 
 def merge(corner, root=LIB):

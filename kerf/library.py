@@ -66,6 +66,7 @@ def header(data, name=None):
         library.simple(name, values[name], quoted=True)
     scale, unit = values["capacitive_load_unit"]
     library.complex("capacitive_load_unit", [float(scale), unit])
+    library.simple("default_max_transition", max_transition(data))
     for name in THRESHOLDS:
         library.simple(name, float(values[name]))
     library.simple("nom_process", 1.0)
@@ -96,6 +97,11 @@ def header(data, name=None):
     return library
 
 
+def max_transition(data):
+    """Last input transition of the delay tables, in library time units."""
+    return data["axes"]["delay"][0][-1] * time_scale(data["header"])
+
+
 def library_axes(data):
     """Delay and constraint axes in the library's units; transitions are times."""
     scale = time_scale(data["header"])
@@ -108,21 +114,53 @@ def library_axes(data):
 # ----------------------------------------------------------------------------
 # tables
 # ----------------------------------------------------------------------------
-def _table(parent, kind, template, axes, rows, scale):
-    table = parent.group(kind, template)
-    table.complex("index_1", axes[0])
-    table.complex("index_2", axes[1])
+def _check_rows(kind, rows, axes):
     for row in rows:
         if len(row) != len(axes[1]) or any(value is None for value in row):
             raise LibraryError(f"{kind} has a missing entry")
     if len(rows) != len(axes[0]):
         raise LibraryError(f"{kind} has {len(rows)} rows for {len(axes[0])} index values")
+
+
+def _table(parent, kind, template, axes, rows, scale):
+    table = parent.group(kind, template)
+    table.complex("index_1", axes[0])
+    table.complex("index_2", axes[1])
+    _check_rows(kind, rows, axes)
     table.complex("values", [[float(value) * scale for value in row] for row in rows])
 
 
 def constraint_value(figures):
     """Liberty value of one constraint point, in ns."""
     return figures["value"]
+
+
+def max_capacitance(data, cell, pin):
+    """Load in pF at which the slowest output transition of PIN reaches the limit."""
+    transitions, loads = data["axes"]["delay"]
+    limit = transitions[-1]
+    rows = []
+    for arc in data["arcs"]:
+        if arc["kind"] not in ("edge", "combinational") or arc["to"] != pin:
+            continue
+        for kind in ("rise_transition", "fall_transition"):
+            _check_rows(kind, arc["tables"][kind], data["axes"]["delay"])
+            rows.extend(arc["tables"][kind])
+    if not rows:
+        raise LibraryError(f"{cell}: no transition table for pin {pin}")
+
+    # worst row, load by load
+    worst = [max(column) for column in zip(*rows)]
+    if worst[0] > limit:
+        raise LibraryError(f"{cell}: pin {pin} has a {worst[0]:.4g} ns transition at the first "
+                           f"load, past the {limit:.4g} ns limit")
+
+    # first crossing of the limit
+    for j in range(1, len(loads)):
+        if worst[j] > limit:
+            fraction = (limit - worst[j - 1]) / (worst[j] - worst[j - 1])
+            return float(loads[j - 1] + fraction * (loads[j] - loads[j - 1]))
+    return float(loads[-1])
 
 
 def _timing_type(arc):
@@ -165,6 +203,7 @@ def cell_group(data, cell):
         group_pin.simple("capacitance", (rise + fall) / 2)
         group_pin.simple("direction", "input")
         group_pin.simple("fall_capacitance", fall)
+        group_pin.simple("max_transition", max_transition(data))
         group_pin.simple("related_ground_pin", "VGND", quoted=True)
         group_pin.simple("related_power_pin", "VPWR", quoted=True)
         group_pin.simple("rise_capacitance", rise)
@@ -182,7 +221,7 @@ def cell_group(data, cell):
         group_pin = group.group("pin", pin)
         group_pin.simple("direction", "output")
         group_pin.simple("function", cell.function[pin], quoted=True)
-        group_pin.simple("max_capacitance", float(delay_axes[1][-1]))
+        group_pin.simple("max_capacitance", max_capacitance(data, cell.name, pin))
         group_pin.simple("related_ground_pin", "VGND", quoted=True)
         group_pin.simple("related_power_pin", "VPWR", quoted=True)
         for arc in arcs:

@@ -80,3 +80,21 @@ def test_verify_without_a_corner(monkeypatch, capsys):
 def test_garbled_point(capsys):
     assert cli.main(["characterise", "kerf__dfntg_1", "--corner", CORNER, "--point", "garbled"]) == 1
     assert "--point 'garbled' is not KIND:TABLE:CLOCK:DATA" in capsys.readouterr().err
+
+
+def test_liberty_write_with_a_cut_results_file_leaves_lib_unchanged(tmp_path, capsys):
+    lib = tmp_path / "lib"
+    assert cli.main(["liberty", "write", "--corner", CORNER, "--lib", str(lib)]) == 0
+    before = {path: path.read_text() for path in lib.rglob("*.lib")}
+
+    copy = tmp_path / "results"
+    for path in (ROOT / "results" / CORNER).glob("*.json"):
+        target = copy / CORNER / path.name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(path.read_text())
+    cut = copy / CORNER / "kerf__dfntg_1.json"
+    cut.write_text(cut.read_text()[:5000])
+    assert cli.main(["liberty", "write", "--corner", CORNER, "--results", str(copy),
+                     "--lib", str(lib)]) == 1
+    assert str(cut) in capsys.readouterr().err
+    assert {path: path.read_text() for path in lib.rglob("*.lib")} == before

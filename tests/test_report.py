@@ -160,7 +160,7 @@ def test_flops_table_sets_the_flops_side_by_side(tmp_path):
     text = target.read_text()
     assert target.name == "flops.rst"
     assert "commits aaaaaaaaaaaa (kerf__dfntg_1) and bbbbbbbbbbbb (kerf__dfnnand_1)" in text
-    assert report._git_commit() not in text
+    assert "HEAD" not in text and "at commit" not in text.split("wrote at")[0]
 
     assert row(text, "kerf__dfntg_1", "master-slave").split()[-3:] == ["24", "20.02", "16.0"]
     assert row(text, "kerf__dfnnand_1", "master-slave").split()[-3:] == ["36", "47.55", "38.0"]
@@ -196,3 +196,31 @@ def test_garbled_bench_file_fails(tmp_path, monkeypatch):
     (tmp_path / "kerf__dfntg_1_tt_025C_1v80.json").write_text("{\"command\": ")
     with pytest.raises(results.ResultsError, match="unreadable benchmark"):
         report.bench_text("kerf__dfntg_1")
+
+
+def test_report_names_the_results_commit_only(tmp_path):
+    data = flop_results()
+    data["commit"] = "0123456789ab"
+    data["budget"] = dict(BUDGET)
+    results.write(data, tmp_path / "results")
+    first = report.write("kerf__dfntg_1", plots=False, root=tmp_path / "results",
+                         folder=tmp_path / "reports")
+    before = first.stat().st_mtime_ns
+    second = report.write("kerf__dfntg_1", plots=False, root=tmp_path / "results",
+                          folder=tmp_path / "reports")
+    assert second.stat().st_mtime_ns == before
+    assert "0123456789ab" in first.read_text()
+
+
+def test_report_refuses_a_cut_results_file(tmp_path):
+    data = flop_results()
+    data["commit"] = "0123456789ab"
+    data["budget"] = dict(BUDGET)
+    path = results.write(data, tmp_path / "results")
+    reports = tmp_path / "reports"
+    report.write("kerf__dfntg_1", plots=False, root=tmp_path / "results", folder=reports)
+    kept = (reports / "kerf__dfntg_1.rst").read_text()
+    path.write_text(path.read_text()[:2000])
+    with pytest.raises(results.ResultsError, match=str(path)):
+        report.write("kerf__dfntg_1", plots=False, root=tmp_path / "results", folder=reports)
+    assert (reports / "kerf__dfntg_1.rst").read_text() == kept

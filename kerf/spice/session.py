@@ -5,6 +5,7 @@ import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -147,10 +148,6 @@ def _number(value):
     return f"{value:.9g}"
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{_number(t)}n {_number(v)}" for t, v in points) + ")"
-
-
 def run_lines(run, name=None):
     """Control lines of one transient; NAME replaces the run's own in the write line."""
     lines = []
@@ -220,9 +217,83 @@ def run_keys(session):
 
 
 # ----------------------------------------------------------------------------
+# live ngspice processes
+# ----------------------------------------------------------------------------
+_live = set()
+_live_lock = threading.RLock()
+_stopping = threading.Event()
+_starter = None
+
+
+def _start(command, **options):
+    """Start one ngspice and register it, unless the sessions are stopping."""
+    global _starter
+    with _live_lock:
+        if _stopping.is_set():
+            raise KeyboardInterrupt
+        _starter = threading.get_ident()
+        try:
+            process = subprocess.Popen(command, **options)
+        finally:
+            _starter = None
+        _live.add(process)
+
+        # a stop taken by this thread's own signal handler during Popen missed it
+        if _stopping.is_set():
+            os.kill(process.pid, signal.SIGKILL)
+    return process
+
+
+def _wait(process):
+    """Wait for ngspice to end, unregister and reap it; returns its resource usage."""
+    try:
+        # wait without reaping, so that a stop never signals a pid that is used again
+        os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+    except BaseException:
+        os.kill(process.pid, signal.SIGKILL)
+        _forget(process)
+        process.wait()
+        raise
+    _forget(process)
+
+    # wait4 gives this process's own CPU time, whatever else runs beside it
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage
+
+
+def _forget(process):
+    with _live_lock:
+        _live.discard(process)
+
+
+def stop_sessions():
+    """Kill every live ngspice at once; a session started later raises KeyboardInterrupt."""
+    with _live_lock:
+        _stopping.set()
+        for process in _live:
+            os.kill(process.pid, signal.SIGKILL)
+
+
+def on_interrupt(signum, frame):
+    """SIGINT handler: stop the sessions now, not when the main thread next wakes.
+
+    Inside Popen the handler does not raise, because a child started there would
+    be lost; _start kills that child and the session raises once it is reaped.
+    """
+    stop_sessions()
+    if _starter != threading.get_ident():
+        raise KeyboardInterrupt
+
+
+# ----------------------------------------------------------------------------
 # running
 # ----------------------------------------------------------------------------
 _ERROR = re.compile(r"^.*\b(error|fatal|aborted|timestep too small)\b.*$", re.I | re.M)
+
+# wider than _ERROR, for the message of a failed session only
+_ERROR_LINE = re.compile(r"\b(error|fatal|aborted|unknown|not found|cannot|can't|could not|"
+                         r"no such|undefined|failed|too small)\b", re.I)
 
 # ngspice adds its steps in floating point, so after a few thousand 2 ps steps
 # the time can fall some 1e-21 s short of the stop time; that remainder is
@@ -260,10 +331,12 @@ def check_plot(path, plots, run):
     if len(plots) != 1:
         raise RawError(f"{path}: {len(plots)} plots, expected 1")
     plot = plots[0]
-    wanted = {"time", *(name.lower() for name in run.save)}
-    missing = wanted - set(plot.variables)
-    if missing:
-        raise RawError(f"{path}: vectors {sorted(missing)} missing")
+
+    # names and order both, so an entry with two vectors exchanged is not measured
+    wanted = ["time", *(name.lower() for name in run.save)]
+    if plot.variables != wanted:
+        raise RawError(f"{path}: vectors {' '.join(plot.variables)}, "
+                       f"expected {' '.join(wanted)}")
     if plot.points < 10:
         raise RawError(f"{path}: only {plot.points} points")
     if plot["time"][-1] < run.stop * 1e-9 * (1 - 1e-6):
@@ -292,8 +365,12 @@ def _store(source, key):
     target.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(prefix=".tmp-", dir=target.parent)
     os.close(handle)
-    shutil.copyfile(source, temporary)
-    os.replace(temporary, target)
+    try:
+        shutil.copyfile(source, temporary)
+        os.replace(temporary, target)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
 
 
 def _run_ngspice(session, runs, slots):
@@ -305,40 +382,52 @@ def _run_ngspice(session, runs, slots):
     log_path = folder / f"{key[:16]}.log"
     deck_path.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    token = slots.acquire() if slots else None
     try:
-        with open(log_path, "w") as log:
-            process = subprocess.Popen([ngspice(), "-b", deck_path.name], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
-            try:
-                # wait4 gives this process's own CPU time, whatever else runs beside it
-                _, status, usage = os.wait4(process.pid, 0)
-            except BaseException:
-                process.kill()
-                process.wait()
-                raise
-            process.returncode = os.waitstatus_to_exitcode(status)
-    finally:
-        if slots:
-            slots.release(token)
+        token = slots.acquire() if slots else None
+        try:
+            with open(log_path, "w") as log:
+                process = _start([ngspice(), "-b", deck_path.name], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+                usage = _wait(process)
+        finally:
+            if slots:
+                slots.release(token)
+        if _stopping.is_set():
+            raise KeyboardInterrupt
+    except KeyboardInterrupt:
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
     cpu = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
     session.log = text
-    # a failed session keeps its folder for inspection
+
     where = f"session {session.label or key[:16]} ({deck_path})"
     ended, errors = stops_at_end(text, runs)
     if process.returncode != 0 and not (ended and process.returncode == 1 and not errors):
-        raise SimulationError(f"{where}: ngspice exited {process.returncode}\n{_tail(text)}")
+        _keep_deck_and_log(folder, deck_path, log_path)
+        raise SimulationError(f"{where}: ngspice exited {process.returncode}, log {log_path}\n"
+                              + "\n".join(error_lines(text) or _tail(text)))
     if errors:
-        raise SimulationError(f"{where}: {errors[0]}")
+        _keep_deck_and_log(folder, deck_path, log_path)
+        raise SimulationError(f"{where}: ngspice reported errors, log {log_path}\n"
+                              + "\n".join(errors))
     plots = []
     for run in runs:
         path = folder / f"{run.name}.raw"
         try:
             plots.append(check_plot(path, read_raw(path), run))
         except RawError as error:
+            _keep_deck_and_log(folder, deck_path, log_path)
             raise SimulationError(f"{where}: {error}") from None
     return folder, plots, cpu
+
+
+def _keep_deck_and_log(folder, deck_path, log_path):
+    """Keep the deck, its log and .spiceinit of a failed session, and drop the raw files."""
+    kept = {deck_path.name, log_path.name, ".spiceinit"}
+    for path in folder.iterdir():
+        if path.name not in kept:
+            path.unlink(missing_ok=True)
 
 
 def simulate(session, cache=True, slots=None, tally=None):
@@ -363,8 +452,17 @@ def simulate(session, cache=True, slots=None, tally=None):
     return plots
 
 
+def error_lines(text):
+    """Every line of an ngspice log that reports an error, each once, in order."""
+    found = {}
+    for line in text.splitlines():
+        if _ERROR_LINE.search(line):
+            found.setdefault(line.strip(), None)
+    return list(found)
+
+
 def _tail(text, lines=12):
-    return "\n".join(text.splitlines()[-lines:])
+    return text.splitlines()[-lines:]
 
 
 _slots = {}

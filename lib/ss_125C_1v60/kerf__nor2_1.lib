@@ -7,6 +7,7 @@ library ("kerf_sky130__ss_125C_1v60__kerf__nor2_1") {
     leakage_power_unit : "1nW";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    default_max_transition : 1.5000000000;
     input_threshold_pct_fall : 50.0000000000;
     input_threshold_pct_rise : 50.0000000000;
     output_threshold_pct_fall : 50.0000000000;
@@ -64,6 +65,7 @@ library ("kerf_sky130__ss_125C_1v60__kerf__nor2_1") {
             capacitance : 0.0023603923;
             direction : input;
             fall_capacitance : 0.0023601247;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0023606598;
@@ -72,6 +74,7 @@ library ("kerf_sky130__ss_125C_1v60__kerf__nor2_1") {
             capacitance : 0.0024070877;
             direction : input;
             fall_capacitance : 0.0024068184;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0024073569;
@@ -79,7 +82,7 @@ library ("kerf_sky130__ss_125C_1v60__kerf__nor2_1") {
         pin ("Y") {
             direction : output;
             function : "!(A|B)";
-            max_capacitance : 0.1748760000;
+            max_capacitance : 0.0886116369;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {

@@ -7,6 +7,7 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dlxtg_1") {
     leakage_power_unit : "1nW";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0000000000, "pf");
+    default_max_transition : 1.5000000000;
     input_threshold_pct_fall : 50.0000000000;
     input_threshold_pct_rise : 50.0000000000;
     output_threshold_pct_fall : 50.0000000000;
@@ -68,6 +69,7 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dlxtg_1") {
             capacitance : 0.0015414612;
             direction : input;
             fall_capacitance : 0.0015413553;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0015415672;
@@ -137,6 +139,7 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dlxtg_1") {
             capacitance : 0.0015414726;
             direction : input;
             fall_capacitance : 0.0015413970;
+            max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0015415481;
@@ -144,7 +147,7 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dlxtg_1") {
         pin ("Q") {
             direction : output;
             function : "IQ";
-            max_capacitance : 0.1748760000;
+            max_capacitance : 0.1201213829;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {

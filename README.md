@@ -15,8 +15,9 @@ make -j8 library
 ```
 
 The cell and corner targets run side by side and share make's job slots, one for
-each ngspice process, so `-j` should be the core count. KERF_WORKERS limits each
-target further.
+each ngspice process, so `-j` should be the core count. KERF_WORKERS sets the number
+of ngspice workers of each target (default: every core), and `--jobs` does the same
+for one command.
 
 Another runs the tests:
 
@@ -46,7 +47,15 @@ with `kerf.liberty.parser.read` took 8.94, 3.90 and 3.83 s in three runs on this
 writing it back took under 0.2 s.
 
 `make report` writes reports/CELL.rst for each flop and latch and reports/flops.rst,
-which sets the two flops side by side, with plots under build/plots.
+which sets the two flops side by side. Plots go to build/plots and are never
+committed.
+
+Each results target depends on the package, the decks, cells/cells.toml and the cell
+netlists, so editing any of them (cells.toml included) runs every cell again. The
+cache under build/cache keeps every unchanged run free, and `make clean` empties it
+with the rest of build/. `kerf characterise CELL --corner C` writes
+results/C/CELL.json in place, over the committed file, unless `--results` names
+another folder.
 
 ## 2 Tools
 
@@ -139,7 +148,7 @@ minutes.
 
 | Path | Contents |
 |---|---|
-| kerf/ | the package: kit, cells, files (atomic writes), spice (decks, sessions, job slots, raw reader, cache), measure (edges, search, constraint runs, tables), characterise, results, library (results to Liberty groups), liberty (grammar and parser, model, writer, compare, subset and merge, look-up), liberty_files, verify, report, bench, cli |
+| kerf/ | the package: kit.py, cells.py, files.py (atomic writes), spice/ (session.py: sessions, run folders and the cache; jobs.py: job slots; raw.py: raw reader), measure/ (edges.py, search.py, constraint.py, tables.py), characterise.py, results.py, library.py (results to Liberty groups), liberty/ (parser.py, model.py, writer.py, compare.py, toolkit.py, lookup.py), liberty_files.py, verify.py, report.py, bench.py, pending.py, cli.py |
 | cells/ | cells.toml and one SPICE netlist a cell |
 | decks/ | ngspice deck templates |
 | results/ | numbers of every search, a file a cell and corner; bench/ holds the figures of `kerf bench` |
