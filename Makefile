@@ -52,7 +52,7 @@ netlists: | setup
 	$(KERF) netlist $(CELLS)
 
 # every committed Liberty written again from the committed results; a per-cell
-# file of a cell no longer in cells.toml makes the merge stop, and is removed by hand
+# file of a cell that cells.toml no longer names stops the merge until it is deleted
 liberty: netlists
 	$(KERF) liberty write $(addprefix --corner ,$(CORNERS))
 	$(KERF) liberty merge $(addprefix --corner ,$(CORNERS))
