@@ -148,7 +148,7 @@ def text(name, datasets):
                     continue
                 rows.append([data["corner"]["name"], label, _ps(_floor(figures)),
                              _ps(figures["failing"]), _ps(figures["value"]),
-                             _ps(figures.get("value2")), _ps(figures["gap"]), _dip(figures)])
+                             _ps(figures.get("least_tdq_at")), _ps(figures["gap"]), _dip(figures)])
         lines.append(_table(rows, ["corner", "case", FLOOR[mode], f"failing {axis}", kind,
                                    f"{kind} 2", "gap", "dip"]))
         lines.append("")
@@ -216,7 +216,7 @@ HD_SITE = 0.46 * 2.72
 
 FLOP_ROWS = {
     "setup": (("t_cq,min", "tcq_min"), ("failing t_dc", "failing"), ("setup", "value"),
-              ("setup 2", "value2"), ("gap", "gap")),
+              ("setup 2", "least_tdq_at"), ("gap", "gap")),
     "hold":  (("t_cq,min", "tcq_min"), ("failing t_cd", "failing"), ("hold", "value"),
               ("gap", "gap")),
 }
@@ -340,8 +340,8 @@ def flops(names=FLOPS, root=None, folder=None):
 # ----------------------------------------------------------------------------
 def _mark(subplot, figures, kind):
     marks = [(figures["value"], "green", kind), (figures["failing"], "red", "failing")]
-    if figures.get("value2") is not None:
-        marks.append((figures["value2"], "blue", f"{kind} 2, least t_dq"))
+    if figures.get("least_tdq_at") is not None:
+        marks.append((figures["least_tdq_at"], "blue", f"{kind} 2, least t_dq"))
     for x, colour, label in marks:
         subplot.axvline(x * 1e3, color=colour, linestyle="--", label=label)
 
@@ -375,8 +375,8 @@ def _curve_plot(name, data, folder):
             top.plot(x, y * 1e3, "o-", markersize=3)
             top.axhline((1.0 + PUSHOUT) * _floor(figures) * 1e3, color="grey", linestyle=":")
             top.set_ylabel(f"{delay} (ps)")
-            if mode == "latch" and figures.get("tdq_min") is not None:
-                top.plot(figures["value2"] * 1e3, figures["tdq_min"] * 1e3, "s", color="blue")
+            if mode == "latch" and figures.get("least_tdq") is not None:
+                top.plot(figures["least_tdq_at"] * 1e3, figures["least_tdq"] * 1e3, "s", color="blue")
         _mark(top, figures, kind)
         top.legend(fontsize=9)
 
@@ -384,7 +384,7 @@ def _curve_plot(name, data, folder):
         if mode == "flop":
             bottom = axes[1][column]
             bottom.plot(x, (x + y * 1e3), "o-", markersize=3)
-            bottom.plot(figures["value2"] * 1e3, figures["tdq_min"] * 1e3, "s", color="blue")
+            bottom.plot(figures["least_tdq_at"] * 1e3, figures["least_tdq"] * 1e3, "s", color="blue")
             _mark(bottom, figures, kind)
             bottom.set_ylabel(f"{axis} + t_cq (ps)")
             bottom.set_xlabel(f"{axis} (ps)")

@@ -10,7 +10,7 @@ from kerf import files
 from kerf.kit import ROOT
 
 RESULTS = ROOT / "results"
-FORMAT = 1
+FORMAT = 2
 
 
 class ResultsError(Exception):

@@ -63,7 +63,7 @@ def test_failing_value_against_a_one_picosecond_sweep():
 def test_least_tdq_against_a_parabola(kind, table):
     figures = reference(kind, table)
     runs = sorted((x, tcq) for x, tcq in figures["curve"] if tcq is not None)
-    least = figures["value2"]
+    least = figures["least_tdq_at"]
     below = [run for run in runs if run[0] <= least - 0.002]
     above = [run for run in runs if run[0] >= least + 0.002]
     middle = min(runs, key=lambda run: abs(run[0] - least))
@@ -73,4 +73,4 @@ def test_least_tdq_against_a_parabola(kind, table):
     a, b, _ = np.polyfit(x, tdq, 2)
     assert a > 0
     assert abs(-b / (2 * a) - least) <= 0.003
-    assert figures["tdq_min"] == pytest.approx(middle[0] + middle[1], abs=1e-6)
+    assert figures["least_tdq"] == pytest.approx(middle[0] + middle[1], abs=1e-6)

@@ -18,7 +18,7 @@ CORNER = "tt_025C_1v80"
 
 def figures(value, failing):
     return {"tcq_min": 0.3, "t_far": 2.0, "failing": failing, "passing_at_failure": failing + 0.001,
-            "value": value, "value2": value + 0.01, "tdq_min": 0.4, "dip_pct": -0.1,
+            "value": value, "least_tdq_at": value + 0.01, "least_tdq": 0.4, "dip_pct": -0.1,
             "gap": value - failing, "curve": [], "runs": 40, "rounds": 8}
 
 

@@ -18,7 +18,7 @@ def latch_figures(kind, value, failing):
              "passing_at_failure": failing + 0.001, "value": value, "gap": value - failing,
              "runs": 30, "rounds": 9, "minimiser_runs": 0}
     if kind == "setup":
-        found.update({"value2": value + 0.02, "tdq_min": 0.249, "dip_pct": -0.4,
+        found.update({"least_tdq_at": value + 0.02, "least_tdq": 0.249, "dip_pct": -0.4,
                       "curve": [[failing, None], [failing + 0.001, 0.31], [value, 0.275],
                                 [value + 0.02, 0.249], [2.0, 0.25]]})
     else:

@@ -60,21 +60,21 @@ def test_regeneration_curve_figures():
     assert result["passing_at_failure"] - result["failing"] <= 0.001 + 1e-9
     assert result["value"] == pytest.approx(pushout_crossing(0.050), abs=0.001)
     # least t_dq where dt_cq/dx = -1, at u = tau ln 2
-    assert result["value2"] == pytest.approx(0.050 + 0.025 * math.log(2), abs=0.005)
+    assert result["least_tdq_at"] == pytest.approx(0.050 + 0.025 * math.log(2), abs=0.005)
     assert result["gap"] == pytest.approx(result["value"] - result["failing"])
 
 
 def test_setup2_parabola_through_nearest_runs():
     result = run(regeneration(0.050))
     curve = [(x, x + tcq) for x, tcq in result["curve"] if tcq is not None]
-    index = [x for x, _ in curve].index(result["value2"])
+    index = [x for x, _ in curve].index(result["least_tdq_at"])
     assert 0 < index < len(curve) - 1
     x, tdq = np.array(curve[index - 1:index + 2]).T
-    a, b, _ = np.polyfit(x - result["value2"], tdq, 2)
-    vertex = result["value2"] - b / (2 * a)
+    a, b, _ = np.polyfit(x - result["least_tdq_at"], tdq, 2)
+    vertex = result["least_tdq_at"] - b / (2 * a)
 
     # the three runs lie within a ps or so, where the curve is near enough a parabola
-    assert abs(vertex - result["value2"]) <= search.RESOLUTION + 0.0001
+    assert abs(vertex - result["least_tdq_at"]) <= search.RESOLUTION + 0.0001
 
 
 def test_coarse_point_between_pushout_and_least_tdq():
@@ -84,7 +84,7 @@ def test_coarse_point_between_pushout_and_least_tdq():
     failing = coarse[-2] - 0.010
     assert coarse[-3] > failing + 0.030
     result = run(regeneration(failing))
-    assert result["value2"] - failing == pytest.approx(0.025 * math.log(2), abs=0.005)
+    assert result["least_tdq_at"] - failing == pytest.approx(0.025 * math.log(2), abs=0.005)
     assert result["value"] == pytest.approx(pushout_crossing(failing), abs=0.001)
 
 
@@ -368,15 +368,15 @@ def test_latch_least_tdq_is_the_least_run():
     result = run_latch(latch_setup(0.020, dip=(notch, 0.004)), "latch_setup", 0.160,
                        search_object=point)
     least = min((outcome.tcq, x) for x, outcome in point.runs.items() if outcome.latched)
-    assert result["value2"] == pytest.approx(notch, abs=1e-6)
-    assert result["tdq_min"] == pytest.approx(least[0])
-    assert result["tdq_min"] == pytest.approx(0.156, abs=1e-6)
+    assert result["least_tdq_at"] == pytest.approx(notch, abs=1e-6)
+    assert result["least_tdq"] == pytest.approx(least[0])
+    assert result["least_tdq"] == pytest.approx(0.156, abs=1e-6)
     assert result["dip_pct"] == pytest.approx(100 * (0.156 / 0.160 - 1))
 
 
 def test_latch_least_tdq_on_a_flat_curve_is_the_far_value():
     result = run_latch(latch_setup(0.020), "latch_setup", 0.160)
-    assert result["tdq_min"] == pytest.approx(0.160, abs=1e-9)
+    assert result["least_tdq"] == pytest.approx(0.160, abs=1e-9)
     assert result["dip_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
@@ -385,7 +385,7 @@ def test_latch_hold_figures():
     assert result["failing"] == pytest.approx(0.003, abs=0.001)
     # the 10% crossing of 0.5 exp(-u / tau)
     assert result["value"] == pytest.approx(0.003 + 0.010 * math.log(5), abs=0.001)
-    assert "value2" not in result and "tdq_min" not in result
+    assert "least_tdq_at" not in result and "least_tdq" not in result
     assert all(0.0 <= share <= 1.0 for _, share in result["curve"])
 
 

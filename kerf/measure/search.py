@@ -384,8 +384,8 @@ class PointSearch:
             "failing": self.fail_bracket[0],
             "passing_at_failure": self.fail_bracket[1],
             "value": value,
-            "value2": _key(least),
-            "tdq_min": tdq,
+            "least_tdq_at": _key(least),
+            "least_tdq": tdq,
             "dip_pct": 100.0 * (least_tcq / self.tcq_min - 1.0),
             "gap": value - self.fail_bracket[0],
             "curve": [[x, self._outcome(x).tcq if self._outcome(x).latched else None]
@@ -413,8 +413,8 @@ class PointSearch:
         if self.mode == "latch_setup":
             least = min(passing, key=lambda x: (self.runs[x].tcq, -x))
             result.update({
-                "value2": least,
-                "tdq_min": self.runs[least].tcq,
+                "least_tdq_at": least,
+                "least_tdq": self.runs[least].tcq,
                 "dip_pct": 100.0 * (self.runs[least].tcq / self.tcq_min - 1.0),
                 "curve": [[x, self._outcome(x).tcq if self._outcome(x).latched else None]
                           for x in sorted(self.runs) if x <= end],
