@@ -231,6 +231,12 @@ and its runs end 4 × t_dq,min after the closing edge.
      - 2.90
      - 25.9
 
+The committed results were written again from an empty cache at commit 58b1d5a, which
+renamed two keys of the results files, by ``make -j8`` with all twelve cell and corner
+targets. Every figure but the cost came out equal, and the Liberty files did not
+change. That run spent 5.18 and 5.52 CPU-s a point on kerf__dfntg_1, 7.57 and 8.90 on
+kerf__dfnnand_1 and 2.44 and 2.57 on kerf__dlxtg_1 (tt and ss).
+
 The same throwaway runs of commit 16d521e measured what each
 change of the stimulus saves and moves, at the reference point (100 ps transitions)
 at tt_025C_1v80 unless named otherwise.

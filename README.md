@@ -43,8 +43,8 @@ kit's tt Liberty, write it and parse it again with no difference.
 
 As a benchmark, not a timed test, reading the kit's tt Liberty (12.8 MB, 428 cells)
 with `kerf.liberty.parser.read` took 8.94, 3.90 and 3.83 s in three runs on this
-8-core machine at commit fac96dd with the parser of this change in the work tree, and
-writing it back took under 0.2 s.
+8-core machine, with the parser that commit 0cce63a holds, and writing it back took
+under 0.2 s.
 
 `make report` writes reports/CELL.rst for each flop and latch and reports/flops.rst,
 which sets the two flops side by side. Plots go to build/plots and are never
