@@ -5,7 +5,8 @@ Design review findings
 -------
 These tables follow the findings of the design review of the architecture, the
 cases of the second review of the plan and the findings of the reviews of the changes
-for the cost of a point and for step 4b. Each row gives the failing case, its
+for the cost of a point, for step 4b and for the warm start. Each row gives the
+failing case, its
 severity, the fix taken (or the reason for none) and the test or run that covers
 it. Where the part is not built yet, the row names the build step that brings it,
 and signoff/pending holds a row for it.
@@ -293,3 +294,69 @@ remaining steps.
        an own test command fed unequal side-state values in both orders.
      - Not built yet; comes with the scan flop in build step 5, listed on
        signoff/pending.
+
+6 Review of the warm start
+--------------------------
+The table gives the five findings of the review of the plan's warm start, which
+starts the runs before the decisive ones from a point's solved neighbours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 32
+     - high
+     - A 1 ps run costs four to six times a sweep run, so kerf__dfnnand_1 at ss spends
+       about 9.3 CPU-s a point in its decisive runs alone, and a warm start on the
+       other runs would leave it near 12.4 CPU-s.
+     - A flop's decisive far run is shared by every point of a table row that stores
+       the same value, and the far, pushout and least-t_dq decisive runs of a flop end
+       2.5 × t_cq,min after the edge, which the measurement of each kind of decisive run
+       showed gives the same t_cq. The cost is taken from a live build.
+     - tests/test_warm.py: one shared far run serves a row, and rows that store other
+       values keep their own; the cost table of doc/method.rst, section 5, from the
+       rebuilt cells.
+   * - 33
+     - high
+     - On two cores, waves that wait for each other's decisive runs leave one core idle
+       for some 200 rounds.
+     - The waves of every table share rounds, a point starts from its neighbours'
+       sweep-step figures once their brackets are closed, and the lead is predicted
+       from the nearest point whose least t_dq is known where a neighbour's is not, so
+       no wave waits for decisive runs or for the minimiser of the one before. Rounds
+       are split over the workers in sessions of 10 runs or more.
+     - The CI sample's time on two pinned cores in the README.
+   * - 34
+     - high
+     - At (0, 1) and (1, 0) the only neighbour is (0, 0), which made no prediction, so
+       a 0.5 ps margin would miss the failure by 10 to 18 ps and send the point back
+       to the full search.
+     - A default margin for each predictor and figure, the 90th percentile of its error
+       over the committed tables. The first round probes the failure at its margin on
+       each side, and the lowest latching run places it on a neighbour's curve.
+       Fallbacks are counted by cause.
+     - tests/test_warm.py: the default margin at (0, 1), straddles that miss twice and
+       three times; the fallback counts of doc/method.rst, section 5.
+   * - 35
+     - high
+     - A failing window away from (0, 0) is never seen by a warm point, which runs only
+       near the predicted failure, crossing and lead, and a point that falls back
+       drops the warm runs in which pass and fail alternated.
+     - Every warm point runs three values spaced evenly in log between the predicted
+       setup with its margins and t_far, and every run of a point counts in one
+       alternation check, which stops the point with an error that names it.
+     - tests/test_warm.py: a failing window above the lead and one below the predicted
+       failure each stop the point; a point that falls back keeps its runs.
+   * - 36
+     - medium
+     - The latch's t_dq,min is the least of its sweep runs, which fall in a dip 45 to
+       90 ps above the failure, so three warm runs at an extrapolated lead would make
+       that figure depend on the solving order.
+     - The latch keeps its coarse and fine sweep values above setup and takes no
+       minimiser; only its brackets start warm.
+     - The latch's moves in doc/method.rst, section 6.

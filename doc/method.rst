@@ -62,9 +62,12 @@ S × slew_derate / (upper − lower threshold), which is S / 0.6 with the kit's 
 
 4 Search
 --------
-The phases of one point are given below. The setup and hold cases that store the same
-value share their far runs, and any run that two points ask for in one round is
-simulated once.
+The full search below runs at the first point of each table (the 0.01 ns clock and
+data transition), at the reference points, in ``kerf characterise --point`` and
+wherever a warm start falls back. Every other grid point starts from its solved
+neighbours, as the end of this section describes. The phases of the full search of one
+point are given below. The setup and hold cases that store the same value share their
+far runs, and any run that two points ask for in one round is simulated once.
 
 .. list-table::
    :header-rows: 1
@@ -98,9 +101,9 @@ setup from the decisive pushout bracket.
 The minimiser's span runs from the failing fine value to the first fine value above
 the least fine t_dq. A failing run counts as an infinite t_dq, so the span may start
 on the failing side and the minimiser needs no bisected bracket first. A least t_dq
-within 1 ps of the passing end of the bisected failing bracket, or of the top of the
-span, is an error, as is a count limit that is reached. Setup is interpolated between
-the two runs of the final pushout bracket.
+that is no lower than the passing end of the failing bracket's t_dq, or lies within
+1 ps of the top of the span, is an error, as is a count limit that is reached. Setup
+is interpolated between the two runs of the final pushout bracket.
 
 A transparent latch (kerf__dlxtg_1) moves Q while GATE is high, so its closing edge
 moves nothing and t_cq does not exist. Its points run the same phases on the D-to-Q
@@ -138,6 +141,117 @@ that ``kerf characterise kerf__dlxtg_1 --corner tt_025C_1v80`` wrote at commit 7
 latching 1 at the reference point, t_dq is 163.34 ps at every run from 650 ps down to
 244 ps before the closing edge and 163.58 ps at 109 ps, then rises to 180.8 ps at
 20.7 ps and 391 ps at 1.7 ps, just above the failing t_dc of 1.2 ps.
+
+The warm start (kerf/measure/warm.py, kerf/measure/solver.py) indexes the points of a
+table (i, j) by clock and data transition. A point starts once the neighbours that
+predict it have closed their failing and pushout brackets at the sweep step, so the
+points are solved in waves of rising i + j, and the waves of every table of a cell and
+corner share rounds. The failing value F, the gap G from it to setup or hold, and the
+lead L from it to the least t_dq are predicted from the neighbours' sweep-step figures
+by the predictors below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Predictor
+     - Value
+     - Used at
+   * - plane
+     - f(i−1, j) + f(i, j−1) − f(i−1, j−1)
+     - i and j from 1
+   * - line
+     - through the two previous points of the first row or column, against the
+       transition
+     - (0, j) and (i, 0) from 2
+   * - nearest
+     - f(0, 0)
+     - (0, 1) and (1, 0)
+   * - offset
+     - L alone: the point's own G plus L − G of the nearest point of the table whose
+       least t_dq is known
+     - where a neighbour's least t_dq is not known yet
+
+L is predicted once the point's own brackets are closed, by the plane, line or nearest
+point where the neighbours' least t_dq is known and by the offset otherwise, so no
+wave waits for the least t_dq of the one before. The margin of a prediction is the
+largest error that the same predictor made at those neighbours, at least 0.5 ps. Where
+no neighbour has one, the default below holds: the 90th percentile of the predictor's
+error over the committed tables of the three sequential cells at both corners
+(replay_margins, on the results of commit 45923ff; L over the two flops alone, since
+a latch's least t_dq lies anywhere in its open phase).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Predictor
+     - F (ps)
+     - G (ps)
+     - L (ps)
+   * - plane
+     - 1.5
+     - 1.0
+     - 1.2
+   * - line
+     - 14.1
+     - 2.2
+     - 2.9
+   * - nearest
+     - 18.2
+     - 3.0
+     - 4.0
+   * - offset
+     -
+     -
+     - 2.7
+
+The first round of a warm point runs a straddle of two runs 1 ps apart at F and another
+at F + G, two probes at F ± (its margin + 1 ps), and three values spaced evenly in
+ln(x − F) between F + G plus both margins and t_far, which show a failing window above
+the lead. From then on the failure and the pushout crossing nearest it are each closed
+to 1 ps. The failure is estimated where the lowest latching run's pushout
+(t_cq / t_cq,min − 1, or a latch hold run's disturbance) lies on a neighbour's curve
+of the same figure against x − F, and the crossing at the failure plus G, moved by a
+secant step in ln(x − F) through the runs about the bound where that lies outside
+them. A straddle whose runs fall on one side, with the other side not known yet, is a
+miss, after which the search steps out from its nearer run by 1, 2 and 4 ps, or
+straddles the new estimate where that lies further out; step-outs that fall on one
+side are a miss too. A bracket known on both sides gets one straddle at the estimate
+where it is wider than 4 ps, and is bisected after that. Once the brackets are closed,
+a run is made at F + L, and Brent's minimiser finds the least t_dq to 1 ps over
+F + L ± (2 × the margin of L + 2 ps), no lower than the failing runs. A least at the
+top of that span, or at its foot where no failing run bounds it, moves the span there,
+at most twice.
+
+A point whose failure or crossing misses three times, or whose least t_dq meets an end
+of its span a third time, falls back to the full search and keeps every run it has
+made. A point one of whose neighbours fell back, stopped with an error or holds a
+figure that is not a finite number runs the full search from its first round. Every
+run of a point, warm or not, counts in one alternation check over the whole point:
+latching and failing may change only once along x, or the point stops with an error
+that names it. A point that stops leaves the other points running, and the command
+ends with an error that names each point stopped, writing no results file.
+
+The latch keeps its sweep runs above setup, so its t_dq,min rule is unchanged: the
+coarse values above the predicted setup and both margins run in the first round, and
+the fine values that the full search would space from the coarse ones, down to the
+first failing coarse value, run where they lie above setup. It has no log-spaced runs
+and no minimiser. Only its brackets start warm.
+
+The decisive runs are those of the full search, with two changes. A flop's decisive
+far run is shared by every point of a table row that stores the same value (setup
+rise_constraint and hold fall_constraint, or setup fall_constraint and hold
+rise_constraint, at one clock transition): it runs at the row's first data transition
+and the greatest t_far of the row's points, once every one of them knows its t_far.
+Its result records that run as ``far_shared``, and ``t_far`` stays the point's own.
+The far, pushout and least-t_dq decisive runs of a flop end 2.5 × t_cq,min after the
+edge instead of 4 × (section 5).
+
+The planned runs of a round depend on nothing but the outcomes, so a build with any
+number of workers gives the same results file but for its budget
+(tests/test_warm.py). A round is split over the workers in sessions of at least
+10 runs.
 
 5 Cost
 ------

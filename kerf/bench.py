@@ -163,15 +163,19 @@ def case_name(point):
     return f"{point.kind} {point.table}"
 
 
-def summary(kerf, baseline, cases, statement=None):
+def summary(kerf, baseline, cases, statement=None, full=None):
     """Figures of the searches; CASES holds (name, kerf value, baseline value) in ns.
 
-    STATEMENT is the baseline again with the model library's .lib statement.
+    STATEMENT is the baseline again with the model library's .lib statement, and
+    FULL kerf's search with no warm start, every point on its own.
     """
     extra = {} if statement is None else {
         "baseline_lib": statement.figures(),
         "cpu_ratio_lib": round(statement.cpu_per_point / kerf.cpu_per_point, 2),
     }
+    if full is not None:
+        extra.update({"full": full.figures(),
+                      "cpu_ratio_full": round(full.cpu_per_point / kerf.cpu_per_point, 2)})
     # adding 0.0 turns a difference rounded to -0.0 into 0.0, which prints unsigned
     return {
         "kerf": kerf.figures(),
@@ -190,14 +194,16 @@ def table(data):
     lines = [f"{data['cell']} {data['corner']}, {data['jobs']} jobs", "",
              f"{'search':<10}{'points':>8}{'CPU-s/point':>14}{'transients/point':>19}"
              f"{'ngspice starts/point':>23}"]
-    for name in ("kerf", "baseline", "baseline_lib"):
+    labels = {"kerf": "kerf", "full": "full", "baseline": "bisection",
+              "baseline_lib": "with .lib"}
+    for name, label in labels.items():
         if name not in data:
             continue
         row = data[name]
-        label = "bisection" if name == "baseline" else ("with .lib" if name == "baseline_lib"
-                                                        else name)
         lines.append(f"{label:<10}{row['points']:>8}{row['cpu_seconds_per_point']:>14.2f}"
                      f"{row['transients_per_point']:>19.1f}{row['ngspice_starts_per_point']:>23.2f}")
+    if "cpu_ratio_full" in data:
+        lines.append(f"CPU-s a point, full search/warm start: {data['cpu_ratio_full']:.2f}")
     lines.append(f"CPU-s a point, bisection/kerf: {data['cpu_ratio']:.2f}")
     if "cpu_ratio_lib" in data:
         lines.append(f"CPU-s a point, bisection with .lib/kerf: {data['cpu_ratio_lib']:.2f}")
@@ -237,12 +243,16 @@ def bench(name=CELL, corner_name=CORNER, jobs=None, progress=None):
         if progress:
             progress(f"kerf {text}")
 
-    # both searches simulate into a fresh folder, so kerf starts from an empty cache
+    # each search simulates into a fresh folder of its own, from an empty cache
     folder = BENCH / f"{cell.name}_{corner.name}"
     shutil.rmtree(folder, ignore_errors=True)
     saved = spice.BUILD
-    spice.BUILD = folder
     try:
+        spice.BUILD = folder / "full"
+        _, full = measured(len(points), lambda: characterise.search_points(
+            cell, corner, points, thresholds, netlists, jobs, kerf_progress,
+            warm_start=False)[0])
+        spice.BUILD = folder / "warm"
         found, ours = measured(len(points), lambda: characterise.search_points(
             cell, corner, points, thresholds, netlists, jobs, kerf_progress)[0])
         baseline = Baseline(cell, corner, thresholds, netlists, progress)
@@ -264,4 +274,4 @@ def bench(name=CELL, corner_name=CORNER, jobs=None, progress=None):
     command = shlex.join(["kerf", "bench", "--cell", name, "--corner", corner_name,
                           "--jobs", str(jobs)])
     return {"command": command, "commit": results.commit(), "cell": cell.name,
-            "corner": corner.name, "jobs": jobs, **summary(ours, plain, cases, with_lib)}
+            "corner": corner.name, "jobs": jobs, **summary(ours, plain, cases, with_lib, full)}

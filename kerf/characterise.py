@@ -1,7 +1,6 @@
 # --------------------------------------------------------------------------
 # characterise.py  tables and constraint searches of one cell and corner
 # --------------------------------------------------------------------------
-import dataclasses
 import itertools
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,9 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from kerf import cells, kit, results
-from kerf.measure import constraint, tables
+from kerf.measure import constraint, solver, tables
 from kerf.measure.edges import MeasureError, Thresholds
-from kerf.measure.search import PointSearch
 from kerf.spice import session as spice
 
 LOAD_CELL = "kerf__inv_1"
@@ -64,9 +62,9 @@ def fields(cell, corner, output, netlists, levels=None, load=0.0):
     }
 
 
-def sessions_of(runs, template, deck_fields, label, jobs):
+def sessions_of(runs, template, deck_fields, label, jobs, minimum=spice.MINIMUM_RUNS):
     return [spice.Session(template, deck_fields, chunk, f"{label} {i}")
-            for i, chunk in enumerate(spice.split(runs, jobs))]
+            for i, chunk in enumerate(spice.split(runs, jobs, minimum))]
 
 
 def _plots_by_name(sessions, plots):
@@ -226,79 +224,66 @@ def constraint_points(cell, corner, axes):
     return points
 
 
-def far_form(point):
-    """The setup form of a point's far runs, which the setup and hold cases
-    that store the same value share."""
-    table = "rise_constraint" if point.value else "fall_constraint"
-    return dataclasses.replace(point, kind="setup", table=table, reference=False)
+far_form = solver.far_form
 
 
 def search_points(cell, corner, points, thresholds, netlists, jobs, progress=None, tally=None,
-                  steps=(spice.MAX_STEP, spice.DECISIVE_STEP)):
+                  steps=(spice.MAX_STEP, spice.DECISIVE_STEP), warm_start=True, tallies=None):
     """Results of the searches of POINTS, and the rounds they took.
 
     STEPS holds the maximum step of the sweeps and bisection and that of the
     decisive runs; with no decisive step the figures come from the sweep step.
+    With WARM_START, grid points start from their solved neighbours (kerf/measure
+    /solver.py). TALLIES maps "sweep" and "decisive" to counters of the runs at
+    each step.
     """
     vdd = corner.vdd
     if points and not cell.preset:
         raise MeasureError(f"{cell.name}: cells.toml names no preset nodes, so its constraint "
                            "runs have no starting state")
     sweep_step, decisive_step = steps
-    searches = [PointSearch(point.label, point.clock_transition, point.data_transition,
-                            mode=point.search_mode, confirm=decisive_step is not None)
-                for point in points]
     deck_fields = fields(cell, corner, cell.outputs[0], netlists)
-    rounds = 0
-    while not all(search.done for search in searches):
-        rounds += 1
-        runs = []
-        plans = {}
-        shared = {}
-        for index, (point, search) in enumerate(zip(points, searches)):
-            if search.done:
-                continue
-            if search.far:
-                # the decisive far run takes the window of a point's other runs
-                form = far_form(point)
-                window = (constraint.FAR_WINDOW if search.tcq_min is None
-                          else constraint.WINDOW_FACTOR * search.tcq_min)
-            else:
-                form = dataclasses.replace(point, reference=False)
-                window = constraint.WINDOW_FACTOR * search.tcq_min
-            step = decisive_step if search.decisive else sweep_step
-            for x in search.plan():
-                # equal runs of several points are simulated once
-                key = (form, window, step, round(x, 7))
-                if key in shared:
-                    plans[shared[key]][3].append(index)
-                    continue
-                line = constraint.timeline(form, x, window, thresholds, vdd)
-                name = f"r{len(runs)}"
-                runs.append(spice.Run(name, line.stop,
-                                      {source(point.clock): line.clock, source(point.pin): line.data},
-                                      (f"v({node(point.clock)})", f"v({node(point.pin)})",
-                                       f"v({node(point.output)})"), step=step,
-                                      extra=constraint.preset_lines(cell.preset, form, vdd)))
-                shared[key] = name
-                plans[name] = (form, x, line, [index])
-        sessions = sessions_of(runs, "constraint.sp", deck_fields,
-                               f"{cell.name} {corner.name} round {rounds}", jobs)
+    tallies = tallies or {}
+    rounds = [0]
+
+    def simulate(requests):
+        rounds[0] += 1
+        runs = {False: [], True: []}
+        lines = {}
+        for request in requests:
+            form = request.form
+            line = constraint.timeline(form, request.x, request.window, thresholds, vdd)
+            name = f"r{len(lines)}"
+            runs[request.decisive].append(spice.Run(
+                name, line.stop, {source(form.clock): line.clock, source(form.pin): line.data},
+                (f"v({node(form.clock)})", f"v({node(form.pin)})", f"v({node(form.output)})"),
+                step=decisive_step if request.decisive else sweep_step,
+                extra=constraint.preset_lines(cell.preset, form, vdd)))
+            lines[name] = (request, line)
+        sessions = []
+        for decisive, step_runs in runs.items():
+            kind = "decisive" if decisive else "sweep"
+            step = decisive_step if decisive else sweep_step
+            minimum = spice.MINIMUM_DECISIVE_RUNS if decisive else spice.MINIMUM_RUNS
+            for session in sessions_of(step_runs, "constraint.sp", deck_fields,
+                                       f"{cell.name} {corner.name} round {rounds[0]} at {step}",
+                                       jobs, minimum):
+                session.tallies = [tallies[kind]] if kind in tallies else []
+                sessions.append(session)
         plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs, tally=tally))
         outcomes = {}
-        for name, (form, x, line, indexes) in plans.items():
-            plot = plots[name]
-            outcome = constraint.outcome(
-                form, line, plot["time"] * 1e9, plot[f"v({node(form.clock)})"],
-                plot[f"v({node(form.output)})"], thresholds, vdd, plot[f"v({node(form.pin)})"])
-            for index in indexes:
-                outcomes.setdefault(index, {})[x] = outcome
-        for index, search in enumerate(searches):
-            if not search.done:
-                search.feed(outcomes.get(index, {}))
-        if progress:
-            progress(f"round {rounds}: {len(runs)} runs in {len(sessions)} sessions")
-    return [search.result for search in searches], rounds
+        for name, (request, line) in lines.items():
+            form, plot = request.form, plots[name]
+            try:
+                outcomes[request] = constraint.outcome(
+                    form, line, plot["time"] * 1e9, plot[f"v({node(form.clock)})"],
+                    plot[f"v({node(form.output)})"], thresholds, vdd, plot[f"v({node(form.pin)})"])
+            except MeasureError as error:
+                outcomes[request] = error
+        return outcomes
+
+    return solver.solve(points, simulate, confirm=decisive_step is not None,
+                        warm_start=warm_start, progress=progress)
 
 
 def constraint_arcs(cell, points, found, axes):
@@ -356,10 +341,11 @@ def characterise(name, corner_name, jobs=None, progress=None):
         return found, capacitances(cell, corner, thresholds, delay_axes, netlists, jobs, side)
 
     points = constraint_points(cell, corner, constraint_axes)
+    split = {"sweep": spice.Counter(), "decisive": spice.Counter()}
     with ThreadPoolExecutor(max_workers=1) as pool:
         pending = pool.submit(tables_and_capacitance)
         found, rounds = search_points(cell, corner, points, thresholds, netlists, jobs, progress,
-                                      searches)
+                                      searches, tallies=split)
         arcs, capacitance = pending.result()
     arcs += constraint_arcs(cell, points, found, constraint_axes)
     tables = side.snapshot()
@@ -381,7 +367,28 @@ def characterise(name, corner_name, jobs=None, progress=None):
             "constraint_sessions": constraints["simulated"],
             "constraint_transients": constraints["transients"],
             "constraint_cpu_seconds": round(constraints["cpu"], 1),
+            **search_budget(found, split),
         })
+
+
+def search_budget(found, split):
+    """CPU-seconds and transients of the sweep-step and the decisive runs, and how
+    many points ran the warm and the full search, the full ones by cause."""
+    budget = {}
+    for kind, counter in split.items():
+        counts = counter.snapshot()
+        budget[f"{kind}_cpu_seconds"] = round(counts["cpu"], 1)
+        budget[f"{kind}_transients"] = counts["transients"]
+    searches = {}
+    causes = {}
+    for figures in found:
+        searches[figures.get("search", "full")] = searches.get(figures.get("search", "full"), 0) + 1
+        cause = figures.get("cause")
+        if figures.get("search") == "full" and cause:
+            causes[cause] = causes.get(cause, 0) + 1
+    budget["searches"] = dict(sorted(searches.items()))
+    budget["full_search_causes"] = dict(sorted(causes.items()))
+    return budget
 
 
 def characterise_point(name, corner_name, spec, jobs=None, root=None):
@@ -405,6 +412,7 @@ def characterise_point(name, corner_name, spec, jobs=None, root=None):
                              data_transition, mode=cell.mode)
     thresholds = Thresholds.from_header(data["header"])
     netlists = [cells.write_netlist(name), cells.write_netlist(LOAD_CELL)]
-    found, _ = search_points(cell, corner, [point], thresholds, netlists, jobs or spice.workers())
+    found, _ = search_points(cell, corner, [point], thresholds, netlists, jobs or spice.workers(),
+                             warm_start=False)
     arc["tables"][table][axes[0].index(clock_transition)][axes[1].index(data_transition)] = found[0]
     return data

@@ -135,3 +135,16 @@ def test_library_statement_row_and_ratio():
     assert data["cpu_ratio"] == 5.0 and data["cpu_ratio_lib"] == 70.0
     text = bench.table(data)
     assert "with .lib" in text and "bisection with .lib/kerf: 70.00" in text
+
+
+@pytest.mark.parametrize("cpu, ratio", [(220.0, 2.75), (40.0, 0.5)])
+def test_full_search_row_and_ratio(cpu, ratio):
+    """The full search beside the warm start, dearer or cheaper, on the same points."""
+    kerf = bench.Tally(40, 80.0, 30.0, 700, 13)
+    baseline = bench.Tally(4, 40.0, 10.0, 56, 56)
+    full = bench.Tally(40, cpu, 30.0, 1400, 13)
+    data = dict(bench_data(kerf, baseline, []), **bench.summary(kerf, baseline, [], full=full))
+    assert data["cpu_ratio_full"] == ratio
+    assert data["full"]["transients_per_point"] == 35.0
+    text = bench.table(data)
+    assert f"full search/warm start: {ratio:.2f}" in text

@@ -411,12 +411,15 @@ def test_split_over_the_workers():
     assert spice.split([], 8) == []
     runs = list(range(45))
     chunks = spice.split(runs, 8)
-    assert [len(chunk) for chunk in chunks] == [23, 22]
+    assert [len(chunk) for chunk in chunks] == [12, 11, 11, 11]
     assert [run for chunk in chunks for run in chunk] == runs
-    assert spice.split(list(range(39)), 8) == [list(range(39))]
-    assert len(spice.split(list(range(40)), 8)) == 2
+    assert spice.split(list(range(19)), 8) == [list(range(19))]
+    assert len(spice.split(list(range(20)), 8)) == 2
     assert [len(chunk) for chunk in spice.split(list(range(1000)), 8)] == [125] * 8
     assert spice.split(list(range(5)), 1) == [list(range(5))]
+    # decisive runs, dearer, go three or more a session
+    assert [len(chunk) for chunk in spice.split(list(range(8)), 8,
+                                                spice.MINIMUM_DECISIVE_RUNS)] == [4, 4]
 
 
 def test_model_section_against_library_statement(bench):

@@ -25,6 +25,11 @@ SHIFTS = 4
 # a latch holds while a data change moves Q by less than this share of the swing
 DISTURBANCE = 0.10
 
+# window of a flop's decisive pushout and least-t_dq runs, and of a shared far
+# run, as a multiple of t_cq,min; t_cq there is the same as with the 4 x window
+# of the other runs, which the failing bracket needs near the failure
+DECISIVE_WINDOW = 2.5
+
 MODES = ("flop", "latch_setup", "latch_hold")
 
 # (3 - sqrt 5) / 2, the golden-section fraction
@@ -154,7 +159,7 @@ class PointSearch:
     """
 
     def __init__(self, label, clock_transition, data_transition, pushout=PUSHOUT, mode="flop",
-                 confirm=True):
+                 confirm=True, shared_far=False):
         if mode not in MODES:
             raise SearchError(f"{label}: search mode {mode!r} is none of {', '.join(MODES)}")
         self.mode = mode
@@ -163,6 +168,12 @@ class PointSearch:
         self.data_transition = data_transition
         self.pushout = pushout
         self.confirm = confirm
+        self.shared_far = shared_far
+        self.far_shared = None
+        self.sweep = None
+        self.search = "full"
+        self.cause = None
+        self.misses = 0
         self.phase = "far"
         self.runs = {}
         self.confirmed = {}
@@ -202,6 +213,22 @@ class PointSearch:
         """True while the planned runs are far runs, which take the setup form."""
         return self.phase in ("far", "confirm_far")
 
+    @property
+    def waiting(self):
+        """True while the search waits for the driver: for its start, or for a far
+        run that it shares with other points."""
+        return self.phase in ("waiting", "await_far")
+
+    def window_factor(self, x):
+        """Window of the run at X, as a multiple of t_cq,min."""
+        if self.mode == "flop" and (self.phase == "confirm_far" or (
+                self.phase == "confirm" and _key(x) not in self._failing_ends())):
+            return DECISIVE_WINDOW
+        return None
+
+    def _failing_ends(self):
+        return {_key(x) for x in self.fail_bracket} if self.fail_bracket else set()
+
     def _store(self):
         if self.phase == "confirm_far":
             return self.far_confirmed
@@ -221,10 +248,14 @@ class PointSearch:
             self._pending = [self.t_far]
         elif self.phase == "confirm":
             self._pending = self._decisive_points()
+        elif self.waiting:
+            self._pending = []
         store = self._store()
         return [x for x in self._pending if _key(x) not in store]
 
     def feed(self, outcomes):
+        if self.waiting:
+            return
         store = self._store()
         for x, outcome in outcomes.items():
             store[_key(x)] = outcome
@@ -276,8 +307,17 @@ class PointSearch:
         if self.mode == "latch_hold":
             # the far runs are setup runs, which give the held Q no disturbance figure
             self.far_runs, self.runs = self.runs, {}
+        self._far_done()
+
+    def _far_done(self):
+        self._start_coarse()
+
+    def coarse_values(self):
         low = -(self.clock_transition + self.data_transition + self.tcq_min)
-        self.coarse = list(np.linspace(self.t_far, low, COARSE))
+        return list(np.linspace(self.t_far, low, COARSE))
+
+    def _start_coarse(self):
+        self.coarse = self.coarse_values()
         self._pending = self.coarse
         self.phase = "coarse"
 
@@ -354,10 +394,7 @@ class PointSearch:
             self.minimiser_runs += 1
             self._step_minimiser(self._tdq(self.minimiser_next))
         if not self._open_brackets() and self.minimiser_next is None:
-            if self.confirm:
-                self.phase = "confirm_far"
-            else:
-                self._finish()
+            self._sweep_done()
         elif self._open_brackets() and self.halvings >= HALVINGS:
             self._fail(f"brackets still wider than {RESOLUTION * 1e3:g} ps after {HALVINGS} halvings")
 
@@ -371,6 +408,63 @@ class PointSearch:
         if self.minimiser_runs >= MINIMISER_RUNS:
             self._fail(f"least t_dq not within {RESOLUTION * 1e3:g} ps after "
                        f"{MINIMISER_RUNS} minimiser runs")
+
+    # ------------------------------------------------------------------
+    # end of the sweep-step runs
+    # ------------------------------------------------------------------
+    def _sweep_done(self):
+        """Keep the sweep-step figures that later points start from, then go on to
+        the decisive runs."""
+        self._check_alternation(list(self.runs), "runs of the point")
+        self.sweep = self.sweep_figures()
+        if not self.confirm:
+            self._finish()
+        elif self.shared_far:
+            self.phase = "await_far"
+        else:
+            self.phase = "confirm_far"
+
+    def sweep_figures(self, fail_bracket=None, push_bracket=None, lead=True):
+        """Failing value, setup and least-t_dq point at the sweep step, in ns; with
+        LEAD false, before the least t_dq is known."""
+        lo, hi = push_bracket or self.push_bracket
+        setup = crossing_in(self.mode, self.tcq_min, lo, self._outcome(lo), hi,
+                            self._outcome(hi), self.pushout)
+        fail_bracket = fail_bracket or self.fail_bracket
+        failing = 0.5 * (fail_bracket[0] + fail_bracket[1])
+        least = self._least_passing() if lead else None
+        curve = [(x, self.share(o)) for x, o in sorted(self.runs.items()) if o.latched]
+        return {"failing": failing, "gap": setup - failing,
+                "lead": None if least is None else least - failing,
+                "tcq_min": self.tcq_min, "curve": curve}
+
+    def early_figures(self):
+        """The sweep-step figures as soon as both brackets are closed, the least
+        t_dq's lead only once it is known; None before."""
+        if self.sweep is not None:
+            return self.sweep
+        if self.phase == "bisect" and not self._open_brackets():
+            return self.sweep_figures(lead=False)
+        return None
+
+    def share(self, outcome):
+        """How far a latching run lies past its bound's base: the rise of t_cq or
+        t_dq over its far value, as a share of it, or the disturbance of a latch
+        hold run."""
+        if self.mode == "latch_hold":
+            return outcome.disturbance
+        return outcome.tcq / self.tcq_min - 1.0
+
+    def take_far(self, t_far, data_transition, outcome):
+        """The decisive far run that this point shares with its table row."""
+        if self.phase != "await_far":
+            raise SearchError(f"{self.label}: a shared far run came in phase {self.phase}")
+        if not outcome.latched:
+            self._fail(f"does not latch at the shared far point t = {t_far:g} ns "
+                       f"(data transition {data_transition:g} ns) at the decisive step")
+        self.tcq_min = outcome.tcq
+        self.far_shared = {"t_far": t_far, "data_transition": data_transition}
+        self.phase = "confirm"
 
     # ------------------------------------------------------------------
     # decisive runs
@@ -394,6 +488,10 @@ class PointSearch:
     def _final(self, x):
         """Outcome of x that the figures are taken from."""
         return self.confirmed[_key(x)] if self.confirm else self.runs[_key(x)]
+
+    def _final_tdq(self, x):
+        outcome = self._final(x)
+        return x + outcome.tcq if outcome.latched else math.inf
 
     def _final_good(self, x):
         return passes(self.mode, self._final(x), self.tcq_min, self.pushout)
@@ -460,15 +558,17 @@ class PointSearch:
             self._finish_latch()
             return
         least, tdq, low, high = self.minimum
-        if least - self.fail_bracket[1] <= RESOLUTION * (1 + 1e-6):
-            self._fail(f"least t_dq lies at the failing end of its span ({least:.4f} ns)")
-        if self.span[1] - least <= RESOLUTION * (1 + 1e-6):
-            self._fail(f"least t_dq lies at the far end of its span ({least:.4f} ns)")
         if self.confirm:
             least_run = self._final(least)
             if not least_run.latched:
                 self._fail(f"the least-t_dq point {least:.4f} ns does not latch at the decisive step")
             tdq = least + least_run.tcq
+        # the least t_dq must have a latching run nearer the failure with a greater t_dq
+        passing = self.fail_bracket[1]
+        if least <= passing or self._final_tdq(passing) <= self._final_tdq(least):
+            self._fail(f"least t_dq lies at the failing end of its span ({least:.4f} ns)")
+        if self.span[1] - least <= RESOLUTION * (1 + 1e-6):
+            self._fail(f"least t_dq lies at the far end of its span ({least:.4f} ns)")
         lo, hi = self.push_bracket
         good = self._final(hi)
         bad = self._final(lo)
@@ -497,8 +597,19 @@ class PointSearch:
             "shifts": self.shifts,
             "rounds": self.rounds,
             "minimiser_runs": self.minimiser_runs,
+            **self._search_figures(),
         }
         self.phase = "done"
+
+    def _search_figures(self):
+        figures = {"search": self.search}
+        if self.cause:
+            figures["cause"] = self.cause
+        if self.misses:
+            figures["misses"] = self.misses
+        if self.far_shared:
+            figures["far_shared"] = self.far_shared
+        return figures
 
     def _finish_latch(self):
         lo, hi = self.push_bracket
@@ -531,6 +642,7 @@ class PointSearch:
         result.update({"runs": len(self.runs) + len(self.confirmed) + len(self.far_confirmed),
                        "decisive_runs": len(self.confirmed) + len(self.far_confirmed),
                        "shifts": self.shifts,
-                       "rounds": self.rounds, "minimiser_runs": 0})
+                       "rounds": self.rounds, "minimiser_runs": 0,
+                       **self._search_figures()})
         self.result = result
         self.phase = "done"

@@ -53,6 +53,7 @@ class Session:
     runs: list
     label: str = ""
     log: str = ""
+    tallies: list = field(default_factory=list)
 
 
 class Counter:
@@ -470,11 +471,14 @@ def simulate(session, cache=True, slots=None, tally=None):
     keys = run_keys(session)
     plots = [_cached(key, run) if cache else None for key, run in zip(keys, session.runs)]
     missing = [i for i, plot in enumerate(plots) if plot is None]
+    counters = [tally, *session.tallies]
     if not missing:
-        tally.add(len(session.runs), 0)
+        for each in counters:
+            each.add(len(session.runs), 0)
         return plots
     folder, fresh, cpu = _run_ngspice(session, [session.runs[i] for i in missing], slots)
-    tally.add(len(session.runs), len(missing), cpu)
+    for each in counters:
+        each.add(len(session.runs), len(missing), cpu)
     for i, plot in zip(missing, fresh):
         plots[i] = plot
         if cache:
@@ -521,14 +525,18 @@ def simulate_all(sessions, cache=True, jobs=None, tally=None):
 
 
 # loading the models' section costs about 0.4 CPU-s, as much as two flop transients
-MINIMUM_RUNS = 20
+# at the sweep step; a run at the decisive step costs four to six times as much
+MINIMUM_RUNS = 10
+MINIMUM_DECISIVE_RUNS = 3
 
 
 def split(runs, parts, minimum=MINIMUM_RUNS):
     """RUNS in at most PARTS near-equal sessions of at least MINIMUM runs, in order.
 
-    A session of MINIMUM runs spends under a tenth of its CPU loading the
-    models, so a round is split over the workers down to that size.
+    The warm start's rounds are small, so a round is split over the workers
+    down to MINIMUM runs a session, which spends a fifth or less of its CPU
+    loading the models: MINIMUM_RUNS at the sweep step, MINIMUM_DECISIVE_RUNS
+    at the decisive one.
     """
     if not runs:
         return []
