@@ -349,18 +349,19 @@ class WarmSearch(PointSearch):
     """A point of a table that starts from its solved neighbours.
 
     After its own far runs it waits until the driver gives it a Prediction, or
-    sends it to the full search of PointSearch. The first round runs a probe
-    just above the predicted failure, a straddle of the predicted pushout
-    crossing, the predicted least-t_dq point and LOG_RUNS values between those
-    and t_far. The failure is then straddled where the probe's t_cq puts it on
-    a neighbour's t_cq curve, the crossing by secant steps in ln(x - failure),
-    and the least t_dq found by Brent's minimiser over a span about the
-    predicted lead. A latch runs the coarse and fine sweep values above setup
-    in place of the log values and takes no minimiser, and a latch hold point
-    straddles the predicted failure at once. Every run of the point counts in
-    its alternation check. A point with a boundary whose straddles miss MISSES
-    times, or whose least t_dq lies at an end of its span twice, runs the full
-    search with its runs kept.
+    sends it to the full search of PointSearch. The first round straddles the
+    predicted failure and the predicted pushout crossing, probes the failure at
+    its margin on each side, and runs LOG_RUNS values between the crossing and
+    t_far. The failure is then placed where the lowest latching run's pushout
+    lies on a neighbour's curve, the crossing at the failure plus the predicted
+    gap or by a secant step in ln(x - failure), and each is closed by straddles,
+    step-outs and bisection. Once both are closed the driver gives the lead, and
+    Brent's minimiser finds the least t_dq over a span about it. A latch setup
+    point runs the coarse and fine sweep values above setup in place of the log
+    values and takes no minimiser. Every run of the point counts in its
+    alternation check. A point with a boundary that misses MISSES times, or
+    whose least t_dq meets an end of its span LEAD_MOVES + 1 times, runs the
+    full search with its runs kept.
     """
 
     def __init__(self, *args, **kwargs):
@@ -524,7 +525,8 @@ class WarmSearch(PointSearch):
                 self._check_span()
                 if self.phase != "warm":
                     return
-        if self.mode == "latch_setup" and not self.fine and self.failure.closed(xs):
+        if (self.mode == "latch_setup" and not self.fine and self.failure.closed(xs)
+                and self.crossing.closed(xs)):
             self._fine_above_setup()
         if (self.failure.closed(xs) and self.crossing.closed(xs)
                 and self.lead in (None, "brent") and self.minimiser_next is None
@@ -582,9 +584,11 @@ class WarmSearch(PointSearch):
         self._minimise_about(least, high - low)
 
     def _fine_above_setup(self):
-        """The latch's fine sweep values above setup, spaced as the full search spaces
-        them from its coarse values; a coarse value below the predicted failure by
-        more than its margin is taken to fail without a run."""
+        """The latch's sweep values above setup: the fine values that the full search
+        spaces from its coarse values, and the halvings of its pushout bracket from
+        them down to setup, which can fall in the dip of t_dq where the least lies.
+        A coarse value below the predicted failure by more than its margin is taken
+        to fail without a run."""
         coarse = self.coarse_values()
         failing = [x for x in coarse if _key(x) not in self.runs or not self.runs[_key(x)].latched]
         above = [x for x in coarse if failing and x > failing[0] and self._good(x)]
@@ -593,11 +597,25 @@ class WarmSearch(PointSearch):
             return
         step = coarse[0] - coarse[1]
         start = min(above[-1] + step, self.t_far)
-        setup = self._estimate_crossing()
         values = [_key(x) for x in np.linspace(start, failing[0], 6)]
-        self.fine = sorted((x for x in values if x > setup + STRADDLE), reverse=True)
-        self.fine = self.fine or [_key(self.t_far)]
         self.fine_span = (start, failing[0])
+
+        # the halvings that the full search's bisection would run above setup
+        bad, good = self.crossing.bracket(list(self.runs))
+        high = min((x for x in values if x >= good), default=None)
+        low = max((x for x in values if x <= bad), default=None)
+        halvings = []
+        while high is not None and low is not None and high - low > CLOSED:
+            middle = 0.5 * (low + high)
+            if middle >= good:
+                halvings.append(_key(middle))
+                high = middle
+            elif middle <= bad:
+                low = middle
+            else:
+                break
+        fine = {x for x in values + halvings if x >= good}
+        self.fine = sorted(fine, reverse=True) or [_key(self.t_far)]
 
     def early_figures(self):
         if self.sweep is not None or self.phase != "warm":
