@@ -118,13 +118,14 @@ class Tally:
     wall_seconds: float
     transients: int
     starts: int
+    decisive: dict | None = None    # CPU-seconds and transients of the decisive runs
 
     @property
     def cpu_per_point(self):
         return self.cpu_seconds / self.points
 
     def figures(self):
-        return {
+        figures = {
             "points": self.points,
             "cpu_seconds": round(self.cpu_seconds, 1),
             "wall_seconds": round(self.wall_seconds, 1),
@@ -134,6 +135,12 @@ class Tally:
             "transients_per_point": round(self.transients / self.points, 1),
             "ngspice_starts_per_point": round(self.starts / self.points, 2),
         }
+        if self.decisive is not None:
+            figures["decisive_cpu_seconds_per_point"] = round(
+                self.decisive["cpu"] / self.points, 2)
+            figures["decisive_transients_per_point"] = round(
+                self.decisive["transients"] / self.points, 1)
+        return figures
 
 
 def _cpu():
@@ -141,15 +148,16 @@ def _cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def measured(points, work):
-    """WORK's answer and its tally over ngspice children and the counter."""
+def measured(points, work, decisive=None):
+    """WORK's answer and its tally over ngspice children and the counter; DECISIVE,
+    a counter that WORK fills with its decisive runs alone."""
     spice.counter.reset()
     cpu = _cpu()
     started = time.time()
     answer = work()
     counts = spice.counter.snapshot()
     return answer, Tally(points, _cpu() - cpu, time.time() - started, counts["transients"],
-                         counts["simulated"])
+                         counts["simulated"], decisive.snapshot() if decisive else None)
 
 
 def library_statement(corner):
@@ -248,13 +256,15 @@ def bench(name=CELL, corner_name=CORNER, jobs=None, progress=None):
     shutil.rmtree(folder, ignore_errors=True)
     saved = spice.BUILD
     try:
+        splits = {"full": spice.Counter(), "warm": spice.Counter()}
         spice.BUILD = folder / "full"
         _, full = measured(len(points), lambda: characterise.search_points(
             cell, corner, points, thresholds, netlists, jobs, kerf_progress,
-            warm_start=False)[0])
+            warm_start=False, tallies={"decisive": splits["full"]})[0], splits["full"])
         spice.BUILD = folder / "warm"
         found, ours = measured(len(points), lambda: characterise.search_points(
-            cell, corner, points, thresholds, netlists, jobs, kerf_progress)[0])
+            cell, corner, points, thresholds, netlists, jobs, kerf_progress,
+            tallies={"decisive": splits["warm"]})[0], splits["warm"])
         baseline = Baseline(cell, corner, thresholds, netlists, progress)
         with ThreadPoolExecutor(max_workers=min(jobs, len(references))) as pool:
             theirs, plain = measured(len(references),

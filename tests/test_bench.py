@@ -140,11 +140,14 @@ def test_library_statement_row_and_ratio():
 @pytest.mark.parametrize("cpu, ratio", [(220.0, 2.75), (40.0, 0.5)])
 def test_full_search_row_and_ratio(cpu, ratio):
     """The full search beside the warm start, dearer or cheaper, on the same points."""
-    kerf = bench.Tally(40, 80.0, 30.0, 700, 13)
+    kerf = bench.Tally(40, 80.0, 30.0, 700, 13, {"cpu": 36.0, "transients": 200})
     baseline = bench.Tally(4, 40.0, 10.0, 56, 56)
-    full = bench.Tally(40, cpu, 30.0, 1400, 13)
+    full = bench.Tally(40, cpu, 30.0, 1400, 13, {"cpu": 20.0, "transients": 240})
     data = dict(bench_data(kerf, baseline, []), **bench.summary(kerf, baseline, [], full=full))
     assert data["cpu_ratio_full"] == ratio
     assert data["full"]["transients_per_point"] == 35.0
+    assert data["full"]["decisive_cpu_seconds_per_point"] == 0.5
+    assert data["kerf"]["decisive_transients_per_point"] == 5.0
+    assert "decisive_cpu_seconds_per_point" not in data["baseline"]
     text = bench.table(data)
     assert f"full search/warm start: {ratio:.2f}" in text

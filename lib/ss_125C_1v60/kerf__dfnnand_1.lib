@@ -89,28 +89,28 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfnnand_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1046726360, 0.1184297480, 0.1352059890, 0.1722096820, 0.1923522500, 0.2088317600, 0.2353889690, 0.2565914860, 0.2889425870", \
-                        "0.0899486079, 0.1037011160, 0.1208104370, 0.1592856650, 0.1788919080, 0.1952193730, 0.2215688520, 0.2425671680, 0.2747730100", \
-                        "0.0870951416, 0.1007680710, 0.1173388400, 0.1529007500, 0.1705334520, 0.1850621020, 0.2089924710, 0.2284525530, 0.2589441880", \
-                        "0.1144143180, 0.1241507140, 0.1362968550, 0.1636804220, 0.1773937330, 0.1882800180, 0.2056507640, 0.2188528850, 0.2393737550", \
-                        "0.1342762470, 0.1414239810, 0.1517051570, 0.1762912120, 0.1887112220, 0.1979055230, 0.2133152820, 0.2250478270, 0.2409336760", \
-                        "0.1501376950, 0.1557884940, 0.1646798620, 0.1873440710, 0.1991582220, 0.2073295700, 0.2215274600, 0.2328570680, 0.2469855390", \
-                        "0.1749333210, 0.1781245230, 0.1851554610, 0.2053760260, 0.2165631210, 0.2237845870, 0.2361321480, 0.2470004610, 0.2608879310", \
-                        "0.1933741190, 0.1949384190, 0.2005481160, 0.2192721950, 0.2301885900, 0.2371026070, 0.2480702910, 0.2587155980, 0.2727878520", \
-                        "0.2185258130, 0.2170060110, 0.2214405920, 0.2377134900, 0.2488992370, 0.2563127540, 0.2659726140, 0.2756431020, 0.2911904930");
+                    values("0.1046726360, 0.1183582320, 0.1351194720, 0.1722137550, 0.1923435550, 0.2088334380, 0.2354035210, 0.2565001050, 0.2889406980", \
+                        "0.0899512963, 0.1037207580, 0.1208262940, 0.1592868960, 0.1788765710, 0.1951603000, 0.2215702930, 0.2425692260, 0.2747741550", \
+                        "0.0871261925, 0.1007348050, 0.1173061550, 0.1528927390, 0.1704965490, 0.1850251530, 0.2089454120, 0.2284379300, 0.2588814620", \
+                        "0.1144391020, 0.1240189880, 0.1363116210, 0.1637426740, 0.1774082210, 0.1882566790, 0.2057026190, 0.2188886890, 0.2393502410", \
+                        "0.1341257550, 0.1414766120, 0.1518336580, 0.1763001540, 0.1886957350, 0.1979055120, 0.2133094070, 0.2250626400, 0.2408862480", \
+                        "0.1501353380, 0.1558393520, 0.1646523430, 0.1873947350, 0.1991189650, 0.2072729630, 0.2215747020, 0.2327057370, 0.2469506720", \
+                        "0.1751438000, 0.1781012390, 0.1853740000, 0.2054036770, 0.2165010760, 0.2237549370, 0.2360455230, 0.2469628680, 0.2608268000", \
+                        "0.1932890000, 0.1949808000, 0.2006366390, 0.2191381760, 0.2300140180, 0.2371641420, 0.2478538000, 0.2584412550, 0.2726583850", \
+                        "0.2188250000, 0.2173194070, 0.2211189690, 0.2377569000, 0.2488229000, 0.2562302000, 0.2660699570, 0.2756535000, 0.2909112000");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1595343160, 0.1772110870, 0.2003432660, 0.2601185890, 0.2985513310, 0.3312280030, 0.3863110170, 0.4324093810, 0.5084922570", \
-                        "0.1454877350, 0.1631616690, 0.1863138430, 0.2464384950, 0.2849844540, 0.3178889990, 0.3732107340, 0.4194326930, 0.4956871130", \
-                        "0.1413690350, 0.1590499180, 0.1821968780, 0.2422286480, 0.2805151460, 0.3131977990, 0.3680611860, 0.4139240870, 0.4893753880", \
-                        "0.1623391370, 0.1799652080, 0.2028681610, 0.2607915790, 0.2974722660, 0.3286532680, 0.3811851490, 0.4251894760, 0.4978998770", \
-                        "0.1799141550, 0.1972984760, 0.2202158340, 0.2767745960, 0.3126781760, 0.3432549840, 0.3946490170, 0.4376924840, 0.5089841350", \
-                        "0.1944256140, 0.2119286480, 0.2344556260, 0.2901535980, 0.3256838020, 0.3557215470, 0.4061986520, 0.4486773680, 0.5190267110", \
-                        "0.2173646750, 0.2346409140, 0.2569841890, 0.3113695960, 0.3460295880, 0.3754219400, 0.4249809720, 0.4664277890, 0.5353676080", \
-                        "0.2342889840, 0.2516991690, 0.2736053610, 0.3272745880, 0.3613661010, 0.3903282430, 0.4390153430, 0.4800891820, 0.5482181590", \
-                        "0.2577087800, 0.2748271880, 0.2961964130, 0.3485485660, 0.3821280390, 0.4104556970, 0.4582835590, 0.4982848460, 0.5656302880");
+                    values("0.1594655210, 0.1771474760, 0.2002752030, 0.2601273980, 0.2984993270, 0.3312228380, 0.3863259390, 0.4324150770, 0.5085031270", \
+                        "0.1454447470, 0.1631336860, 0.1862830980, 0.2464071040, 0.2849559730, 0.3178588640, 0.3731793350, 0.4194580950, 0.4956943330", \
+                        "0.1413648280, 0.1590683950, 0.1822358290, 0.2422857060, 0.2805470940, 0.3132090790, 0.3680484820, 0.4139255990, 0.4894094360", \
+                        "0.1623783060, 0.1799308150, 0.2029949050, 0.2607901570, 0.2975581950, 0.3287800640, 0.3811692170, 0.4252762960, 0.4978679480", \
+                        "0.1797975100, 0.1973668260, 0.2201133600, 0.2768966750, 0.3128408720, 0.3433149010, 0.3947072000, 0.4377902340, 0.5090833390", \
+                        "0.1945930800, 0.2119393970, 0.2345365550, 0.2903807850, 0.3255331000, 0.3556211080, 0.4062644870, 0.4486935000, 0.5190858760", \
+                        "0.2175760000, 0.2347374780, 0.2569015160, 0.3115196200, 0.3460921000, 0.3754526000, 0.4249351330, 0.4664044920, 0.5354877860", \
+                        "0.2343270000, 0.2519565000, 0.2735608490, 0.3273059000, 0.3614576000, 0.3903483000, 0.4393253000, 0.4803336000, 0.5480681000", \
+                        "0.2574223150, 0.2745283000, 0.2961197000, 0.3485949000, 0.3819123000, 0.4103030000, 0.4585321100, 0.4988453000, 0.5656024000");
                 }
             }
             timing () {
@@ -119,28 +119,28 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfnnand_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0851923180, -0.0988812842, -0.1157720320, -0.1533662170, -0.1732978940, -0.1891650670, -0.2133086100, -0.2316933170, -0.2578151940", \
-                        "-0.0764042835, -0.0902912804, -0.1078441050, -0.1451964680, -0.1642911370, -0.1795637010, -0.2030903680, -0.2211646390, -0.2468960190", \
-                        "-0.0813237501, -0.0946719094, -0.1109100170, -0.1444773130, -0.1615438120, -0.1753157250, -0.1966870860, -0.2132901540, -0.2375728910", \
-                        "-0.1121049710, -0.1215511650, -0.1335026120, -0.1601768230, -0.1735576760, -0.1842773930, -0.2013829210, -0.2140041620, -0.2321740060", \
-                        "-0.1323506800, -0.1395694450, -0.1496786920, -0.1738671610, -0.1860620630, -0.1952749150, -0.2106350870, -0.2222124370, -0.2373042410", \
-                        "-0.1486911830, -0.1542284330, -0.1629916320, -0.1855453360, -0.1970961710, -0.2053693290, -0.2196160680, -0.2307557230, -0.2446820020", \
-                        "-0.1737659340, -0.1770470450, -0.1837670390, -0.2039427480, -0.2151882810, -0.2224559160, -0.2347964660, -0.2456808300, -0.2594521860", \
-                        "-0.1925438820, -0.1938144410, -0.1994467790, -0.2180530450, -0.2288718100, -0.2360876500, -0.2471312800, -0.2575540180, -0.2717162760", \
-                        "-0.2174769650, -0.2164213180, -0.2199664090, -0.2370811220, -0.2481582420, -0.2557085940, -0.2646743430, -0.2749272270, -0.2902724860");
+                    values("-0.0852426191, -0.0989414291, -0.1158127580, -0.1533782080, -0.1733475320, -0.1891585200, -0.2133270910, -0.2316984440, -0.2578228710", \
+                        "-0.0764490516, -0.0903039302, -0.1078556580, -0.1452045680, -0.1643374820, -0.1796093110, -0.2031420660, -0.2211586650, -0.2469003560", \
+                        "-0.0813066418, -0.0946798197, -0.1109079910, -0.1444589940, -0.1614939420, -0.1753162340, -0.1966794080, -0.2132998660, -0.2375651080", \
+                        "-0.1120320030, -0.1215453660, -0.1334908260, -0.1601897420, -0.1735357120, -0.1842569550, -0.2013945200, -0.2140492440, -0.2321691980", \
+                        "-0.1323811380, -0.1395977220, -0.1495447310, -0.1738323000, -0.1860741450, -0.1952279240, -0.2105431860, -0.2222569150, -0.2372654710", \
+                        "-0.1487704270, -0.1541405910, -0.1628265110, -0.1854652690, -0.1971980360, -0.2052724710, -0.2196441560, -0.2308157150, -0.2447864680", \
+                        "-0.1738729980, -0.1769720000, -0.1838430000, -0.2040425060, -0.2152133650, -0.2224248350, -0.2349228240, -0.2456964000, -0.2592888930", \
+                        "-0.1925071880, -0.1935671590, -0.1993729380, -0.2180772540, -0.2291043160, -0.2360183920, -0.2469185000, -0.2572055000, -0.2716655000", \
+                        "-0.2175278000, -0.2161728000, -0.2201842120, -0.2370545100, -0.2479525000, -0.2554357000, -0.2650300000, -0.2748187000, -0.2902732000");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.1405106110, -0.1581509000, -0.1812834480, -0.2412971360, -0.2797291220, -0.3125237200, -0.3676139810, -0.4136240880, -0.4896444630", \
-                        "-0.1319218080, -0.1495797700, -0.1727454160, -0.2330697270, -0.2715305880, -0.3043955180, -0.3596623210, -0.4057735970, -0.4816636110", \
-                        "-0.1345734920, -0.1522421780, -0.1754150580, -0.2352396890, -0.2733401490, -0.3058331830, -0.3603331780, -0.4058773680, -0.4807376320", \
-                        "-0.1597934520, -0.1773687320, -0.2002789590, -0.2580479180, -0.2946631990, -0.3257427150, -0.3781362870, -0.4219423870, -0.4943403650", \
-                        "-0.1779088950, -0.1954489810, -0.2182207450, -0.2747616070, -0.3106358630, -0.3410645600, -0.3923914300, -0.4354174920, -0.5065679390", \
-                        "-0.1928456970, -0.2102413680, -0.2329048670, -0.2885499910, -0.3239773890, -0.3539765430, -0.4043470370, -0.4468515540, -0.5169713050", \
-                        "-0.2161025400, -0.2335774120, -0.2558210020, -0.3101793900, -0.3447172000, -0.3743170510, -0.4237049350, -0.4651773290, -0.5340039000", \
-                        "-0.2334571650, -0.2507316500, -0.2726870280, -0.3260435890, -0.3602671470, -0.3890610760, -0.4381334530, -0.4789218140, -0.5471082600", \
-                        "-0.2566589890, -0.2740000410, -0.2954864420, -0.3475800020, -0.3811435560, -0.4096877360, -0.4570766300, -0.4975137880, -0.5642856340");
+                    values("-0.1405106110, -0.1581926830, -0.1813359210, -0.2413012400, -0.2797247160, -0.3125279690, -0.3676078180, -0.4136761440, -0.4896347640", \
+                        "-0.1318971180, -0.1495658980, -0.1727307710, -0.2330565160, -0.2715263940, -0.3044177140, -0.3596350720, -0.4057761800, -0.4816459310", \
+                        "-0.1345867230, -0.1522032950, -0.1754281060, -0.2352949580, -0.2733538530, -0.3058209330, -0.3603594960, -0.4058928980, -0.4807560940", \
+                        "-0.1598019670, -0.1773737310, -0.2002486870, -0.2581019170, -0.2946664670, -0.3257287250, -0.3781651060, -0.4218955860, -0.4943375100", \
+                        "-0.1779163530, -0.1954957800, -0.2181934490, -0.2747558660, -0.3106490910, -0.3411865220, -0.3922919380, -0.4353972650, -0.5065640890", \
+                        "-0.1928662910, -0.2102785050, -0.2329434620, -0.2884738120, -0.3240119040, -0.3540327000, -0.4044860120, -0.4468270210, -0.5170905900", \
+                        "-0.2159772660, -0.2333480470, -0.2554944000, -0.3101782140, -0.3448536780, -0.3743453580, -0.4236594250, -0.4651033520, -0.5341188290", \
+                        "-0.2334391000, -0.2507041000, -0.2726795560, -0.3262228000, -0.3604073000, -0.3893994000, -0.4380725770, -0.4790427690, -0.5471242340", \
+                        "-0.2565907000, -0.2736960000, -0.2953415600, -0.3475856000, -0.3812701000, -0.4097484000, -0.4568607000, -0.4975974730, -0.5644410000");
                 }
             }
         }

@@ -89,28 +89,28 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfntg_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0507656069, 0.0663911253, 0.0855328471, 0.1356687130, 0.1696325630, 0.1986107980, 0.2471686560, 0.2873754030, 0.3521984490", \
-                        "0.0293255453, 0.0450801754, 0.0646513568, 0.1156442900, 0.1499924930, 0.1792421330, 0.2281390560, 0.2685519600, 0.3335948920", \
-                        "0.0047583670, 0.0201098202, 0.0394168516, 0.0903236888, 0.1248307430, 0.1542229870, 0.2033214960, 0.2438924790, 0.3092067120", \
-                        "-0.0633836860, -0.0477364540, -0.0291305475, 0.0199317348, 0.0540012829, 0.0834301578, 0.1329237650, 0.1738749970, 0.2397849970", \
-                        "-0.1104588470, -0.0945833822, -0.0758966583, -0.0272637650, 0.0063987567, 0.0355563191, 0.0849161793, 0.1259910760, 0.1922744140", \
-                        "-0.1509482510, -0.1349513730, -0.1162871980, -0.0677164898, -0.0341961141, -0.0052125947, 0.0438394125, 0.0847995326, 0.1511942460", \
-                        "-0.2194930160, -0.2034046280, -0.1848678070, -0.1366376850, -0.1033383550, -0.0744660595, -0.0257282512, 0.0148892571, 0.0809474885", \
-                        "-0.2764136820, -0.2603561110, -0.2419960880, -0.1945237580, -0.1617367230, -0.1330960560, -0.0845573504, -0.0441301815, 0.0215529047", \
-                        "-0.3674059630, -0.3516106080, -0.3337178240, -0.2884116970, -0.2570910240, -0.2294427820, -0.1818476610, -0.1418181170, -0.0765801734");
+                    values("0.0507656069, 0.0663910518, 0.0855334198, 0.1356613460, 0.1696286790, 0.1986174650, 0.2471733950, 0.2873820290, 0.3521991960", \
+                        "0.0293236188, 0.0450844779, 0.0646535848, 0.1156371330, 0.1499951620, 0.1792488990, 0.2281454260, 0.2685559400, 0.3335998810", \
+                        "0.0047565949, 0.0201084878, 0.0394205398, 0.0903291128, 0.1248378050, 0.1542314390, 0.2033294940, 0.2438995490, 0.3092067710", \
+                        "-0.0633915721, -0.0477376454, -0.0291299293, 0.0199350393, 0.0539975832, 0.0834370807, 0.1329238910, 0.1738774670, 0.2397833170", \
+                        "-0.1104616230, -0.0945751076, -0.0758891705, -0.0272644972, 0.0063995985, 0.0355579416, 0.0849188313, 0.1260006390, 0.1922777540", \
+                        "-0.1509486020, -0.1349453600, -0.1162784170, -0.0677111568, -0.0341894030, -0.0052057775, 0.0438380375, 0.0848053395, 0.1511954610", \
+                        "-0.2194864250, -0.2033945680, -0.1848635480, -0.1366365600, -0.1033364830, -0.0744606859, -0.0257280690, 0.0148879191, 0.0809492471", \
+                        "-0.2764123780, -0.2603462720, -0.2419898690, -0.1945257310, -0.1617391730, -0.1330919950, -0.0845531864, -0.0441260920, 0.0215502187", \
+                        "-0.3674084830, -0.3516011510, -0.3337286880, -0.2884075260, -0.2570777330, -0.2294454940, -0.1818483730, -0.1418195110, -0.0765818414");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1159803640, 0.1340628480, 0.1568100550, 0.2192695450, 0.2627228870, 0.2996411940, 0.3627048380, 0.4165677180, 0.5078982100", \
-                        "0.0964922305, 0.1145879600, 0.1373574450, 0.1998868160, 0.2431462910, 0.2799512890, 0.3428841740, 0.3966668960, 0.4878971820", \
-                        "0.0783008511, 0.0963908731, 0.1191891330, 0.1811602130, 0.2236976980, 0.2599555990, 0.3220073790, 0.3751327700, 0.4653849800", \
-                        "0.0407318704, 0.0587213217, 0.0810456076, 0.1416643230, 0.1831642150, 0.2184378430, 0.2786582050, 0.3300938570, 0.4172302260", \
-                        "0.0155497443, 0.0335998454, 0.0559294840, 0.1163767010, 0.1575846180, 0.1925188580, 0.2520198320, 0.3027796530, 0.3885991800", \
-                        "-0.0065945863, 0.0114973250, 0.0339124119, 0.0944572437, 0.1355723290, 0.1703363100, 0.2293537480, 0.2796687990, 0.3646342700", \
-                        "-0.0448103888, -0.0267320104, -0.0042357896, 0.0565292832, 0.0976625875, 0.1322878410, 0.1907275770, 0.2404511310, 0.3242741240", \
-                        "-0.0776118762, -0.0595574894, -0.0370706205, 0.0238014764, 0.0650153296, 0.0996193916, 0.1577355120, 0.2070860170, 0.2901580710", \
-                        "-0.1328496150, -0.1148265440, -0.0923985585, -0.0315460064, 0.0098172058, 0.0444496682, 0.1022616780, 0.1511779060, 0.2333252110");
+                    values("0.1159803640, 0.1340647200, 0.1568146370, 0.2192766570, 0.2627217070, 0.2996433740, 0.3627053740, 0.4165651950, 0.5078978640", \
+                        "0.0964923606, 0.1145888010, 0.1373684030, 0.1998967050, 0.2431521890, 0.2799612560, 0.3428918170, 0.3966732610, 0.4878957940", \
+                        "0.0783090338, 0.0963938827, 0.1191959340, 0.1811610080, 0.2236981800, 0.2599462500, 0.3220075990, 0.3751317600, 0.4653825580", \
+                        "0.0407354955, 0.0587301461, 0.0810457796, 0.1416692780, 0.1831659200, 0.2184325770, 0.2786562780, 0.3300959830, 0.4172348150", \
+                        "0.0155446686, 0.0336048672, 0.0559314679, 0.1163815940, 0.1575876310, 0.1925189340, 0.2520176700, 0.3027804320, 0.3885951010", \
+                        "-0.0065909931, 0.0115034356, 0.0339174425, 0.0944619962, 0.1355775910, 0.1703381620, 0.2293546420, 0.2796652810, 0.3646287340", \
+                        "-0.0448055247, -0.0267238552, -0.0042328332, 0.0565316984, 0.0976653678, 0.1322941580, 0.1907287880, 0.2404493530, 0.3242779610", \
+                        "-0.0776147979, -0.0595534405, -0.0370596715, 0.0238107639, 0.0650224210, 0.0996272354, 0.1577373750, 0.2070825760, 0.2901595560", \
+                        "-0.1328485240, -0.1148240770, -0.0923935223, -0.0315314137, 0.0098242468, 0.0444708805, 0.1022586510, 0.1511723990, 0.2333175770");
                 }
             }
             timing () {
@@ -119,28 +119,28 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfntg_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0330810199, 0.0166668204, -0.0007331979, -0.0405624787, -0.0658836350, -0.0869140100, -0.1206162190, -0.1469787850, -0.1863203520", \
-                        "0.0504159934, 0.0337972375, 0.0163329386, -0.0230447727, -0.0481170794, -0.0691273037, -0.1030464990, -0.1297201090, -0.1697086070", \
-                        "0.0731948153, 0.0565881397, 0.0387302888, -0.0008575768, -0.0258870441, -0.0468809378, -0.0810254332, -0.1080917280, -0.1489693470", \
-                        "0.1376898770, 0.1210028740, 0.1027518440, 0.0624031869, 0.0368759227, 0.0154719677, -0.0195170546, -0.0476609485, -0.0911746071", \
-                        "0.1801965250, 0.1636834350, 0.1455574560, 0.1051314890, 0.0793554518, 0.0576106879, 0.0219513963, -0.0068796194, -0.0519600705", \
-                        "0.2162669940, 0.1999507880, 0.1819931350, 0.1416864360, 0.1158830220, 0.0939247554, 0.0577597649, 0.0284280654, -0.0177036001", \
-                        "0.2765780630, 0.2605910190, 0.2429389140, 0.2030451000, 0.1773976100, 0.1553201180, 0.1185236740, 0.0884503859, 0.0408219911", \
-                        "0.3269793580, 0.3112268460, 0.2938227580, 0.2543881640, 0.2289331450, 0.2069550300, 0.1699040390, 0.1393837040, 0.0907272216", \
-                        "0.4103415580, 0.3948925010, 0.3778498530, 0.3392016820, 0.3141438400, 0.2924640940, 0.2554748650, 0.2245516690, 0.1747015480");
+                    values("0.0330810199, 0.0166747290, -0.0007348095, -0.0405603130, -0.0658854476, -0.0869176639, -0.1206179250, -0.1469792550, -0.1863209210", \
+                        "0.0504177504, 0.0337991207, 0.0163389681, -0.0230434373, -0.0481150823, -0.0691233960, -0.1030451830, -0.1297203510, -0.1697095750", \
+                        "0.0731981967, 0.0565949278, 0.0387328539, -0.0008549512, -0.0258830989, -0.0468766855, -0.0810226676, -0.1080902050, -0.1489702390", \
+                        "0.1376892940, 0.1210080580, 0.1027539650, 0.0623982108, 0.0368743580, 0.0154720352, -0.0195179262, -0.0476628139, -0.0911743094", \
+                        "0.1801994840, 0.1636876600, 0.1455617240, 0.1051352650, 0.0793577033, 0.0576116934, 0.0219496631, -0.0068806555, -0.0519581087", \
+                        "0.2162693230, 0.1999548400, 0.1819958770, 0.1416896160, 0.1158864830, 0.0939267756, 0.0577583973, 0.0284260903, -0.0177051277", \
+                        "0.2765788140, 0.2605927730, 0.2429412940, 0.2030454840, 0.1773987950, 0.1553222980, 0.1185224390, 0.0884508485, 0.0408232807", \
+                        "0.3269807440, 0.3112295600, 0.2938254600, 0.2543877710, 0.2289360370, 0.2069552330, 0.1699043730, 0.1393844410, 0.0907266617", \
+                        "0.4103400720, 0.3948946230, 0.3778527670, 0.3392018470, 0.3141423330, 0.2924656320, 0.2554765720, 0.2245523180, 0.1747020400");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0642476618, -0.0823345266, -0.1051356010, -0.1661268480, -0.2056304930, -0.2396338270, -0.2972770830, -0.3459647750, -0.4269966520", \
-                        "-0.0517481934, -0.0698062192, -0.0925097668, -0.1528926410, -0.1921096740, -0.2258641430, -0.2831408350, -0.3315884500, -0.4124121650", \
-                        "-0.0379710230, -0.0559048132, -0.0782285133, -0.1381271590, -0.1771121750, -0.2106663790, -0.2676384360, -0.3158527390, -0.3964337710", \
-                        "-0.0032954550, -0.0213788131, -0.0436248974, -0.1032273220, -0.1420827380, -0.1752725730, -0.2317202890, -0.2795649890, -0.3596868880", \
-                        "0.0190494476, 0.0009326262, -0.0214629530, -0.0812743317, -0.1203172830, -0.1533944320, -0.2096510710, -0.2573592240, -0.3373756510", \
-                        "0.0383800019, 0.0202858185, -0.0021592207, -0.0621734875, -0.1014895190, -0.1345133020, -0.1906523740, -0.2382525500, -0.3181444830", \
-                        "0.0712753191, 0.0532308817, 0.0307738560, -0.0294820469, -0.0692593250, -0.1023552490, -0.1584144020, -0.2058997190, -0.2855900620", \
-                        "0.0994040860, 0.0813988232, 0.0589849289, -0.0013990546, -0.0415212350, -0.0747385309, -0.1308113140, -0.1782661300, -0.2578318410", \
-                        "0.1473119470, 0.1293206330, 0.1069424550, 0.0465719746, 0.0060031475, -0.0275767525, -0.0837202823, -0.1311734960, -0.2106057320");
+                    values("-0.0642476618, -0.0823170267, -0.1051266320, -0.1661271140, -0.2056442050, -0.2396300570, -0.2972661800, -0.3459620240, -0.4269930470", \
+                        "-0.0517408216, -0.0697846529, -0.0924944360, -0.1528976560, -0.1921015980, -0.2258520690, -0.2831429250, -0.3315877790, -0.4124133260", \
+                        "-0.0379673060, -0.0558971664, -0.0782194901, -0.1381304960, -0.1771093590, -0.2106598890, -0.2676361050, -0.3158511290, -0.3964375040", \
+                        "-0.0033034087, -0.0213645563, -0.0436049354, -0.1032189710, -0.1420695580, -0.1752780970, -0.2317276380, -0.2795668250, -0.3596859010", \
+                        "0.0190580463, 0.0009450770, -0.0214467439, -0.0812594655, -0.1203121880, -0.1533856350, -0.2096486010, -0.2573633590, -0.3373730190", \
+                        "0.0383722523, 0.0203052092, -0.0021468333, -0.0621642160, -0.1014783090, -0.1345014570, -0.1906464070, -0.2382542660, -0.3181353590", \
+                        "0.0712803103, 0.0532521859, 0.0307963087, -0.0294714445, -0.0692718070, -0.1023347460, -0.1584009020, -0.2058956060, -0.2855874640", \
+                        "0.0993959923, 0.0814160075, 0.0589936415, -0.0013766484, -0.0415233264, -0.0747381965, -0.1308079670, -0.1782544540, -0.2578173230", \
+                        "0.1472862290, 0.1293322920, 0.1069747540, 0.0465848105, 0.0059759277, -0.0275552937, -0.0837090788, -0.1311510770, -0.2105871100");
                 }
             }
         }

@@ -79,28 +79,28 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dlxtg_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0867135586, 0.1006040190, 0.1176943490, 0.1646141750, 0.1991083410, 0.2291228370, 0.2807435790, 0.3241484590, 0.3942438840", \
-                        "0.0662702890, 0.0800191996, 0.0970336499, 0.1447419200, 0.1797545310, 0.2101249570, 0.2621545360, 0.3057550790, 0.3760375590", \
-                        "0.0382428192, 0.0521583680, 0.0697844232, 0.1190433240, 0.1546067290, 0.1853589330, 0.2378007070, 0.2816297760, 0.3522133770", \
-                        "-0.0278109609, -0.0140787640, 0.0028579935, 0.0511860388, 0.0869837363, 0.1182475520, 0.1714899300, 0.2158060130, 0.2871189700", \
-                        "-0.0683556454, -0.0542320067, -0.0376572391, 0.0087912609, 0.0438751199, 0.0749929469, 0.1284648200, 0.1731138850, 0.2449835800", \
-                        "-0.1028328130, -0.0885258332, -0.0720312550, -0.0264477537, 0.0080432340, 0.0387716490, 0.0920356860, 0.1368465730, 0.2092299800", \
-                        "-0.1600153770, -0.1456320640, -0.1293912850, -0.0845456435, -0.0505975358, -0.0203478312, 0.0321927216, 0.0768129142, 0.1497099280", \
-                        "-0.2067821450, -0.1924609010, -0.1765531520, -0.1321550530, -0.0985479251, -0.0685283158, -0.0164386858, 0.0278335321, 0.1006535040", \
-                        "-0.2816602820, -0.2675760980, -0.2522338590, -0.2088611540, -0.1758195760, -0.1462105310, -0.0945745229, -0.0507385748, 0.0214651354");
+                    values("0.0867135586, 0.1006039710, 0.1176967700, 0.1646128820, 0.1991105980, 0.2291278270, 0.2807418020, 0.3241446540, 0.3942407490", \
+                        "0.0662716883, 0.0800226364, 0.0970359523, 0.1447432410, 0.1797543660, 0.2101275130, 0.2621546320, 0.3057573580, 0.3760401570", \
+                        "0.0382432951, 0.0521605107, 0.0697837751, 0.1190415200, 0.1546042880, 0.1853598960, 0.2378013390, 0.2816316220, 0.3522122580", \
+                        "-0.0278117387, -0.0140769448, 0.0028576875, 0.0511896084, 0.0869873264, 0.1182457490, 0.1714900180, 0.2158050750, 0.2871147310", \
+                        "-0.0683549089, -0.0542310727, -0.0376575114, 0.0087895085, 0.0438785860, 0.0749962931, 0.1284697710, 0.1731152220, 0.2449766260", \
+                        "-0.1028306030, -0.0885214120, -0.0720273400, -0.0264485025, 0.0080419829, 0.0387701641, 0.0920398964, 0.1368493190, 0.2092302840", \
+                        "-0.1600148250, -0.1456266930, -0.1293908980, -0.0845472356, -0.0505991918, -0.0203521663, 0.0321944186, 0.0768190820, 0.1497101030", \
+                        "-0.2067823880, -0.1924585310, -0.1765526580, -0.1321548270, -0.0985487275, -0.0685288626, -0.0164436491, 0.0278345816, 0.1006579090", \
+                        "-0.2816626170, -0.2675743920, -0.2522342180, -0.2088534490, -0.1758219730, -0.1462135600, -0.0945745928, -0.0507387126, 0.0214647674");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1684882070, 0.1857600770, 0.2073496550, 0.2682668020, 0.3134616190, 0.3530604140, 0.4206649040, 0.4787899270, 0.5776440480", \
-                        "0.1495562740, 0.1668499460, 0.1884680260, 0.2495279430, 0.2949677030, 0.3346162850, 0.4023458670, 0.4605779390, 0.5596355380", \
-                        "0.1328232100, 0.1501093120, 0.1717632350, 0.2331627230, 0.2784365380, 0.3178423850, 0.3851425330, 0.4430580460, 0.5416286460", \
-                        "0.1141413050, 0.1314913650, 0.1533686440, 0.2147240880, 0.2589328830, 0.2975780360, 0.3620391340, 0.4168707750, 0.5105479580", \
-                        "0.1094850330, 0.1262291760, 0.1473553020, 0.2063348000, 0.2491936870, 0.2874894760, 0.3531188340, 0.4088381270, 0.5000675440", \
-                        "0.1084788410, 0.1247937420, 0.1453301570, 0.2022983150, 0.2435907940, 0.2804767660, 0.3440454550, 0.3996157010, 0.4940359250", \
-                        "0.1102918670, 0.1257342000, 0.1450993730, 0.1985034090, 0.2374487920, 0.2724449590, 0.3330319950, 0.3857426690, 0.4771794120", \
-                        "0.1147666650, 0.1293169370, 0.1475155340, 0.1975144220, 0.2343132130, 0.2676596900, 0.3259671440, 0.3768363570, 0.4649565150", \
-                        "0.1275359310, 0.1403381470, 0.1562762960, 0.1998349800, 0.2326314600, 0.2629129840, 0.3170364380, 0.3647521520, 0.4481575520");
+                    values("0.1684882070, 0.1857617890, 0.2073531750, 0.2682698800, 0.3134623550, 0.3530624020, 0.4206630150, 0.4787925930, 0.5776401790", \
+                        "0.1495607130, 0.1668536880, 0.1884723360, 0.2495325560, 0.2949706470, 0.3346205740, 0.4023500250, 0.4605838110, 0.5596411910", \
+                        "0.1328265130, 0.1501142150, 0.1717680490, 0.2331641350, 0.2784416090, 0.3178442700, 0.3851383040, 0.4430577910, 0.5416252820", \
+                        "0.1141423100, 0.1315028330, 0.1533761220, 0.2147236350, 0.2589321920, 0.2975779820, 0.3620388380, 0.4168716440, 0.5105418650", \
+                        "0.1094832850, 0.1262278630, 0.1473546570, 0.2063359820, 0.2492007900, 0.2874868460, 0.3531195540, 0.4088392270, 0.5000675730", \
+                        "0.1084795420, 0.1247941380, 0.1453286950, 0.2022961280, 0.2435935400, 0.2804806780, 0.3440433930, 0.3996206130, 0.4940367110", \
+                        "0.1102927060, 0.1257337480, 0.1450989510, 0.1985044280, 0.2374475460, 0.2724476840, 0.3330345010, 0.3857409480, 0.4771849280", \
+                        "0.1147680470, 0.1293173320, 0.1475155110, 0.1975155240, 0.2343126000, 0.2676603590, 0.3259665740, 0.3768393740, 0.4649590570", \
+                        "0.1275359400, 0.1403384810, 0.1562754270, 0.1998348970, 0.2326311470, 0.2629118620, 0.3170365860, 0.3647528170, 0.4481572410");
                 }
             }
             timing () {
@@ -109,28 +109,28 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dlxtg_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0268683299, -0.0427556073, -0.0625655660, -0.1169027690, -0.1540834230, -0.1859575590, -0.2389704540, -0.2824449890, -0.3518762760", \
-                        "-0.0080132828, -0.0236892694, -0.0436259046, -0.0980453841, -0.1353220040, -0.1672751040, -0.2204224120, -0.2640116280, -0.3336092640", \
-                        "0.0133188437, -0.0018934231, -0.0210139343, -0.0741796392, -0.1112222090, -0.1431344440, -0.1963124310, -0.2399609420, -0.3097209580", \
-                        "0.0730883278, 0.0572715392, 0.0388037480, -0.0113962787, -0.0472105507, -0.0786721011, -0.1318236480, -0.1757250290, -0.2459978050", \
-                        "0.1117879490, 0.0958807700, 0.0774395046, 0.0282500055, -0.0067556507, -0.0376495321, -0.0904047031, -0.1343717630, -0.2050583750", \
-                        "0.1443823590, 0.1285034110, 0.1101750190, 0.0615754626, 0.0270616578, -0.0033893806, -0.0555858661, -0.0994259158, -0.1703468920", \
-                        "0.1984319690, 0.1826816920, 0.1646763970, 0.1169353670, 0.0831281185, 0.0532012679, 0.0018625047, -0.0414796861, -0.1123520270", \
-                        "0.2430302750, 0.2274348960, 0.2097376860, 0.1628000820, 0.1295794090, 0.1000469010, 0.0492464889, 0.0063236572, -0.0641898512", \
-                        "0.3157720630, 0.3004961420, 0.2833350830, 0.2379857060, 0.2056802970, 0.1768543260, 0.1268760150, 0.0844903089, 0.0146903302");
+                    values("-0.0268683299, -0.0427556009, -0.0625639043, -0.1169013330, -0.1540849150, -0.1859566840, -0.2389706870, -0.2824448530, -0.3518779330", \
+                        "-0.0080127006, -0.0236881896, -0.0436247540, -0.0980433029, -0.1353201290, -0.1672731920, -0.2204204720, -0.2640098860, -0.3336098200", \
+                        "0.0133210868, -0.0018934359, -0.0210140917, -0.0741789235, -0.1112204460, -0.1431329760, -0.1963105150, -0.2399588950, -0.3097195400", \
+                        "0.0730907165, 0.0572717631, 0.0388048512, -0.0113945874, -0.0472105507, -0.0786725126, -0.1318227640, -0.1757237330, -0.2459992410", \
+                        "0.1117843940, 0.0958843048, 0.0774430390, 0.0282492382, -0.0067558455, -0.0376490964, -0.0904055797, -0.1343714940, -0.2050572770", \
+                        "0.1443844740, 0.1285068460, 0.1101784200, 0.0615747825, 0.0270619987, -0.0033911719, -0.0555878593, -0.0994239772, -0.1703449230", \
+                        "0.1984305470, 0.1826871310, 0.1646784000, 0.1169332030, 0.0831267230, 0.0531987929, 0.0018604947, -0.0414794225, -0.1123511940", \
+                        "0.2430366220, 0.2274397510, 0.2097378710, 0.1627990960, 0.1295789570, 0.1000440590, 0.0492432339, 0.0063225892, -0.0641900959", \
+                        "0.3157703930, 0.3004945410, 0.2833335650, 0.2379889830, 0.2056744930, 0.1768518390, 0.1268760610, 0.0844897642, 0.0146897632");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.1195016530, -0.1376944110, -0.1602451840, -0.2234147380, -0.2690041580, -0.3081406390, -0.3752869830, -0.4327116020, -0.5297144370", \
-                        "-0.1028718460, -0.1210691700, -0.1436639210, -0.2071169790, -0.2525842360, -0.2916499530, -0.3587039280, -0.4160761340, -0.5130161770", \
-                        "-0.0883924173, -0.1066034350, -0.1293274680, -0.1927210180, -0.2377891460, -0.2764767260, -0.3429108060, -0.3997660810, -0.4958579750", \
-                        "-0.0604639389, -0.0786022137, -0.1010563800, -0.1629320950, -0.2071683670, -0.2450819640, -0.3101441570, -0.3658327600, -0.4599252200", \
-                        "-0.0427769698, -0.0608936046, -0.0831106847, -0.1441736060, -0.1880440940, -0.2256686350, -0.2901445470, -0.3453580060, -0.4386444480", \
-                        "-0.0270870482, -0.0452397239, -0.0673842659, -0.1280400790, -0.1716861780, -0.2091428420, -0.2731825230, -0.3280568280, -0.4207966720", \
-                        "0.0003307507, -0.0178561384, -0.0400261662, -0.1004051480, -0.1438182100, -0.1811192490, -0.2445486860, -0.2989221520, -0.3908610740", \
-                        "0.0241128958, 0.0059186416, -0.0163024288, -0.0766304488, -0.1199636530, -0.1572258110, -0.2202550850, -0.2742747670, -0.3656270200", \
-                        "0.0648643452, 0.0466815374, 0.0243931279, -0.0359424708, -0.0792743157, -0.1166167610, -0.1792179860, -0.2327734000, -0.3232934150");
+                    values("-0.1195016530, -0.1376951800, -0.1602411460, -0.2234145780, -0.2690036180, -0.3081417320, -0.3752869050, -0.4327124720, -0.5297140060", \
+                        "-0.1028717740, -0.1210663410, -0.1436607750, -0.2071133100, -0.2525805540, -0.2916467370, -0.3587023730, -0.4160733000, -0.5130145020", \
+                        "-0.0883913278, -0.1065994480, -0.1293243510, -0.1927163670, -0.2377895970, -0.2764776010, -0.3429126740, -0.3997667650, -0.4958595690", \
+                        "-0.0604593732, -0.0785979217, -0.1010529710, -0.1629274280, -0.2071685760, -0.2450820430, -0.3101411960, -0.3658324420, -0.4599266140", \
+                        "-0.0427762389, -0.0608905653, -0.0831080065, -0.1441727420, -0.1880438650, -0.2256676200, -0.2901457760, -0.3453584730, -0.4386474460", \
+                        "-0.0270870348, -0.0452352671, -0.0673806107, -0.1280408370, -0.1716845070, -0.2091419380, -0.2731840660, -0.3280586270, -0.4207965750", \
+                        "0.0003322371, -0.0178539019, -0.0400227565, -0.1004044210, -0.1438158470, -0.1811190980, -0.2445482490, -0.2989225620, -0.3908616110", \
+                        "0.0241118067, 0.0059203339, -0.0163007226, -0.0766282336, -0.1199606780, -0.1572248840, -0.2202576830, -0.2742773110, -0.3656271260", \
+                        "0.0648645242, 0.0466842696, 0.0243940648, -0.0359416593, -0.0792737697, -0.1166166100, -0.1792192050, -0.2327730770, -0.3232940570");
                 }
             }
         }

@@ -89,28 +89,28 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dfnnand_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0653696019, 0.0774721753, 0.0888960657, 0.1078752480, 0.1155401760, 0.1199470220, 0.1232840480, 0.1223139400, 0.1127665130", \
-                        "0.0538855732, 0.0663069520, 0.0791085295, 0.0964655265, 0.1035643930, 0.1076283020, 0.1106307780, 0.1094915560, 0.0995927872", \
-                        "0.0581522592, 0.0681705794, 0.0782477123, 0.0922956083, 0.0978888377, 0.1009086280, 0.1019094590, 0.0992088138, 0.0873721092", \
-                        "0.0763138468, 0.0820501086, 0.0890184814, 0.0976286727, 0.1000384940, 0.1012855090, 0.1000059640, 0.0949724594, 0.0779083162", \
-                        "0.0852748781, 0.0891122672, 0.0949075543, 0.1021755680, 0.1032404490, 0.1038893800, 0.1022210980, 0.0966745421, 0.0787251839", \
-                        "0.0907348655, 0.0937249787, 0.0986933587, 0.1053801760, 0.1053589980, 0.1056586000, 0.1036679800, 0.0983639334, 0.0807365438", \
-                        "0.0963077562, 0.0974730550, 0.1017625200, 0.1082022880, 0.1073946420, 0.1064949000, 0.1042598340, 0.0995118063, 0.0818191965", \
-                        "0.0963687295, 0.0964218461, 0.1002219070, 0.1070989220, 0.1063044700, 0.1050056860, 0.1026096950, 0.0971314216, 0.0808657417", \
-                        "0.0868559726, 0.0860309608, 0.0889670242, 0.0974855890, 0.0981490136, 0.0957826583, 0.0934092892, 0.0891598638, 0.0741841959");
+                    values("0.0653696019, 0.0774932785, 0.0888992942, 0.1078772420, 0.1155348290, 0.1199477350, 0.1232722600, 0.1223117760, 0.1127696410", \
+                        "0.0538429727, 0.0663251733, 0.0791254938, 0.0964569605, 0.1035585080, 0.1076439350, 0.1106364660, 0.1095119490, 0.0995946286", \
+                        "0.0581701076, 0.0682445976, 0.0782284674, 0.0923790907, 0.0979341027, 0.1009087710, 0.1019132250, 0.0992141861, 0.0873400777", \
+                        "0.0765508000, 0.0821288000, 0.0887715122, 0.0978152175, 0.1000870410, 0.1014091800, 0.0999657360, 0.0949826669, 0.0780145125", \
+                        "0.0854439000, 0.0891533000, 0.0948440215, 0.1023980920, 0.1036001000, 0.1038902980, 0.1021157910, 0.0966599567, 0.0787752270", \
+                        "0.0913678000, 0.0936333000, 0.0988256000, 0.1055174000, 0.1059243000, 0.1057798000, 0.1037328310, 0.0983773079, 0.0803367137", \
+                        "0.0960758000, 0.0977956000, 0.1019953000, 0.1081871000, 0.1073877860, 0.1066572600, 0.1044231000, 0.0990486000, 0.0819257779", \
+                        "0.0961664000, 0.0964304148, 0.1000715000, 0.1074448000, 0.1062857000, 0.1046311000, 0.1025000000, 0.0972293000, 0.0808068000", \
+                        "0.0870385725, 0.0863995000, 0.0888413000, 0.0975122529, 0.0980125271, 0.0955516000, 0.0934856000, 0.0887149000, 0.0742210151");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1060285490, 0.1234332580, 0.1455931020, 0.1970784430, 0.2304878190, 0.2595020030, 0.3094968390, 0.3529602290, 0.4290871490", \
-                        "0.0945292464, 0.1119474120, 0.1341479960, 0.1859820470, 0.2195755680, 0.2486944870, 0.2987766330, 0.3421853110, 0.4179932200", \
-                        "0.0949050505, 0.1123033090, 0.1344850790, 0.1850336850, 0.2178383900, 0.2464163550, 0.2956366460, 0.3384093800, 0.4134967210", \
-                        "0.1098116990, 0.1271606720, 0.1484967770, 0.1967445750, 0.2279255920, 0.2551851270, 0.3024408110, 0.3438943770, 0.4172090410", \
-                        "0.1178157510, 0.1349377150, 0.1563877060, 0.2032994070, 0.2339793620, 0.2606682000, 0.3070471300, 0.3479741330, 0.4206851410", \
-                        "0.1227844890, 0.1399223210, 0.1606639600, 0.2074040570, 0.2375571390, 0.2639042120, 0.3099399000, 0.3506664410, 0.4224190770", \
-                        "0.1273591230, 0.1442339850, 0.1645854780, 0.2106491220, 0.2405281280, 0.2663337120, 0.3115698910, 0.3519862650, 0.4235604310", \
-                        "0.1268570500, 0.1438257430, 0.1639358380, 0.2090763310, 0.2391363750, 0.2644631950, 0.3096668800, 0.3493393100, 0.4204762920", \
-                        "0.1166947600, 0.1336269670, 0.1535904780, 0.1985095650, 0.2272639540, 0.2528288510, 0.2976000910, 0.3369841780, 0.4076072710");
+                    values("0.1059967960, 0.1234170590, 0.1455732480, 0.1970438520, 0.2304755510, 0.2594708790, 0.3094654990, 0.3529302020, 0.4290752350", \
+                        "0.0944934679, 0.1119743660, 0.1342019300, 0.1859986840, 0.2196150850, 0.2487424240, 0.2988237050, 0.3422086630, 0.4180152380", \
+                        "0.0949526556, 0.1123024060, 0.1344444800, 0.1850192070, 0.2178827160, 0.2463805860, 0.2955753430, 0.3384046380, 0.4134835600", \
+                        "0.1099121610, 0.1271430320, 0.1485712280, 0.1967826660, 0.2279840030, 0.2552460470, 0.3026238310, 0.3440217170, 0.4170195380", \
+                        "0.1177711450, 0.1348720550, 0.1558919040, 0.2032116690, 0.2338954730, 0.2605699000, 0.3071560820, 0.3479348870, 0.4204612000", \
+                        "0.1230542000, 0.1397956640, 0.1608851530, 0.2073619960, 0.2375269000, 0.2640499160, 0.3101418000, 0.3504215610, 0.4223997790", \
+                        "0.1276684850, 0.1443761910, 0.1648947000, 0.2106070000, 0.2401874820, 0.2661777000, 0.3117133000, 0.3518311350, 0.4231206510", \
+                        "0.1268247000, 0.1433949000, 0.1635107700, 0.2094274000, 0.2384819390, 0.2649615000, 0.3095792700, 0.3492106000, 0.4206026000", \
+                        "0.1168052000, 0.1335306000, 0.1530729000, 0.1982394000, 0.2276055000, 0.2529486000, 0.2973340000, 0.3374996000, 0.4080897000");
                 }
             }
             timing () {
@@ -119,28 +119,28 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dfnnand_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0535494157, -0.0657422090, -0.0784069560, -0.0971463850, -0.1050079680, -0.1094422780, -0.1123115430, -0.1103818890, -0.0985938529", \
-                        "-0.0480061509, -0.0604058856, -0.0729178522, -0.0894914427, -0.0964306855, -0.1002151630, -0.1022720470, -0.0998842444, -0.0875627245", \
-                        "-0.0560392443, -0.0657216605, -0.0752344748, -0.0884115897, -0.0937654274, -0.0964883796, -0.0969768211, -0.0934163763, -0.0795165617", \
-                        "-0.0751146474, -0.0807473781, -0.0873005645, -0.0959668914, -0.0984625570, -0.0996640898, -0.0982846444, -0.0930442216, -0.0756106529", \
-                        "-0.0842749172, -0.0881145972, -0.0937202789, -0.1011230020, -0.1022492440, -0.1027595890, -0.1011990320, -0.0954610784, -0.0775559152", \
-                        "-0.0898568753, -0.0928506376, -0.0978520543, -0.1045932280, -0.1045274630, -0.1049407260, -0.1027265650, -0.0972674650, -0.0793236932", \
-                        "-0.0953256000, -0.0966211953, -0.1007790350, -0.1075283770, -0.1066792000, -0.1057948220, -0.1034423330, -0.0983741218, -0.0813138842", \
-                        "-0.0955385000, -0.0958936350, -0.0990720339, -0.1063065370, -0.1054760180, -0.1038445740, -0.1019034610, -0.0965118571, -0.0802678240", \
-                        "-0.0857824619, -0.0853129819, -0.0878129000, -0.0969171079, -0.0975509784, -0.0952225641, -0.0930260479, -0.0883795827, -0.0737716387");
+                    values("-0.0535743185, -0.0657863546, -0.0784259997, -0.0972036839, -0.1050360120, -0.1094731820, -0.1123052320, -0.1103984750, -0.0985860152", \
+                        "-0.0480000210, -0.0603859803, -0.0728475042, -0.0894462072, -0.0964222958, -0.1002429700, -0.1022719880, -0.0998954903, -0.0875690892", \
+                        "-0.0559369722, -0.0656553913, -0.0751999431, -0.0884339825, -0.0937113082, -0.0965080707, -0.0969212537, -0.0933927051, -0.0794929309", \
+                        "-0.0751124307, -0.0805379926, -0.0872229173, -0.0958582714, -0.0985421212, -0.0995905615, -0.0983025362, -0.0930546081, -0.0756759807", \
+                        "-0.0842738486, -0.0876964000, -0.0938751000, -0.1009483430, -0.1018846210, -0.1028327120, -0.1010734000, -0.0954833533, -0.0774850681", \
+                        "-0.0901253000, -0.0928419788, -0.0978061778, -0.1044134000, -0.1045279230, -0.1046966590, -0.1026012000, -0.0974510868, -0.0791081000", \
+                        "-0.0952050000, -0.0965913000, -0.1007723790, -0.1075493100, -0.1065906000, -0.1055524000, -0.1038540310, -0.0984145553, -0.0812897000", \
+                        "-0.0951302000, -0.0959587981, -0.0995582000, -0.1065993460, -0.1053467000, -0.1042567000, -0.1020587240, -0.0963212000, -0.0801175000", \
+                        "-0.0859992000, -0.0852264000, -0.0885248000, -0.0972661000, -0.0978202000, -0.0951627000, -0.0927017000, -0.0883858220, -0.0731975000");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0943956127, -0.1118366350, -0.1340210150, -0.1856562480, -0.2192449290, -0.2483312170, -0.2984237900, -0.3418704530, -0.4179276420", \
-                        "-0.0879180334, -0.1052986220, -0.1275610770, -0.1793349200, -0.2128500700, -0.2418248120, -0.2917335580, -0.3349443060, -0.4105179430", \
-                        "-0.0922786764, -0.1097499790, -0.1318253700, -0.1821293190, -0.2148188080, -0.2430820340, -0.2919682450, -0.3345937390, -0.4093235490", \
-                        "-0.1085777310, -0.1258235670, -0.1470215160, -0.1954232990, -0.2263512110, -0.2537063390, -0.3008688380, -0.3422548100, -0.4154900910", \
-                        "-0.1168191310, -0.1339113300, -0.1550711030, -0.2022720900, -0.2326505780, -0.2594961840, -0.3060403420, -0.3467745680, -0.4192147520", \
-                        "-0.1220222610, -0.1391206250, -0.1596883210, -0.2063374470, -0.2367925730, -0.2631052990, -0.3088513460, -0.3496391510, -0.4215178450", \
-                        "-0.1266611970, -0.1434409630, -0.1639032430, -0.2097952590, -0.2393794850, -0.2655935770, -0.3108244100, -0.3511268970, -0.4224230000", \
-                        "-0.1261214110, -0.1426916110, -0.1629104090, -0.2086871720, -0.2380668950, -0.2633730500, -0.3083700390, -0.3485572460, -0.4198119040", \
-                        "-0.1158479290, -0.1326143370, -0.1519088200, -0.1972627710, -0.2264933570, -0.2519859750, -0.2969330810, -0.3361823460, -0.4073862190");
+                    values("-0.0943956127, -0.1118357310, -0.1340182800, -0.1856752120, -0.2192374950, -0.2483381590, -0.2984144160, -0.3418820060, -0.4179323880", \
+                        "-0.0879116440, -0.1053384270, -0.1275335190, -0.1792794470, -0.2127981610, -0.2418149040, -0.2916860250, -0.3348962500, -0.4105335500", \
+                        "-0.0922964561, -0.1096316760, -0.1317539590, -0.1821499220, -0.2147811840, -0.2431071910, -0.2919901190, -0.3345820010, -0.4093414960", \
+                        "-0.1083067000, -0.1255310080, -0.1471402000, -0.1951385020, -0.2265707560, -0.2537023590, -0.3008967800, -0.3421625060, -0.4152436600", \
+                        "-0.1166190000, -0.1335740820, -0.1547945000, -0.2022750000, -0.2326111400, -0.2592218000, -0.3061046750, -0.3468878000, -0.4192513060", \
+                        "-0.1220192000, -0.1388101020, -0.1597391000, -0.2065560080, -0.2363344000, -0.2628562450, -0.3092377000, -0.3497243530, -0.4216101740", \
+                        "-0.1265218100, -0.1432371090, -0.1636608000, -0.2099422000, -0.2395177000, -0.2655290000, -0.3107728190, -0.3511633390, -0.4225312210", \
+                        "-0.1261290000, -0.1430798000, -0.1630171000, -0.2084073740, -0.2381712170, -0.2636393000, -0.3088596000, -0.3488491000, -0.4198834500", \
+                        "-0.1161136000, -0.1325644000, -0.1525865000, -0.1972786000, -0.2267363590, -0.2517087000, -0.2968377000, -0.3363272000, -0.4071424000");
                 }
             }
         }

@@ -89,28 +89,28 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dfntg_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0219707779, 0.0356157362, 0.0503690380, 0.0813392769, 0.0981675059, 0.1106521200, 0.1278298990, 0.1384303670, 0.1479063970", \
-                        "0.0026915925, 0.0162215437, 0.0310940540, 0.0623904789, 0.0794108133, 0.0920823964, 0.1095173720, 0.1202939440, 0.1299469470", \
-                        "-0.0204535807, -0.0074290019, 0.0068742482, 0.0379835058, 0.0551488420, 0.0679077474, 0.0855189720, 0.0964561497, 0.1064154240", \
-                        "-0.0816133606, -0.0682973930, -0.0544481808, -0.0242877214, -0.0072475009, 0.0057055914, 0.0238021283, 0.0351584350, 0.0457983541", \
-                        "-0.1220281070, -0.1087435240, -0.0948635685, -0.0648009900, -0.0479815789, -0.0352520330, -0.0172827386, -0.0058343842, 0.0051517481", \
-                        "-0.1570006670, -0.1437824190, -0.1300690430, -0.1001811810, -0.0834020923, -0.0707944997, -0.0531089580, -0.0417830897, -0.0307622474", \
-                        "-0.2158687750, -0.2030279580, -0.1899723940, -0.1612801440, -0.1447286810, -0.1322470150, -0.1148865850, -0.1038788810, -0.0931594821", \
-                        "-0.2650308880, -0.2526327140, -0.2403442790, -0.2134293240, -0.1974814640, -0.1852472400, -0.1681061340, -0.1572630030, -0.1467214120", \
-                        "-0.3476403990, -0.3357815500, -0.3245497870, -0.3005950780, -0.2861486340, -0.2747578040, -0.2584012790, -0.2478665510, -0.2375784800");
+                    values("0.0219688692, 0.0356030565, 0.0503651878, 0.0813439892, 0.0981672259, 0.1106572950, 0.1278420090, 0.1384306820, 0.1479010010", \
+                        "0.0027057351, 0.0162388618, 0.0311083043, 0.0623961825, 0.0794280501, 0.0920923518, 0.1095305680, 0.1203047520, 0.1299605620", \
+                        "-0.0204591269, -0.0074249392, 0.0068660136, 0.0380012464, 0.0551540725, 0.0679256323, 0.0855369486, 0.0964732300, 0.1064299050", \
+                        "-0.0816191160, -0.0682912977, -0.0544444074, -0.0242961308, -0.0072389932, 0.0057166239, 0.0237972616, 0.0351497229, 0.0457974253", \
+                        "-0.1220313210, -0.1087235420, -0.0948551281, -0.0647923610, -0.0479752125, -0.0352455948, -0.0172761472, -0.0058223801, 0.0051534901", \
+                        "-0.1569832280, -0.1437725710, -0.1300495350, -0.1001831520, -0.0833888571, -0.0707870899, -0.0531062643, -0.0417769374, -0.0307498186", \
+                        "-0.2158692920, -0.2030370970, -0.1899748800, -0.1612865580, -0.1447222990, -0.1322374120, -0.1148831340, -0.1038853860, -0.0931659117", \
+                        "-0.2650355630, -0.2526343070, -0.2403425310, -0.2134106380, -0.1974747440, -0.1852410700, -0.1681071480, -0.1572542270, -0.1467102970", \
+                        "-0.3476489260, -0.3357777490, -0.3245261500, -0.3005907510, -0.2861531000, -0.2747515040, -0.2583915110, -0.2478760910, -0.2375761670");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0626372177, 0.0802761792, 0.1025582630, 0.1590646870, 0.1962100510, 0.2287982380, 0.2857044580, 0.3356531870, 0.4235706880", \
-                        "0.0471316025, 0.0647742954, 0.0870791525, 0.1429758550, 0.1797241970, 0.2119746700, 0.2683033620, 0.3178186240, 0.4051462000", \
-                        "0.0309861521, 0.0485209200, 0.0705119981, 0.1257736710, 0.1620056190, 0.1938130410, 0.2493843350, 0.2982877070, 0.3846934720", \
-                        "-0.0084661015, 0.0090350667, 0.0307460788, 0.0852131809, 0.1206281900, 0.1517157010, 0.2059794120, 0.2537076040, 0.3379895600", \
-                        "-0.0360675137, -0.0184806692, 0.0032974762, 0.0576431170, 0.0926952391, 0.1234098890, 0.1770189910, 0.2241696380, 0.3074299830", \
-                        "-0.0607313646, -0.0431404109, -0.0213275725, 0.0329776609, 0.0677995078, 0.0982500996, 0.1513519240, 0.1980402210, 0.2805016760", \
-                        "-0.1042094670, -0.0866570949, -0.0648940556, -0.0106595201, 0.0238859330, 0.0539698108, 0.1063516490, 0.1523561020, 0.2335518520", \
-                        "-0.1424716130, -0.1249109800, -0.1032039440, -0.0490375242, -0.0146541172, 0.0152722590, 0.0671971392, 0.1127567230, 0.1930442040", \
-                        "-0.2100466430, -0.1925105280, -0.1708467550, -0.1167741720, -0.0824846149, -0.0528122004, -0.0013018679, 0.0437865467, 0.1231636020");
+                    values("0.0626401102, 0.0802824296, 0.1025629760, 0.1590609740, 0.1962131380, 0.2287994620, 0.2857024830, 0.3356573140, 0.4235712510", \
+                        "0.0471246127, 0.0647923597, 0.0870846687, 0.1429752160, 0.1797280630, 0.2119838310, 0.2683043360, 0.3178129450, 0.4051445530", \
+                        "0.0309815375, 0.0485341637, 0.0705195237, 0.1257715750, 0.1620034820, 0.1938107460, 0.2493849060, 0.2982858850, 0.3846917860", \
+                        "-0.0084614173, 0.0090376518, 0.0307438770, 0.0852134186, 0.1206290870, 0.1517096290, 0.2059858170, 0.2537088680, 0.3379872070", \
+                        "-0.0360721596, -0.0184731393, 0.0033099334, 0.0576489751, 0.0926952396, 0.1234085170, 0.1770213190, 0.2241662240, 0.3074309960", \
+                        "-0.0607299201, -0.0431226323, -0.0213094198, 0.0329904429, 0.0678078365, 0.0982501146, 0.1513507160, 0.1980394520, 0.2804978790", \
+                        "-0.1042047290, -0.0866318186, -0.0648600561, -0.0106382720, 0.0238998761, 0.0539793577, 0.1063554320, 0.1523490800, 0.2335595240", \
+                        "-0.1424394600, -0.1248869010, -0.1031666870, -0.0490291726, -0.0146147897, 0.0152683215, 0.0671775187, 0.1127192440, 0.1930405330", \
+                        "-0.2101100280, -0.1924494350, -0.1707739520, -0.1167733710, -0.0824583619, -0.0527723093, -0.0012960943, 0.0437875174, 0.1231437960");
                 }
             }
             timing () {
@@ -119,28 +119,28 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dfntg_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0277254948, 0.0146990980, 0.0036676405, -0.0169091942, -0.0270897733, -0.0336447199, -0.0401278181, -0.0410669808, -0.0333265362", \
-                        "0.0447092527, 0.0315235067, 0.0203998417, 0.0001923516, -0.0098938531, -0.0165569273, -0.0234006528, -0.0247296166, -0.0177247178", \
-                        "0.0671505098, 0.0538813471, 0.0425047951, 0.0220012523, 0.0118990894, 0.0051557515, -0.0020679792, -0.0038646290, 0.0021715134", \
-                        "0.1228856640, 0.1101093930, 0.0987943544, 0.0779950638, 0.0673827613, 0.0601614653, 0.0518206102, 0.0486227652, 0.0516140150", \
-                        "0.1586746430, 0.1462348580, 0.1351819460, 0.1145592410, 0.1037198600, 0.0962078954, 0.0873103122, 0.0835322289, 0.0851445257", \
-                        "0.1895017950, 0.1773059640, 0.1664766120, 0.1461433010, 0.1352377220, 0.1275516490, 0.1182382620, 0.1140572170, 0.1147868510", \
-                        "0.2424855240, 0.2306103300, 0.2201247910, 0.2003567280, 0.1895705670, 0.1817329360, 0.1719314770, 0.1671857740, 0.1667508980", \
-                        "0.2884710440, 0.2768063420, 0.2665701540, 0.2472673320, 0.2366945170, 0.2288537300, 0.2187999580, 0.2137063610, 0.2124805400", \
-                        "0.3687647120, 0.3573505740, 0.3474695200, 0.3289109870, 0.3186709910, 0.3109939960, 0.3007550980, 0.2952547910, 0.2930150200");
+                    values("0.0277254948, 0.0146914862, 0.0036726615, -0.0169006956, -0.0270819658, -0.0336449090, -0.0401292952, -0.0410663591, -0.0333283216", \
+                        "0.0447259673, 0.0315285161, 0.0204137558, 0.0001953258, -0.0098879567, -0.0165514161, -0.0234039797, -0.0247296882, -0.0177259258", \
+                        "0.0671525765, 0.0538974988, 0.0425076113, 0.0220060402, 0.0119055771, 0.0051582005, -0.0020657444, -0.0038653620, 0.0021709814", \
+                        "0.1228916080, 0.1101068180, 0.0988067544, 0.0779976055, 0.0673822421, 0.0601602189, 0.0518198967, 0.0486240798, 0.0516148725", \
+                        "0.1586859090, 0.1462407760, 0.1351836840, 0.1145660540, 0.1037236910, 0.0962117613, 0.0873079863, 0.0835310071, 0.0851462998", \
+                        "0.1895105470, 0.1773142620, 0.1664802480, 0.1461474420, 0.1352413060, 0.1275543760, 0.1182403150, 0.1140567100, 0.1147870100", \
+                        "0.2424820770, 0.2306158580, 0.2201266380, 0.2003555520, 0.1895734810, 0.1817348380, 0.1719311660, 0.1671836640, 0.1667513860", \
+                        "0.2884766300, 0.2768101410, 0.2665724540, 0.2472677100, 0.2366968730, 0.2288566850, 0.2188002460, 0.2137072280, 0.2124798170", \
+                        "0.3687645700, 0.3573517270, 0.3474733380, 0.3289110240, 0.3186718720, 0.3109978610, 0.3007576130, 0.2952553910, 0.2930140100");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0319527323, -0.0495737423, -0.0714551928, -0.1226640070, -0.1556615510, -0.1841437590, -0.2328604680, -0.2750392270, -0.3490573160", \
-                        "-0.0187400243, -0.0360821057, -0.0575873260, -0.1086731850, -0.1417258280, -0.1703119050, -0.2192979770, -0.2615726310, -0.3353928840", \
-                        "-0.0013774210, -0.0187764640, -0.0401680973, -0.0909294075, -0.1237074730, -0.1520613710, -0.2006624910, -0.2425594720, -0.3158125740", \
-                        "0.0363862715, 0.0187898313, -0.0028017766, -0.0538574525, -0.0865173945, -0.1148323410, -0.1635458750, -0.2056677590, -0.2788976230", \
-                        "0.0610862233, 0.0434982556, 0.0218602566, -0.0296052732, -0.0623396872, -0.0907189067, -0.1396139490, -0.1820009890, -0.2556489620", \
-                        "0.0829852968, 0.0653910678, 0.0437301113, -0.0080338841, -0.0408559646, -0.0692811389, -0.1183190210, -0.1608737720, -0.2349081210", \
-                        "0.1220387240, 0.1044581640, 0.0827989293, 0.0306521950, -0.0022973114, -0.0308095576, -0.0799960096, -0.1227280230, -0.1972229910", \
-                        "0.1572701790, 0.1396891290, 0.1179947270, 0.0656636093, 0.0326533077, 0.0040392467, -0.0452191954, -0.0880524592, -0.1627844590", \
-                        "0.2210009730, 0.2033497570, 0.1816443590, 0.1291084500, 0.0959677207, 0.0672931133, 0.0178796314, -0.0250663675, -0.1000788280");
+                    values("-0.0319527323, -0.0495661802, -0.0714546429, -0.1226789070, -0.1556671860, -0.1841285070, -0.2328710860, -0.2750496710, -0.3490762540", \
+                        "-0.0187472130, -0.0360684044, -0.0575896651, -0.1086629630, -0.1417184060, -0.1703025840, -0.2193109070, -0.2615827300, -0.3354164820", \
+                        "-0.0013802490, -0.0187575058, -0.0401485071, -0.0909215825, -0.1237097200, -0.1520573680, -0.2006641200, -0.2425551840, -0.3158089910", \
+                        "0.0363811259, 0.0187865187, -0.0027916304, -0.0538441564, -0.0865157596, -0.1148225850, -0.1635352860, -0.2056654580, -0.2788934920", \
+                        "0.0610957479, 0.0435229831, 0.0218773323, -0.0295974790, -0.0623226243, -0.0906987717, -0.1396017490, -0.1819893970, -0.2556352350", \
+                        "0.0829448910, 0.0654170571, 0.0437568747, -0.0080222620, -0.0408338606, -0.0692682524, -0.1182992020, -0.1608593330, -0.2348961190", \
+                        "0.1220216820, 0.1044893020, 0.0828210246, 0.0306572622, -0.0022658143, -0.0307913643, -0.0799666293, -0.1227088520, -0.1972119950", \
+                        "0.1572739580, 0.1397051790, 0.1180320170, 0.0656873018, 0.0326580169, 0.0040701621, -0.0452022103, -0.0880303516, -0.1627651680", \
+                        "0.2209834520, 0.2033692990, 0.1816682830, 0.1291151230, 0.0959694579, 0.0673093543, 0.0178982652, -0.0250534726, -0.1000678400");
                 }
             }
         }

@@ -79,28 +79,28 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dlxtg_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0409551743, 0.0527353667, 0.0660155985, 0.0987122313, 0.1179762750, 0.1327004610, 0.1534304500, 0.1666686330, 0.1799853670", \
-                        "0.0195602618, 0.0318349381, 0.0460980042, 0.0799447089, 0.0995340643, 0.1144665870, 0.1354497160, 0.1488365730, 0.1623040220", \
-                        "-0.0048774485, 0.0073019143, 0.0216751139, 0.0559138550, 0.0756816082, 0.0907320841, 0.1119236590, 0.1254997960, 0.1392871240", \
-                        "-0.0592001821, -0.0475190992, -0.0348410468, -0.0021595496, 0.0177899915, 0.0331365251, 0.0547990564, 0.0687224830, 0.0831204350", \
-                        "-0.0939775876, -0.0824840704, -0.0701453081, -0.0385087264, -0.0190627664, -0.0038117569, 0.0181204725, 0.0324190184, 0.0473976398", \
-                        "-0.1236074310, -0.1123775890, -0.1002316780, -0.0690943945, -0.0500226642, -0.0350144061, -0.0131018490, 0.0014422119, 0.0169817443", \
-                        "-0.1735406760, -0.1627015450, -0.1509302360, -0.1205353150, -0.1017523790, -0.0870486502, -0.0654717797, -0.0508015118, -0.0346200454", \
-                        "-0.2160314550, -0.2054953440, -0.1941122600, -0.1643990080, -0.1457866090, -0.1311652320, -0.1097773240, -0.0952077049, -0.0788500553", \
-                        "-0.2890720860, -0.2791311390, -0.2685591600, -0.2401508190, -0.2219169120, -0.2073704210, -0.1860550190, -0.1716262000, -0.1553387030");
+                    values("0.0409551743, 0.0527378988, 0.0660168651, 0.0987142507, 0.1179729720, 0.1327005030, 0.1534265830, 0.1666632470, 0.1799879150", \
+                        "0.0195600418, 0.0318356279, 0.0460974212, 0.0799452821, 0.0995386757, 0.1144730290, 0.1354552100, 0.1488400190, 0.1623129320", \
+                        "-0.0048739301, 0.0073063920, 0.0216810476, 0.0559144211, 0.0756803389, 0.0907393687, 0.1119301300, 0.1255062400, 0.1392938460", \
+                        "-0.0591981136, -0.0475175114, -0.0348322633, -0.0021495943, 0.0177965403, 0.0331415156, 0.0547964244, 0.0687300325, 0.0831210346", \
+                        "-0.0939756816, -0.0824775771, -0.0701436396, -0.0385075189, -0.0190645362, -0.0037991711, 0.0181312824, 0.0324211345, 0.0473906988", \
+                        "-0.1236118070, -0.1123690090, -0.1002199080, -0.0690963059, -0.0500189627, -0.0350117559, -0.0130970078, 0.0014437087, 0.0169704477", \
+                        "-0.1735415810, -0.1627012510, -0.1509258590, -0.1205379060, -0.1017511230, -0.0870498030, -0.0654683853, -0.0508003331, -0.0346220847", \
+                        "-0.2160303330, -0.2054916040, -0.1941136010, -0.1643982210, -0.1457836370, -0.1311532290, -0.1097717110, -0.0952076871, -0.0788424487", \
+                        "-0.2890733550, -0.2791406680, -0.2685582920, -0.2401576390, -0.2219214040, -0.2073677700, -0.1860442510, -0.1716190180, -0.1553337070");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0950957698, 0.1118355750, 0.1329287650, 0.1907271690, 0.2298765140, 0.2644183490, 0.3247673920, 0.3775383320, 0.4691993520", \
-                        "0.0799331216, 0.0967108619, 0.1179152220, 0.1759230360, 0.2150345090, 0.2495063290, 0.3096693600, 0.3622281950, 0.4536463400", \
-                        "0.0691342378, 0.0858872733, 0.1070517440, 0.1642015070, 0.2024856460, 0.2361482680, 0.2950778200, 0.3467619740, 0.4370976120", \
-                        "0.0515029743, 0.0676141832, 0.0881208225, 0.1435263980, 0.1818919010, 0.2152834420, 0.2713583890, 0.3186765610, 0.4041648360", \
-                        "0.0428239052, 0.0582452180, 0.0777766835, 0.1304101970, 0.1670996100, 0.1996780830, 0.2575570910, 0.3062433610, 0.3851521980", \
-                        "0.0356105939, 0.0503867551, 0.0690122013, 0.1193823400, 0.1548047240, 0.1861890870, 0.2425759740, 0.2929408590, 0.3722360160", \
-                        "0.0230851596, 0.0366643407, 0.0536510609, 0.1000754360, 0.1334151650, 0.1629974340, 0.2163672220, 0.2648087450, 0.3516940880", \
-                        "0.0118935319, 0.0243282087, 0.0398165871, 0.0827651839, 0.1142708650, 0.1423678910, 0.1933279650, 0.2398033180, 0.3251508390", \
-                        "-0.0084903591, 0.0017736070, 0.0145265982, 0.0512677744, 0.0795581487, 0.1050586450, 0.1520448430, 0.1952479310, 0.2755582450");
+                    values("0.0950957698, 0.1118326600, 0.1329333710, 0.1907278940, 0.2298870350, 0.2644201340, 0.3247684090, 0.3775383820, 0.4692012620", \
+                        "0.0799334756, 0.0967187431, 0.1179221840, 0.1759246870, 0.2150476010, 0.2495161060, 0.3096736520, 0.3622327790, 0.4536494130", \
+                        "0.0691343360, 0.0858875020, 0.1070541540, 0.1642009400, 0.2024835490, 0.2361452150, 0.2950843690, 0.3467587240, 0.4370953580", \
+                        "0.0515019673, 0.0676149208, 0.0881223481, 0.1435337530, 0.1818918120, 0.2152747120, 0.2713595460, 0.3186718250, 0.4041576640", \
+                        "0.0428252201, 0.0582447496, 0.0777751589, 0.1304159350, 0.1671063120, 0.1996799570, 0.2575530020, 0.3062358420, 0.3851462520", \
+                        "0.0356133505, 0.0503877156, 0.0690103559, 0.1193859310, 0.1548069560, 0.1861933000, 0.2425729640, 0.2929375700, 0.3722391580", \
+                        "0.0230846507, 0.0366655624, 0.0536531005, 0.1000752410, 0.1334162730, 0.1629992950, 0.2163630530, 0.2648047000, 0.3516943480", \
+                        "0.0118931281, 0.0243286537, 0.0398195043, 0.0827640242, 0.1142726500, 0.1423699110, 0.1933310500, 0.2398016340, 0.3251503400", \
+                        "-0.0084900895, 0.0017737547, 0.0145271080, 0.0512669405, 0.0795582228, 0.1050577840, 0.1520458610, 0.1952491640, 0.2755625140");
                 }
             }
             timing () {
@@ -109,28 +109,28 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dlxtg_1") {
                 rise_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0068195697, -0.0214348780, -0.0377938960, -0.0730788235, -0.0925595494, -0.1070771610, -0.1271343480, -0.1397324730, -0.1519978150", \
-                        "0.0094402560, -0.0037521942, -0.0194486332, -0.0547391546, -0.0743025564, -0.0888748567, -0.1090379260, -0.1217389190, -0.1341812450", \
-                        "0.0309385791, 0.0178836475, 0.0031946208, -0.0311811492, -0.0507569864, -0.0653860958, -0.0856426002, -0.0984340881, -0.1110684780", \
-                        "0.0830785684, 0.0700687225, 0.0562113341, 0.0242643643, 0.0052964854, -0.0093201321, -0.0299613404, -0.0431535466, -0.0563804722", \
-                        "0.1160497650, 0.1032919790, 0.0897182318, 0.0587308137, 0.0403261801, 0.0260236398, 0.0054164284, -0.0080129299, -0.0217515902", \
-                        "0.1441366370, 0.1316223300, 0.1183586500, 0.0880657053, 0.0699862695, 0.0559581373, 0.0355968884, 0.0221008464, 0.0080010452", \
-                        "0.1919636840, 0.1799087590, 0.1672967800, 0.1381042180, 0.1204815570, 0.1067686400, 0.0868869280, 0.0735441026, 0.0591247204", \
-                        "0.2333288020, 0.2216887080, 0.2096621160, 0.1814355660, 0.1641735600, 0.1506715570, 0.1310836570, 0.1179454740, 0.1035169420", \
-                        "0.3058702280, 0.2948162760, 0.2836959230, 0.2571528900, 0.2405741270, 0.2273887360, 0.2081475420, 0.1952465470, 0.1810301320");
+                    values("-0.0068195697, -0.0214372522, -0.0377922987, -0.0730763170, -0.0925600932, -0.1070750000, -0.1271313330, -0.1397286670, -0.1519984790", \
+                        "0.0094382801, -0.0037497770, -0.0194486908, -0.0547358647, -0.0742996202, -0.0888701285, -0.1090351080, -0.1217373480, -0.1341795840", \
+                        "0.0309412985, 0.0178884804, 0.0031934672, -0.0311815187, -0.0507526203, -0.0653827829, -0.0856408166, -0.0984308264, -0.1110693890", \
+                        "0.0830828923, 0.0700747543, 0.0562110888, 0.0242643802, 0.0052950276, -0.0093172636, -0.0299618495, -0.0431544986, -0.0563823179", \
+                        "0.1160540980, 0.1032967060, 0.0897206783, 0.0587327876, 0.0403261932, 0.0260256025, 0.0054197583, -0.0080109095, -0.0217515904", \
+                        "0.1441427760, 0.1316266370, 0.1183612570, 0.0880650019, 0.0699892682, 0.0559609000, 0.0355975243, 0.0221053395, 0.0080017293", \
+                        "0.1919608760, 0.1799062380, 0.1672956700, 0.1381055380, 0.1204779490, 0.1067688050, 0.0868860419, 0.0735432431, 0.0591266729", \
+                        "0.2333288420, 0.2216895110, 0.2096586450, 0.1814292130, 0.1641744880, 0.1506718900, 0.1310839310, 0.1179458230, 0.1035204960", \
+                        "0.3058635790, 0.2948100020, 0.2836951010, 0.2571546140, 0.2405698710, 0.2273855730, 0.2081489520, 0.1952488930, 0.1810309750");
                 }
                 fall_constraint ("kerf_constraint_9_9") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0617570259, -0.0793894844, -0.1013985280, -0.1594891150, -0.1981216760, -0.2318090900, -0.2898638160, -0.3399771660, -0.4264002190", \
-                        "-0.0482867767, -0.0659408356, -0.0880617483, -0.1457496390, -0.1840458070, -0.2174760140, -0.2752276290, -0.3252079140, -0.4115030920", \
-                        "-0.0331242255, -0.0507304823, -0.0725687350, -0.1294214610, -0.1671891810, -0.2001930230, -0.2572632100, -0.3067031360, -0.3920382590", \
-                        "0.0013400804, -0.0160890490, -0.0373986021, -0.0929052999, -0.1297402900, -0.1619863410, -0.2177774080, -0.2660665380, -0.3491843030", \
-                        "0.0249105943, 0.0074132547, -0.0138788696, -0.0689021174, -0.1052752260, -0.1371279940, -0.1922357060, -0.2399354790, -0.3222065040", \
-                        "0.0459360403, 0.0283880515, 0.0070566962, -0.0477371061, -0.0838287196, -0.1154120780, -0.1700652560, -0.2174008170, -0.2992328440", \
-                        "0.0832005969, 0.0656807342, 0.0443135477, -0.0103048416, -0.0461074653, -0.0773918570, -0.1315102870, -0.1784408190, -0.2597973330", \
-                        "0.1165643080, 0.0990905915, 0.0777383152, 0.0232097586, -0.0124864969, -0.0436272743, -0.0974709650, -0.1441853570, -0.2252775980", \
-                        "0.1767376730, 0.1592891260, 0.1379822450, 0.0836155486, 0.0479785717, 0.0169438352, -0.0366736916, -0.0831896031, -0.1640029210");
+                    values("-0.0617570259, -0.0793858445, -0.1013922010, -0.1594891390, -0.1981230320, -0.2318107120, -0.2898611840, -0.3399763660, -0.4263988120", \
+                        "-0.0482884156, -0.0659340097, -0.0880548585, -0.1457492350, -0.1840442780, -0.2174730410, -0.2752259160, -0.3252051430, -0.4115004300", \
+                        "-0.0331222497, -0.0507236538, -0.0725652774, -0.1294207550, -0.1671897510, -0.2001926790, -0.2572641200, -0.3067037730, -0.3920412480", \
+                        "0.0013402845, -0.0160840477, -0.0374008349, -0.0929034505, -0.1297421560, -0.1619859720, -0.2177763540, -0.2660650280, -0.3491861470", \
+                        "0.0249124409, 0.0074155352, -0.0138754591, -0.0689025765, -0.1052784470, -0.1371285040, -0.1922363100, -0.2399362830, -0.3222079320", \
+                        "0.0459359849, 0.0283906666, 0.0070613924, -0.0477365089, -0.0838263132, -0.1154110780, -0.1700646690, -0.2174006950, -0.2992326700", \
+                        "0.0832004985, 0.0656846207, 0.0443162895, -0.0103016869, -0.0461071611, -0.0773895374, -0.1315106960, -0.1784419290, -0.2597971610", \
+                        "0.1165638830, 0.0990924010, 0.0777408281, 0.0232113246, -0.0124855728, -0.0436282661, -0.0974707560, -0.1441852900, -0.2252773200", \
+                        "0.1767378000, 0.1592910350, 0.1379832270, 0.0836160491, 0.0479804673, 0.0169433319, -0.0366732296, -0.0831895725, -0.1640028890");
                 }
             }
         }
