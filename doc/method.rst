@@ -364,8 +364,8 @@ With the decisive runs at 1 ps (commit cccd477), ``make -j8 library`` from an em
 cache rebuilt the two flops and the latch at both corners, the latch's two targets
 with two workers each beside it, so twelve ngspice processes shared the eight cores.
 The table gives the CPU-seconds and transients of a constraint point before (the
-results of commit 94e947c) and after. A 1 ps transient costs about three times a
-10 ps one, so five or six decisive runs double the cost of a point, and
+results of commit 94e947c) and after. A 1 ps transient costs four to six times a
+10 ps one (below), so five or six decisive runs double the cost of a point, and
 kerf__dfnnand_1 at tt passes the 10 CPU-s target.
 
 .. list-table::
@@ -407,6 +407,196 @@ kerf__dfnnand_1 at tt passes the 10 CPU-s target.
      - 2.57
      - 6.50
      - 31.0
+
+The cost of each kind of decisive run was measured with a throwaway script outside
+the project on the code and results of commit 45923ff: at six grid points of each table
+((0, 0), (0, 8), (2, 6), (4, 4), (8, 0) and (8, 8)), each kind of run of the committed
+search was run again, 24 runs a session, at a 1 ps and a 10 ps maximum step and with
+the window at 4 and at 2.5 × t_cq,min, the six cells and corners side by side on the
+8-core machine. The table gives the range over the six cells and corners of the
+CPU-seconds a run at 1 ps with the 4 × window, net of 0.4 CPU-s of model loading a
+session, and what the shorter window moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 16 44
+
+   * - Decisive run
+     - CPU-s a run at 1 ps
+     - At 10 ps
+     - 2.5 × window against 4 ×
+   * - far
+     - 0.79 to 2.28
+     - 0.15 to 0.40
+     - t_cq equal; no outcome changed; 8 to 17% cheaper
+   * - failing end of the failing bracket
+     - 0.46 to 1.09
+     - 0.08 to 0.19
+     - t_cq equal; no outcome changed
+   * - passing end of the failing bracket
+     - 0.41 to 0.83
+     - 0.09 to 0.23
+     - up to 9 runs of 24 a cell and corner no longer latch (t_cq passes
+       2.5 × t_cq,min just above the failure)
+   * - pushout bracket ends
+     - 0.35 to 0.97
+     - 0.08 to 0.23
+     - t_cq equal; no outcome changed on the flops, one of 24 on the latch at each
+       corner
+   * - least-t_dq point
+     - 0.57 to 0.89
+     - 0.07 to 0.20
+     - t_cq equal; no outcome changed (12 runs on the latch)
+
+Away from the far run the shorter window's saving scattered from −8% to 36% between
+cells, within the spread of CPU time on the shared machine. The far run is the
+dearest, because it runs t_far (2 to 8 ns) before the edge at 1 ps.
+At 10 ps it gives a t_cq,min up to 0.124 ps away from 1 ps (kerf__dfnnand_1 at ss), so
+it stays a decisive run, and one far run now serves a table row. The 2.5 × window is
+taken for a flop's far, pushout and least-t_dq decisive runs, where it moved no t_cq
+and no outcome; the failing bracket and every latch run keep 4 ×.
+
+``make -j8`` rebuilt every cell at both corners with the warm start from an empty cache,
+the six targets of the two flops and the latch side by side on the 8-core machine (the
+flops at commit a06cbdc, the latch again at commit 7899eee after its least t_dq was
+given the full search's halvings). The table gives the CPU-seconds and transients of a
+constraint point, before (the results of commit 45923ff) and after, with the decisive
+runs apart. The decisive transients before are those that each point counts, so a far
+run that a setup point and a hold point shared counts twice. Model loading is counted
+with the runs of its session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 16 22 14 22
+
+   * - Cell
+     - Corner
+     - CPU-s a point, before
+     - CPU-s a point, after: decisive + rest
+     - Transients, before (decisive)
+     - Transients, after: decisive + rest
+   * - kerf__dfntg_1
+     - tt
+     - 10.65
+     - 4.88 = 2.36 + 2.52
+     - 38.6 (6.1)
+     - 23.5 = 5.1 + 18.4
+   * - kerf__dfntg_1
+     - ss
+     - 12.01
+     - 5.47 = 2.84 + 2.63
+     - 39.4 (6.1)
+     - 23.9 = 5.2 + 18.8
+   * - kerf__dfnnand_1
+     - tt
+     - 15.03
+     - 6.16 = 2.62 + 3.54
+     - 35.6 (5.0)
+     - 21.9 = 4.1 + 17.8
+   * - kerf__dfnnand_1
+     - ss
+     - 18.16
+     - 7.56 = 3.32 + 4.24
+     - 38.8 (5.4)
+     - 24.0 = 4.5 + 19.5
+   * - kerf__dlxtg_1
+     - tt
+     - 5.57
+     - 3.67 = 2.03 + 1.64
+     - 30.5 (5.6)
+     - 21.7 = 5.1 + 16.6
+   * - kerf__dlxtg_1
+     - ss
+     - 6.50
+     - 4.13 = 2.47 + 1.66
+     - 31.0 (5.7)
+     - 21.9 = 5.2 + 16.8
+
+Every cell and corner is under the 10 CPU-s target. The rounds rose from 15 to 21 a
+cell and corner to 84 to 130, and the sessions from 0.41 to 2.1 to 2.8 a point, about
+1 CPU-s a point of model loading, because the waves follow each other and a round is
+split down to 10 sweep runs or 3 decisive runs a session.
+
+CPU time on this machine depends on what else runs beside it, so the build before and
+the build after do not isolate the warm start. Throwaway scripts outside the project
+therefore searched every point of each cell and corner twice at commit f600815, with
+the full search and with the warm start, each from an empty cache of its own, with
+6 workers held to six cores by taskset and the other two cores idle. The table gives
+the CPU-seconds a constraint point of each, decisive runs and the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 26 26 20
+
+   * - Cell
+     - Corner
+     - Full search: decisive + rest
+     - Warm start: decisive + rest
+     - Full over warm
+   * - kerf__dfntg_1
+     - tt
+     - 6.67 = 2.53 + 4.14
+     - 5.17 = 2.57 + 2.61
+     - 1.29
+   * - kerf__dfntg_1
+     - ss
+     - 7.20 = 2.83 + 4.36
+     - 5.67 = 2.99 + 2.68
+     - 1.27
+   * - kerf__dfnnand_1
+     - tt
+     - 8.55 = 3.12 + 5.43
+     - 6.91 = 3.02 + 3.89
+     - 1.24
+   * - kerf__dfnnand_1
+     - ss
+     - 10.03 = 4.03 + 6.00
+     - 8.11 = 3.67 + 4.44
+     - 1.24
+   * - kerf__dlxtg_1
+     - tt
+     - 3.50 = 1.63 + 1.87
+     - 3.79 = 2.17 + 1.61
+     - 0.92
+   * - kerf__dlxtg_1
+     - ss
+     - 3.98 = 1.88 + 2.11
+     - 4.09 = 2.52 + 1.57
+     - 0.97
+
+The warm start saves about a fifth of a flop's CPU time (19 to 22%), all of it in the
+runs before the decisive ones, which fall from 31 to 34 transients a point to 18 to 20.
+The full search in the same conditions cost 6.7 to 10.0 CPU-s a flop point, against
+10.65 to 18.16 in the build of commit 45923ff, in which twelve ngspice processes shared
+the eight cores. On the latch the warm start costs 3 to 8% more than the full search:
+its runs before the decisive ones fall from 25 and 26 a point to 17 and cost 0.26 and
+0.54 CPU-s less (tt, ss), but its decisive runs, five a point either way, go in 380
+and 373 sessions instead of 21 and 24, whose model loading adds 0.54 and 0.64 CPU-s a
+point. The decisive-run split
+of this table counts that loading with the decisive runs.
+
+A warm point runs 16 to 20 transients before its decisive runs, counting its own far
+runs; the first point of each table and the reference points run the full search.
+Points that ran the full search, by cause, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Cell
+     - Corner
+     - Full searches
+   * - kerf__dfntg_1, kerf__dlxtg_1
+     - tt, ss
+     - 8 of 328: the first point of each table (4) and the reference points (4)
+   * - kerf__dfnnand_1
+     - tt
+     - 8 of 328, as above
+   * - kerf__dfnnand_1
+     - ss
+     - 13 of 328: as above, one point whose failing straddles missed three times
+       (hold_falling, a point of the first column), and the four points that start
+       from it
 
 The same throwaway runs of commit 16d521e measured what each
 change of the stimulus saves and moves, at the reference point (100 ps transitions)
@@ -513,6 +703,48 @@ resolution, not a move of the boundary.
      - 0.31, 0.31 ps (33, 47)
      - 0.07, 0.17 ps (0, 63)
      - 0.06, 0.18 ps (0, 16)
+
+The warm start moved the committed figures as the table below gives: the largest move
+of the results rebuilt at commits a06cbdc and 7899eee against those of commit 45923ff
+over the 328 points of each cell and corner (tt, ss), and how many points moved past
+0.1 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - kerf__dfntg_1
+     - kerf__dfnnand_1
+     - kerf__dlxtg_1
+   * - failing value
+     - 0.92, 0.99 ps (244, 247)
+     - 0.92, 0.93 ps (232, 233)
+     - 0.87, 0.91 ps (246, 237)
+   * - setup, hold
+     - 0.07, 0.03 ps (0, 0)
+     - 0.71, 0.56 ps (136, 72)
+     - 0.01, 0.01 ps (0, 0)
+   * - t_cq,min or t_dq,min
+     - 0.03, 0.00 ps (0, 0)
+     - 0.14, 0.59 ps (16, 178)
+     - 0.00, 0.00 ps (0, 0)
+   * - least t_dq
+     - 0.05, 0.10 ps (0, 0)
+     - 0.08, 0.08 ps (0, 0)
+     - 0.20, 1.02 ps (2, 1)
+
+No setup or hold moved by 1 ps or more, so no point is a miss and no cell keeps the full
+search. Every failing bracket of the rebuild overlaps the committed one: the failing
+value is the failing end of a 1 ps bracket, which the warm straddles place on another
+lattice than the bisection. The same holds for setup at the 150 (tt) and 71 (ss) points
+of kerf__dfnnand_1 whose pushout crossing lies inside the failing bracket, where setup
+is the bracket's passing end; 107 and 37 of its points that moved past 0.1 ps are of
+that kind. Its t_cq,min moved because a row's shared far run takes the greatest t_far
+of the row: at ss its points found t_far of 2, 4 or 8 ns, and their own t_cq,min
+differed by up to 0.57 ps within a row. The latch's least t_dq is the least t_dq of
+its runs, and at 3 points the full search had made a run nearer the bottom of the dip
+than the warm start's runs.
 
 On synthetic regeneration curves the search gives the same setup as the search
 before this method within 0.004 ps (tests/test_search.py). The table below gives the

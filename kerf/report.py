@@ -192,7 +192,8 @@ def bench_text(name):
         lines += [
             f"``{data['command']}`` at commit {data['commit']} set kerf's search beside a plain "
             "bisection that starts ngspice afresh for each step. kerf's "
-            "figures are those of every constraint point from an empty cache, because the "
+            "figures are those of every constraint point from an empty cache, with the warm "
+            "start (kerf) and as the full search of every point on its own (full), because the "
             "reference points advance with the grid. The bisection ran the four reference "
             "cases to 1 ps twice: on kerf's deck, and with the model library's .lib statement "
             "in its place, as plain characterisers load the models. It printed the following.",

@@ -23,7 +23,7 @@ MARGIN_FLOOR = 0.0005
 LEAD_SPAN = 0.002
 LEAD_MOVES = 2
 
-# runs spaced evenly in log between the predicted setup plus the lead and t_far
+# runs spaced evenly in log between the predicted setup, with its margins, and t_far
 LOG_RUNS = 3
 
 # runs with less pushout than this say too little of where the failure lies

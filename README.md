@@ -28,9 +28,10 @@ make test
 `make library` runs one resumable target a cell and corner, `results/CORNER/CELL.json`,
 so an interrupted build goes on where it stopped. `make liberty` writes every Liberty
 file again from the committed results, with no simulation. `make sample` builds the CI
-sample below under `build/sample/`. `make bench` runs kerf's constraint search beside
-a plain bisection that starts ngspice afresh for each step, and writes the figures
-that the report quotes. `make steps` runs the search of every flop's and the latch's
+sample below under `build/sample/`. `make bench` runs kerf's constraint search on
+kerf__dfntg_1 at tt, with the warm start and again as the full search of every point
+on its own, each from an empty cache, beside a plain bisection that starts ngspice
+afresh for each step, and writes the figures that the report quotes. `make steps` runs the search of every flop's and the latch's
 reference points three times (at the 10 ps sweep step alone, at 1 ps alone, and with
 the decisive runs at 1 ps) and writes results/bench/steps.json. `make offgrid`, the
 last step of `make library`, runs the off-grid bench at the midpoint of every pair of
@@ -132,29 +133,28 @@ in the fault that searches one kerf__dfntg_1 grid point again, and the flops' ta
 are checked by the benches above.
 
 The decisive runs at a 1 ps step (doc/method.rst, section 4) doubled the cost of a
-constraint point, and the sample no longer fits the 12 minutes that the 2-core budget
-gives it. The step times below were printed by `.ci/run` on clean clones with an
-empty HOME: at commit e7459d0 on this 8-core machine (the sample ran 8 ngspice
-workers), and at commit 95c4514, which adds the interrupt handling to it, held to two
-cores with 2 workers (KERF_WORKERS=2 under taskset -c 0,1, while an off-grid survey
-ran on the other six cores). The whole run must stay
-under 45 minutes. The sample's overrun stands on `signoff/pending`.
+constraint point, and the sample no longer fitted the 12 minutes that the 2-core budget
+gives it. The warm start of the same section brought it back. The step times below
+were printed by `.ci/run` on a clean clone with an empty HOME at commit f600815, held
+to two cores with 2 workers (KERF_WORKERS=2 under taskset -c 0,1, while `kerf bench`
+ran on the other six cores). The sample ended 5 s inside its 12 minutes. The whole run
+must stay under 45 minutes.
 
-| Step | 8 cores | 2 cores |
-|---|---|---|
-| install | 47 s | 48 s |
-| pytest | 180 s | 206 s |
-| sample | 333 s | 1343 s |
-| liberty and its comparison with lib/ | 2 s | 2 s |
-| signoff | 105 s | 250 s |
-| pending filter | 0 s | 0 s |
-| total | 667 s | 1849 s |
+| Step | 2 cores |
+|---|---|
+| install | 31 s |
+| pytest | 131 s |
+| sample | 715 s |
+| liberty and its comparison with lib/ | 1 s |
+| signoff | 132 s |
+| pending filter | 0 s |
+| total | 1010 s |
 
 ## 5 Layout
 
 | Path | Contents |
 |---|---|
-| kerf/ | the package: kit.py, cells.py, files.py (atomic writes), spice/ (session.py: sessions, run folders and the cache; jobs.py: job slots; raw.py: raw reader), measure/ (edges.py, search.py, constraint.py, tables.py), characterise.py, results.py, library.py (results to Liberty groups), liberty/ (parser.py, model.py, writer.py, compare.py, toolkit.py, lookup.py), liberty_files.py, verify.py, report.py, bench.py, steps.py (the step study), pending.py, cli.py |
+| kerf/ | the package: kit.py, cells.py, files.py (atomic writes), spice/ (session.py: sessions, run folders and the cache; jobs.py: job slots; raw.py: raw reader), measure/ (edges.py, search.py: the full search of a point, warm.py: the warm start from solved neighbours, solver.py: the rounds of a cell's points, constraint.py, tables.py), characterise.py, results.py, library.py (results to Liberty groups), liberty/ (parser.py, model.py, writer.py, compare.py, toolkit.py, lookup.py), liberty_files.py, verify.py, report.py, bench.py, steps.py (the step study), pending.py, cli.py |
 | cells/ | cells.toml and one SPICE netlist a cell |
 | decks/ | ngspice deck templates |
 | results/ | numbers of every search, a file a cell and corner; bench/ holds the figures of `kerf bench` |
