@@ -134,6 +134,16 @@ def test_abrupt_failure_is_an_error():
         run(model)
 
 
+def test_least_tdq_within_a_picosecond_of_the_failing_bracket():
+    """A least t_dq 0.6 ps above the passing end of the failing bracket is a minimum,
+    because that end's t_dq is greater; only a least at or below it is an error."""
+    point = PointSearch("synthetic", 0.1, 0.1)
+    result = run(regeneration(0.050, tau=0.0015), search_object=point)
+    passing = result["passing_at_failure"]
+    assert 0 < result["least_tdq_at"] - passing < search.RESOLUTION
+    assert point._final_tdq(passing) > result["least_tdq"]
+
+
 def test_least_tdq_at_top_of_span_is_an_error():
     base = regeneration(0.050)
     point = PointSearch("synthetic", 0.1, 0.1)
