@@ -38,15 +38,24 @@ setup: .venv/.installed
 results/%.json: $(SOURCES) $(wildcard cells/*.spice) | setup
 	$(KERF) characterise $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 
+# t_cq,min, setup and hold of each flop and latch under every starting history,
+# which decide whether its constraints are the greatest over them
+results/%.histories.json: $(SOURCES) $(wildcard cells/*.spice) | setup
+	$(KERF) histories $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
+
+STORED := $(foreach corner,$(CORNERS),$(foreach cell,$(STORAGE),results/$(corner)/$(cell).json))
+$(STORED): results/%.json: results/%.histories.json
+
 library: $(RESULTS)
 	$(MAKE) liberty
 	$(MAKE) report
 	$(MAKE) offgrid
 
-# every off-grid midpoint of the constraint tables against direct searches
+# a point in every interval pair of the constraint tables against direct searches,
+# where the table's bend predicts the largest error
 offgrid: netlists
 	$(foreach corner,$(CORNERS),$(foreach cell,$(STORAGE),$(KERF) verify offgrid $(cell) \
-	  --corner $(corner) --every --output reports/offgrid_$(cell)_$(corner).txt &&)) true
+	  --corner $(corner) --survey --output reports/offgrid_$(cell)_$(corner).txt &&)) true
 
 netlists: | setup
 	$(KERF) netlist $(CELLS)

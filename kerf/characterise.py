@@ -1,13 +1,14 @@
 # --------------------------------------------------------------------------
 # characterise.py  tables and constraint searches of one cell and corner
 # --------------------------------------------------------------------------
+import dataclasses
 import itertools
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from kerf import cells, kit, results
+from kerf import cells, histories, kit, results
 from kerf.measure import constraint, solver, tables
 from kerf.measure.edges import MeasureError, Thresholds
 from kerf.spice import session as spice
@@ -206,6 +207,28 @@ def constraint_index(axes):
     return [sorted(set(axis) | set(ADDED_CONSTRAINT_INDEX)) for axis in axes]
 
 
+def with_histories(points, names):
+    """POINTS, then each of them again under every history of NAMES but the preset."""
+    extra = [dataclasses.replace(point, history=name) for name in names if name != "preset"
+             for point in points]
+    return points + extra
+
+
+def fold_histories(points, found):
+    """Preset points and their figures, each holding the figures of its other
+    histories under "histories", without their curves."""
+    preset = {}
+    for point, figures in zip(points, found):
+        if point.history == "preset":
+            preset[point] = figures
+    for point, figures in zip(points, found):
+        if point.history != "preset":
+            entry = {key: value for key, value in figures.items() if key != "curve"}
+            preset[dataclasses.replace(point, history="preset")].setdefault(
+                "histories", {})[point.history] = entry
+    return list(preset), list(preset.values())
+
+
 def constraint_points(cell, corner, axes):
     """Every grid point of every constraint table, then the reference point of each."""
     points = []
@@ -340,13 +363,16 @@ def characterise(name, corner_name, jobs=None, progress=None):
                 found.append(entry)
         return found, capacitances(cell, corner, thresholds, delay_axes, netlists, jobs, side)
 
-    points = constraint_points(cell, corner, constraint_axes)
+    names = histories.histories_of(name, corner_name) if cell.sequential else ["preset"]
+    points = with_histories(constraint_points(cell, corner, constraint_axes), names)
     split = {"sweep": spice.Counter(), "decisive": spice.Counter()}
     with ThreadPoolExecutor(max_workers=1) as pool:
         pending = pool.submit(tables_and_capacitance)
         found, rounds = search_points(cell, corner, points, thresholds, netlists, jobs, progress,
                                       searches, tallies=split)
         arcs, capacitance = pending.result()
+    searched = len(points)
+    points, found = fold_histories(points, found)
     arcs += constraint_arcs(cell, points, found, constraint_axes)
     tables = side.snapshot()
     constraints = searches.snapshot()
@@ -363,6 +389,8 @@ def characterise(name, corner_name, jobs=None, progress=None):
             "simulated_sessions": tables["simulated"] + constraints["simulated"],
             "transients": tables["transients"] + constraints["transients"],
             "constraint_points": len(points),
+            "histories": names,
+            "constraint_searches": searched,
             "constraint_rounds": rounds,
             "constraint_sessions": constraints["simulated"],
             "constraint_transients": constraints["transients"],
@@ -412,7 +440,61 @@ def characterise_point(name, corner_name, spec, jobs=None, root=None):
                              data_transition, mode=cell.mode)
     thresholds = Thresholds.from_header(data["header"])
     netlists = [cells.write_netlist(name), cells.write_netlist(LOAD_CELL)]
-    found, _ = search_points(cell, corner, [point], thresholds, netlists, jobs or spice.workers(),
+    points = with_histories([point], data["budget"].get("histories", ["preset"]))
+    found, _ = search_points(cell, corner, points, thresholds, netlists, jobs or spice.workers(),
                              warm_start=False)
+    _, found = fold_histories(points, found)
     arc["tables"][table][axes[0].index(clock_transition)][axes[1].index(data_transition)] = found[0]
     return data
+
+
+# ----------------------------------------------------------------------------
+# starting histories
+# ----------------------------------------------------------------------------
+def compared_points(cell, corner, axes):
+    """Every constraint table at the reference point and the grid's four corners,
+    under each history."""
+    transitions = [REFERENCE] + list(itertools.product((axes[0][0], axes[0][-1]),
+                                                       (axes[1][0], axes[1][-1])))
+    points = []
+    for arc in cell.arcs:
+        if arc["kind"] not in ("setup", "hold"):
+            continue
+        for table in ("rise_constraint", "fall_constraint"):
+            for clock_transition, data_transition in transitions:
+                for name in constraint.HISTORIES:
+                    points.append(constraint.Point(
+                        cell.name, corner.name, arc["kind"], table, arc["pin"], arc["clock"],
+                        cell.clock["edge"], cell.outputs[0], clock_transition,
+                        data_transition, mode=cell.mode, history=name))
+    return points
+
+
+def compare_histories(name, corner_name, jobs=None, progress=None):
+    """t_cq,min and the constraint of the compared points under each history."""
+    cell = cells.get(name)
+    corner = kit.corner(corner_name)
+    if not cell.sequential:
+        raise histories.HistoryError(f"{name} is not a flop or latch")
+    thresholds = Thresholds.from_header(kit.read_header(kit.kit_liberty()))
+    axes = constraint_index(kit.constraint_axes())
+    netlists = [cells.write_netlist(name), cells.write_netlist(LOAD_CELL)]
+    points = compared_points(cell, corner, axes)
+    tally = spice.Counter()
+    found, _ = search_points(cell, corner, points, thresholds, netlists,
+                             jobs or spice.workers(), progress, tally, warm_start=False)
+
+    grouped = {}
+    for point, figures in zip(points, found):
+        key = dataclasses.replace(point, history="preset")
+        entry = {item: value for item, value in figures.items() if item != "curve"}
+        grouped.setdefault(key, {})[point.history] = entry
+    compared = [{"kind": key.kind, "table": key.table,
+                 "clock_transition": key.clock_transition, "data_transition": key.data_transition,
+                 "figures": by_history, "moves": histories.moves(by_history)}
+                for key, by_history in grouped.items()]
+    counts = tally.snapshot()
+    return histories.summary(compared, cell.name, corner.name,
+                             {"cpu_seconds": round(counts["cpu"], 1),
+                              "transients": counts["transients"], "searches": len(points)})
+

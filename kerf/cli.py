@@ -2,6 +2,7 @@
 # cli.py  kerf command line
 # --------------------------------------------------------------------------
 import argparse
+import os
 import signal
 import sys
 import threading
@@ -52,6 +53,18 @@ def _characterise(args):
     budget = data["budget"]
     print(f"{_show(path)}: {budget['cpu_seconds']} CPU-s, "
           f"{budget['sessions']} sessions ({budget['simulated_sessions']} simulated)")
+
+
+def _histories(args):
+    from kerf import characterise, histories
+    data = characterise.compare_histories(
+        args.cell, args.corner, jobs=args.jobs,
+        progress=lambda text: print(f"{args.cell} {args.corner} histories: {text}", flush=True))
+    path = histories.write(data, args.results)
+    worst = data["worst"]
+    print(f"{_show(path)}: worst move {worst['move_ps']:+.3f} ps ({worst['history']} history, "
+          f"{worst['figure']}); constraints "
+          f"{'the greatest over the histories' if data['greatest'] else 'from the preset start'}")
 
 
 def _liberty_write(args):
@@ -118,15 +131,24 @@ def _verify(args):
         lines.append(line)
 
     if args.bench == "offgrid":
-        points = verify.every_midpoint if args.every else None
-        verify.offgrid(args.cell, args.corner, args.lib, points=points, jobs=args.jobs, out=out)
+        points = verify.survey_points if args.survey else None
+        where = f"kerf verify offgrid {args.cell}" + (f" {args.corner}" if args.corner else "")
+
+        # the survey runs for minutes a cell and corner; the bench under signoff stays quiet
+        def progress(text):
+            print(f"{where}: {text}", file=sys.stderr, flush=True)
+
+        verify.offgrid(args.cell, args.corner, args.lib, points=points, jobs=args.jobs, out=out,
+                       progress=progress if args.survey else None)
     else:
         verify.definition(args.cell, args.corner, args.lib, jobs=args.jobs, out=out)
     if args.output:
         command = " ".join(["kerf", "verify", args.bench, args.cell]
                            + (["--corner", args.corner] if args.corner else [])
-                           + (["--every"] if args.every else []))
-        verify.write_report(args.output, command, lines)
+                           + (["--survey"] if args.survey else []))
+        corner = args.corner or os.environ.get("SIGNOFF_CORNER")
+        verify.write_report(args.output, command, lines,
+                            results.load(args.cell, corner)["commit"])
         print(_show(args.output))
 
 
@@ -148,6 +170,14 @@ def main(argv=None):
     command.add_argument("--point", metavar="KIND:TABLE:CLOCK:DATA",
                          help="search one grid point again and write it into the results file")
     command.set_defaults(run=_characterise)
+
+    command = commands.add_parser("histories",
+                                  help="constraints under each starting history, at five points")
+    command.add_argument("cell", help="a flop or latch of cells/cells.toml")
+    command.add_argument("--corner", required=True, choices=corners, help="corner to simulate")
+    command.add_argument("--jobs", type=positive, help="parallel ngspice runs (default: cores)")
+    command.add_argument("--results", type=Path, default=results.RESULTS, help="results folder")
+    command.set_defaults(run=_histories)
 
     liberty = commands.add_parser("liberty", help="write, merge, read and subset Liberty")
     actions = liberty.add_subparsers(dest="action", required=True)
@@ -200,8 +230,9 @@ def main(argv=None):
     command.add_argument("--corner", choices=corners,
                          help="corner (default: $SIGNOFF_CORNER, as signoff sets it)")
     command.add_argument("--lib", type=Path, help="Liberty file (default: the merged library)")
-    command.add_argument("--every", action="store_true",
-                         help="offgrid at the midpoint of every interval pair, not one a table")
+    command.add_argument("--survey", action="store_true",
+                         help="offgrid in every interval pair, where the table's bend predicts "
+                              "the largest error, not at one point a table")
     command.add_argument("--output", type=Path, help="also write the lines to this report")
     command.add_argument("--jobs", type=positive, help="parallel ngspice runs (default: cores)")
     command.set_defaults(run=_verify)

@@ -131,8 +131,11 @@ def _table(parent, kind, template, axes, rows, scale):
 
 
 def constraint_value(figures):
-    """Liberty value of one constraint point, in ns."""
-    return figures["value"]
+    """Liberty value of one constraint point, in ns: the greatest over the
+    starting histories that the point was searched under."""
+    values = [figures["value"]]
+    values += [entry["value"] for entry in figures.get("histories", {}).values()]
+    return max(values)
 
 
 def max_capacitance(data, cell, pin):

@@ -6,12 +6,14 @@ import re
 
 import numpy as np
 
-from kerf import cells, files, kit, results
+from kerf import cells, files, kit, library, results
 from kerf.kit import ROOT
 from kerf.measure import constraint
 from kerf.measure.edges import MeasureError, Thresholds, crossings
 from kerf.measure.search import COARSE, DISTURBANCE, PUSHOUT
 from kerf.spice import session as spice
+
+HISTORIES = [name for name in constraint.HISTORIES if name != "preset"]
 
 REPORTS = ROOT / "reports"
 PLOTS = ROOT / "build" / "plots"
@@ -152,6 +154,25 @@ def text(name, datasets):
         lines.append(_table(rows, ["corner", "case", FLOOR[mode], f"failing {axis}", kind,
                                    f"{kind} 2", "gap", "dip"]))
         lines.append("")
+        rows = []
+        for data in datasets:
+            for case_kind, table, label, _ in CASES:
+                figures = _reference(data, kind, table) if case_kind == kind else None
+                if not figures or "histories" not in figures:
+                    continue
+                histories = figures["histories"]
+                rows.append([data["corner"]["name"], label, _ps(figures["value"])]
+                            + [_ps(histories[name]["value"]) if name in histories else "missing"
+                               for name in HISTORIES]
+                            + [_ps(library.constraint_value(figures))])
+        if rows:
+            lines.append(f"Where a cell is searched under each starting history, the table "
+                         f"gives its {kind} from the preset start and after each clock cycle, "
+                         f"and the Liberty value, the greatest of them.")
+            lines.append("")
+            lines.append(_table(rows, ["corner", "case", "preset"] + list(HISTORIES)
+                                + ["Liberty"]))
+            lines.append("")
 
     lines += _heading("3 Cost", "-")
     lines.append("The table gives the cost of the constraint searches of each corner, from "
@@ -165,12 +186,13 @@ def text(name, datasets):
         points = budget["constraint_points"] or 1
         transients = budget.get("constraint_transients")
         rows.append([data["corner"]["name"], budget["constraint_points"],
+                     budget.get("constraint_searches", budget["constraint_points"]),
                      budget.get("constraint_rounds", "n/a"),
                      f"{budget['constraint_sessions'] / points:.2f}",
                      "n/a" if transients is None else f"{transients / points:.1f}",
                      f"{budget['constraint_cpu_seconds'] / points:.1f}",
                      budget["workers"], budget["wall_seconds"]])
-    lines.append(_table(rows, ["corner", "points", "rounds", "sessions a point",
+    lines.append(_table(rows, ["corner", "points", "searches", "rounds", "sessions a point",
                                "transients a point", "CPU-s a point", "workers",
                                "wall s (cell)"]))
     lines.append("")

@@ -6,6 +6,9 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+from scipy.interpolate import RectBivariateSpline
+
 from kerf import cells, characterise, files, kit, library, liberty_files, results
 from kerf.liberty.lookup import lookup
 from kerf.measure import constraint
@@ -38,6 +41,16 @@ OFFGRID = {
 
 # definition bench grid point, clock and data transition in ns
 GRID_POINT = (0.1, 0.1)
+
+# the offgrid bench starts every run from a clock cycle of its own, never from
+# characterisation's preset start; the definition bench keeps the preset start
+OFFGRID_HISTORY = "cycle"
+
+# the survey samples each interval pair on a lattice of this many parts an axis;
+# of lattice points whose ratios lie within TIE of the largest, it takes the one
+# nearest the pair's centre, so a surface with no bend gives the centre
+SURVEY_PARTS = 8
+TIE = 1e-6
 
 
 class VerifyError(MeasureError):
@@ -185,11 +198,12 @@ class Bench:
                                               netlists)
         self.rounds = 0
 
-    def point(self, kind, table, clock_transition, data_transition):
+    def point(self, kind, table, clock_transition, data_transition, history="preset"):
         arc = next(arc for arc in self.cell.arcs if arc["kind"] == kind)
         return constraint.Point(self.cell.name, self.corner.name, kind, table, arc["pin"],
                                 arc["clock"], self.cell.clock["edge"], self.cell.outputs[0],
-                                clock_transition, data_transition, mode=self.cell.mode)
+                                clock_transition, data_transition, mode=self.cell.mode,
+                                history=history)
 
     def run(self, wanted, step=spice.MAX_STEP):
         """Outcomes of [(point, x, window)], split over the workers, never cached."""
@@ -302,10 +316,12 @@ class Direct:
             self._fail(f"bracket still wider than {RESOLUTION * 1e3:g} ps after {HALVINGS} halvings")
 
 
-def direct_values(bench, points, estimates):
+def direct_values(bench, points, estimates, progress=None):
     searches = [Direct(point, estimate) for point, estimate in zip(points, estimates)]
     while any(search.value is None for search in searches):
         plans = [(search, search.plan()) for search in searches if search.value is None]
+        if progress:
+            progress(f"round {bench.rounds + 1}: {len(plans)} of {len(searches)} points open")
         wanted = [item for _, planned in plans for item in planned]
         outcomes = iter(bench.run(wanted))
         for search, planned in plans:
@@ -316,19 +332,22 @@ def direct_values(bench, points, estimates):
 # ----------------------------------------------------------------------------
 # benches
 # ----------------------------------------------------------------------------
-def offgrid(cell_name, corner_name=None, lib=None, points=None, jobs=None, out=print):
+def offgrid(cell_name, corner_name=None, lib=None, points=None, jobs=None, out=print,
+            progress=None):
     """Worst ratio of table error to allowed error at the off-grid points."""
     bench = Bench(cell_name, corner_name, jobs)
     lib = lib or liberty_files.merged_path(bench.corner.name)
     tables = cell_tables(lib, bench.cell)
     chosen = []
     for key, (index_1, index_2, values) in sorted(tables.items()):
-        wanted = points(key, index_1, index_2) if points else [
+        wanted = points(key, index_1, index_2, values) if points else [
             (midpoint(index_1, OFFGRID[key][0]), midpoint(index_2, OFFGRID[key][1]))]
         for clock_transition, data_transition in wanted:
             estimate = lookup(index_1, index_2, values, clock_transition, data_transition)
-            chosen.append((bench.point(*key, clock_transition, data_transition), estimate))
-    found = direct_values(bench, [point for point, _ in chosen], [value for _, value in chosen])
+            chosen.append((bench.point(*key, clock_transition, data_transition,
+                                       history=OFFGRID_HISTORY), estimate))
+    found = direct_values(bench, [point for point, _ in chosen], [value for _, value in chosen],
+                          progress)
     worst = 0.0
     rows = []
     for (point, table), direct in zip(chosen, found):
@@ -405,13 +424,51 @@ def definition(cell_name, corner_name=None, lib=None, results_root=None, jobs=No
     return misses
 
 
-def every_midpoint(key, index_1, index_2):
-    """The midpoint of every pair of index intervals, for the full report."""
-    return [(round(0.5 * (a + b), 7), round(0.5 * (c + d), 7))
-            for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])]
+def survey_points(key, index_1, index_2, values, parts=SURVEY_PARTS):
+    """One point in every pair of index intervals, where the table's bend predicts
+    the largest interpolation error.
+
+    A bicubic spline through the table stands for the surface between its
+    points. Inside each interval pair, on a lattice of PARTS parts an axis, the
+    point is taken where the spline and the bilinear look-up differ most
+    relative to the error allowed there, so a bend off the centre is found.
+    """
+    name = f"{key[0]} {key[1]}" if key else "table"
+    for axis, label in ((index_1, "index_1"), (index_2, "index_2")):
+        if len(axis) < 4:
+            raise VerifyError(f"{name}: {label} has {len(axis)} values; the survey's spline "
+                              "needs 4 or more")
+        if any(b <= a for a, b in zip(axis, axis[1:])):
+            raise VerifyError(f"{name}: {label} does not rise: {axis}")
+    table = np.array(values, dtype=float)
+    if table.shape != (len(index_1), len(index_2)) or not np.isfinite(table).all():
+        raise VerifyError(f"{name}: values are not a finite {len(index_1)} by "
+                          f"{len(index_2)} table")
+    if parts < 2:
+        raise VerifyError(f"{name}: a survey lattice needs 2 or more parts, not {parts}")
+    spline = RectBivariateSpline(index_1, index_2, table, kx=3, ky=3, s=0)
+    fractions = np.arange(1, parts) / parts
+    chosen = []
+    for a, b in zip(index_1, index_1[1:]):
+        xs = a + fractions * (b - a)
+        for c, d in zip(index_2, index_2[1:]):
+            ys = c + fractions * (d - c)
+            smooth = spline(xs, ys)
+            ratios = np.array([[abs(smooth[i, j] - lookup(index_1, index_2, values, x, y))
+                                / allowed(smooth[i, j]) for j, y in enumerate(ys)]
+                               for i, x in enumerate(xs)])
+            centre = (len(fractions) - 1) / 2
+            near = [(np.hypot(i - centre, j - centre), i, j)
+                    for i, j in zip(*np.nonzero(ratios >= ratios.max() - TIE))]
+            _, i, j = min(near)
+            chosen.append((round(float(xs[i]), 7), round(float(ys[j]), 7)))
+    return chosen
 
 
-def write_report(path, command, lines):
-    """The bench's lines under a heading that names the command and commit."""
-    text = "\n".join([f"# generated by {command} at commit {results.commit()}", *lines]) + "\n"
+def write_report(path, command, lines, commit):
+    """The bench's lines under a heading that names the command and the commit of the
+    results that the tables were written from, so a rerun on the same results writes
+    the same file."""
+    text = "\n".join([f"# generated by {command} on the results of commit {commit}",
+                      *lines]) + "\n"
     files.write_text(path, text)

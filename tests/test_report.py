@@ -81,6 +81,28 @@ def test_report_rows_hold_each_case():
     assert "t_cq,min" in text and "t_dq,min" not in text
 
 
+@pytest.mark.parametrize("greatest", ["preset", "cycle", "toggled"])
+def test_report_gives_each_history_and_the_greatest(greatest):
+    data = flop_results()
+    data["commit"] = "0123456789ab"
+    data["budget"] = dict(BUDGET, constraint_searches=120)
+    values = {"preset": 0.0069, "cycle": 0.0069, "toggled": 0.0069}
+    values[greatest] = 0.0081
+    found = figures(values["preset"], -0.0026)
+    found["histories"] = {name: {"value": values[name]} for name in ("cycle", "toggled")}
+    data["arcs"][1]["reference"] = {"rise_constraint": found,
+                                    "fall_constraint": figures(0.0705, 0.0611)}
+    data["arcs"][2]["reference"] = {"rise_constraint": figures(0.0425, 0.0293),
+                                    "fall_constraint": figures(-0.0402, -0.0495)}
+    lines = report.text("kerf__dfntg_1", [data]).splitlines()
+    header = next(line for line in lines if line.split()[:3] == ["corner", "case", "preset"])
+    assert header.split()[3:] == ["cycle", "toggled", "Liberty"]
+    row = [line for line in lines if "latching 1" in line][-1].split()
+    assert row[-4:] == [f"{values[name] * 1e3:.1f}" for name in ("preset", "cycle", "toggled")] \
+        + ["8.1"]
+    assert not [line for line in lines if "latching 0" in line and "70.5" in line][1:]
+
+
 def test_report_marks_a_missing_case():
     data = flop_results()
     data["commit"] = "0123456789ab"

@@ -237,6 +237,19 @@ def test_searches_in_lockstep():
     assert bench.rounds == max(alone) < sum(alone)
 
 
+def test_progress_of_each_round():
+    setup = point(clock=0.01, data=0.5)
+    hold = point("hold", "fall_constraint", clock=1.0, data=0.255)
+    curves = {(0.01, 0.5): regeneration(0.050), (1.0, 0.255): regeneration(-0.120)}
+    bench = CurveBench(curves)
+    lines = []
+    direct_values(bench, [setup, hold], [crossing(0.050) + 0.150, crossing(-0.120) + 0.040],
+                  lines.append)
+    assert len(lines) == bench.rounds
+    assert lines[0] == "round 1: 2 of 2 points open"
+    assert lines[-1].startswith(f"round {bench.rounds}: 1 of 2 points open")
+
+
 # ----------------------------------------------------------------------------
 # off-grid bench
 # ----------------------------------------------------------------------------
@@ -250,7 +263,8 @@ class StubBench:
         self.runs = []
         self.answers = []
 
-    def point(self, kind, table, clock_transition, data_transition):
+    def point(self, kind, table, clock_transition, data_transition, history="preset"):
+        self.histories = getattr(self, "histories", set()) | {history}
         return point(kind, table, clock_transition, data_transition)
 
     def run(self, wanted):
@@ -263,7 +277,7 @@ class StubBench:
 RATIOS = {(0.01, 0.5): 0.5, (0.01, 1.0): 1.2}
 
 
-def fake_direct(bench, points, estimates):
+def fake_direct(bench, points, estimates, progress=None):
     return [estimate / (1.0 + verify.RELATIVE * RATIOS[(item.clock_transition, item.data_transition)])
             for item, estimate in zip(points, estimates)]
 
@@ -274,7 +288,7 @@ def test_offgrid_worst_ratio(monkeypatch, tmp_path, order):
     monkeypatch.setattr(verify, "direct_values", fake_direct)
     lines = []
 
-    def chosen(key, index_1, index_2):
+    def chosen(key, index_1, index_2, values):
         return order if key == ("setup", "fall_constraint") else []
 
     worst, rows = verify.offgrid(CELL, CORNER, written(tmp_path), points=chosen, out=lines.append)
@@ -287,7 +301,7 @@ def test_offgrid_midpoints(monkeypatch, tmp_path):
     monkeypatch.setattr(verify, "Bench", StubBench)
     seen = []
 
-    def exact(bench, points, estimates):
+    def exact(bench, points, estimates, progress=None):
         seen.extend((item.kind, item.table, item.clock_transition, item.data_transition)
                     for item in points)
         return list(estimates)
@@ -300,6 +314,99 @@ def test_offgrid_midpoints(monkeypatch, tmp_path):
                             ("setup", "fall_constraint", 1.0, 1.0),
                             ("setup", "rise_constraint", 0.255, 0.255)]
     assert worst == 0.0 and "worst_ratio = 0.0000" in lines
+
+
+# ----------------------------------------------------------------------------
+# survey points where the bend predicts the largest error
+# ----------------------------------------------------------------------------
+AXIS = [0.01, 0.1, 0.25, 0.5, 1.0]
+KEY = ("setup", "rise_constraint")
+
+
+def surface(function, axis_1=AXIS, axis_2=AXIS):
+    return [[function(x, y) for y in axis_2] for x in axis_1]
+
+
+def inside(points, axis_1=AXIS, axis_2=AXIS):
+    """Interval pair of each point; the point must lie off the grid in both axes."""
+    pairs = []
+    for x, y in points:
+        i = next(k for k in range(len(axis_1) - 1) if axis_1[k] < x < axis_1[k + 1])
+        j = next(k for k in range(len(axis_2) - 1) if axis_2[k] < y < axis_2[k + 1])
+        pairs.append((i, j))
+    return pairs
+
+
+def test_survey_takes_one_point_in_every_interval_pair():
+    # a bilinear surface whose corners all differ bends nowhere: every pair's centre
+    values = surface(lambda x, y: 0.2 + 0.3 * x - 0.1 * y + 0.05 * x * y)
+    points = verify.survey_points(KEY, AXIS, AXIS, values)
+    assert inside(points) == [(i, j) for i in range(4) for j in range(4)]
+    centres = [(round(0.5 * (a + b), 7), round(0.5 * (c + d), 7))
+               for a, b in zip(AXIS, AXIS[1:]) for c, d in zip(AXIS, AXIS[1:])]
+    assert points == centres
+
+
+def bend(u):
+    """A cubic whose linear interpolation on 0.5 to 1.0 ns misses most at 0.833 ns,
+    two thirds up the interval; under 40 ps, where the allowed error is the same
+    everywhere."""
+    return 0.035 + 0.03 * (u ** 3 - 2.0 * u ** 2)
+
+
+@pytest.mark.parametrize("mirror", [False, True], ids=["in clock", "in data"])
+def test_survey_finds_a_bend_off_the_centre(mirror):
+    """Linear interpolation of the bend misses most above the centre of the last
+    interval; the other axis, which does not bend, takes its centre."""
+    values = surface(lambda x, y: bend(y if mirror else x) + 0.001 * (x if mirror else y))
+    points = verify.survey_points(KEY, AXIS, AXIS, values)
+    last = [(x, y) for (x, y), (i, j) in zip(points, inside(points))
+            if (j if mirror else i) == len(AXIS) - 2]
+    assert len(last) == len(AXIS) - 1
+    centre = 0.5 * (AXIS[-2] + AXIS[-1])
+    for x, y in last:
+        bent, flat = (y, x) if mirror else (x, y)
+        assert bent > centre + 0.05
+        assert any(math.isclose(flat, 0.5 * (a + b)) for a, b in zip(AXIS, AXIS[1:]))
+
+
+def test_survey_against_the_allowed_error():
+    """The same bend counts for less where the value is large and 5% of it is allowed,
+    so on a value that grows with data the point moves towards the small data end."""
+    axis = [0.0, 0.25, 0.5, 0.75, 1.0]
+    small = surface(lambda x, y: 0.01 + 0.02 * x * x + 0.001 * y, axis, axis)
+    large = surface(lambda x, y: 0.5 + 0.02 * x * x + 4.0 * y, axis, axis)
+    centres = [0.5 * (c + d) for c, d in zip(axis, axis[1:])]
+    assert all(any(math.isclose(y, centre) for centre in centres)
+               for _, y in verify.survey_points(KEY, axis, axis, small))
+    shifted = verify.survey_points(KEY, axis, axis, large)
+    assert all(y < centres[k % 4] for k, (_, y) in enumerate(shifted))
+
+
+@pytest.mark.parametrize("count, fails", [(3, True), (4, False)])
+def test_survey_needs_four_index_points(count, fails):
+    axis = AXIS[:count]
+    values = surface(lambda x, y: x * x + y, axis, axis)
+    if fails:
+        with pytest.raises(VerifyError, match="index_1 has 3 values"):
+            verify.survey_points(KEY, axis, axis, values)
+    else:
+        assert len(verify.survey_points(KEY, axis, axis, values)) == 9
+
+
+@pytest.mark.parametrize("values, message", [
+    ([[0.1] * 5] * 4, "not a finite 5 by 5 table"),
+    ([[0.1] * 5] * 4 + [[0.1] * 4 + [math.nan]], "not a finite 5 by 5 table"),
+])
+def test_survey_of_a_garbled_table(values, message):
+    with pytest.raises(VerifyError, match=message):
+        verify.survey_points(KEY, AXIS, AXIS, values)
+
+
+def test_survey_of_an_index_that_does_not_rise():
+    axis = [0.01, 0.1, 0.1, 0.5, 1.0]
+    with pytest.raises(VerifyError, match="does not rise"):
+        verify.survey_points(KEY, axis, AXIS, surface(lambda x, y: x + y, axis))
 
 
 # ----------------------------------------------------------------------------
@@ -385,3 +492,40 @@ def test_definition_of_a_library_without_hold(monkeypatch, tmp_path):
     results.write(flop_results(), tmp_path)
     with pytest.raises(VerifyError, match=re.escape(str(path))):
         verify.definition(CELL, CORNER, path, results_root=tmp_path, out=print)
+
+
+# ----------------------------------------------------------------------------
+# the offgrid bench's clocked history
+# ----------------------------------------------------------------------------
+def test_offgrid_runs_from_a_clocked_history(monkeypatch, tmp_path):
+    benches = []
+
+    def made(*args, **kwargs):
+        benches.append(StubBench(*args, **kwargs))
+        return benches[-1]
+
+    monkeypatch.setattr(verify, "Bench", made)
+    monkeypatch.setattr(verify, "direct_values",
+                        lambda bench, points, estimates, progress=None: estimates)
+    verify.offgrid(CELL, CORNER, written(tmp_path), out=lambda line: None)
+    assert benches[0].histories == {"cycle"}
+
+
+def test_clocked_history_against_the_preset_start():
+    """kerf__dfntg_1 keeps no charge from its last edges: a run after a clock cycle
+    gives the t_cq of a preset run within 0.1 ps, at setup and well above it."""
+    bench = verify.Bench("kerf__dfntg_1", "tt_025C_1v80")
+    data = results.load("kerf__dfntg_1", "tt_025C_1v80")
+    figures = next(arc for arc in data["arcs"] if arc["kind"] == "setup")["reference"][
+        "rise_constraint"]
+    window = constraint.WINDOW_FACTOR * figures["tcq_min"]
+    wanted = []
+    for history in ("preset", verify.OFFGRID_HISTORY):
+        chosen = bench.point("setup", "rise_constraint", 0.1, 0.1, history=history)
+        wanted += [(chosen, figures["value"], window), (chosen, 0.3, window)]
+    outcomes = bench.run(wanted)
+    assert all(outcome.latched for outcome in outcomes)
+    preset, clocked = outcomes[:2], outcomes[2:]
+    for a, b in zip(preset, clocked):
+        assert abs(a.tcq - b.tcq) * 1e3 <= 0.1
+

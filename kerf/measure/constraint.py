@@ -16,6 +16,13 @@ FAR_WINDOW = 4.0
 LATCH_BAND = 0.10
 WINDOW_FACTOR = 4.0
 
+# starting histories: the preset storage nodes alone, or a clock cycle before the
+# measured edge that stores the opposite value, with D steady in the open phase
+# or toggled there
+HISTORIES = ("preset", "cycle", "toggled")
+HISTORY_PERIOD = 4.0
+HISTORY_GAP = 1.0
+
 # value stored at the edge, by constraint group and table
 STORED = {
     ("setup", "rise_constraint"): 1,
@@ -39,6 +46,7 @@ class Point:
     data_transition: float
     reference: bool = False
     mode: str = "flop"   # flop or latch
+    history: str = "preset"
 
     @property
     def value(self):
@@ -46,10 +54,16 @@ class Point:
 
     @property
     def start(self):
-        """Q before the run: the held value in latch hold runs, else the old one."""
+        """Q before the measured edges: the held value in latch hold runs, else the old one."""
         if self.mode == "latch" and self.kind == "hold":
             return self.value
         return 1 - self.value
+
+    @property
+    def initial(self):
+        """Q that the storage nodes are preset to: the start, or under a clocked
+        history the opposite of the value that the measured edge stores."""
+        return self.start if self.history == "preset" else 1 - self.value
 
     @property
     def search_mode(self):
@@ -57,9 +71,10 @@ class Point:
 
     @property
     def label(self):
+        history = "" if self.history == "preset" else f", {self.history} history"
         return (f"{self.cell} {self.kind}_{'rising' if self.edge == 'rise' else 'falling'} "
                 f"{self.pin} {self.table} at {self.corner}, clock {self.clock_transition:g} ns, "
-                f"data {self.data_transition:g} ns")
+                f"data {self.data_transition:g} ns{history}")
 
 
 @dataclass(frozen=True)
@@ -86,7 +101,7 @@ def preset_deck(nodes):
 
 def preset_lines(nodes, point, vdd):
     """Control lines that set the storage nodes for Q at the point's starting value."""
-    start = point.start
+    start = point.initial
     lines = []
     for node, sense in nodes.items():
         level = 1 - start if sense.startswith("!") else start
@@ -94,12 +109,55 @@ def preset_lines(nodes, point, vdd):
     return lines
 
 
+def history_prefix(point, thresholds, vdd):
+    """Clock and data corners of a clocked history, the time after which the
+    measured ramps may start, and the earliest measured edge; in ns.
+
+    The previous active edge stores the opposite of the measured value with D
+    at that opposite value, the clock then opens the cell again, and D moves to
+    its value before the measured ramps: the old value for setup, steady, and
+    the held value for hold. A toggled history adds a pulse of D to the other
+    value and back in the open phase.
+    """
+    if point.history not in HISTORIES:
+        raise MeasureError(f"{point.label}: history {point.history!r} is none of "
+                           f"{', '.join(HISTORIES)}")
+    clock_full = thresholds.ramp(point.clock_transition, point.edge == "rise")
+    data_full = max(thresholds.ramp(point.data_transition, True),
+                    thresholds.ramp(point.data_transition, False))
+    active_rising = point.edge == "rise"
+    level = thresholds.input_rise
+    old = 1 - point.value
+    clock = [(0.0, 0.0 if active_rising else vdd)]
+    data = [(0.0, (old if point.history != "preset" or point.kind == "setup"
+                   else point.value) * vdd)]
+    if point.history == "preset":
+        return clock, data, START, 0.0
+
+    previous = START + (level if active_rising else 1.0 - level) * clock_full
+    clock += ramp_points(previous, clock_full, active_rising, vdd, level)
+    opened = previous + clock_full + HISTORY_GAP
+    clock += ramp_points(opened, clock_full, not active_rising, vdd, level)
+    quiet = opened + clock_full
+    levels = [point.value] if point.kind == "hold" else []
+    if point.history == "toggled":
+        levels += [old, point.value] if point.kind == "hold" else [point.value, old]
+    current = old
+    for target in levels:
+        middle = quiet + HISTORY_GAP + data_full / 2
+        data += ramp_points(middle, data_full, target > current, vdd, level)
+        quiet = middle + data_full / 2
+        current = target
+    return clock, data, quiet + HISTORY_GAP, previous + HISTORY_PERIOD
+
+
 def timeline(point, x, window, thresholds, vdd):
     """Source corners for one run at x (t_dc for setup, t_cd for hold), in ns.
 
     Q starts at the opposite of the stored value, from the preset of the
     storage nodes; D starts at the old value for setup and at the stored
-    value for hold, so the operating point settles the open latch.
+    value for hold, so the operating point settles the open latch. A clocked
+    history comes first, and the measured ramps follow it.
     """
     clock_full = thresholds.ramp(point.clock_transition, point.edge == "rise")
     data_full = max(thresholds.ramp(point.data_transition, True),
@@ -107,21 +165,21 @@ def timeline(point, x, window, thresholds, vdd):
     active_rising = point.edge == "rise"
     level = thresholds.input_rise
     clock_lead = (level if active_rising else 1.0 - level) * clock_full
+    clock, data, begin, earliest = history_prefix(point, thresholds, vdd)
 
     old = 1 - point.value
     if point.kind == "setup":
-        edge = max(START + clock_lead, START + data_full / 2 + x)
-        data = [(0.0, old * vdd)] + ramp_points(edge - x, data_full, bool(point.value), vdd, level)
+        edge = max(begin + clock_lead, begin + data_full / 2 + x, earliest)
+        data += ramp_points(edge - x, data_full, bool(point.value), vdd, level)
         stop = edge + window
         if point.mode == "latch":
             # a latch's t_dq needs the data edge, which can come after the closing edge
             stop = max(stop, data[-1][0] + SETTLE)
     else:
-        edge = max(START + clock_lead, START + data_full / 2 - x)
-        data = [(0.0, point.value * vdd)] + ramp_points(edge + x, data_full, bool(old), vdd, level)
+        edge = max(begin + clock_lead, begin + data_full / 2 - x, earliest)
+        data += ramp_points(edge + x, data_full, bool(old), vdd, level)
         stop = max(edge + window, data[-1][0] + SETTLE)
 
-    clock = [(0.0, 0.0 if active_rising else vdd)]
     clock += ramp_points(edge, clock_full, active_rising, vdd, level)
     return Timeline(clock, data, edge, stop, window)
 

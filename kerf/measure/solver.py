@@ -20,7 +20,7 @@ def far_form(point):
 def far_row(point):
     """Flop points of a table row that store the same value share one decisive far run."""
     form = far_form(point)
-    return (form.pin, form.table, form.clock_transition)
+    return (form.pin, form.table, form.clock_transition, form.history)
 
 
 def grid_of(points):
@@ -28,14 +28,15 @@ def grid_of(points):
     tables = {}
     for point in points:
         if not point.reference:
-            clocks, datas = tables.setdefault((point.kind, point.table, point.pin), (set(), set()))
+            key = (point.kind, point.table, point.pin, point.history)
+            clocks, datas = tables.setdefault(key, (set(), set()))
             clocks.add(point.clock_transition)
             datas.add(point.data_transition)
     axes = {key: (sorted(clocks), sorted(datas)) for key, (clocks, datas) in tables.items()}
     places = {}
     for index, point in enumerate(points):
         if not point.reference:
-            key = (point.kind, point.table, point.pin)
+            key = (point.kind, point.table, point.pin, point.history)
             clocks, datas = axes[key]
             places[index] = (key, clocks.index(point.clock_transition),
                              datas.index(point.data_transition))
