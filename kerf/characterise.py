@@ -198,8 +198,8 @@ def delay_index(axes):
 
 
 # points added to the kit's 3 by 3 setup_falling index on both axes, where the
-# off-grid bound missed between its points
-ADDED_CONSTRAINT_INDEX = (0.05, 0.1, 0.25, 0.375, 0.75, 1.0)
+# off-grid bound or its survey missed between its points
+ADDED_CONSTRAINT_INDEX = (0.05, 0.1, 0.175, 0.25, 0.375, 0.75, 1.0)
 
 
 def constraint_index(axes):
@@ -372,6 +372,7 @@ def characterise(name, corner_name, jobs=None, progress=None):
                                       searches, tallies=split)
         arcs, capacitance = pending.result()
     searched = len(points)
+    kinds = search_budget(found, split)
     points, found = fold_histories(points, found)
     arcs += constraint_arcs(cell, points, found, constraint_axes)
     tables = side.snapshot()
@@ -395,7 +396,7 @@ def characterise(name, corner_name, jobs=None, progress=None):
             "constraint_sessions": constraints["simulated"],
             "constraint_transients": constraints["transients"],
             "constraint_cpu_seconds": round(constraints["cpu"], 1),
-            **search_budget(found, split),
+            **kinds,
         })
 
 
