@@ -250,6 +250,7 @@ def constraint_points(cell, corner, axes):
 far_form = solver.far_form
 
 
+
 def search_points(cell, corner, points, thresholds, netlists, jobs, progress=None, tally=None,
                   steps=(spice.MAX_STEP, spice.DECISIVE_STEP), warm_start=True, tallies=None):
     """Results of the searches of POINTS, and the rounds they took.
@@ -269,7 +270,11 @@ def search_points(cell, corner, points, thresholds, netlists, jobs, progress=Non
     tallies = tallies or {}
     rounds = [0]
 
-    def simulate(requests):
+    def step_of(decisive, retry):
+        step = decisive_step if decisive else sweep_step
+        return spice.finer(step) if retry else step
+
+    def simulate(requests, retry=False):
         rounds[0] += 1
         runs = {False: [], True: []}
         lines = {}
@@ -280,29 +285,41 @@ def search_points(cell, corner, points, thresholds, netlists, jobs, progress=Non
             runs[request.decisive].append(spice.Run(
                 name, line.stop, {source(form.clock): line.clock, source(form.pin): line.data},
                 (f"v({node(form.clock)})", f"v({node(form.pin)})", f"v({node(form.output)})"),
-                step=decisive_step if request.decisive else sweep_step,
+                step=step_of(request.decisive, retry),
                 extra=constraint.preset_lines(cell.preset, form, vdd)))
             lines[name] = (request, line)
         sessions = []
         for decisive, step_runs in runs.items():
             kind = "decisive" if decisive else "sweep"
-            step = decisive_step if decisive else sweep_step
+            step = step_of(decisive, retry)
             minimum = spice.MINIMUM_DECISIVE_RUNS if decisive else spice.MINIMUM_RUNS
             for session in sessions_of(step_runs, "constraint.sp", deck_fields,
                                        f"{cell.name} {corner.name} round {rounds[0]} at {step}",
                                        jobs, minimum):
                 session.tallies = [tallies[kind]] if kind in tallies else []
+                session.stalls = True
                 sessions.append(session)
         plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs, tally=tally))
         outcomes = {}
+        stalled = []
         for name, (request, line) in lines.items():
             form, plot = request.form, plots[name]
+            if plot is None:
+                stalled.append(request)
+                outcomes[request] = MeasureError(
+                    f"{form.label}: the run at {request.x:.6f} ns stalls (timestep too small) "
+                    f"at the maximum step and at {spice.STALL_STEP:g} of it")
+                continue
             try:
                 outcomes[request] = constraint.outcome(
                     form, line, plot["time"] * 1e9, plot[f"v({node(form.clock)})"],
                     plot[f"v({node(form.output)})"], thresholds, vdd, plot[f"v({node(form.pin)})"])
             except MeasureError as error:
                 outcomes[request] = error
+
+        # a stalled run is simulated again once at a slightly finer step
+        if stalled and not retry:
+            outcomes.update(simulate(stalled, retry=True))
         return outcomes
 
     return solver.solve(points, simulate, confirm=decisive_step is not None,

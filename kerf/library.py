@@ -130,12 +130,20 @@ def _table(parent, kind, template, axes, rows, scale):
     table.complex("values", [[float(value) * scale for value in row] for row in rows])
 
 
+def constraint_history(figures):
+    """Starting history whose constraint the Liberty takes, the greatest, and its
+    figures; the preset start wins a tie."""
+    chosen = ("preset", figures)
+    for name, entry in figures.get("histories", {}).items():
+        if entry["value"] > chosen[1]["value"]:
+            chosen = (name, entry)
+    return chosen
+
+
 def constraint_value(figures):
     """Liberty value of one constraint point, in ns: the greatest over the
     starting histories that the point was searched under."""
-    values = [figures["value"]]
-    values += [entry["value"] for entry in figures.get("histories", {}).values()]
-    return max(values)
+    return constraint_history(figures)[1]["value"]
 
 
 def max_capacitance(data, cell, pin):

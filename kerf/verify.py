@@ -43,7 +43,8 @@ OFFGRID = {
 GRID_POINT = (0.1, 0.1)
 
 # the offgrid bench starts every run from a clock cycle of its own, never from
-# characterisation's preset start; the definition bench keeps the preset start
+# characterisation's preset start; the definition bench keeps characterisation's
+# start, that of the history whose value the table took
 OFFGRID_HISTORY = "cycle"
 
 # the survey samples each interval pair on a lattice of this many parts an axis;
@@ -205,8 +206,9 @@ class Bench:
                                 clock_transition, data_transition, mode=self.cell.mode,
                                 history=history)
 
-    def run(self, wanted, step=spice.MAX_STEP):
-        """Outcomes of [(point, x, window)], split over the workers, never cached."""
+    def run(self, wanted, step=spice.MAX_STEP, retry=False):
+        """Outcomes of [(point, x, window)], split over the workers, never cached; a
+        run that stalls is simulated again once at a slightly finer step."""
         vdd = self.corner.vdd
         runs = []
         for k, (point, x, window) in enumerate(wanted):
@@ -216,20 +218,30 @@ class Bench:
                 {characterise.source(point.clock): line.clock,
                  characterise.source(point.pin): line.data},
                 (f"v({characterise.node(point.clock)})", f"v({characterise.node(point.pin)})",
-                 f"v({characterise.node(point.output)})"), step=step,
+                 f"v({characterise.node(point.output)})"),
+                step=spice.finer(step) if retry else step,
                 extra=constraint.preset_lines(self.cell.preset, point, vdd))))
         self.rounds += 1
         sessions = [spice.Session("constraint.sp", self.fields, [run for _, _, run in chunk],
-                                  f"{self.cell.name} {self.corner.name} bench {self.rounds}")
+                                  f"{self.cell.name} {self.corner.name} bench {self.rounds}",
+                                  stalls=not retry)
                     for chunk in spice.split(runs, self.jobs or spice.workers())]
         plots = [plot for found in spice.simulate_all(sessions, cache=False, jobs=self.jobs)
                  for plot in found]
-        return [constraint.outcome(point, line, plot["time"] * 1e9,
-                                   plot[f"v({characterise.node(point.clock)})"],
-                                   plot[f"v({characterise.node(point.output)})"],
-                                   self.thresholds, vdd,
-                                   plot[f"v({characterise.node(point.pin)})"])
-                for (point, line, _), plot in zip(runs, plots)]
+        stalled = [k for k, plot in enumerate(plots) if plot is None]
+        again = iter(self.run([wanted[k] for k in stalled], step, retry=True)
+                     if stalled else [])
+        outcomes = []
+        for (point, line, _), plot in zip(runs, plots):
+            if plot is None:
+                outcomes.append(next(again))
+                continue
+            outcomes.append(constraint.outcome(point, line, plot["time"] * 1e9,
+                                               plot[f"v({characterise.node(point.clock)})"],
+                                               plot[f"v({characterise.node(point.output)})"],
+                                               self.thresholds, vdd,
+                                               plot[f"v({characterise.node(point.pin)})"]))
+        return outcomes
 
 
 # ----------------------------------------------------------------------------
@@ -390,7 +402,9 @@ def definition(cell_name, corner_name=None, lib=None, results_root=None, jobs=No
             if figures is None:
                 raise VerifyError(f"{cell_name} {arc['kind']} {table}: no figures at "
                                   f"{index_1[i]:g}, {index_2[j]:g} ns in the results")
-            point = bench.point(arc["kind"], table, index_1[i], index_2[j])
+            # the start of the history whose value the table took
+            history, figures = library.constraint_history(figures)
+            point = bench.point(arc["kind"], table, index_1[i], index_2[j], history=history)
             chosen.append((point, values[i][j], figures))
 
     far = bench.run([(characterise.far_form(point), figures["t_far"], constraint.FAR_WINDOW)

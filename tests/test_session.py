@@ -508,3 +508,87 @@ def test_transient_stopped_at_its_stop_time():
                                    [True, False], 1.5, thresholds, corner.vdd)
     assert set(values) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert all(np.isfinite(value) and value > 0 for value in values.values())
+
+
+# ----------------------------------------------------------------------------
+# a transient that stalls part-way
+# ----------------------------------------------------------------------------
+def test_stall_lines_apart_from_other_errors():
+    unknown = "Error: unknown subckt: xdut a b 0 0 vdd vdd y kerf__nand3_1"
+    ended, errors = spice.stops_at_end(stopped(time="1.5e-08") + BATCH_END, STOPS)
+    assert spice.stalls_of(errors, ended) == ([1.5e-08], [])
+    ended, errors = spice.stops_at_end(f"{unknown}\n" + stopped(time="1.5e-08") + BATCH_END,
+                                       STOPS)
+    assert spice.stalls_of(errors, ended) == ([1.5e-08], [unknown])
+
+
+def test_second_abort_remains_beside_a_stall():
+    other = "doAnalyses: TRAN:  iteration limit reached\n\ntran simulation(s) aborted\n"
+    ended, errors = spice.stops_at_end(stopped(time="1.5e-08") + other + BATCH_END, STOPS)
+    times, remaining = spice.stalls_of(errors, ended)
+    assert times == [1.5e-08]
+    assert "tran simulation(s) aborted" in remaining
+
+
+@pytest.mark.parametrize("step, finer", [("1p", "0.97p"), ("10p", "9.7p")])
+def test_finer_step(step, finer):
+    assert spice.finer(step) == finer
+
+
+def test_finer_step_of_a_garbled_step():
+    with pytest.raises(SimulationError, match="'p1' is not a number"):
+        spice.finer("p1")
+
+
+@pytest.fixture(scope="module")
+def stalling():
+    """kerf__dfnnand_1's far run at tt after a clock cycle, clock 0.375 ns and data
+    0.01 ns at t_dc = 2 ns, stalls at 1 ps where its data ramp starts (3.6125 ns)."""
+    from kerf import verify
+    bench = verify.Bench("kerf__dfnnand_1", CORNER, jobs=1)
+    point = bench.point("setup", "rise_constraint", 0.375, 0.01, history="cycle")
+    return bench, point
+
+
+def stalling_session(stalling, stalls):
+    bench, point = stalling
+    line = constraint.timeline(point, 2.0, 0.8294286, bench.thresholds, bench.corner.vdd)
+    run = spice.Run("s0", line.stop, {characterise.source(point.clock): line.clock,
+                                      characterise.source(point.pin): line.data},
+                    ("v(clk_n)", "v(d)", "v(q)"), step=spice.DECISIVE_STEP,
+                    extra=constraint.preset_lines(bench.cell.preset, point, bench.corner.vdd))
+    return spice.Session("constraint.sp", bench.fields, [run], "stall", stalls=stalls)
+
+
+def test_stalled_run_fails_a_session_that_allows_no_stall(stalling, folders):
+    with pytest.raises(SimulationError, match="Timestep too small; time = 3.6125e-09"):
+        spice.simulate(stalling_session(stalling, False), cache=False)
+
+
+def test_stalled_run_comes_back_as_none(stalling, folders):
+    assert spice.simulate(stalling_session(stalling, True), cache=False) == [None]
+
+
+def test_stalled_run_simulated_again_at_a_finer_step(stalling):
+    bench, point = stalling
+    before = bench.rounds
+    outcome, = bench.run([(point, 2.0, 0.8294286)], step=spice.DECISIVE_STEP)
+    assert bench.rounds - before == 2
+    assert outcome.latched and 0.2 < outcome.tcq < 0.5
+
+
+def test_run_that_stalls_twice_stops_its_point(bench, monkeypatch):
+    cell, corner, thresholds, netlists, point = bench
+    steps = []
+
+    def stalled(sessions, **options):
+        steps.append({run.step for session in sessions for run in session.runs})
+        assert all(session.stalls for session in sessions)
+        return [[None] * len(session.runs) for session in sessions]
+
+    monkeypatch.setattr(spice, "simulate_all", stalled)
+    with pytest.raises(MeasureError, match=r"stalls \(timestep too small\) at the maximum "
+                                           r"step and at 0.97 of it"):
+        characterise.search_points(cell, corner, [point], thresholds, netlists, 1,
+                                   warm_start=False)
+    assert steps == [{spice.MAX_STEP}, {spice.finer(spice.MAX_STEP)}]

@@ -1,6 +1,7 @@
 # --------------------------------------------------------------------------
 # test_verify.py  verify benches on synthetic outcomes, no ngspice
 # --------------------------------------------------------------------------
+import dataclasses
 import math
 import re
 
@@ -265,7 +266,8 @@ class StubBench:
 
     def point(self, kind, table, clock_transition, data_transition, history="preset"):
         self.histories = getattr(self, "histories", set()) | {history}
-        return point(kind, table, clock_transition, data_transition)
+        return dataclasses.replace(point(kind, table, clock_transition, data_transition),
+                                   history=history)
 
     def run(self, wanted):
         self.rounds += 1
@@ -447,6 +449,36 @@ def test_definition_value_pushed_out_above(monkeypatch, tmp_path):
     misses, lines, _ = definition_with(monkeypatch, tmp_path, outcomes)
     assert misses == 1 and "misses = 1" in lines
     assert sum("MISSES: within the bound 1 ps above it" in line for line in lines) == 1
+
+
+@pytest.mark.parametrize("greatest", ["cycle", "toggled"])
+def test_definition_runs_the_history_that_the_table_took(monkeypatch, tmp_path, greatest):
+    """A cell searched under the histories is checked at the greatest value, from
+    the start of its history, about that history's failing value."""
+    monkeypatch.setattr(verify, "GRID_POINT", (0.5, 0.5))
+    data = flop_results()
+    arc = next(arc for arc in data["arcs"] if arc["kind"] == "setup")
+    i = data["axes"]["constraint"][0].index(0.5)
+    j = data["axes"]["constraint"][1].index(0.5)
+    figures = arc["tables"]["rise_constraint"][i][j]
+    other = "toggled" if greatest == "cycle" else "cycle"
+    figures["histories"] = {
+        greatest: dict(figures, value=figures["value"] + 0.002,
+                       failing=figures["failing"] + 0.003),
+        other: dict(figures, value=figures["value"] + 0.001,
+                    failing=figures["failing"] + 0.001)}
+    lib = writer.write(library.cell_library(data), tmp_path / "cell.lib")
+    results.write(data, tmp_path)
+    bench = StubBench(CELL, CORNER)
+    bench.answers = [[Outcome(True, 0.300)] * 4, HOLDS * 4]
+    monkeypatch.setattr(verify, "Bench", lambda *args, **kwargs: bench)
+    verify.definition(CELL, CORNER, lib, results_root=tmp_path, out=lambda line: None)
+    far, runs = bench.runs
+    assert [item.history for item, _, _ in far] == [greatest, "preset", "preset", "preset"]
+    assert runs[0][0].history == greatest
+    value, failing = figures["value"] + 0.002, figures["failing"] + 0.003
+    assert [x for _, x, _ in runs[:4]] == pytest.approx(
+        [value - 0.001, value + 0.001, failing - 0.001, failing + 0.001])
 
 
 def test_definition_grid_point_off_the_index(monkeypatch, tmp_path):

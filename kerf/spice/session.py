@@ -54,6 +54,7 @@ class Session:
     label: str = ""
     log: str = ""
     tallies: list = field(default_factory=list)
+    stalls: bool = False   # a stalled run comes back as None
 
 
 class Counter:
@@ -357,6 +358,41 @@ def stops_at_end(text, runs):
     return ended, remaining
 
 
+# ngspice can also stall part-way through a transient, "timestep too small" at a
+# ramp's corner, at rare relative timings that a shift of the whole stimulus
+# keeps; it writes the raw file up to the stall and goes on with the next run.
+# Where the session allows it, each stalled run is named by its raw file ending
+# at the stall and comes back as None, for its caller to run again at a maximum
+# step STALL_STEP times as large, which does not stall there.
+STALL_MATCH = 1e-6
+STALL_STEP = 0.97
+
+
+def finer(step):
+    """A maximum step such as "1p" made STALL_STEP times as large."""
+    match = re.fullmatch(r"([0-9.]+)([a-z]*)", step)
+    if not match:
+        raise SimulationError(f"maximum step {step!r} is not a number and a unit prefix")
+    return f"{float(match.group(1)) * STALL_STEP:g}{match.group(2)}"
+
+
+def stalls_of(errors, ended):
+    """Stall times of the error lines left after the end stops, and the lines that
+    are neither a stall nor the abort that follows one."""
+    times = []
+    remaining = []
+    for line in errors:
+        match = _END_STOP.search(line)
+        if match:
+            times.append(float(match.group(1)))
+        else:
+            remaining.append(line)
+    aborted = [line for line in remaining if line.lower().startswith(_AFTER_ABORT)]
+    if times and len([line for line in aborted if "aborted" in line]) <= len(times) + ended:
+        remaining = [line for line in remaining if line not in aborted]
+    return times, remaining
+
+
 def check_plot(path, plots, run):
     if len(plots) != 1:
         raise RawError(f"{path}: {len(plots)} plots, expected 1")
@@ -435,7 +471,11 @@ def _run_ngspice(session, runs, slots):
 
     where = f"session {session.label or key[:16]} ({deck_path})"
     ended, errors = stops_at_end(text, runs)
-    if process.returncode != 0 and not (ended and process.returncode == 1 and not errors):
+    stalls = []
+    if session.stalls:
+        stalls, errors = stalls_of(errors, ended)
+    if process.returncode != 0 and not ((ended or stalls) and process.returncode == 1
+                                        and not errors):
         _keep_deck_and_log(folder, deck_path, log_path)
         raise SimulationError(f"{where}: ngspice exited {process.returncode}, log {log_path}\n"
                               + "\n".join(error_lines(text) or _tail(text)))
@@ -444,14 +484,35 @@ def _run_ngspice(session, runs, slots):
         raise SimulationError(f"{where}: ngspice reported errors, log {log_path}\n"
                               + "\n".join(errors))
     plots = []
+    unclaimed = list(stalls)
     for run in runs:
         path = folder / f"{run.name}.raw"
         try:
             plots.append(check_plot(path, read_raw(path), run))
         except RawError as error:
-            _keep_deck_and_log(folder, deck_path, log_path)
-            raise SimulationError(f"{where}: {error}") from None
+            stall = _stall_of(path, unclaimed)
+            if stall is None:
+                _keep_deck_and_log(folder, deck_path, log_path)
+                raise SimulationError(f"{where}: {error}") from None
+            unclaimed.remove(stall)
+            plots.append(None)
+    if unclaimed:
+        _keep_deck_and_log(folder, deck_path, log_path)
+        raise SimulationError(f"{where}: ngspice stalled at {unclaimed[0]:.6g} s, but no raw "
+                              f"file ends there, log {log_path}")
     return folder, plots, cpu
+
+
+def _stall_of(path, stalls):
+    """The stall time at which the raw file at PATH ends, or None."""
+    try:
+        plots = read_raw(path)
+    except RawError:
+        return None
+    if len(plots) != 1 or not plots[0].points:
+        return None
+    end = float(plots[0]["time"][-1])
+    return next((stall for stall in stalls if abs(end - stall) <= STALL_MATCH * stall), None)
 
 
 def _keep_deck_and_log(folder, deck_path, log_path):
@@ -463,7 +524,8 @@ def _keep_deck_and_log(folder, deck_path, log_path):
 
 
 def simulate(session, cache=True, slots=None, tally=None):
-    """Plots of every run of SESSION, from the cache or one ngspice process."""
+    """Plots of every run of SESSION, from the cache or one ngspice process; a
+    stalled run is None where the session allows stalls."""
     tally = tally or counter
     names = [run.name for run in session.runs]
     if len(set(names)) != len(names):
@@ -481,7 +543,7 @@ def simulate(session, cache=True, slots=None, tally=None):
         each.add(len(session.runs), len(missing), cpu)
     for i, plot in zip(missing, fresh):
         plots[i] = plot
-        if cache:
+        if cache and plot is not None:
             _store(folder / f"{session.runs[i].name}.raw", keys[i])
     shutil.rmtree(folder, ignore_errors=True)
     return plots
