@@ -37,11 +37,11 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfnnand_1") {
         index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
         index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
     }
-    lu_table_template ("kerf_constraint_9_9") {
+    lu_table_template ("kerf_constraint_10_10") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
     }
     cell ("kerf__dfnnand_1") {
         area : 47.5456000000;
@@ -86,61 +86,65 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfnnand_1") {
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1046726360, 0.1183582320, 0.1351194720, 0.1722137550, 0.1923435550, 0.2088334380, 0.2354035210, 0.2565001050, 0.2889406980", \
-                        "0.0899512963, 0.1037207580, 0.1208262940, 0.1592868960, 0.1788765710, 0.1951603000, 0.2215702930, 0.2425692260, 0.2747741550", \
-                        "0.0871261925, 0.1007348050, 0.1173061550, 0.1528927390, 0.1704965490, 0.1850251530, 0.2089454120, 0.2284379300, 0.2588814620", \
-                        "0.1144391020, 0.1240189880, 0.1363116210, 0.1637426740, 0.1774082210, 0.1882566790, 0.2057026190, 0.2188886890, 0.2393502410", \
-                        "0.1341257550, 0.1414766120, 0.1518336580, 0.1763001540, 0.1886957350, 0.1979055120, 0.2133094070, 0.2250626400, 0.2408862480", \
-                        "0.1501353380, 0.1558393520, 0.1646523430, 0.1873947350, 0.1991189650, 0.2072729630, 0.2215747020, 0.2327057370, 0.2469506720", \
-                        "0.1751438000, 0.1781012390, 0.1853740000, 0.2054036770, 0.2165010760, 0.2237549370, 0.2360455230, 0.2469628680, 0.2608268000", \
-                        "0.1932890000, 0.1949808000, 0.2006366390, 0.2191381760, 0.2300140180, 0.2371641420, 0.2478538000, 0.2584412550, 0.2726583850", \
-                        "0.2188250000, 0.2173194070, 0.2211189690, 0.2377569000, 0.2488229000, 0.2562302000, 0.2660699570, 0.2756535000, 0.2909112000");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.1062526550, 0.1199149790, 0.1366823320, 0.1568230630, 0.1737389530, 0.1938611510, 0.2101503710, 0.2366909900, 0.2583528830, 0.2918019090", \
+                        "0.0912845469, 0.1050334450, 0.1221028900, 0.1441747190, 0.1606015850, 0.1801494940, 0.1962129450, 0.2223865700, 0.2439175550, 0.2771124500", \
+                        "0.0878392496, 0.1015180590, 0.1181147160, 0.1390011030, 0.1539234240, 0.1715877360, 0.1860702170, 0.2097272110, 0.2291572040, 0.2603881870", \
+                        "0.1007119820, 0.1122051800, 0.1262481780, 0.1439170720, 0.1570395720, 0.1723204430, 0.1846802290, 0.2041748100, 0.2197758070, 0.2447331790", \
+                        "0.1147523260, 0.1245864370, 0.1368955340, 0.1525175090, 0.1643112400, 0.1782271270, 0.1890713780, 0.2064901250, 0.2196095260, 0.2399814190", \
+                        "0.1346430960, 0.1419175830, 0.1522545130, 0.1662298070, 0.1769741150, 0.1894033320, 0.1986636300, 0.2141727390, 0.2259787220, 0.2415849970", \
+                        "0.1507658360, 0.1563273120, 0.1652193010, 0.1778803880, 0.1879767650, 0.1999042970, 0.2081682710, 0.2225650530, 0.2336831150, 0.2480187630", \
+                        "0.1755316000, 0.1786305450, 0.1857743140, 0.1966905110, 0.2059856590, 0.2172376620, 0.2246124940, 0.2369822000, 0.2478975510, 0.2618211890", \
+                        "0.1937702950, 0.1955417000, 0.2009200110, 0.2109217180, 0.2197270170, 0.2309532300, 0.2378979000, 0.2489109410, 0.2593774530, 0.2738742000", \
+                        "0.2187910000, 0.2180615000, 0.2216591000, 0.2300158550, 0.2386806880, 0.2498536420, 0.2571394000, 0.2666352550, 0.2767125000, 0.2920230730");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1594655210, 0.1771474760, 0.2002752030, 0.2601273980, 0.2984993270, 0.3312228380, 0.3863259390, 0.4324150770, 0.5085031270", \
-                        "0.1454447470, 0.1631336860, 0.1862830980, 0.2464071040, 0.2849559730, 0.3178588640, 0.3731793350, 0.4194580950, 0.4956943330", \
-                        "0.1413648280, 0.1590683950, 0.1822358290, 0.2422857060, 0.2805470940, 0.3132090790, 0.3680484820, 0.4139255990, 0.4894094360", \
-                        "0.1623783060, 0.1799308150, 0.2029949050, 0.2607901570, 0.2975581950, 0.3287800640, 0.3811692170, 0.4252762960, 0.4978679480", \
-                        "0.1797975100, 0.1973668260, 0.2201133600, 0.2768966750, 0.3128408720, 0.3433149010, 0.3947072000, 0.4377902340, 0.5090833390", \
-                        "0.1945930800, 0.2119393970, 0.2345365550, 0.2903807850, 0.3255331000, 0.3556211080, 0.4062644870, 0.4486935000, 0.5190858760", \
-                        "0.2175760000, 0.2347374780, 0.2569015160, 0.3115196200, 0.3460921000, 0.3754526000, 0.4249351330, 0.4664044920, 0.5354877860", \
-                        "0.2343270000, 0.2519565000, 0.2735608490, 0.3273059000, 0.3614576000, 0.3903483000, 0.4393253000, 0.4803336000, 0.5480681000", \
-                        "0.2574223150, 0.2745283000, 0.2961197000, 0.3485949000, 0.3819123000, 0.4103030000, 0.4585321100, 0.4988453000, 0.5656024000");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.1605541390, 0.1782662520, 0.2014066160, 0.2338316330, 0.2612856150, 0.2996598390, 0.3324244990, 0.3875759940, 0.4338191740, 0.5101112600", \
+                        "0.1462246640, 0.1638870100, 0.1870355600, 0.2195771450, 0.2472733120, 0.2858967670, 0.3188701930, 0.3743170520, 0.4207106180, 0.4971428700", \
+                        "0.1418372010, 0.1595283270, 0.1826966080, 0.2152477780, 0.2428198490, 0.2811484330, 0.3138657360, 0.3688101900, 0.4147896940, 0.4904226020", \
+                        "0.1508121310, 0.1684511650, 0.1915197550, 0.2235065900, 0.2504066490, 0.2877950330, 0.3196759760, 0.3733487230, 0.4181904940, 0.4922989720", \
+                        "0.1625824570, 0.1801618410, 0.2030706520, 0.2346879930, 0.2609987370, 0.2977733200, 0.3290147960, 0.3816685410, 0.4256439010, 0.4984668170", \
+                        "0.1799988000, 0.1975321430, 0.2202538100, 0.2511824730, 0.2769417810, 0.3130711140, 0.3435264830, 0.3950226350, 0.4381035680, 0.5096282050", \
+                        "0.1947977180, 0.2120190730, 0.2346830120, 0.2650545710, 0.2904113240, 0.3258444000, 0.3559217840, 0.4065402000, 0.4491240000, 0.5195219200", \
+                        "0.2174262000, 0.2348947060, 0.2570523370, 0.2869036000, 0.3116176040, 0.3464742020, 0.3757823560, 0.4251931380, 0.4669707110, 0.5361876450", \
+                        "0.2350874000, 0.2518555010, 0.2737945260, 0.3029634800, 0.3275299040, 0.3617996000, 0.3906124950, 0.4394271790, 0.4805334680, 0.5488490630", \
+                        "0.2578382000, 0.2751436000, 0.2963725000, 0.3247462420, 0.3487194000, 0.3823156760, 0.4106999160, 0.4586828470, 0.4990524960, 0.5658820000");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0852426191, -0.0989414291, -0.1158127580, -0.1533782080, -0.1733475320, -0.1891585200, -0.2133270910, -0.2316984440, -0.2578228710", \
-                        "-0.0764490516, -0.0903039302, -0.1078556580, -0.1452045680, -0.1643374820, -0.1796093110, -0.2031420660, -0.2211586650, -0.2469003560", \
-                        "-0.0813066418, -0.0946798197, -0.1109079910, -0.1444589940, -0.1614939420, -0.1753162340, -0.1966794080, -0.2132998660, -0.2375651080", \
-                        "-0.1120320030, -0.1215453660, -0.1334908260, -0.1601897420, -0.1735357120, -0.1842569550, -0.2013945200, -0.2140492440, -0.2321691980", \
-                        "-0.1323811380, -0.1395977220, -0.1495447310, -0.1738323000, -0.1860741450, -0.1952279240, -0.2105431860, -0.2222569150, -0.2372654710", \
-                        "-0.1487704270, -0.1541405910, -0.1628265110, -0.1854652690, -0.1971980360, -0.2052724710, -0.2196441560, -0.2308157150, -0.2447864680", \
-                        "-0.1738729980, -0.1769720000, -0.1838430000, -0.2040425060, -0.2152133650, -0.2224248350, -0.2349228240, -0.2456964000, -0.2592888930", \
-                        "-0.1925071880, -0.1935671590, -0.1993729380, -0.2180772540, -0.2291043160, -0.2360183920, -0.2469185000, -0.2572055000, -0.2716655000", \
-                        "-0.2175278000, -0.2161728000, -0.2201842120, -0.2370545100, -0.2479525000, -0.2554357000, -0.2650300000, -0.2748187000, -0.2902732000");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0832957348, -0.0970046033, -0.1138896300, -0.1355895340, -0.1513961530, -0.1714090350, -0.1873285220, -0.2119515850, -0.2306969470, -0.2570796740", \
+                        "-0.0751642725, -0.0890176813, -0.1065921170, -0.1285834550, -0.1436547740, -0.1627645000, -0.1781374520, -0.2020948520, -0.2203791000, -0.2462799490", \
+                        "-0.0807507460, -0.0940536188, -0.1101109060, -0.1296303780, -0.1433410550, -0.1602959190, -0.1740265190, -0.1957255120, -0.2125689210, -0.2370454950", \
+                        "-0.0969520517, -0.1081670840, -0.1216197900, -0.1382703690, -0.1504836880, -0.1650586380, -0.1770042890, -0.1957062840, -0.2100253920, -0.2313466400", \
+                        "-0.1118193080, -0.1212022090, -0.1330525010, -0.1481723720, -0.1593950080, -0.1726596270, -0.1832693860, -0.2001995190, -0.2129758920, -0.2314392770", \
+                        "-0.1320723060, -0.1392230750, -0.1492255710, -0.1627693110, -0.1732409550, -0.1852983960, -0.1943411290, -0.2094872800, -0.2211393750, -0.2362767340", \
+                        "-0.1482155620, -0.1537722210, -0.1624901520, -0.1748639450, -0.1848618160, -0.1964358480, -0.2044912620, -0.2186606530, -0.2297083790, -0.2435879930", \
+                        "-0.1733153960, -0.1763844260, -0.1832546720, -0.1943520980, -0.2034487400, -0.2145817180, -0.2215368400, -0.2341136310, -0.2447660300, -0.2581654000", \
+                        "-0.1920035010, -0.1933140000, -0.1990341000, -0.2086859030, -0.2173743000, -0.2281952610, -0.2351988840, -0.2461959330, -0.2568202000, -0.2706338090", \
+                        "-0.2171134000, -0.2160019000, -0.2199613180, -0.2281816380, -0.2365832240, -0.2475688000, -0.2549972000, -0.2637096000, -0.2743338260, -0.2891982750");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.1405106110, -0.1581926830, -0.1813359210, -0.2413012400, -0.2797247160, -0.3125279690, -0.3676078180, -0.4136761440, -0.4896347640", \
-                        "-0.1318971180, -0.1495658980, -0.1727307710, -0.2330565160, -0.2715263940, -0.3044177140, -0.3596350720, -0.4057761800, -0.4816459310", \
-                        "-0.1345867230, -0.1522032950, -0.1754281060, -0.2352949580, -0.2733538530, -0.3058209330, -0.3603594960, -0.4058928980, -0.4807560940", \
-                        "-0.1598019670, -0.1773737310, -0.2002486870, -0.2581019170, -0.2946664670, -0.3257287250, -0.3781651060, -0.4218955860, -0.4943375100", \
-                        "-0.1779163530, -0.1954957800, -0.2181934490, -0.2747558660, -0.3106490910, -0.3411865220, -0.3922919380, -0.4353972650, -0.5065640890", \
-                        "-0.1928662910, -0.2102785050, -0.2329434620, -0.2884738120, -0.3240119040, -0.3540327000, -0.4044860120, -0.4468270210, -0.5170905900", \
-                        "-0.2159772660, -0.2333480470, -0.2554944000, -0.3101782140, -0.3448536780, -0.3743453580, -0.4236594250, -0.4651033520, -0.5341188290", \
-                        "-0.2334391000, -0.2507041000, -0.2726795560, -0.3262228000, -0.3604073000, -0.3893994000, -0.4380725770, -0.4790427690, -0.5471242340", \
-                        "-0.2565907000, -0.2736960000, -0.2953415600, -0.3475856000, -0.3812701000, -0.4097484000, -0.4568607000, -0.4975974730, -0.5644410000");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.1403905600, -0.1580710540, -0.1812119480, -0.2136634290, -0.2411844020, -0.2795936520, -0.3123838520, -0.3674443370, -0.4134499720, -0.4893040270", \
+                        "-0.1318023390, -0.1494735710, -0.1726367260, -0.2052143970, -0.2329544290, -0.2714323970, -0.3043170850, -0.3595070560, -0.4056124870, -0.4813806720", \
+                        "-0.1344830630, -0.1521057740, -0.1752729170, -0.2077501070, -0.2351704060, -0.2732460620, -0.3057279260, -0.3602285330, -0.4057305030, -0.4805537560", \
+                        "-0.1470779020, -0.1646174320, -0.1876864770, -0.2196762200, -0.2463816260, -0.2835773550, -0.3152433210, -0.3684199270, -0.4130095420, -0.4863524830", \
+                        "-0.1597103220, -0.1773349580, -0.2001743050, -0.2317173740, -0.2579562430, -0.2946016100, -0.3257243170, -0.3779811390, -0.4218359690, -0.4941528420", \
+                        "-0.1777889580, -0.1953374010, -0.2180784090, -0.2490057160, -0.2746944280, -0.3104585430, -0.3410084220, -0.3922488050, -0.4351727920, -0.5063935280", \
+                        "-0.1927520490, -0.2100388730, -0.2325806590, -0.2630034320, -0.2882983720, -0.3238335000, -0.3537769000, -0.4042778120, -0.4467446510, -0.5169334870", \
+                        "-0.2157670000, -0.2331649340, -0.2554908530, -0.2853620860, -0.3100679140, -0.3446850660, -0.3741566000, -0.4232855010, -0.4647962770, -0.5338885000", \
+                        "-0.2330987490, -0.2503976000, -0.2724906630, -0.3016533000, -0.3258107000, -0.3601458000, -0.3892052000, -0.4377558460, -0.4784653000, -0.5467969130", \
+                        "-0.2559725000, -0.2737764000, -0.2952832000, -0.3234717000, -0.3475303510, -0.3808748000, -0.4095728000, -0.4568159000, -0.4973403000, -0.5642766040");
                 }
             }
         }

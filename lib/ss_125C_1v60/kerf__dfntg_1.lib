@@ -37,11 +37,11 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfntg_1") {
         index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
         index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
     }
-    lu_table_template ("kerf_constraint_9_9") {
+    lu_table_template ("kerf_constraint_10_10") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
     }
     cell ("kerf__dfntg_1") {
         area : 20.0192000000;
@@ -86,61 +86,65 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfntg_1") {
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0507656069, 0.0663910518, 0.0855334198, 0.1356613460, 0.1696286790, 0.1986174650, 0.2471733950, 0.2873820290, 0.3521991960", \
-                        "0.0293236188, 0.0450844779, 0.0646535848, 0.1156371330, 0.1499951620, 0.1792488990, 0.2281454260, 0.2685559400, 0.3335998810", \
-                        "0.0047565949, 0.0201084878, 0.0394205398, 0.0903291128, 0.1248378050, 0.1542314390, 0.2033294940, 0.2438995490, 0.3092067710", \
-                        "-0.0633915721, -0.0477376454, -0.0291299293, 0.0199350393, 0.0539975832, 0.0834370807, 0.1329238910, 0.1738774670, 0.2397833170", \
-                        "-0.1104616230, -0.0945751076, -0.0758891705, -0.0272644972, 0.0063995985, 0.0355579416, 0.0849188313, 0.1260006390, 0.1922777540", \
-                        "-0.1509486020, -0.1349453600, -0.1162784170, -0.0677111568, -0.0341894030, -0.0052057775, 0.0438380375, 0.0848053395, 0.1511954610", \
-                        "-0.2194864250, -0.2033945680, -0.1848635480, -0.1366365600, -0.1033364830, -0.0744606859, -0.0257280690, 0.0148879191, 0.0809492471", \
-                        "-0.2764123780, -0.2603462720, -0.2419898690, -0.1945257310, -0.1617391730, -0.1330919950, -0.0845531864, -0.0441260920, 0.0215502187", \
-                        "-0.3674084830, -0.3516011510, -0.3337286880, -0.2884075260, -0.2570777330, -0.2294454940, -0.1818483730, -0.1418195110, -0.0765818414");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0507656069, 0.0663910518, 0.0855334198, 0.1118354090, 0.1356621850, 0.1696314960, 0.1986114700, 0.2471801740, 0.2873747950, 0.3521976780", \
+                        "0.0293236188, 0.0450844779, 0.0646535848, 0.0914777879, 0.1156419730, 0.1499955210, 0.1792487900, 0.2281461270, 0.2685559470, 0.3335997440", \
+                        "0.0047565949, 0.0201084878, 0.0394205398, 0.0661451639, 0.0903294521, 0.1248376510, 0.1542314780, 0.2033294560, 0.2438995650, 0.3092068370", \
+                        "-0.0305561222, -0.0151694092, 0.0035252622, 0.0295335741, 0.0533691167, 0.0877522105, 0.1172318320, 0.1665706830, 0.2073250880, 0.2729171630", \
+                        "-0.0633856766, -0.0477364768, -0.0291223935, -0.0035648093, 0.0199284329, 0.0540026072, 0.0834367956, 0.1329285830, 0.1738819680, 0.2397902160", \
+                        "-0.1104641850, -0.0945753007, -0.0758890259, -0.0505123619, -0.0272585201, 0.0063986507, 0.0355580907, 0.0849187845, 0.1260006480, 0.1922779900", \
+                        "-0.1509503460, -0.1349452470, -0.1162783900, -0.0909132966, -0.0677108870, -0.0341893703, -0.0052061680, 0.0438381697, 0.0848052213, 0.1511952830", \
+                        "-0.2194932400, -0.2033947850, -0.1848637120, -0.1596517630, -0.1366325890, -0.1033358570, -0.0744607622, -0.0257278266, 0.0148877963, 0.0809491778", \
+                        "-0.2764144060, -0.2603464480, -0.2419898670, -0.2171623940, -0.1945260060, -0.1617391530, -0.1330917730, -0.0845531528, -0.0441267449, 0.0215506909", \
+                        "-0.3673887820, -0.3516017170, -0.3337281980, -0.3099154290, -0.2884137470, -0.2570768600, -0.2294447270, -0.1818482770, -0.1418200220, -0.0765827283");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1159803640, 0.1340647200, 0.1568146370, 0.2192766570, 0.2627217070, 0.2996433740, 0.3627053740, 0.4165651950, 0.5078978640", \
-                        "0.0964923606, 0.1145888010, 0.1373684030, 0.1998967050, 0.2431521890, 0.2799612560, 0.3428918170, 0.3966732610, 0.4878957940", \
-                        "0.0783090338, 0.0963938827, 0.1191959340, 0.1811610080, 0.2236981800, 0.2599462500, 0.3220075990, 0.3751317600, 0.4653825580", \
-                        "0.0407354955, 0.0587301461, 0.0810457796, 0.1416692780, 0.1831659200, 0.2184325770, 0.2786562780, 0.3300959830, 0.4172348150", \
-                        "0.0155446686, 0.0336048672, 0.0559314679, 0.1163815940, 0.1575876310, 0.1925189340, 0.2520176700, 0.3027804320, 0.3885951010", \
-                        "-0.0065909931, 0.0115034356, 0.0339174425, 0.0944619962, 0.1355775910, 0.1703381620, 0.2293546420, 0.2796652810, 0.3646287340", \
-                        "-0.0448055247, -0.0267238552, -0.0042328332, 0.0565316984, 0.0976653678, 0.1322941580, 0.1907287880, 0.2404493530, 0.3242779610", \
-                        "-0.0776147979, -0.0595534405, -0.0370596715, 0.0238107639, 0.0650224210, 0.0996272354, 0.1577373750, 0.2070825760, 0.2901595560", \
-                        "-0.1328485240, -0.1148240770, -0.0923935223, -0.0315314137, 0.0098242468, 0.0444708805, 0.1022586510, 0.1511723990, 0.2333175770");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.1159803640, 0.1340647200, 0.1568146370, 0.1895168780, 0.2192784130, 0.2627238450, 0.2996402630, 0.3627119290, 0.4165642580, 0.5078965630", \
+                        "0.0964923606, 0.1145888010, 0.1373684030, 0.1701331310, 0.1998966540, 0.2431521760, 0.2799612950, 0.3428919070, 0.3966732920, 0.4878952510", \
+                        "0.0783090338, 0.0963938827, 0.1191959340, 0.1517674340, 0.1811644370, 0.2236981850, 0.2599461600, 0.3220133420, 0.3751345800, 0.4653825540", \
+                        "0.0579285661, 0.0759361787, 0.0984485945, 0.1305268130, 0.1595360890, 0.2013865630, 0.2370060270, 0.2979351950, 0.3500392860, 0.4385001940", \
+                        "0.0407409063, 0.0587301791, 0.0810538576, 0.1128707860, 0.1416725200, 0.1831671660, 0.2184352960, 0.2786557660, 0.3300918760, 0.4172350400", \
+                        "0.0155458266, 0.0336048938, 0.0559315308, 0.0876867504, 0.1163820020, 0.1575877110, 0.1925187700, 0.2520174830, 0.3027804290, 0.3885999310", \
+                        "-0.0065963376, 0.0115034844, 0.0339174704, 0.0657442136, 0.0944622370, 0.1355775940, 0.1703381530, 0.2293538130, 0.2796651910, 0.3646285710", \
+                        "-0.0448090108, -0.0267240046, -0.0042329318, 0.0277054288, 0.0565329357, 0.0976653479, 0.1322942460, 0.1907287510, 0.2404493570, 0.3242779390", \
+                        "-0.0776139640, -0.0595533520, -0.0370597900, -0.0050997380, 0.0238112449, 0.0650223180, 0.0996271586, 0.1577373410, 0.2070825290, 0.2901595340", \
+                        "-0.1328505140, -0.1148242150, -0.0923935280, -0.0605181478, -0.0315323116, 0.0098242961, 0.0444708838, 0.1022585420, 0.1511725370, 0.2333174420");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0330810199, 0.0166747290, -0.0007348095, -0.0405603130, -0.0658854476, -0.0869176639, -0.1206179250, -0.1469792550, -0.1863209210", \
-                        "0.0504177504, 0.0337991207, 0.0163389681, -0.0230434373, -0.0481150823, -0.0691233960, -0.1030451830, -0.1297203510, -0.1697095750", \
-                        "0.0731981967, 0.0565949278, 0.0387328539, -0.0008549512, -0.0258830989, -0.0468766855, -0.0810226676, -0.1080902050, -0.1489702390", \
-                        "0.1376892940, 0.1210080580, 0.1027539650, 0.0623982108, 0.0368743580, 0.0154720352, -0.0195179262, -0.0476628139, -0.0911743094", \
-                        "0.1801994840, 0.1636876600, 0.1455617240, 0.1051352650, 0.0793577033, 0.0576116934, 0.0219496631, -0.0068806555, -0.0519581087", \
-                        "0.2162693230, 0.1999548400, 0.1819958770, 0.1416896160, 0.1158864830, 0.0939267756, 0.0577583973, 0.0284260903, -0.0177051277", \
-                        "0.2765788140, 0.2605927730, 0.2429412940, 0.2030454840, 0.1773987950, 0.1553222980, 0.1185224390, 0.0884508485, 0.0408232807", \
-                        "0.3269807440, 0.3112295600, 0.2938254600, 0.2543877710, 0.2289360370, 0.2069552330, 0.1699043730, 0.1393844410, 0.0907266617", \
-                        "0.4103400720, 0.3948946230, 0.3778527670, 0.3392018470, 0.3141423330, 0.2924656320, 0.2554765720, 0.2245523180, 0.1747020400");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0330810199, 0.0166747290, -0.0007348095, -0.0224256172, -0.0405616896, -0.0658846674, -0.0869174026, -0.1206177560, -0.1469793580, -0.1863198970", \
+                        "0.0504177504, 0.0337991207, 0.0163389681, -0.0051506210, -0.0230391000, -0.0481150348, -0.0691233888, -0.1030451880, -0.1297204880, -0.1697094460", \
+                        "0.0731981967, 0.0565949278, 0.0387328539, 0.0170605911, -0.0008535833, -0.0258830706, -0.0468766415, -0.0810227128, -0.1080901760, -0.1489703500", \
+                        "0.1072848760, 0.0905818981, 0.0723637738, 0.0503759529, 0.0322338101, 0.0069604138, -0.0142035238, -0.0487053742, -0.0762900420, -0.1184487780", \
+                        "0.1376900730, 0.1210079590, 0.1027585070, 0.0806374772, 0.0624030103, 0.0368785148, 0.0154737996, -0.0195181928, -0.0476630063, -0.0911743016", \
+                        "0.1802009590, 0.1636875830, 0.1455617320, 0.1233742080, 0.1051353220, 0.0793577013, 0.0576116983, 0.0219497696, -0.0068805954, -0.0519577294", \
+                        "0.2162705920, 0.1999548450, 0.1819958620, 0.1598881430, 0.1416897790, 0.1158865610, 0.0939267968, 0.0577583999, 0.0284261542, -0.0177052181", \
+                        "0.2765795090, 0.2605928490, 0.2429412940, 0.2211091870, 0.2030483850, 0.1773988730, 0.1553223350, 0.1185224380, 0.0884508355, 0.0408232752", \
+                        "0.3269811800, 0.3112295810, 0.2938254100, 0.2722660000, 0.2543914860, 0.2289360010, 0.2069551850, 0.1699044060, 0.1393844540, 0.0907266680", \
+                        "0.4103398250, 0.3948945920, 0.3778527820, 0.3567249220, 0.3392030480, 0.3141421520, 0.2924656390, 0.2554766700, 0.2245523700, 0.1747020620");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0642476618, -0.0823170267, -0.1051266320, -0.1661271140, -0.2056442050, -0.2396300570, -0.2972661800, -0.3459620240, -0.4269930470", \
-                        "-0.0517408216, -0.0697846529, -0.0924944360, -0.1528976560, -0.1921015980, -0.2258520690, -0.2831429250, -0.3315877790, -0.4124133260", \
-                        "-0.0379673060, -0.0558971664, -0.0782194901, -0.1381304960, -0.1771093590, -0.2106598890, -0.2676361050, -0.3158511290, -0.3964375040", \
-                        "-0.0033034087, -0.0213645563, -0.0436049354, -0.1032189710, -0.1420695580, -0.1752780970, -0.2317276380, -0.2795668250, -0.3596859010", \
-                        "0.0190580463, 0.0009450770, -0.0214467439, -0.0812594655, -0.1203121880, -0.1533856350, -0.2096486010, -0.2573633590, -0.3373730190", \
-                        "0.0383722523, 0.0203052092, -0.0021468333, -0.0621642160, -0.1014783090, -0.1345014570, -0.1906464070, -0.2382542660, -0.3181353590", \
-                        "0.0712803103, 0.0532521859, 0.0307963087, -0.0294714445, -0.0692718070, -0.1023347460, -0.1584009020, -0.2058956060, -0.2855874640", \
-                        "0.0993959923, 0.0814160075, 0.0589936415, -0.0013766484, -0.0415233264, -0.0747381965, -0.1308079670, -0.1782544540, -0.2578173230", \
-                        "0.1472862290, 0.1293322920, 0.1069747540, 0.0465848105, 0.0059759277, -0.0275552937, -0.0837090788, -0.1311510770, -0.2105871100");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0642476618, -0.0823170267, -0.1051266320, -0.1377149350, -0.1661284230, -0.2056420520, -0.2396262210, -0.2972797750, -0.3459667150, -0.4269993300", \
+                        "-0.0517408216, -0.0697846529, -0.0924944360, -0.1246722030, -0.1528834450, -0.1921010260, -0.2258522030, -0.2831430370, -0.3315871270, -0.4124126230", \
+                        "-0.0379673060, -0.0558971664, -0.0782194901, -0.1099827880, -0.1381135610, -0.1771096520, -0.2106600580, -0.2676357730, -0.3158516840, -0.3964377670", \
+                        "-0.0190462758, -0.0370239217, -0.0591844468, -0.0907174224, -0.1187937310, -0.1576380780, -0.1909626720, -0.2475940280, -0.2955474490, -0.3757916910", \
+                        "-0.0032973032, -0.0213628183, -0.0436066238, -0.0751155263, -0.1032099230, -0.1420663330, -0.1752688340, -0.2317225890, -0.2795589940, -0.3596850840", \
+                        "0.0190491961, 0.0009455707, -0.0214470451, -0.0530435154, -0.0812576267, -0.1203117800, -0.1533852860, -0.2096484570, -0.2573633240, -0.3373720960", \
+                        "0.0383820286, 0.0203047043, -0.0021466457, -0.0338220964, -0.0621624551, -0.1014781080, -0.1345012270, -0.1906463830, -0.2382545940, -0.3181356920", \
+                        "0.0712936728, 0.0532518712, 0.0307967089, -0.0009408015, -0.0294687625, -0.0692721720, -0.1023348030, -0.1584010330, -0.2058955380, -0.2855877840", \
+                        "0.0994095288, 0.0814160329, 0.0589935582, 0.0272656724, -0.0013768634, -0.0415232133, -0.0747381882, -0.1308078830, -0.1782544990, -0.2578170710", \
+                        "0.1472906690, 0.1293338000, 0.1069746450, 0.0753356670, 0.0465825254, 0.0059754655, -0.0275552178, -0.0837090946, -0.1311510800, -0.2105870860");
                 }
             }
         }

@@ -37,11 +37,11 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dlxtg_1") {
         index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
         index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
     }
-    lu_table_template ("kerf_constraint_9_9") {
+    lu_table_template ("kerf_constraint_10_10") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
     }
     cell ("kerf__dlxtg_1") {
         area : 13.7632000000;
@@ -76,61 +76,65 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dlxtg_1") {
             timing () {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0867135586, 0.1006039710, 0.1176967700, 0.1646128820, 0.1991105980, 0.2291278270, 0.2807418020, 0.3241446540, 0.3942407490", \
-                        "0.0662716883, 0.0800226364, 0.0970359523, 0.1447432410, 0.1797543660, 0.2101275130, 0.2621546320, 0.3057573580, 0.3760401570", \
-                        "0.0382432951, 0.0521605107, 0.0697837751, 0.1190415200, 0.1546042880, 0.1853598960, 0.2378013390, 0.2816316220, 0.3522122580", \
-                        "-0.0278117387, -0.0140769448, 0.0028576875, 0.0511896084, 0.0869873264, 0.1182457490, 0.1714900180, 0.2158050750, 0.2871147310", \
-                        "-0.0683549089, -0.0542310727, -0.0376575114, 0.0087895085, 0.0438785860, 0.0749962931, 0.1284697710, 0.1731152220, 0.2449766260", \
-                        "-0.1028306030, -0.0885214120, -0.0720273400, -0.0264485025, 0.0080419829, 0.0387701641, 0.0920398964, 0.1368493190, 0.2092302840", \
-                        "-0.1600148250, -0.1456266930, -0.1293908980, -0.0845472356, -0.0505991918, -0.0203521663, 0.0321944186, 0.0768190820, 0.1497101030", \
-                        "-0.2067823880, -0.1924585310, -0.1765526580, -0.1321548270, -0.0985487275, -0.0685288626, -0.0164436491, 0.0278345816, 0.1006579090", \
-                        "-0.2816626170, -0.2675743920, -0.2522342180, -0.2088534490, -0.1758219730, -0.1462135600, -0.0945745928, -0.0507387126, 0.0214647674");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0867135586, 0.1006039710, 0.1176967700, 0.1417052790, 0.1646156690, 0.1991077580, 0.2291241200, 0.2807425500, 0.3241448090, 0.3942419200", \
+                        "0.0662716883, 0.0800226364, 0.0970359523, 0.1213064020, 0.1447424710, 0.1797552040, 0.2101261540, 0.2621551790, 0.3057564700, 0.3760405230", \
+                        "0.0382432951, 0.0521605107, 0.0697837751, 0.0949655354, 0.1190399320, 0.1546046290, 0.1853601800, 0.2378014680, 0.2816316740, 0.3522122610", \
+                        "0.0015080717, 0.0152281521, 0.0328643178, 0.0581478915, 0.0824277022, 0.1183322320, 0.1494403250, 0.2023353480, 0.2464137730, 0.3173901550", \
+                        "-0.0278112937, -0.0140763266, 0.0028578686, 0.0272832241, 0.0511870026, 0.0869879217, 0.1182527520, 0.1714932930, 0.2158097690, 0.2871182090", \
+                        "-0.0683556108, -0.0542308918, -0.0376574359, -0.0143114355, 0.0087903604, 0.0438769385, 0.0749962286, 0.1284698010, 0.1731152210, 0.2449765860", \
+                        "-0.1028333370, -0.0885216166, -0.0720274708, -0.0491352120, -0.0264488865, 0.0080420702, 0.0387702864, 0.0920400622, 0.1368489050, 0.2092301650", \
+                        "-0.1600147390, -0.1456266690, -0.1293909480, -0.1068352240, -0.0845483232, -0.0505994424, -0.0203516209, 0.0321944351, 0.0768190565, 0.1497100980", \
+                        "-0.2067799250, -0.1924590180, -0.1765515670, -0.1542371550, -0.1321503870, -0.0985487101, -0.0685287850, -0.0164437480, 0.0278342110, 0.1006581230", \
+                        "-0.2816624630, -0.2675743140, -0.2522342170, -0.2304951740, -0.2088612420, -0.1758220250, -0.1462142250, -0.0945732387, -0.0507386809, 0.0214647395");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1684882070, 0.1857617890, 0.2073531750, 0.2682698800, 0.3134623550, 0.3530624020, 0.4206630150, 0.4787925930, 0.5776401790", \
-                        "0.1495607130, 0.1668536880, 0.1884723360, 0.2495325560, 0.2949706470, 0.3346205740, 0.4023500250, 0.4605838110, 0.5596411910", \
-                        "0.1328265130, 0.1501142150, 0.1717680490, 0.2331641350, 0.2784416090, 0.3178442700, 0.3851383040, 0.4430577910, 0.5416252820", \
-                        "0.1141423100, 0.1315028330, 0.1533761220, 0.2147236350, 0.2589321920, 0.2975779820, 0.3620388380, 0.4168716440, 0.5105418650", \
-                        "0.1094832850, 0.1262278630, 0.1473546570, 0.2063359820, 0.2492007900, 0.2874868460, 0.3531195540, 0.4088392270, 0.5000675730", \
-                        "0.1084795420, 0.1247941380, 0.1453286950, 0.2022961280, 0.2435935400, 0.2804806780, 0.3440433930, 0.3996206130, 0.4940367110", \
-                        "0.1102927060, 0.1257337480, 0.1450989510, 0.1985044280, 0.2374475460, 0.2724476840, 0.3330345010, 0.3857409480, 0.4771849280", \
-                        "0.1147680470, 0.1293173320, 0.1475155110, 0.1975155240, 0.2343126000, 0.2676603590, 0.3259665740, 0.3768393740, 0.4649590570", \
-                        "0.1275359400, 0.1403384810, 0.1562754270, 0.1998348970, 0.2326311470, 0.2629118620, 0.3170365860, 0.3647528170, 0.4481572410");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.1684882070, 0.1857617890, 0.2073531750, 0.2386534290, 0.2682702880, 0.3134609960, 0.3530623430, 0.4206696770, 0.4787924580, 0.5776404220", \
+                        "0.1495607130, 0.1668536880, 0.1884723360, 0.2198301950, 0.2495326980, 0.2949706250, 0.3346205640, 0.4023499410, 0.4605836420, 0.5596413760", \
+                        "0.1328265130, 0.1501142150, 0.1717680490, 0.2033046830, 0.2331675090, 0.2784417380, 0.3178439320, 0.3851388360, 0.4430574510, 0.5416248950", \
+                        "0.1213437360, 0.1386937590, 0.1604162500, 0.1919596940, 0.2214135630, 0.2656337700, 0.3041816670, 0.3696355320, 0.4261635330, 0.5227767950", \
+                        "0.1141419250, 0.1315033840, 0.1533776690, 0.1851706750, 0.2147231380, 0.2589291160, 0.2975756280, 0.3620386180, 0.4168729750, 0.5105413340", \
+                        "0.1094838280, 0.1262283640, 0.1473544810, 0.1779533490, 0.2063380440, 0.2492008230, 0.2874868700, 0.3531195960, 0.4088392500, 0.5000689370", \
+                        "0.1084786160, 0.1247942250, 0.1453287230, 0.1749213950, 0.2022961710, 0.2435935210, 0.2804806590, 0.3440506920, 0.3996203750, 0.4940280940", \
+                        "0.1102915430, 0.1257336210, 0.1450990870, 0.1728347500, 0.1985059990, 0.2374491570, 0.2724475710, 0.3330326270, 0.3857387710, 0.4771848070", \
+                        "0.1147682360, 0.1293174240, 0.1475156730, 0.1734444560, 0.1975167470, 0.2343121270, 0.2676601920, 0.3259685590, 0.3768393540, 0.4649591090", \
+                        "0.1275362610, 0.1403381270, 0.1562752260, 0.1787680560, 0.1998347180, 0.2326306280, 0.2629125470, 0.3170366920, 0.3647528700, 0.4481574360");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_type : "hold_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0268683299, -0.0427556009, -0.0625639043, -0.1169013330, -0.1540849150, -0.1859566840, -0.2389706870, -0.2824448530, -0.3518779330", \
-                        "-0.0080127006, -0.0236881896, -0.0436247540, -0.0980433029, -0.1353201290, -0.1672731920, -0.2204204720, -0.2640098860, -0.3336098200", \
-                        "0.0133210868, -0.0018934359, -0.0210140917, -0.0741789235, -0.1112204460, -0.1431329760, -0.1963105150, -0.2399588950, -0.3097195400", \
-                        "0.0730907165, 0.0572717631, 0.0388048512, -0.0113945874, -0.0472105507, -0.0786725126, -0.1318227640, -0.1757237330, -0.2459992410", \
-                        "0.1117843940, 0.0958843048, 0.0774430390, 0.0282492382, -0.0067558455, -0.0376490964, -0.0904055797, -0.1343714940, -0.2050572770", \
-                        "0.1443844740, 0.1285068460, 0.1101784200, 0.0615747825, 0.0270619987, -0.0033911719, -0.0555878593, -0.0994239772, -0.1703449230", \
-                        "0.1984305470, 0.1826871310, 0.1646784000, 0.1169332030, 0.0831267230, 0.0531987929, 0.0018604947, -0.0414794225, -0.1123511940", \
-                        "0.2430366220, 0.2274397510, 0.2097378710, 0.1627990960, 0.1295789570, 0.1000440590, 0.0492432339, 0.0063225892, -0.0641900959", \
-                        "0.3157703930, 0.3004945410, 0.2833335650, 0.2379889830, 0.2056744930, 0.1768518390, 0.1268760610, 0.0844897642, 0.0146897632");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0268683299, -0.0427556009, -0.0625639043, -0.0908879577, -0.1169022260, -0.1540834210, -0.1859559860, -0.2389707590, -0.2824445500, -0.3518763430", \
+                        "-0.0080127006, -0.0236881896, -0.0436247540, -0.0719679385, -0.0980432555, -0.1353203320, -0.1672733720, -0.2204204650, -0.2640103880, -0.3336097640", \
+                        "0.0133210868, -0.0018934359, -0.0210140917, -0.0484982629, -0.0741793541, -0.1112205230, -0.1431330350, -0.1963105000, -0.2399588950, -0.3097190760", \
+                        "0.0452443796, 0.0296577231, 0.0111069245, -0.0153011823, -0.0402195503, -0.0766702586, -0.1084076330, -0.1616289530, -0.2054077580, -0.2753894890", \
+                        "0.0730902222, 0.0572744486, 0.0388073682, 0.0129532156, -0.0113969837, -0.0472107146, -0.0786709280, -0.1318225290, -0.1757233150, -0.2459975040", \
+                        "0.1117871340, 0.0958843165, 0.0774429908, 0.0520524635, 0.0282495645, -0.0067562375, -0.0376491463, -0.0904057948, -0.1343714870, -0.2050565370", \
+                        "0.1443865030, 0.1285067640, 0.1101785270, 0.0850217218, 0.0615755970, 0.0270619322, -0.0033912659, -0.0555878839, -0.0994240943, -0.1703450750", \
+                        "0.1984341970, 0.1826870140, 0.1646789220, 0.1398891430, 0.1169329380, 0.0831267070, 0.0531987341, 0.0018604861, -0.0414794281, -0.1123512060", \
+                        "0.2430319440, 0.2274397370, 0.2097378860, 0.1853799640, 0.1627990060, 0.1295787510, 0.1000439000, 0.0492433051, 0.0063225561, -0.0641904171", \
+                        "0.3157695900, 0.3004945900, 0.2833335810, 0.2598675030, 0.2379837210, 0.2056744950, 0.1768518420, 0.1268760520, 0.0844898661, 0.0146898207");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.1195016530, -0.1376951800, -0.1602411460, -0.2234145780, -0.2690036180, -0.3081417320, -0.3752869050, -0.4327124720, -0.5297140060", \
-                        "-0.1028717740, -0.1210663410, -0.1436607750, -0.2071133100, -0.2525805540, -0.2916467370, -0.3587023730, -0.4160733000, -0.5130145020", \
-                        "-0.0883913278, -0.1065994480, -0.1293243510, -0.1927163670, -0.2377895970, -0.2764776010, -0.3429126740, -0.3997667650, -0.4958595690", \
-                        "-0.0604593732, -0.0785979217, -0.1010529710, -0.1629274280, -0.2071685760, -0.2450820430, -0.3101411960, -0.3658324420, -0.4599266140", \
-                        "-0.0427762389, -0.0608905653, -0.0831080065, -0.1441727420, -0.1880438650, -0.2256676200, -0.2901457760, -0.3453584730, -0.4386474460", \
-                        "-0.0270870348, -0.0452352671, -0.0673806107, -0.1280408370, -0.1716845070, -0.2091419380, -0.2731840660, -0.3280586270, -0.4207965750", \
-                        "0.0003322371, -0.0178539019, -0.0400227565, -0.1004044210, -0.1438158470, -0.1811190980, -0.2445482490, -0.2989225620, -0.3908616110", \
-                        "0.0241118067, 0.0059203339, -0.0163007226, -0.0766282336, -0.1199606780, -0.1572248840, -0.2202576830, -0.2742773110, -0.3656271260", \
-                        "0.0648645242, 0.0466842696, 0.0243940648, -0.0359416593, -0.0792737697, -0.1166166100, -0.1792192050, -0.2327730770, -0.3232940570");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.1195016530, -0.1376951800, -0.1602411460, -0.1927566220, -0.2234146450, -0.2690025390, -0.3081389440, -0.3752885540, -0.4327142360, -0.5297138880", \
+                        "-0.1028717740, -0.1210663410, -0.1436607750, -0.1763520780, -0.2071133680, -0.2525805920, -0.2916467830, -0.3587024560, -0.4160732090, -0.5130149830", \
+                        "-0.0883913278, -0.1065994480, -0.1293243510, -0.1621826840, -0.1927187120, -0.2377893330, -0.2764778990, -0.3429125920, -0.3997667690, -0.4958595680", \
+                        "-0.0727572344, -0.0909467310, -0.1136137670, -0.1461152470, -0.1762458050, -0.2208038410, -0.2590038490, -0.3245935000, -0.3807256870, -0.4755930110", \
+                        "-0.0604655569, -0.0785981014, -0.1010522640, -0.1331072300, -0.1629294520, -0.2071678940, -0.2450810020, -0.3101447680, -0.3658321070, -0.4599284420", \
+                        "-0.0427774011, -0.0608900297, -0.0831080161, -0.1146847450, -0.1441717530, -0.1880437750, -0.2256676250, -0.2901461740, -0.3453585700, -0.4386487470", \
+                        "-0.0270855129, -0.0452352588, -0.0673806111, -0.0987342885, -0.1280377740, -0.1716845150, -0.2091419320, -0.2731840310, -0.3280586930, -0.4207965800", \
+                        "0.0003300135, -0.0178543675, -0.0400227532, -0.0712543542, -0.1004044030, -0.1438159370, -0.1811191120, -0.2445482490, -0.2989236890, -0.3908616820", \
+                        "0.0241126885, 0.0059203003, -0.0163008335, -0.0475250482, -0.0766282149, -0.1199605940, -0.1572249030, -0.2202577210, -0.2742773180, -0.3656271430", \
+                        "0.0648655602, 0.0466841657, 0.0243943558, -0.0068482353, -0.0359416737, -0.0792737855, -0.1166166040, -0.1792190230, -0.2327730470, -0.3232940520");
                 }
             }
         }

@@ -37,11 +37,11 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dfnnand_1") {
         index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
         index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
     }
-    lu_table_template ("kerf_constraint_9_9") {
+    lu_table_template ("kerf_constraint_10_10") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
     }
     cell ("kerf__dfnnand_1") {
         area : 47.5456000000;
@@ -86,61 +86,65 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dfnnand_1") {
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0653696019, 0.0774932785, 0.0888992942, 0.1078772420, 0.1155348290, 0.1199477350, 0.1232722600, 0.1223117760, 0.1127696410", \
-                        "0.0538429727, 0.0663251733, 0.0791254938, 0.0964569605, 0.1035585080, 0.1076439350, 0.1106364660, 0.1095119490, 0.0995946286", \
-                        "0.0581701076, 0.0682445976, 0.0782284674, 0.0923790907, 0.0979341027, 0.1009087710, 0.1019132250, 0.0992141861, 0.0873400777", \
-                        "0.0765508000, 0.0821288000, 0.0887715122, 0.0978152175, 0.1000870410, 0.1014091800, 0.0999657360, 0.0949826669, 0.0780145125", \
-                        "0.0854439000, 0.0891533000, 0.0948440215, 0.1023980920, 0.1036001000, 0.1038902980, 0.1021157910, 0.0966599567, 0.0787752270", \
-                        "0.0913678000, 0.0936333000, 0.0988256000, 0.1055174000, 0.1059243000, 0.1057798000, 0.1037328310, 0.0983773079, 0.0803367137", \
-                        "0.0960758000, 0.0977956000, 0.1019953000, 0.1081871000, 0.1073877860, 0.1066572600, 0.1044231000, 0.0990486000, 0.0819257779", \
-                        "0.0961664000, 0.0964304148, 0.1000715000, 0.1074448000, 0.1062857000, 0.1046311000, 0.1025000000, 0.0972293000, 0.0808068000", \
-                        "0.0870385725, 0.0863995000, 0.0888413000, 0.0975122529, 0.0980125271, 0.0955516000, 0.0934856000, 0.0887149000, 0.0742210151");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0665924185, 0.0787047320, 0.0900385828, 0.1022194720, 0.1091213320, 0.1167416270, 0.1211377940, 0.1242603040, 0.1231649330, 0.1135616560", \
+                        "0.0546946906, 0.0671474559, 0.0799454385, 0.0910983867, 0.0974449992, 0.1045336730, 0.1086025490, 0.1114576840, 0.1102437820, 0.1003761900", \
+                        "0.0584444258, 0.0686285807, 0.0787010015, 0.0879784232, 0.0929842275, 0.0985836145, 0.1016032620, 0.1026307650, 0.0998720165, 0.0880198229", \
+                        "0.0689313403, 0.0763216333, 0.0841997325, 0.0913206588, 0.0948472289, 0.0986219745, 0.1005007530, 0.1001304980, 0.0956936762, 0.0804292975", \
+                        "0.0768112000, 0.0825016000, 0.0892906957, 0.0956218649, 0.0983796971, 0.1008516410, 0.1020626000, 0.1006700130, 0.0956534856, 0.0787318629", \
+                        "0.0857820000, 0.0895221829, 0.0956304000, 0.1006609000, 0.1029269000, 0.1038246820, 0.1044842600, 0.1027914410, 0.0974327159, 0.0798651000", \
+                        "0.0914395000, 0.0940941712, 0.0990000000, 0.1044596000, 0.1059943880, 0.1063526000, 0.1061776520, 0.1043882830, 0.0989583984, 0.0811403884", \
+                        "0.0966862000, 0.0980897000, 0.1023761000, 0.1066953000, 0.1087588000, 0.1077905000, 0.1071183680, 0.1048797000, 0.0997544000, 0.0828064974", \
+                        "0.0969105000, 0.0967644477, 0.1004548000, 0.1055082870, 0.1078184000, 0.1069318000, 0.1051456000, 0.1031772000, 0.0978621000, 0.0816659000", \
+                        "0.0875095000, 0.0863364000, 0.0895713000, 0.0948083000, 0.0985185000, 0.0988823000, 0.0962502000, 0.0937818000, 0.0899270000, 0.0753922000");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1059967960, 0.1234170590, 0.1455732480, 0.1970438520, 0.2304755510, 0.2594708790, 0.3094654990, 0.3529302020, 0.4290752350", \
-                        "0.0944934679, 0.1119743660, 0.1342019300, 0.1859986840, 0.2196150850, 0.2487424240, 0.2988237050, 0.3422086630, 0.4180152380", \
-                        "0.0949526556, 0.1123024060, 0.1344444800, 0.1850192070, 0.2178827160, 0.2463805860, 0.2955753430, 0.3384046380, 0.4134835600", \
-                        "0.1099121610, 0.1271430320, 0.1485712280, 0.1967826660, 0.2279840030, 0.2552460470, 0.3026238310, 0.3440217170, 0.4170195380", \
-                        "0.1177711450, 0.1348720550, 0.1558919040, 0.2032116690, 0.2338954730, 0.2605699000, 0.3071560820, 0.3479348870, 0.4204612000", \
-                        "0.1230542000, 0.1397956640, 0.1608851530, 0.2073619960, 0.2375269000, 0.2640499160, 0.3101418000, 0.3504215610, 0.4223997790", \
-                        "0.1276684850, 0.1443761910, 0.1648947000, 0.2106070000, 0.2401874820, 0.2661777000, 0.3117133000, 0.3518311350, 0.4231206510", \
-                        "0.1268247000, 0.1433949000, 0.1635107700, 0.2094274000, 0.2384819390, 0.2649615000, 0.3095792700, 0.3492106000, 0.4206026000", \
-                        "0.1168052000, 0.1335306000, 0.1530729000, 0.1982394000, 0.2276055000, 0.2529486000, 0.2973340000, 0.3374996000, 0.4080897000");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.1066435110, 0.1240398200, 0.1462178320, 0.1743362610, 0.1978393460, 0.2313075480, 0.2603983400, 0.3104924350, 0.3540418700, 0.4303436120", \
+                        "0.0950058494, 0.1124546400, 0.1346980670, 0.1630311710, 0.1866176420, 0.2202769460, 0.2494650100, 0.2996517790, 0.3431295360, 0.4190603270", \
+                        "0.0951469150, 0.1125241620, 0.1346787220, 0.1623298790, 0.1853357640, 0.2181860380, 0.2467762040, 0.2961375920, 0.3389953770, 0.4141913910", \
+                        "0.1032663430, 0.1206279910, 0.1422526010, 0.1691686640, 0.1914688780, 0.2234327280, 0.2510720000, 0.2991243240, 0.3411901150, 0.4152603610", \
+                        "0.1099474990, 0.1272258990, 0.1486288870, 0.1749361700, 0.1968927810, 0.2283462000, 0.2554545610, 0.3027567550, 0.3442961700, 0.4176478000", \
+                        "0.1177950760, 0.1350537980, 0.1560456930, 0.1818459890, 0.2035006630, 0.2341817010, 0.2607835220, 0.3073870470, 0.3484343000, 0.4208788960", \
+                        "0.1228382000, 0.1401229390, 0.1608593560, 0.1863494160, 0.2074395440, 0.2378639950, 0.2642223480, 0.3103411000, 0.3508218330, 0.4228233000", \
+                        "0.1275046000, 0.1443242180, 0.1649749730, 0.1899286000, 0.2105697000, 0.2404896000, 0.2663748000, 0.3119039550, 0.3520782210, 0.4235877000", \
+                        "0.1271381000, 0.1435931480, 0.1636827000, 0.1884749000, 0.2094904000, 0.2390818000, 0.2644921870, 0.3098221470, 0.3496224890, 0.4206440000", \
+                        "0.1173960000, 0.1333405640, 0.1531630130, 0.1776811000, 0.1985038000, 0.2279006000, 0.2531998000, 0.2978226000, 0.3376678000, 0.4083441000");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0535743185, -0.0657863546, -0.0784259997, -0.0972036839, -0.1050360120, -0.1094731820, -0.1123052320, -0.1103984750, -0.0985860152", \
-                        "-0.0480000210, -0.0603859803, -0.0728475042, -0.0894462072, -0.0964222958, -0.1002429700, -0.1022719880, -0.0998954903, -0.0875690892", \
-                        "-0.0559369722, -0.0656553913, -0.0751999431, -0.0884339825, -0.0937113082, -0.0965080707, -0.0969212537, -0.0933927051, -0.0794929309", \
-                        "-0.0751124307, -0.0805379926, -0.0872229173, -0.0958582714, -0.0985421212, -0.0995905615, -0.0983025362, -0.0930546081, -0.0756759807", \
-                        "-0.0842738486, -0.0876964000, -0.0938751000, -0.1009483430, -0.1018846210, -0.1028327120, -0.1010734000, -0.0954833533, -0.0774850681", \
-                        "-0.0901253000, -0.0928419788, -0.0978061778, -0.1044134000, -0.1045279230, -0.1046966590, -0.1026012000, -0.0974510868, -0.0791081000", \
-                        "-0.0952050000, -0.0965913000, -0.1007723790, -0.1075493100, -0.1065906000, -0.1055524000, -0.1038540310, -0.0984145553, -0.0812897000", \
-                        "-0.0951302000, -0.0959587981, -0.0995582000, -0.1065993460, -0.1053467000, -0.1042567000, -0.1020587240, -0.0963212000, -0.0801175000", \
-                        "-0.0859992000, -0.0852264000, -0.0885248000, -0.0972661000, -0.0978202000, -0.0951627000, -0.0927017000, -0.0883858220, -0.0731975000");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0524107137, -0.0646148837, -0.0773436363, -0.0887462851, -0.0959768987, -0.1038303920, -0.1082981850, -0.1112746120, -0.1095431780, -0.0979361831", \
+                        "-0.0474838119, -0.0598404041, -0.0721968428, -0.0822447208, -0.0886149976, -0.0955069446, -0.0993008390, -0.1014583030, -0.0992274007, -0.0870322542", \
+                        "-0.0557616463, -0.0654159956, -0.0747854704, -0.0829659442, -0.0877219948, -0.0930279605, -0.0956716141, -0.0961634587, -0.0927323268, -0.0789258827", \
+                        "-0.0667376284, -0.0739875053, -0.0815753141, -0.0881983648, -0.0914681216, -0.0949586119, -0.0966317477, -0.0959040759, -0.0912038607, -0.0751012525", \
+                        "-0.0748055000, -0.0802599000, -0.0870082957, -0.0930565358, -0.0954996243, -0.0979379374, -0.0990601362, -0.0974854994, -0.0923141375, -0.0748174384", \
+                        "-0.0839446000, -0.0878391013, -0.0931909871, -0.0986932000, -0.1007569000, -0.1016341110, -0.1023926000, -0.1003460000, -0.0946772000, -0.0765610549", \
+                        "-0.0898183000, -0.0924244000, -0.0975315000, -0.1023218000, -0.1038371000, -0.1041022000, -0.1044834120, -0.1021330000, -0.0965041000, -0.0785019486", \
+                        "-0.0947153000, -0.0962202000, -0.1005190000, -0.1050850000, -0.1072541160, -0.1057333000, -0.1053482000, -0.1029259000, -0.0977929327, -0.0804759000", \
+                        "-0.0951732000, -0.0953920000, -0.0992662928, -0.1038525890, -0.1062799000, -0.1050013000, -0.1033905000, -0.1013904000, -0.0960847000, -0.0792988000", \
+                        "-0.0861162234, -0.0849181000, -0.0877031000, -0.0933714000, -0.0966601000, -0.0970661000, -0.0945207000, -0.0925663000, -0.0878618000, -0.0732243000");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0943956127, -0.1118357310, -0.1340182800, -0.1856752120, -0.2192374950, -0.2483381590, -0.2984144160, -0.3418820060, -0.4179323880", \
-                        "-0.0879116440, -0.1053384270, -0.1275335190, -0.1792794470, -0.2127981610, -0.2418149040, -0.2916860250, -0.3348962500, -0.4105335500", \
-                        "-0.0922964561, -0.1096316760, -0.1317539590, -0.1821499220, -0.2147811840, -0.2431071910, -0.2919901190, -0.3345820010, -0.4093414960", \
-                        "-0.1083067000, -0.1255310080, -0.1471402000, -0.1951385020, -0.2265707560, -0.2537023590, -0.3008967800, -0.3421625060, -0.4152436600", \
-                        "-0.1166190000, -0.1335740820, -0.1547945000, -0.2022750000, -0.2326111400, -0.2592218000, -0.3061046750, -0.3468878000, -0.4192513060", \
-                        "-0.1220192000, -0.1388101020, -0.1597391000, -0.2065560080, -0.2363344000, -0.2628562450, -0.3092377000, -0.3497243530, -0.4216101740", \
-                        "-0.1265218100, -0.1432371090, -0.1636608000, -0.2099422000, -0.2395177000, -0.2655290000, -0.3107728190, -0.3511633390, -0.4225312210", \
-                        "-0.1261290000, -0.1430798000, -0.1630171000, -0.2084073740, -0.2381712170, -0.2636393000, -0.3088596000, -0.3488491000, -0.4198834500", \
-                        "-0.1161136000, -0.1325644000, -0.1525865000, -0.1972786000, -0.2267363590, -0.2517087000, -0.2968377000, -0.3363272000, -0.4071424000");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0943425092, -0.1117895290, -0.1339669790, -0.1621568090, -0.1856565170, -0.2192385880, -0.2483205970, -0.2983917020, -0.3418248800, -0.4178011540", \
+                        "-0.0878499728, -0.1052919700, -0.1274860100, -0.1557815370, -0.1792398360, -0.2127684620, -0.2417832810, -0.2916409360, -0.3348280670, -0.4104097010", \
+                        "-0.0921696180, -0.1096316760, -0.1317414600, -0.1592430860, -0.1821290030, -0.2146731400, -0.2430702720, -0.2918985600, -0.3345284390, -0.4092457270", \
+                        "-0.1014149590, -0.1185662690, -0.1402342920, -0.1672212000, -0.1894769990, -0.2211233470, -0.2488717110, -0.2965218680, -0.3384606960, -0.4121329510", \
+                        "-0.1084640000, -0.1256445800, -0.1470093000, -0.1734098000, -0.1952677050, -0.2264410000, -0.2537520600, -0.3009259000, -0.3423348250, -0.4152797930", \
+                        "-0.1163636000, -0.1337841330, -0.1546208000, -0.1806909000, -0.2020898000, -0.2328621250, -0.2594399800, -0.3059876600, -0.3468478820, -0.4191237670", \
+                        "-0.1216088000, -0.1389065250, -0.1595109000, -0.1850056000, -0.2062490000, -0.2367618030, -0.2628975000, -0.3090858860, -0.3494210000, -0.4212948000", \
+                        "-0.1261316000, -0.1434062000, -0.1634264000, -0.1886421000, -0.2094457000, -0.2395264000, -0.2654319000, -0.3107743520, -0.3506896000, -0.4222299410", \
+                        "-0.1257453000, -0.1426399000, -0.1628254030, -0.1876578000, -0.2083790000, -0.2378972000, -0.2637744430, -0.3085924000, -0.3484632000, -0.4196689000", \
+                        "-0.1159910000, -0.1326589000, -0.1524632000, -0.1765839000, -0.1969721000, -0.2263292000, -0.2517743000, -0.2963267000, -0.3363560000, -0.4070295000");
                 }
             }
         }

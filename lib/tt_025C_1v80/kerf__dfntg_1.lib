@@ -37,11 +37,11 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dfntg_1") {
         index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
         index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
     }
-    lu_table_template ("kerf_constraint_9_9") {
+    lu_table_template ("kerf_constraint_10_10") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
     }
     cell ("kerf__dfntg_1") {
         area : 20.0192000000;
@@ -86,61 +86,65 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dfntg_1") {
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0219688692, 0.0356030565, 0.0503651878, 0.0813439892, 0.0981672259, 0.1106572950, 0.1278420090, 0.1384306820, 0.1479010010", \
-                        "0.0027057351, 0.0162388618, 0.0311083043, 0.0623961825, 0.0794280501, 0.0920923518, 0.1095305680, 0.1203047520, 0.1299605620", \
-                        "-0.0204591269, -0.0074249392, 0.0068660136, 0.0380012464, 0.0551540725, 0.0679256323, 0.0855369486, 0.0964732300, 0.1064299050", \
-                        "-0.0816191160, -0.0682912977, -0.0544444074, -0.0242961308, -0.0072389932, 0.0057166239, 0.0237972616, 0.0351497229, 0.0457974253", \
-                        "-0.1220313210, -0.1087235420, -0.0948551281, -0.0647923610, -0.0479752125, -0.0352455948, -0.0172761472, -0.0058223801, 0.0051534901", \
-                        "-0.1569832280, -0.1437725710, -0.1300495350, -0.1001831520, -0.0833888571, -0.0707870899, -0.0531062643, -0.0417769374, -0.0307498186", \
-                        "-0.2158692920, -0.2030370970, -0.1899748800, -0.1612865580, -0.1447222990, -0.1322374120, -0.1148831340, -0.1038853860, -0.0931659117", \
-                        "-0.2650355630, -0.2526343070, -0.2403425310, -0.2134106380, -0.1974747440, -0.1852410700, -0.1681071480, -0.1572542270, -0.1467102970", \
-                        "-0.3476489260, -0.3357777490, -0.3245261500, -0.3005907510, -0.2861531000, -0.2747515040, -0.2583915110, -0.2478760910, -0.2375761670");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0219688692, 0.0356030565, 0.0503651878, 0.0679906469, 0.0813535585, 0.0981761417, 0.1106675270, 0.1278251670, 0.1384302500, 0.1478977490", \
+                        "0.0027057351, 0.0162388618, 0.0311083043, 0.0488864518, 0.0623985505, 0.0794287893, 0.0920974526, 0.1095248600, 0.1203056780, 0.1299605090", \
+                        "-0.0204591269, -0.0074249392, 0.0068660136, 0.0244452124, 0.0380047124, 0.0551530560, 0.0679259732, 0.0855371142, 0.0964717720, 0.1064302490", \
+                        "-0.0533433625, -0.0401058429, -0.0262539407, -0.0091718385, 0.0042468119, 0.0214889972, 0.0344431196, 0.0523489529, 0.0635113689, 0.0738589093", \
+                        "-0.0816218815, -0.0682907155, -0.0544281526, -0.0374845534, -0.0242828574, -0.0072364684, 0.0057185681, 0.0238145001, 0.0351624611, 0.0458055594", \
+                        "-0.1220215830, -0.1087253570, -0.0948559366, -0.0779525502, -0.0647924650, -0.0479750508, -0.0352460073, -0.0172777123, -0.0058221678, 0.0051535992", \
+                        "-0.1569926550, -0.1437728030, -0.1300508310, -0.1133006570, -0.1001823940, -0.0833889372, -0.0707875322, -0.0531063417, -0.0417767231, -0.0307525434", \
+                        "-0.2158742340, -0.2030365020, -0.1899747600, -0.1739883600, -0.1612836410, -0.1447222860, -0.1322374200, -0.1148829690, -0.1038853860, -0.0931661239", \
+                        "-0.2650341340, -0.2526359840, -0.2403419340, -0.2254390690, -0.2134261170, -0.1974782020, -0.1852360850, -0.1681094220, -0.1572546590, -0.1467101520", \
+                        "-0.3476573620, -0.3357803970, -0.3245519510, -0.3113185990, -0.3005900230, -0.2861660220, -0.2747488540, -0.2583977160, -0.2478763830, -0.2375788410");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0626401102, 0.0802824296, 0.1025629760, 0.1590609740, 0.1962131380, 0.2287994620, 0.2857024830, 0.3356573140, 0.4235712510", \
-                        "0.0471246127, 0.0647923597, 0.0870846687, 0.1429752160, 0.1797280630, 0.2119838310, 0.2683043360, 0.3178129450, 0.4051445530", \
-                        "0.0309815375, 0.0485341637, 0.0705195237, 0.1257715750, 0.1620034820, 0.1938107460, 0.2493849060, 0.2982858850, 0.3846917860", \
-                        "-0.0084614173, 0.0090376518, 0.0307438770, 0.0852134186, 0.1206290870, 0.1517096290, 0.2059858170, 0.2537088680, 0.3379872070", \
-                        "-0.0360721596, -0.0184731393, 0.0033099334, 0.0576489751, 0.0926952396, 0.1234085170, 0.1770213190, 0.2241662240, 0.3074309960", \
-                        "-0.0607299201, -0.0431226323, -0.0213094198, 0.0329904429, 0.0678078365, 0.0982501146, 0.1513507160, 0.1980394520, 0.2804978790", \
-                        "-0.1042047290, -0.0866318186, -0.0648600561, -0.0106382720, 0.0238998761, 0.0539793577, 0.1063554320, 0.1523490800, 0.2335595240", \
-                        "-0.1424394600, -0.1248869010, -0.1031666870, -0.0490291726, -0.0146147897, 0.0152683215, 0.0671775187, 0.1127192440, 0.1930405330", \
-                        "-0.2101100280, -0.1924494350, -0.1707739520, -0.1167733710, -0.0824583619, -0.0527723093, -0.0012960943, 0.0437875174, 0.1231437960");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0626401102, 0.0802824296, 0.1025629760, 0.1331016290, 0.1590615520, 0.1962045730, 0.2288000330, 0.2857047640, 0.3356531130, 0.4235698880", \
+                        "0.0471246127, 0.0647923597, 0.0870846687, 0.1173228030, 0.1429832240, 0.1797279860, 0.2119834270, 0.2683043360, 0.3178135680, 0.4051454860", \
+                        "0.0309815375, 0.0485341637, 0.0705195237, 0.1004114140, 0.1257782670, 0.1620027770, 0.1938115930, 0.2493848280, 0.2982857070, 0.3846918940", \
+                        "0.0101113842, 0.0275519194, 0.0492727232, 0.0788797608, 0.1039945590, 0.1397367130, 0.1711192260, 0.2259152660, 0.2741045350, 0.3592390460", \
+                        "-0.0084575199, 0.0090368108, 0.0307482024, 0.0602557152, 0.0852202382, 0.1206316450, 0.1517119860, 0.2059785950, 0.2537031680, 0.3379842820", \
+                        "-0.0360707832, -0.0184736511, 0.0033098666, 0.0328080187, 0.0576492171, 0.0926952219, 0.1234083940, 0.1770214190, 0.2241661200, 0.3074312810", \
+                        "-0.0607184526, -0.0431236764, -0.0213093382, 0.0082023894, 0.0329902840, 0.0678076623, 0.0982502385, 0.1513506950, 0.1980393220, 0.2804981800", \
+                        "-0.1042220550, -0.0866294796, -0.0648601069, -0.0353719837, -0.0106367637, 0.0239000932, 0.0539803087, 0.1063553330, 0.1523490700, 0.2335600450", \
+                        "-0.1424802150, -0.1248864140, -0.1031667020, -0.0737385177, -0.0490255884, -0.0146151615, 0.0152681121, 0.0671763800, 0.1127204430, 0.1930758410", \
+                        "-0.2100969780, -0.1924495440, -0.1707738660, -0.1414506180, -0.1167624030, -0.0824592005, -0.0527726900, -0.0012965666, 0.0437856588, 0.1231754830");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0277254948, 0.0146914862, 0.0036726615, -0.0169006956, -0.0270819658, -0.0336449090, -0.0401292952, -0.0410663591, -0.0333283216", \
-                        "0.0447259673, 0.0315285161, 0.0204137558, 0.0001953258, -0.0098879567, -0.0165514161, -0.0234039797, -0.0247296882, -0.0177259258", \
-                        "0.0671525765, 0.0538974988, 0.0425076113, 0.0220060402, 0.0119055771, 0.0051582005, -0.0020657444, -0.0038653620, 0.0021709814", \
-                        "0.1228916080, 0.1101068180, 0.0988067544, 0.0779976055, 0.0673822421, 0.0601602189, 0.0518198967, 0.0486240798, 0.0516148725", \
-                        "0.1586859090, 0.1462407760, 0.1351836840, 0.1145660540, 0.1037236910, 0.0962117613, 0.0873079863, 0.0835310071, 0.0851462998", \
-                        "0.1895105470, 0.1773142620, 0.1664802480, 0.1461474420, 0.1352413060, 0.1275543760, 0.1182403150, 0.1140567100, 0.1147870100", \
-                        "0.2424820770, 0.2306158580, 0.2201266380, 0.2003555520, 0.1895734810, 0.1817348380, 0.1719311660, 0.1671836640, 0.1667513860", \
-                        "0.2884766300, 0.2768101410, 0.2665724540, 0.2472677100, 0.2366968730, 0.2288566850, 0.2188002460, 0.2137072280, 0.2124798170", \
-                        "0.3687645700, 0.3573517270, 0.3474733380, 0.3289110240, 0.3186718720, 0.3109978610, 0.3007576130, 0.2952553910, 0.2930140100");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0277254948, 0.0146914862, 0.0036726615, -0.0081637636, -0.0169015237, -0.0270880735, -0.0336416687, -0.0401283771, -0.0410668057, -0.0333291710", \
+                        "0.0447259673, 0.0315285161, 0.0204137558, 0.0087361398, 0.0001986540, -0.0098879540, -0.0165513963, -0.0234028058, -0.0247297523, -0.0177264640", \
+                        "0.0671525765, 0.0538974988, 0.0425076113, 0.0306102323, 0.0220092282, 0.0119053273, 0.0051582438, -0.0020657475, -0.0038653374, 0.0021708478", \
+                        "0.0975336831, 0.0845048003, 0.0730885621, 0.0611042210, 0.0523030336, 0.0419321343, 0.0349380853, 0.0270514540, 0.0244177545, 0.0287141118", \
+                        "0.1228845210, 0.1101166350, 0.0988067439, 0.0868982716, 0.0780012853, 0.0673884535, 0.0601654947, 0.0518194926, 0.0486199681, 0.0516146924", \
+                        "0.1586873740, 0.1462414950, 0.1351835010, 0.1234339510, 0.1145677140, 0.1037236860, 0.0962116841, 0.0873078590, 0.0835310093, 0.0851463393", \
+                        "0.1895010920, 0.1773141050, 0.1664803470, 0.1549033890, 0.1461497510, 0.1352413090, 0.1275542700, 0.1182403180, 0.1140566970, 0.1147868680", \
+                        "0.2424790070, 0.2306159970, 0.2201266460, 0.2089045340, 0.2003606870, 0.1895735530, 0.1817349470, 0.1719309070, 0.1671837880, 0.1667516380", \
+                        "0.2884731150, 0.2768101490, 0.2665724450, 0.2556551620, 0.2472733890, 0.2366968060, 0.2288566180, 0.2188002560, 0.2137075240, 0.2124799560", \
+                        "0.3687647650, 0.3573517860, 0.3474733200, 0.3369838250, 0.3289141050, 0.3186718810, 0.3109979610, 0.3007576190, 0.2952555390, 0.2930135140");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0319527323, -0.0495661802, -0.0714546429, -0.1226789070, -0.1556671860, -0.1841285070, -0.2328710860, -0.2750496710, -0.3490762540", \
-                        "-0.0187472130, -0.0360684044, -0.0575896651, -0.1086629630, -0.1417184060, -0.1703025840, -0.2193109070, -0.2615827300, -0.3354164820", \
-                        "-0.0013802490, -0.0187575058, -0.0401485071, -0.0909215825, -0.1237097200, -0.1520573680, -0.2006641200, -0.2425551840, -0.3158089910", \
-                        "0.0363811259, 0.0187865187, -0.0027916304, -0.0538441564, -0.0865157596, -0.1148225850, -0.1635352860, -0.2056654580, -0.2788934920", \
-                        "0.0610957479, 0.0435229831, 0.0218773323, -0.0295974790, -0.0623226243, -0.0906987717, -0.1396017490, -0.1819893970, -0.2556352350", \
-                        "0.0829448910, 0.0654170571, 0.0437568747, -0.0080222620, -0.0408338606, -0.0692682524, -0.1182992020, -0.1608593330, -0.2348961190", \
-                        "0.1220216820, 0.1044893020, 0.0828210246, 0.0306572622, -0.0022658143, -0.0307913643, -0.0799666293, -0.1227088520, -0.1972119950", \
-                        "0.1572739580, 0.1397051790, 0.1180320170, 0.0656873018, 0.0326580169, 0.0040701621, -0.0452022103, -0.0880303516, -0.1627651680", \
-                        "0.2209834520, 0.2033692990, 0.1816682830, 0.1291151230, 0.0959694579, 0.0673093543, 0.0178982652, -0.0250534726, -0.1000678400");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0319527323, -0.0495661802, -0.0714546429, -0.0994197058, -0.1226712750, -0.1556634700, -0.1841336890, -0.2328698600, -0.2750456760, -0.3490582690", \
+                        "-0.0187472130, -0.0360684044, -0.0575896651, -0.0854702795, -0.1086597590, -0.1417237130, -0.1702969520, -0.2193022910, -0.2615807570, -0.3354216190", \
+                        "-0.0013802490, -0.0187575058, -0.0401485071, -0.0679284924, -0.0909178297, -0.1237090710, -0.1520571310, -0.2006628700, -0.2425549480, -0.3158128960", \
+                        "0.0193169795, 0.0017360585, -0.0197417927, -0.0476549425, -0.0705292635, -0.1031758690, -0.1314556800, -0.1800099940, -0.2219218920, -0.2949938500", \
+                        "0.0363843614, 0.0187912117, -0.0027864065, -0.0309159341, -0.0538389197, -0.0865083967, -0.1148220320, -0.1635372430, -0.2056608650, -0.2788915360", \
+                        "0.0610835896, 0.0435238593, 0.0218789820, -0.0065031700, -0.0295832413, -0.0623223972, -0.0907027244, -0.1395994940, -0.1819881920, -0.2556358040", \
+                        "0.0829640488, 0.0654189287, 0.0437566168, 0.0152356155, -0.0080141964, -0.0408318477, -0.0692698254, -0.1182969820, -0.1608597950, -0.2348960080", \
+                        "0.1220429750, 0.1044861960, 0.0828210063, 0.0541725469, 0.0306686064, -0.0022657318, -0.0307912158, -0.0799668284, -0.1227086770, -0.1972115390", \
+                        "0.1573035820, 0.1397051790, 0.1180319380, 0.0893407255, 0.0656900328, 0.0326591039, 0.0040696418, -0.0452010175, -0.0880295554, -0.1627648050", \
+                        "0.2209824610, 0.2033692670, 0.1816683490, 0.1529503580, 0.1291171310, 0.0959696120, 0.0673080884, 0.0178985815, -0.0250540930, -0.1000680920");
                 }
             }
         }

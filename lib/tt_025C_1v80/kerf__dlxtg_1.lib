@@ -37,11 +37,11 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dlxtg_1") {
         index_1("0.0100000000, 0.0165253000, 0.0230506000, 0.0380917500, 0.0531329000, 0.0878034500, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753710000, 1.5000000000");
         index_2("0.0005000000, 0.0009135900, 0.0013271800, 0.0024249950, 0.0035228100, 0.0064368150, 0.0093508200, 0.0170856100, 0.0248204000, 0.0453514000, 0.0658824000, 0.1203792000, 0.1748760000");
     }
-    lu_table_template ("kerf_constraint_9_9") {
+    lu_table_template ("kerf_constraint_10_10") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
-        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
     }
     cell ("kerf__dlxtg_1") {
         area : 13.7632000000;
@@ -76,61 +76,65 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dlxtg_1") {
             timing () {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0409551743, 0.0527378988, 0.0660168651, 0.0987142507, 0.1179729720, 0.1327005030, 0.1534265830, 0.1666632470, 0.1799879150", \
-                        "0.0195600418, 0.0318356279, 0.0460974212, 0.0799452821, 0.0995386757, 0.1144730290, 0.1354552100, 0.1488400190, 0.1623129320", \
-                        "-0.0048739301, 0.0073063920, 0.0216810476, 0.0559144211, 0.0756803389, 0.0907393687, 0.1119301300, 0.1255062400, 0.1392938460", \
-                        "-0.0591981136, -0.0475175114, -0.0348322633, -0.0021495943, 0.0177965403, 0.0331415156, 0.0547964244, 0.0687300325, 0.0831210346", \
-                        "-0.0939756816, -0.0824775771, -0.0701436396, -0.0385075189, -0.0190645362, -0.0037991711, 0.0181312824, 0.0324211345, 0.0473906988", \
-                        "-0.1236118070, -0.1123690090, -0.1002199080, -0.0690963059, -0.0500189627, -0.0350117559, -0.0130970078, 0.0014437087, 0.0169704477", \
-                        "-0.1735415810, -0.1627012510, -0.1509258590, -0.1205379060, -0.1017511230, -0.0870498030, -0.0654683853, -0.0508003331, -0.0346220847", \
-                        "-0.2160303330, -0.2054916040, -0.1941136010, -0.1643982210, -0.1457836370, -0.1311532290, -0.1097717110, -0.0952076871, -0.0788424487", \
-                        "-0.2890733550, -0.2791406680, -0.2685582920, -0.2401576390, -0.2219214040, -0.2073677700, -0.1860442510, -0.1716190180, -0.1553337070");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0409551743, 0.0527378988, 0.0660168651, 0.0841651058, 0.0987107783, 0.1179797470, 0.1327065410, 0.1534254130, 0.1666678120, 0.1799775730", \
+                        "0.0195600418, 0.0318356279, 0.0460974212, 0.0650055866, 0.0799496096, 0.0995381689, 0.1144729150, 0.1354558790, 0.1488394690, 0.1623129770", \
+                        "-0.0048739301, 0.0073063920, 0.0216810476, 0.0407852047, 0.0559190883, 0.0756784124, 0.0907393967, 0.1119317000, 0.1255044290, 0.1392937740", \
+                        "-0.0345021290, -0.0228531097, -0.0095988852, 0.0089620888, 0.0241440059, 0.0441395624, 0.0593640422, 0.0807641503, 0.0945007857, 0.1086000280", \
+                        "-0.0591937435, -0.0475126414, -0.0348406051, -0.0170011068, -0.0021549398, 0.0177978697, 0.0331423676, 0.0548019307, 0.0687343102, 0.0831285029", \
+                        "-0.0939753164, -0.0824774300, -0.0701426480, -0.0528658920, -0.0385083894, -0.0190657866, -0.0037995125, 0.0181309729, 0.0324213445, 0.0473904202", \
+                        "-0.1236040670, -0.1123701580, -0.1002221510, -0.0832190524, -0.0690883525, -0.0500158765, -0.0350127405, -0.0130976910, 0.0014439285, 0.0169706538", \
+                        "-0.1735461250, -0.1626988490, -0.1509272720, -0.1343798900, -0.1205311540, -0.1017506260, -0.0870495668, -0.0654699218, -0.0508003449, -0.0346220315", \
+                        "-0.2160355230, -0.2054902120, -0.1941107220, -0.1779686180, -0.1643919090, -0.1457836320, -0.1311531910, -0.1097717380, -0.0952072311, -0.0788424377", \
+                        "-0.2890742520, -0.2791356790, -0.2685587310, -0.2532628790, -0.2401604150, -0.2219211690, -0.2073677530, -0.1860442610, -0.1716188820, -0.1553336270");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0950957698, 0.1118326600, 0.1329333710, 0.1907278940, 0.2298870350, 0.2644201340, 0.3247684090, 0.3775383820, 0.4692012620", \
-                        "0.0799334756, 0.0967187431, 0.1179221840, 0.1759246870, 0.2150476010, 0.2495161060, 0.3096736520, 0.3622327790, 0.4536494130", \
-                        "0.0691343360, 0.0858875020, 0.1070541540, 0.1642009400, 0.2024835490, 0.2361452150, 0.2950843690, 0.3467587240, 0.4370953580", \
-                        "0.0515019673, 0.0676149208, 0.0881223481, 0.1435337530, 0.1818918120, 0.2152747120, 0.2713595460, 0.3186718250, 0.4041576640", \
-                        "0.0428252201, 0.0582447496, 0.0777751589, 0.1304159350, 0.1671063120, 0.1996799570, 0.2575530020, 0.3062358420, 0.3851462520", \
-                        "0.0356133505, 0.0503877156, 0.0690103559, 0.1193859310, 0.1548069560, 0.1861933000, 0.2425729640, 0.2929375700, 0.3722391580", \
-                        "0.0230846507, 0.0366655624, 0.0536531005, 0.1000752410, 0.1334162730, 0.1629992950, 0.2163630530, 0.2648047000, 0.3516943480", \
-                        "0.0118931281, 0.0243286537, 0.0398195043, 0.0827640242, 0.1142726500, 0.1423699110, 0.1933310500, 0.2398016340, 0.3251503400", \
-                        "-0.0084900895, 0.0017737547, 0.0145271080, 0.0512669405, 0.0795582228, 0.1050577840, 0.1520458610, 0.1952491640, 0.2755625140");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0950957698, 0.1118326600, 0.1329333710, 0.1632429500, 0.1907321620, 0.2298864400, 0.2644221660, 0.3247668040, 0.3775382800, 0.4692000740", \
+                        "0.0799334756, 0.0967187431, 0.1179221840, 0.1484634620, 0.1759265700, 0.2150475680, 0.2495158750, 0.3096738150, 0.3622323480, 0.4536495390", \
+                        "0.0691343360, 0.0858875020, 0.1070541540, 0.1372480560, 0.1642000810, 0.2024838140, 0.2361451850, 0.2950846440, 0.3467587310, 0.4370952710", \
+                        "0.0584338243, 0.0750629110, 0.0962796733, 0.1264469750, 0.1534170800, 0.1915739040, 0.2242534810, 0.2805517250, 0.3303227760, 0.4185758710", \
+                        "0.0515036074, 0.0676129269, 0.0881227900, 0.1171870000, 0.1435289540, 0.1818906760, 0.2152796030, 0.2713590750, 0.3186713260, 0.4041525480", \
+                        "0.0428266554, 0.0582442629, 0.0777751089, 0.1053417580, 0.1304147280, 0.1671093980, 0.1996800010, 0.2575529460, 0.3062359520, 0.3851462790", \
+                        "0.0356137901, 0.0503877092, 0.0690100888, 0.0952987570, 0.1193808890, 0.1548069950, 0.1861932690, 0.2425800080, 0.2929375430, 0.3722391430", \
+                        "0.0230848935, 0.0366644575, 0.0536530720, 0.0777051343, 0.1000768040, 0.1334144140, 0.1629991440, 0.2163646160, 0.2648020850, 0.3516948040", \
+                        "0.0118931096, 0.0243284889, 0.0398198105, 0.0618912649, 0.0827659480, 0.1142726180, 0.1423699150, 0.1933309070, 0.2397983520, 0.3251526820", \
+                        "-0.0084907966, 0.0017743065, 0.0145269846, 0.0330462972, 0.0512666508, 0.0795593141, 0.1050595950, 0.1520450020, 0.1952475520, 0.2755624150");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_type : "hold_falling";
-                rise_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0068195697, -0.0214372522, -0.0377922987, -0.0730763170, -0.0925600932, -0.1070750000, -0.1271313330, -0.1397286670, -0.1519984790", \
-                        "0.0094382801, -0.0037497770, -0.0194486908, -0.0547358647, -0.0742996202, -0.0888701285, -0.1090351080, -0.1217373480, -0.1341795840", \
-                        "0.0309412985, 0.0178884804, 0.0031934672, -0.0311815187, -0.0507526203, -0.0653827829, -0.0856408166, -0.0984308264, -0.1110693890", \
-                        "0.0830828923, 0.0700747543, 0.0562110888, 0.0242643802, 0.0052950276, -0.0093172636, -0.0299618495, -0.0431544986, -0.0563823179", \
-                        "0.1160540980, 0.1032967060, 0.0897206783, 0.0587327876, 0.0403261932, 0.0260256025, 0.0054197583, -0.0080109095, -0.0217515904", \
-                        "0.1441427760, 0.1316266370, 0.1183612570, 0.0880650019, 0.0699892682, 0.0559609000, 0.0355975243, 0.0221053395, 0.0080017293", \
-                        "0.1919608760, 0.1799062380, 0.1672956700, 0.1381055380, 0.1204779490, 0.1067688050, 0.0868860419, 0.0735432431, 0.0591266729", \
-                        "0.2333288420, 0.2216895110, 0.2096586450, 0.1814292130, 0.1641744880, 0.1506718900, 0.1310839310, 0.1179458230, 0.1035204960", \
-                        "0.3058635790, 0.2948100020, 0.2836951010, 0.2571546140, 0.2405698710, 0.2273855730, 0.2081489520, 0.1952488930, 0.1810309750");
+                rise_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0068195697, -0.0214372522, -0.0377922987, -0.0576731194, -0.0730790151, -0.0925594232, -0.1070760590, -0.1271340360, -0.1397298250, -0.1520001350", \
+                        "0.0094382801, -0.0037497770, -0.0194486908, -0.0392523766, -0.0547359000, -0.0742997845, -0.0888701310, -0.1090350850, -0.1217385550, -0.1341792770", \
+                        "0.0309412985, 0.0178884804, 0.0031934672, -0.0158690039, -0.0311780664, -0.0507525845, -0.0653824449, -0.0856403107, -0.0984309366, -0.1110679500", \
+                        "0.0594825999, 0.0463749190, 0.0322796051, 0.0141703822, -0.0006267149, -0.0199954184, -0.0346842555, -0.0551653032, -0.0681438274, -0.0810560059", \
+                        "0.0830792703, 0.0700747248, 0.0562154217, 0.0386143647, 0.0242632760, 0.0052960291, -0.0093174022, -0.0299598602, -0.0431531087, -0.0563812737", \
+                        "0.1160514140, 0.1032967160, 0.0897207446, 0.0726706756, 0.0587310913, 0.0403260824, 0.0260252214, 0.0054199431, -0.0080108350, -0.0217518607", \
+                        "0.1441375470, 0.1316267650, 0.1183613200, 0.1017085050, 0.0880680341, 0.0699891531, 0.0559608727, 0.0355973670, 0.0221053277, 0.0080017135", \
+                        "0.1919599630, 0.1799068600, 0.1672956590, 0.1512732140, 0.1381015710, 0.1204776550, 0.1067689030, 0.0868861880, 0.0735444055, 0.0591266967", \
+                        "0.2333325050, 0.2216900630, 0.2096585710, 0.1941993740, 0.1814315650, 0.1641747800, 0.1506721640, 0.1310839250, 0.1179458230, 0.1035204970", \
+                        "0.3058663080, 0.2948075540, 0.2836949860, 0.2692826280, 0.2571468540, 0.2405697490, 0.2273855700, 0.2081488970, 0.1952489230, 0.1810309770");
                 }
-                fall_constraint ("kerf_constraint_9_9") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0617570259, -0.0793858445, -0.1013922010, -0.1594891390, -0.1981230320, -0.2318107120, -0.2898611840, -0.3399763660, -0.4263988120", \
-                        "-0.0482884156, -0.0659340097, -0.0880548585, -0.1457492350, -0.1840442780, -0.2174730410, -0.2752259160, -0.3252051430, -0.4115004300", \
-                        "-0.0331222497, -0.0507236538, -0.0725652774, -0.1294207550, -0.1671897510, -0.2001926790, -0.2572641200, -0.3067037730, -0.3920412480", \
-                        "0.0013402845, -0.0160840477, -0.0374008349, -0.0929034505, -0.1297421560, -0.1619859720, -0.2177763540, -0.2660650280, -0.3491861470", \
-                        "0.0249124409, 0.0074155352, -0.0138754591, -0.0689025765, -0.1052784470, -0.1371285040, -0.1922363100, -0.2399362830, -0.3222079320", \
-                        "0.0459359849, 0.0283906666, 0.0070613924, -0.0477365089, -0.0838263132, -0.1154110780, -0.1700646690, -0.2174006950, -0.2992326700", \
-                        "0.0832004985, 0.0656846207, 0.0443162895, -0.0103016869, -0.0461071611, -0.0773895374, -0.1315106960, -0.1784419290, -0.2597971610", \
-                        "0.1165638830, 0.0990924010, 0.0777408281, 0.0232113246, -0.0124855728, -0.0436282661, -0.0974707560, -0.1441852900, -0.2252773200", \
-                        "0.1767378000, 0.1592910350, 0.1379832270, 0.0836160491, 0.0479804673, 0.0169433319, -0.0366732296, -0.0831895725, -0.1640028890");
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0617570259, -0.0793858445, -0.1013922010, -0.1325858870, -0.1594897250, -0.1981213320, -0.2318070860, -0.2898618470, -0.3399756760, -0.4263998740", \
+                        "-0.0482884156, -0.0659340097, -0.0880548585, -0.1190388950, -0.1457468770, -0.1840440600, -0.2174726400, -0.2752258130, -0.3252049160, -0.4114984660", \
+                        "-0.0331222497, -0.0507236538, -0.0725652774, -0.1030637190, -0.1294198970, -0.1671898270, -0.2001931260, -0.2572641280, -0.3067037690, -0.3920433480", \
+                        "-0.0146408689, -0.0320912545, -0.0535519760, -0.0835588511, -0.1095824310, -0.1468194620, -0.1793940730, -0.2357430910, -0.2845388620, -0.3685811400", \
+                        "0.0013400833, -0.0160836059, -0.0373960718, -0.0671044163, -0.0929034191, -0.1297419980, -0.1619855620, -0.2177782470, -0.2660662950, -0.3491862220", \
+                        "0.0249149316, 0.0074152454, -0.0138754663, -0.0433299205, -0.0689005784, -0.1052784360, -0.1371285970, -0.1922362890, -0.2399356290, -0.3222078720", \
+                        "0.0459354913, 0.0283919642, 0.0070614357, -0.0222784930, -0.0477356083, -0.0838261731, -0.1154111280, -0.1700647640, -0.2174005360, -0.2992327590", \
+                        "0.0832008242, 0.0656849942, 0.0443164063, 0.0150727526, -0.0103009998, -0.0461084834, -0.0773895849, -0.1315106930, -0.1784419440, -0.2597971610", \
+                        "0.1165637890, 0.0990921304, 0.0777402732, 0.0485656086, 0.0232102578, -0.0124856088, -0.0436282256, -0.0974707439, -0.1441852630, -0.2252773310", \
+                        "0.1767359800, 0.1592910470, 0.1379832780, 0.1089375960, 0.0836161991, 0.0479805250, 0.0169433502, -0.0366732251, -0.0831895231, -0.1640028020");
                 }
             }
         }
