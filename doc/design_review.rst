@@ -5,9 +5,8 @@ Design review findings
 -------
 These tables follow the findings of the design review of the architecture, the
 cases of the second review of the plan and the findings of the reviews of the changes
-for the cost of a point, for step 4b and for the warm start. Each row gives the
-failing case, its
-severity, the fix taken (or the reason for none) and the test or run that covers
+for the cost of a point, for step 4b, for the warm start and for the clocked
+starting state. Each row gives the failing case, its severity, the fix taken (or the reason for none) and the test or run that covers
 it. Where the part is not built yet, the row names the build step that brings it,
 and signoff/pending holds a row for it.
 
@@ -360,3 +359,66 @@ starts the runs before the decisive ones from a point's solved neighbours.
      - The latch keeps its coarse and fine sweep values above setup and takes no
        minimiser; only its brackets start warm.
      - The latch's moves in doc/method.rst, section 6.
+
+7 Review of the clocked starting state
+--------------------------------------
+The table gives the five findings of the review of the fix for kerf__dfnnand_1's
+clocked starting state, which a check from outside the project had found up to 0.9 ps
+above its tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 22
+     - high
+     - The clocked start is not one state. A floating node inside a series pull-down
+       of the NAND latches keeps a charge that depends on the last clock and data
+       edges, so moving D 4 ns before the edge alone shifts hold by 0.36 ps at tt and
+       0.62 ps at ss.
+     - Named histories (kerf/measure/constraint.py): a clock cycle before the measured
+       edge that stores the opposite value with D steady in the open phase, and the
+       same with D toggled there. Where one moves a compared figure by more than
+       0.25 ps, every constraint point of the cell is searched under each history and
+       the Liberty takes the greatest.
+     - ``kerf histories`` in ``make library``, committed as
+       results/CORNER/CELL.histories.json; tests/test_histories.py.
+   * - 23
+     - high
+     - The offgrid and definition benches shared characterisation's start, and
+       signoff's arcs check judges setup and hold only roughly, so a start 1 ps
+       optimistic passed every check.
+     - The offgrid bench starts every run from a clock cycle of its own. The
+       definition bench keeps characterisation's start, because it checks the
+       definition at 1 ps.
+     - tests/test_verify.py: the offgrid bench's points carry the clocked history, and
+       kerf__dfntg_1 gives the same t_cq after a clock cycle as from the preset start
+       within 0.1 ps; the offgrid benches at both corners in signoff.
+   * - 24
+     - medium
+     - A 0.1 ps threshold is finer than the 1 ps resolution of the failing value and
+       setup 2, so a 0.04 ps effect could switch the start and a 0.6 ps one be missed.
+     - Only t_cq,min (t_dq,min) and the constraint are compared, with a 0.25 ps
+       threshold.
+     - tests/test_histories.py: moves just under and just past 0.25 ps in both signs,
+       unequal moves in both orders.
+   * - 25
+     - medium
+     - One reference point cannot decide for the grid. The start moved
+       kerf__dfnnand_1 hold rise by 0.38 ps at the reference point and by 0.95 ps in
+       the lowest interval.
+     - The comparison runs at the reference point and the four corners of the
+       constraint grid, every table, and decides by the largest move.
+     - results/CORNER/CELL.histories.json of each flop and latch.
+   * - 26
+     - medium
+     - Clocked runs cost two to three times a preset run, so a comparison test over
+       every cell would take some 19 minutes of pytest on two cores.
+     - The comparison runs in ``make library`` with its figures committed, and the
+       tests hold only its logic, on figures in tests/cases/histories.json.
+     - The cost of each comparison in its file, and doc/method.rst, section 3.

@@ -45,7 +45,8 @@ far point, where t_cq,min is not known yet).
 
 3 Stimulus
 ----------
-A run starts from its definition's state with no initialising clock edges. cells.toml
+A run starts from its definition's state with no initialising clock edges, unless its
+cell is searched under the clocked histories at the end of this section. cells.toml
 names the storage nodes of each flop and whether each follows Q or its complement
 (``s`` and ``sb`` in kerf__dfntg_1). Ideal switches hold them at the levels that put Q
 at the opposite of the stored value through the operating point and release them at
@@ -59,6 +60,97 @@ away from the opposite rail is an error that names the point, never a failed lat
 
 Inputs are straight ramps. A Liberty transition S becomes a full-swing ramp of
 S × slew_derate / (upper − lower threshold), which is S / 0.6 with the kit's header.
+
+A flop in a design is clocked every cycle, so its tables must hold after earlier
+edges as well as from the preset start. Two clocked histories can come before the
+measured edge. In both, the storage nodes are preset to the opposite of the value that
+the measured edge stores, an active edge stores that value with D at it, and the clock
+opens the cell again 1 ns after its ramp ends. In the cycle history D then moves to
+its value before the measured ramps (the old value for setup, unchanged, and the held
+value for hold) and stays there. In the toggled history D makes one more pulse to the
+other value and back in the open phase. Every history ramp takes the point's own clock
+and data transitions, 1 ns separates each ramp from the next, and the measured edge
+comes at least 4 ns after the earlier active edge.
+
+``kerf histories CELL --corner C`` runs the full search of every constraint table of a
+flop or latch at the reference point and at the four corners of the grid, under the
+preset start and both histories, and writes results/C/CELL.histories.json. Where a
+history moves t_cq,min (t_dq,min) or the constraint by more than 0.25 ps, every
+constraint point of that cell and corner is searched under all three, each result
+keeps the figures of every history, and the Liberty takes the greatest constraint
+(kerf/library.py). The failing value and setup 2 are not compared, because they are
+found only to 1 ps. ``make library`` runs the comparison before the cell's target.
+The comparison of commit a73bc62 (``make library``) gave the largest moves below,
+each against the preset start, cycle history first, then toggled. Each comparison
+spent 700 to 1600 CPU-s (the cost field of its file).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 33 33
+
+   * - Cell
+     - Corner
+     - t_cq,min or t_dq,min (ps)
+     - Setup or hold (ps)
+   * - kerf__dfntg_1
+     - tt
+     - −0.003, +0.001
+     - +0.007, −0.015
+   * - kerf__dfntg_1
+     - ss
+     - −0.001, −0.001
+     - +0.014, +0.004
+   * - kerf__dfnnand_1
+     - tt
+     - −1.669, −1.394
+     - +1.240, +1.139
+   * - kerf__dfnnand_1
+     - ss
+     - −2.308, −1.835
+     - +1.852, +2.640
+   * - kerf__dlxtg_1
+     - tt
+     - −0.009, +0.008
+     - +0.010, −0.011
+   * - kerf__dlxtg_1
+     - ss
+     - −0.001, −0.003
+     - +0.001, +0.003
+
+kerf__dfnnand_1 is searched under the three starts at both corners, and the others
+from the preset start alone. Its largest moves lie at a corner of the grid (setup
+fall_constraint at a 1.5 ns clock and 0.01 ns data at tt, setup rise_constraint at a
+0.01 ns clock and 1.5 ns data at ss), not at the reference point. After a clock cycle
+the flop is up to 2.3 ps faster and its constraints up to 2.6 ps larger. The likely
+cause is the node between the series n-channel devices of each of its eight NAND
+gates, which floats while the lower device is off and keeps the charge of the last
+edges; it was not traced node by node.
+
+Its history runs are clocked, not preset. A preset would need the voltage of every
+internal node at the end of each history, which depends on the sequence, the
+transitions and the corner, from a run of its own for each point, and the measured
+edge comes 1 ns or more after the history's last ramp, a stretch that a preset run
+would still have to simulate at the point's step so that the floating node leaks as
+it does after the history. Clocking reproduces the history by construction. Twelve
+runs of kerf__dfnnand_1 at ss (setup rise, 0.1 ns clock and data, one session each,
+while builds shared the machine) cost the CPU-s a run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Maximum step
+     - Preset
+     - Cycle
+     - Toggled
+   * - 10 ps (sweep)
+     - 0.147
+     - 0.332
+     - 0.468
+   * - 1 ps (decisive)
+     - 0.339
+     - 1.708
+     - 1.963
 
 4 Search
 --------
@@ -232,6 +324,15 @@ run of a point, warm or not, counts in one alternation check over the whole poin
 latching and failing may change only once along x, or the point stops with an error
 that names it. A point that stops leaves the other points running, and the command
 ends with an error that names each point stopped, writing no results file.
+
+ngspice can stall part-way through a transient ("timestep too small" at a ramp's
+corner, trouble with the data source's branch). It happened once in the first round of
+kerf__dfnnand_1 at tt under the cycle history, on the far run at a 0.375 ns clock and
+0.01 ns data, where the data ramp starts at 3.6125 ns; the run stalls there alone as
+well, and again with its whole stimulus 1.3 ps later, but not at a 0.97 or 0.99 ps
+maximum step. A session therefore hands back such a run, which it names by the raw
+file that ends at the stall, and the run is simulated once more at 0.97 of its maximum
+step. A second stall stops its point with an error (tests/test_session.py).
 
 The latch keeps its sweep runs above setup, so its t_dq,min rule is unchanged: the
 coarse values above the predicted setup and both margins run in the first round, and
@@ -597,6 +698,69 @@ Points that ran the full search, by cause, are given below.
      - 13 of 328: as above, one point whose failing straddles missed three times
        (hold_falling, a point of the first column), and the four points that start
        from it
+
+The 10 by 10 index and the starting histories (sections 3 and 7) were built by
+``make`` from a cache that held the runs of the earlier builds, kerf__dfntg_1 and
+kerf__dlxtg_1 at commit a73bc62 and kerf__dfnnand_1 at commit 841998a, each target with
+8 workers while up to 14 ngspice processes shared the 8 cores. The table gives the
+CPU-seconds and transients of a constraint point before (the build of the first table
+above) and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 16 16 18 20
+
+   * - Cell
+     - Corner
+     - CPU-s a point, before
+     - CPU-s a point, after
+     - Transients a point, after
+     - Searches a point
+   * - kerf__dfntg_1
+     - tt
+     - 4.88
+     - 4.92
+     - 22.1
+     - 1
+   * - kerf__dfntg_1
+     - ss
+     - 5.47
+     - 5.64
+     - 22.5
+     - 1
+   * - kerf__dfnnand_1
+     - tt
+     - 6.16
+     - 40.65
+     - 59.6
+     - 3
+   * - kerf__dfnnand_1
+     - ss
+     - 7.56
+     - 46.73
+     - 67.7
+     - 3
+   * - kerf__dlxtg_1
+     - tt
+     - 3.67
+     - 2.45
+     - 13.9
+     - 1
+   * - kerf__dlxtg_1
+     - ss
+     - 4.13
+     - 2.89
+     - 14.1
+     - 1
+
+kerf__dfnnand_1 searches every point from the preset start and after both histories,
+and a clocked run costs 2.3 to 3.2 times a preset run at the sweep step and 5.0 to 5.8
+times at the decisive step (section 3), so it spends four to five times the 10 CPU-s
+target. That figure stands on signoff/pending. A run found in the cache costs nothing,
+so a figure after can be low. The latch's build at tt simulated 5618 transients, where
+the CI sample, the same cell and corner from an empty cache with 2 workers held to two
+cores, simulated 8524 and spent 3.14 CPU-s a point at commit 841998a with the same
+results.
 
 The same throwaway runs of commit 16d521e measured what each
 change of the stimulus saves and moves, at the reference point (100 ps transitions)
@@ -973,6 +1137,88 @@ every midpoint.
 
 The latch at tt has the least margin: 2.40 ps of error where 2.43 ps is allowed.
 
+The midpoints found nothing, yet a check from outside the project, with its own decks
+and search at random off-grid points, found two values past the bound among 168. One
+was kerf__dlxtg_1 setup_falling rise_constraint at ss in the 0.1 to 0.25 ns interval
+of both axes, 2.77 ps above the direct value, where that interval's centre had rated
+0.89. The survey therefore chooses its point in each interval pair where the table's
+bend predicts the largest error (section 8). ``kerf verify offgrid kerf__dlxtg_1
+--corner ss_125C_1v60 --survey``, with the code of commit b07be92 on the library of
+commit f600815 and every run after a clock cycle, found the two points below past the
+bound and no other above 0.98 among 256.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 12 12 12
+
+   * - Table (ss)
+     - Clock, data (ns)
+     - Table
+     - Direct
+     - Error, allowed
+     - Ratio
+   * - setup_falling rise_constraint
+     - 0.1375, 0.075
+     - 44.33
+     - 41.78
+     - 2.55, 2.09
+     - 1.22
+   * - setup_falling rise_constraint
+     - 0.15625, 0.11875
+     - 50.80
+     - 48.03
+     - 2.77, 2.40
+     - 1.15
+
+The second is the point of the outside check. Both lie in the 0.1 to 0.25 ns interval
+of the clock axis, where the value is just above the 40 ps at which the allowed error
+falls from 5 ps to 5% of the value. The same survey of kerf__dfnnand_1 at tt (same code
+and library) found one point past the bound, hold_falling rise_constraint at a 0.03 ns
+clock and 0.015 ns data, table −52.32 ps against −49.27 ps direct, 3.06 ps where
+2.46 ps is allowed (ratio 1.24). That is the other miss of the outside check, whose
+starting-state part section 3 covers. 0.175 ns was added on both axes for every cell,
+which splits the 0.1 to 0.25 ns interval (10 by 10).
+
+On the 10 by 10 index, ``make offgrid`` found no point past the bound among the 324 of
+each cell and corner. The surveys ran with the code of commit 841998a, every run after
+a clock cycle, on the results of commit a73bc62 (kerf__dfntg_1, kerf__dlxtg_1) and
+841998a (kerf__dfnnand_1). The table gives the worst ratio of each, and
+reports/offgrid_CELL_CORNER.txt holds every point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Cell
+     - Corner
+     - Worst ratio, at
+   * - kerf__dfntg_1
+     - tt
+     - 0.61, setup_falling rise_constraint, 0.240625 ns clock, 1.1875 ns data
+   * - kerf__dfntg_1
+     - ss
+     - 0.75, setup_falling rise_constraint, 0.78125 ns clock, 1.25 ns data
+   * - kerf__dfnnand_1
+     - tt
+     - 0.90, hold_falling rise_constraint, 0.03 ns clock, 0.015 ns data
+   * - kerf__dfnnand_1
+     - ss
+     - 0.55, setup_falling rise_constraint, 0.075 ns clock, 0.015 ns data
+   * - kerf__dlxtg_1
+     - tt
+     - 0.64, setup_falling rise_constraint, 0.78125 ns clock, 1.25 ns data
+   * - kerf__dlxtg_1
+     - ss
+     - 0.92, setup_falling rise_constraint, 1.1875 ns clock, 0.78125 ns data
+
+kerf__dfnnand_1's point at tt is the miss of the outside check. Its table is now the
+greatest over the histories, and it lies 2.23 ps below the direct value where 2.46 ps is
+allowed, the bend inside the lowest interval of both axes. On the latch at ss, the
+survey's point at a 0.1375 ns clock and 0.075 ns data, which missed at 1.22 before,
+now rates 0.36 (table 42.51 ps, direct 41.75 ps), and no survey point of setup_falling
+rise_constraint with a clock between 0.1 and 0.25 ns and data under 0.25 ns rates above
+0.36.
+
 8 Verification benches
 ----------------------
 Two benches of each own flop and latch run under signoff at both corners, on signoff's header
@@ -986,7 +1232,9 @@ setup_falling rise_constraint at the midpoint of the lowest interval of both axe
 fall_constraint at the midpoint of the last interval of both axes, hold_falling
 rise_constraint at the lowest clock and last data interval, and fall_constraint at
 the last clock and lowest data interval. At each it looks the table up bilinearly
-and finds the value directly: t_cq,min from its own far point, a bracket of ±50 ps
+and finds the value directly, every run starting after a clock cycle of the bench's
+own (the cycle history of section 3), never from characterisation's preset start:
+t_cq,min from its own far point, a bracket of ±50 ps
 about the looked-up value (widened up to four times), and bisection of the 10% bound
 to 1 ps, with the latch's own bound in latch mode. The error is allowed to be 5% of
 the direct value or 2 ps, whichever is
@@ -998,11 +1246,22 @@ The definition bench (``kerf verify definition CELL``) takes the grid point at a
 value must be past the bound (pushed out by 10%, disturbed by 10% for a latch hold, or
 failed), and one 1 ps above it must store within the bound; a run 1 ps below the
 committed failing value must fail, and one 1 ps above it must store. t_cq,min (t_dq,min)
-comes from a far run of the bench's own. It prints the number of runs that miss, which
+comes from a far run of the bench's own. Its runs keep characterisation's start, and
+where a cell is searched under the histories, that of the history whose value the
+table took, with that history's failing value. It prints the number of runs that miss, which
 must be 0.
 
-``make library`` runs the off-grid bench at the midpoint of every pair of intervals
-of both corners for each flop and latch and writes reports/offgrid_CELL_CORNER.txt.
+``make library`` runs the off-grid bench at one point in every pair of intervals of
+both corners for each flop and latch (``kerf verify offgrid CELL --survey``) and writes
+reports/offgrid_CELL_CORNER.txt. The point is chosen where the table's bend predicts
+the largest error. A bicubic spline through the table (scipy's RectBivariateSpline,
+interpolating) stands for the surface between its points. Each interval pair is
+sampled on a lattice of eight parts an axis, and the point taken is the one where the
+spline and the bilinear look-up differ most relative to the error allowed there. Of
+lattice points within 1e-6 of the largest ratio, the one nearest the pair's centre is
+taken, so a pair with no bend gives its centre. The survey prints the progress of its
+rounds, and its report names the commit of the results that the tables were written
+from, so a rerun on the same results writes the same file.
 
 9 Faults
 --------

@@ -24,7 +24,7 @@ from kerf.spice.session import SimulationError
 
 CELL = "kerf__dfntg_1"
 CORNER = "tt_025C_1v80"
-PROJECT = ("kerf", "cells", "decks", "signoff")
+PROJECT = ("kerf", "cells", "decks", "signoff", "results")
 SAVE = ("v(clk_n)", "v(d)", "v(q)")
 
 # polls of 0.1 s for ngspice to start; the stop is allowed 10 s, well short of

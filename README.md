@@ -34,9 +34,13 @@ on its own, each from an empty cache, beside a plain bisection that starts ngspi
 afresh for each step, and writes the figures that the report quotes. `make steps` runs the search of every flop's and the latch's
 reference points three times (at the 10 ps sweep step alone, at 1 ps alone, and with
 the decisive runs at 1 ps) and writes results/bench/steps.json. `make offgrid`, the
-last step of `make library`, runs the off-grid bench at the midpoint of every pair of
-constraint index intervals at both corners for each flop and latch, and writes
-reports/offgrid_CELL_CORNER.txt.
+last step of `make library`, runs the off-grid bench at one point in every pair of
+constraint index intervals, where the table's bend predicts the largest error, at both
+corners for each flop and latch, and writes reports/offgrid_CELL_CORNER.txt. Before a
+flop's or latch's target, `make library` runs `kerf histories CELL --corner C`, which
+compares its figures under the preset start and after a clock cycle
+(results/CORNER/CELL.histories.json) and decides whether its constraints are the
+greatest over the starting histories (doc/method.rst, section 3).
 `kerf liberty parse FILE` reads any Liberty file with the project's lark grammar and
 checks every table against its index, `kerf liberty subset FILE CELL... --output OUT`
 writes a library of some of its cells, and `kerf liberty merge --corner C` builds the
@@ -103,9 +107,9 @@ moves the held Q by 10% of the swing (doc/method.rst, section 4).
 Each is characterised at tt_025C_1v80 (tt models, 25 C, 1.80 V) and ss_125C_1v60
 (ss models, 125 C, 1.60 V). Delay and transition tables use the kit's dfrtn_1 CLK_N-to-Q
 index with the midpoint of every interval added (13 by 13). Constraint tables use the
-kit's setup_falling index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.25, 0.375, 0.75 and
-1.0 ns added on both axes (9 by 9), where coarser indexes missed the off-grid bound
-(doc/method.rst).
+kit's setup_falling index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.175, 0.25, 0.375,
+0.75 and 1.0 ns added on both axes (10 by 10), where coarser indexes missed the
+off-grid bound (doc/method.rst).
 
 ## 4 CI
 
@@ -118,7 +122,7 @@ and the kit median goals).
 
 The CI sample is kerf__dlxtg_1 at tt_025C_1v80 with every arc: D-to-Q and GATE-to-Q
 cell_rise, cell_fall, rise_transition and fall_transition on the 13 by 13 index;
-setup_falling and hold_falling rise_constraint and fall_constraint on the 9 by 9 index;
+setup_falling and hold_falling rise_constraint and fall_constraint on the 10 by 10 index;
 the four reference points; and the rise and fall capacitance of D and GATE. signoff
 compares its Liberty with the committed one. signoff also runs the off-grid and
 definition benches of kerf__dfntg_1, kerf__dfnnand_1 and kerf__dlxtg_1 at both corners
@@ -140,6 +144,12 @@ to two cores with 2 workers (KERF_WORKERS=2 under taskset -c 0,1, while `kerf be
 ran on the other six cores). The sample ended 5 s inside its 12 minutes. The whole run
 must stay under 45 minutes.
 
+The 10 by 10 constraint index added 76 points to the sample's 328. At commit 841998a,
+`make sample` from an empty cache with 2 workers held to two cores (taskset -c 0,1,
+while kerf__dfnnand_1 was built on the other six) took 780 s, 60 s over its 12
+minutes. That overrun stands on `signoff/pending`; the other steps were not timed on two
+cores again.
+
 | Step | 2 cores |
 |---|---|
 | install | 31 s |
@@ -154,10 +164,10 @@ must stay under 45 minutes.
 
 | Path | Contents |
 |---|---|
-| kerf/ | the package: kit.py, cells.py, files.py (atomic writes), spice/ (session.py: sessions, run folders and the cache; jobs.py: job slots; raw.py: raw reader), measure/ (edges.py, search.py: the full search of a point, warm.py: the warm start from solved neighbours, solver.py: the rounds of a cell's points, constraint.py, tables.py), characterise.py, results.py, library.py (results to Liberty groups), liberty/ (parser.py, model.py, writer.py, compare.py, toolkit.py, lookup.py), liberty_files.py, verify.py, report.py, bench.py, steps.py (the step study), pending.py, cli.py |
+| kerf/ | the package: kit.py, cells.py, files.py (atomic writes), spice/ (session.py: sessions, run folders and the cache; jobs.py: job slots; raw.py: raw reader), measure/ (edges.py, search.py: the full search of a point, warm.py: the warm start from solved neighbours, solver.py: the rounds of a cell's points, constraint.py, tables.py), characterise.py, histories.py (the comparison of starting histories), results.py, library.py (results to Liberty groups), liberty/ (parser.py, model.py, writer.py, compare.py, toolkit.py, lookup.py), liberty_files.py, verify.py, report.py, bench.py, steps.py (the step study), pending.py, cli.py |
 | cells/ | cells.toml and one SPICE netlist a cell |
 | decks/ | ngspice deck templates |
-| results/ | numbers of every search, a file a cell and corner; bench/ holds the figures of `kerf bench` |
+| results/ | numbers of every search, a file a cell and corner, and for each flop and latch its comparison of starting histories (CELL.histories.json); bench/ holds the figures of `kerf bench` |
 | lib/ | Liberty a cell and corner, and the merged library of each corner |
 | reports/ | the reference-point report of each flop and latch and flops.rst, written by `kerf report`, and the off-grid surveys of `make offgrid` |
 | signoff/ | kerf.toml, the locked kerf.limits.toml and pending |
