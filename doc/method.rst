@@ -1251,6 +1251,19 @@ where a cell is searched under the histories, that of the history whose value th
 table took, with that history's failing value. It prints the number of runs that miss, which
 must be 0.
 
+A constraint table that misses a gate is left out of the written library until it
+passes. cells/left_out.toml names it with its reason, signoff/pending lists it with its
+measured figures, and both benches skip it with a line that names it. At commit dc07ff3
+signoff's arcs check found kerf__dlxtg_1's setup_falling rise_constraint at ss, 117.7 ps
+at a 0.01 ns clock and 0.1 ns data, working with under 1% push-out at 82.39 ps, 30%
+short of it. signoff loads Q with 0.5 fF, where characterisation loads it with four
+kerf__inv_1 inputs. Own runs with that load give t_dq of 244 ps far from the edge, 268
+ps at the table value and 347 ps at 82.39 ps, so the table holds for the load it was
+searched with. A latch's setup by t_dq push-out depends on its output load, and the
+table is left out until the load of the latch's constraint searches is settled. The
+9 by 9 library had the same value at that point, and signoff's arcs check sampled other
+points of it.
+
 ``make library`` runs the off-grid bench at one point in every pair of intervals of
 both corners for each flop and latch (``kerf verify offgrid CELL --survey``) and writes
 reports/offgrid_CELL_CORNER.txt. The point is chosen where the table's bend predicts

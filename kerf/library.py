@@ -2,8 +2,12 @@
 # library.py  results to Liberty groups
 # --------------------------------------------------------------------------
 import re
+import tomllib
+from pathlib import Path
 
 from kerf import cells as cell_table
+from kerf import kit
+from kerf.kit import ROOT
 from kerf.liberty.model import Group
 
 LIBRARY_PREFIX = "kerf_sky130__"
@@ -262,8 +266,77 @@ def _check_pins(cell, group):
                 raise LibraryError(f"{cell.name}: arc names pin {arc[key]!r} that the cell lacks")
 
 
-def cell_library(data):
+def cell_library(data, left=None):
     cell = cell_table.get(data["cell"])
-    library = header(data, cell_library_name(data["corner"]["name"], cell.name))
-    library.items.append(cell_group(data, cell))
+    corner = data["corner"]["name"]
+    library = header(data, cell_library_name(corner, cell.name))
+    group = cell_group(data, cell)
+    leave_out(group, cell.name, corner, left_out() if left is None else left)
+    library.items.append(group)
     return library
+
+
+# ----------------------------------------------------------------------------
+# constraint tables left out
+# ----------------------------------------------------------------------------
+LEFT_OUT = ROOT / "cells" / "left_out.toml"
+LEFT_OUT_KEYS = ("cell", "corner", "arc", "table", "reason")
+TIMING_TYPES = {"setup": ("setup_rising", "setup_falling"), "hold": ("hold_rising", "hold_falling")}
+
+
+def left_out(path=LEFT_OUT):
+    """{(cell, corner, arc, table): reason} of the constraint tables that miss a gate
+    and are left out of the written library."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        return {}
+    except OSError as error:
+        raise LibraryError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LibraryError(f"{path}: {error}") from None
+    unknown = sorted(set(data) - {"table"})
+    if unknown:
+        raise LibraryError(f"{path}: unknown key {unknown[0]!r}")
+    corners = list(kit.corners())
+    found = {}
+    for number, entry in enumerate(data.get("table", []), 1):
+        where = f"{path}: table {number}"
+        if sorted(entry) != sorted(LEFT_OUT_KEYS):
+            raise LibraryError(f"{where} needs exactly the keys {', '.join(LEFT_OUT_KEYS)}")
+        if not all(isinstance(entry[key], str) and entry[key].strip() for key in LEFT_OUT_KEYS):
+            raise LibraryError(f"{where}: every key needs a text")
+        try:
+            cell = cell_table.get(entry["cell"])
+        except cell_table.CellError as error:
+            raise LibraryError(f"{where}: {error}") from None
+        if entry["corner"] not in corners:
+            raise LibraryError(f"{where}: corner {entry['corner']!r} is none of {corners}")
+        if entry["arc"] not in [arc["kind"] for arc in cell.arcs if arc["kind"] in TIMING_TYPES]:
+            raise LibraryError(f"{where}: {cell.name} has no {entry['arc']!r} arc")
+        if entry["table"] not in CONSTRAINT_TABLES:
+            raise LibraryError(f"{where}: table {entry['table']!r} is none of "
+                               f"{', '.join(CONSTRAINT_TABLES)}")
+        key = (entry["cell"], entry["corner"], entry["arc"], entry["table"])
+        if key in found:
+            raise LibraryError(f"{where} repeats {'/'.join(key)}")
+        found[key] = entry["reason"].strip()
+    return found
+
+
+def leave_out(group, cell, corner, left):
+    """Drop the left-out constraint tables of CELL at CORNER from its cell GROUP, and a
+    timing group that is left with no table."""
+    for pin in group.groups("pin"):
+        for timing in pin.groups("timing"):
+            kind = next((arc for arc, types in TIMING_TYPES.items()
+                         if timing.attribute("timing_type") in types), None)
+            if kind is None:
+                continue
+            timing.items = [item for item in timing.items
+                            if not (isinstance(item, Group)
+                                    and (cell, corner, kind, item.kind) in left)]
+        pin.items = [item for item in pin.items
+                     if not (isinstance(item, Group) and item.kind == "timing"
+                             and item.attribute("timing_type") in sum(TIMING_TYPES.values(), ())
+                             and not item.groups())]

@@ -145,16 +145,29 @@ def constraint_tables(path, cell_name):
     return found
 
 
-def cell_tables(path, cell):
-    """The setup and hold tables of every constraint arc of CELL; a missing one is an error."""
+def cell_tables(path, cell, left=()):
+    """The setup and hold tables of every constraint arc of CELL; a missing one is an
+    error unless LEFT, the (kind, table) pairs left out of the library, holds it."""
     found = constraint_tables(path, cell.name)
     for arc in cell.arcs:
         if arc["kind"] not in ("setup", "hold"):
             continue
         for table in ("rise_constraint", "fall_constraint"):
-            if (arc["kind"], table) not in found:
+            if (arc["kind"], table) not in found and (arc["kind"], table) not in left:
                 raise VerifyError(f"{path}: {cell.name} has no {arc['kind']} {table} table")
     return found
+
+
+def left_out(bench, out):
+    """(kind, table) pairs of the cell's tables left out of the library at the bench's
+    corner, each named in a line of OUT."""
+    left = {}
+    for (cell, corner, kind, table), reason in library.left_out().items():
+        if cell == bench.cell.name and corner == bench.corner.name:
+            left[(kind, table)] = reason
+            edge = "falling" if bench.cell.clock["edge"] == "fall" else "rising"
+            out(f"# {kind}_{edge} {table} left out of the library, not checked: {reason}")
+    return left
 
 
 def allowed(direct):
@@ -349,7 +362,7 @@ def offgrid(cell_name, corner_name=None, lib=None, points=None, jobs=None, out=p
     """Worst ratio of table error to allowed error at the off-grid points."""
     bench = Bench(cell_name, corner_name, jobs)
     lib = lib or liberty_files.merged_path(bench.corner.name)
-    tables = cell_tables(lib, bench.cell)
+    tables = cell_tables(lib, bench.cell, left_out(bench, out))
     chosen = []
     for key, (index_1, index_2, values) in sorted(tables.items()):
         wanted = points(key, index_1, index_2, values) if points else [
@@ -380,7 +393,8 @@ def definition(cell_name, corner_name=None, lib=None, results_root=None, jobs=No
     """Forward runs either side of each table's value and failing value."""
     bench = Bench(cell_name, corner_name, jobs)
     lib = lib or liberty_files.merged_path(bench.corner.name)
-    tables = cell_tables(lib, bench.cell)
+    left = left_out(bench, out)
+    tables = cell_tables(lib, bench.cell, left)
     data = results.load(cell_name, bench.corner.name, results_root or results.RESULTS)
     axes = data["axes"]["constraint"]
     try:
@@ -393,6 +407,8 @@ def definition(cell_name, corner_name=None, lib=None, results_root=None, jobs=No
         if arc["kind"] not in ("setup", "hold"):
             continue
         for table in ("rise_constraint", "fall_constraint"):
+            if (arc["kind"], table) in left:
+                continue
             index_1, index_2, values = tables[(arc["kind"], table)]
             if not (math.isclose(index_1[i], GRID_POINT[0]) and
                     math.isclose(index_2[j], GRID_POINT[1])):

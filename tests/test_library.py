@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from kerf import kit, library, liberty_files, results
+from kerf import kit, library, liberty_files, pending, results
 from kerf.library import LibraryError
 from kerf.liberty import LibertyError, parser, toolkit, writer
 from kerf.liberty.compare import same
@@ -368,3 +368,86 @@ def test_latch_tables_keep_their_cases(rise, fall):
     assert table_values(text, "setup_falling", "fall_constraint")[0][0] == pytest.approx(fall)
     assert table_values(text, "hold_falling", "rise_constraint")[0][0] == pytest.approx(-rise)
     assert table_values(text, "hold_falling", "fall_constraint")[0][0] == pytest.approx(-fall)
+
+
+# ----------------------------------------------------------------------------
+# constraint tables left out of the written library
+# ----------------------------------------------------------------------------
+LEFT = """
+[[table]]
+cell   = "kerf__dfntg_1"
+corner = "tt_025C_1v80"
+arc    = "setup"
+table  = "rise_constraint"
+reason = "a test miss"
+"""
+
+
+def left_file(tmp_path, text):
+    path = tmp_path / "left_out.toml"
+    path.write_text(text)
+    return path
+
+
+def test_left_out_read(tmp_path):
+    assert library.left_out(left_file(tmp_path, LEFT)) == {
+        ("kerf__dfntg_1", "tt_025C_1v80", "setup", "rise_constraint"): "a test miss"}
+
+
+def test_no_left_out_file(tmp_path):
+    assert library.left_out(tmp_path / "none.toml") == {}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('"kerf__dfntg_1"', '"kerf__nope_1"'), "kerf__nope_1"),
+    (lambda text: text.replace('"tt_025C_1v80"', '"nokit_tt"'), "corner 'nokit_tt' is none"),
+    (lambda text: text.replace('"setup"', '"recovery"'), "has no 'recovery' arc"),
+    (lambda text: text.replace('"rise_constraint"', '"cell_rise"'), "table 'cell_rise' is none"),
+    (lambda text: text.replace('reason = "a test miss"', 'reason = " "'), "needs a text"),
+    (lambda text: text.replace('reason = "a test miss"\n', ""), "needs exactly the keys"),
+    (lambda text: text + text, "repeats kerf__dfntg_1/tt_025C_1v80/setup/rise_constraint"),
+    (lambda text: text + "\n[other]\n", "unknown key 'other'"),
+    (lambda text: text.replace("[[table]]", "[[table]"), "left_out.toml"),
+])
+def test_garbled_left_out(tmp_path, change, message):
+    with pytest.raises(LibraryError, match=re.escape(message)):
+        library.left_out(left_file(tmp_path, change(LEFT)))
+
+
+def constraint_groups(group):
+    """(timing_type, table) of every constraint table of the cell group."""
+    found = []
+    for pin in group.groups("pin"):
+        for timing in pin.groups("timing"):
+            kind = timing.attribute("timing_type")
+            if kind.startswith(("setup", "hold")):
+                found += [(kind, table.kind) for table in timing.groups()]
+    return found
+
+
+def test_left_out_table_not_written():
+    key = ("kerf__dfntg_1", CORNER, "setup", "rise_constraint")
+    cell = library.cell_library(flop_results(), {key: "a test miss"}).groups("cell")[0]
+    assert constraint_groups(cell) == [("setup_falling", "fall_constraint"),
+                                       ("hold_falling", "rise_constraint"),
+                                       ("hold_falling", "fall_constraint")]
+
+
+def test_both_tables_left_out_drop_the_timing_group():
+    left = {("kerf__dfntg_1", CORNER, "hold", table): "a test miss"
+            for table in library.CONSTRAINT_TABLES}
+    cell = library.cell_library(flop_results(), left).groups("cell")[0]
+    assert constraint_groups(cell) == [("setup_falling", "rise_constraint"),
+                                       ("setup_falling", "fall_constraint")]
+
+
+def test_left_out_at_another_corner_is_written():
+    key = ("kerf__dfntg_1", "ss_125C_1v60", "setup", "rise_constraint")
+    cell = library.cell_library(flop_results(), {key: "a test miss"}).groups("cell")[0]
+    assert len(constraint_groups(cell)) == 4
+
+
+def test_every_left_out_table_stands_on_the_pending_list():
+    listed = {key.split(":", 2)[2] for key, _ in pending.rows() if key.startswith("brief:left_out:")}
+    left = {"/".join(key) for key in library.left_out()}
+    assert left == listed

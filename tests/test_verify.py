@@ -561,3 +561,56 @@ def test_clocked_history_against_the_preset_start():
     for a, b in zip(preset, clocked):
         assert abs(a.tcq - b.tcq) * 1e3 <= 0.1
 
+
+
+# ----------------------------------------------------------------------------
+# tables left out of the library
+# ----------------------------------------------------------------------------
+def test_left_out_table_skipped_and_named(monkeypatch, tmp_path):
+    monkeypatch.setattr(verify, "Bench", StubBench)
+    seen = []
+
+    def exact(bench, points, estimates, progress=None):
+        seen.extend((item.kind, item.table) for item in points)
+        return list(estimates)
+
+    monkeypatch.setattr(verify, "direct_values", exact)
+    monkeypatch.setattr(library, "left_out", lambda: {
+        (CELL, CORNER, "setup", "rise_constraint"): "a test miss"})
+    data = flop_results()
+    lib = writer.write(library.cell_library(data), tmp_path / "cell.lib")
+    lines = []
+    verify.offgrid(CELL, CORNER, lib, out=lines.append)
+    assert ("setup", "rise_constraint") not in seen and len(seen) == 3
+    assert "# setup_falling rise_constraint left out of the library, not checked: a test miss" \
+        in lines
+
+
+def test_missing_table_not_left_out_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.setattr(library, "left_out", lambda: {
+        (CELL, CORNER, "setup", "rise_constraint"): "a test miss"})
+    lib = writer.write(library.cell_library(flop_results()), tmp_path / "cell.lib")
+    with pytest.raises(VerifyError, match="has no setup rise_constraint table"):
+        verify.cell_tables(lib, cells.get(CELL))
+    assert sorted(verify.cell_tables(lib, cells.get(CELL), {("setup", "rise_constraint")})) == [
+        ("hold", "fall_constraint"), ("hold", "rise_constraint"), ("setup", "fall_constraint")]
+
+
+def test_definition_skips_a_left_out_table(monkeypatch, tmp_path):
+    monkeypatch.setattr(verify, "GRID_POINT", (0.5, 0.5))
+    monkeypatch.setattr(library, "left_out", lambda: {
+        (CELL, CORNER, "hold", "fall_constraint"): "a test miss"})
+    data = flop_results()
+    lib = writer.write(library.cell_library(data), tmp_path / "cell.lib")
+    results.write(data, tmp_path)
+    bench = StubBench(CELL, CORNER)
+    bench.answers = [[Outcome(True, 0.300)] * 3, HOLDS * 3]
+    monkeypatch.setattr(verify, "Bench", lambda *args, **kwargs: bench)
+    lines = []
+    assert verify.definition(CELL, CORNER, lib, results_root=tmp_path, out=lines.append) == 0
+    far, runs = bench.runs
+    assert len(far) == 3
+    assert [(item.kind, item.table) for item, _, _ in runs[::4]] == [
+        ("setup", "rise_constraint"), ("setup", "fall_constraint"), ("hold", "rise_constraint")]
+    assert "# hold_falling fall_constraint left out of the library, not checked: a test miss" \
+        in lines

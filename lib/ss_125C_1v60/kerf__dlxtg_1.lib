@@ -76,20 +76,6 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dlxtg_1") {
             timing () {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
-                rise_constraint ("kerf_constraint_10_10") {
-                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0867135586, 0.1006039710, 0.1176967700, 0.1417052790, 0.1646156690, 0.1991077580, 0.2291241200, 0.2807425500, 0.3241448090, 0.3942419200", \
-                        "0.0662716883, 0.0800226364, 0.0970359523, 0.1213064020, 0.1447424710, 0.1797552040, 0.2101261540, 0.2621551790, 0.3057564700, 0.3760405230", \
-                        "0.0382432951, 0.0521605107, 0.0697837751, 0.0949655354, 0.1190399320, 0.1546046290, 0.1853601800, 0.2378014680, 0.2816316740, 0.3522122610", \
-                        "0.0015080717, 0.0152281521, 0.0328643178, 0.0581478915, 0.0824277022, 0.1183322320, 0.1494403250, 0.2023353480, 0.2464137730, 0.3173901550", \
-                        "-0.0278112937, -0.0140763266, 0.0028578686, 0.0272832241, 0.0511870026, 0.0869879217, 0.1182527520, 0.1714932930, 0.2158097690, 0.2871182090", \
-                        "-0.0683556108, -0.0542308918, -0.0376574359, -0.0143114355, 0.0087903604, 0.0438769385, 0.0749962286, 0.1284698010, 0.1731152210, 0.2449765860", \
-                        "-0.1028333370, -0.0885216166, -0.0720274708, -0.0491352120, -0.0264488865, 0.0080420702, 0.0387702864, 0.0920400622, 0.1368489050, 0.2092301650", \
-                        "-0.1600147390, -0.1456266690, -0.1293909480, -0.1068352240, -0.0845483232, -0.0505994424, -0.0203516209, 0.0321944351, 0.0768190565, 0.1497100980", \
-                        "-0.2067799250, -0.1924590180, -0.1765515670, -0.1542371550, -0.1321503870, -0.0985487101, -0.0685287850, -0.0164437480, 0.0278342110, 0.1006581230", \
-                        "-0.2816624630, -0.2675743140, -0.2522342170, -0.2304951740, -0.2088612420, -0.1758220250, -0.1462142250, -0.0945732387, -0.0507386809, 0.0214647395");
-                }
                 fall_constraint ("kerf_constraint_10_10") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");

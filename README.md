@@ -165,7 +165,7 @@ cores again.
 | Path | Contents |
 |---|---|
 | kerf/ | the package: kit.py, cells.py, files.py (atomic writes), spice/ (session.py: sessions, run folders and the cache; jobs.py: job slots; raw.py: raw reader), measure/ (edges.py, search.py: the full search of a point, warm.py: the warm start from solved neighbours, solver.py: the rounds of a cell's points, constraint.py, tables.py), characterise.py, histories.py (the comparison of starting histories), results.py, library.py (results to Liberty groups), liberty/ (parser.py, model.py, writer.py, compare.py, toolkit.py, lookup.py), liberty_files.py, verify.py, report.py, bench.py, steps.py (the step study), pending.py, cli.py |
-| cells/ | cells.toml and one SPICE netlist a cell |
+| cells/ | cells.toml, one SPICE netlist a cell, and left_out.toml, the constraint tables left out of the written library until they pass |
 | decks/ | ngspice deck templates |
 | results/ | numbers of every search, a file a cell and corner, and for each flop and latch its comparison of starting histories (CELL.histories.json); bench/ holds the figures of `kerf bench` |
 | lib/ | Liberty a cell and corner, and the merged library of each corner |
