@@ -6,10 +6,14 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from kerf import expression
 from kerf.kit import ROOT
 
 CELLS = ROOT / "cells" / "cells.toml"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+# state variables of the ff or latch group that the Liberty writer declares
+STATES = ("IQ", "IQ_N")
 
 
 class CellError(Exception):
@@ -56,9 +60,9 @@ CELL_KEYS = {"netlist", "area", "inputs", "outputs", "function", "arcs", "ff", "
              "preset"}
 ARC_KEYS = {
     "combinational": ({"kind", "from", "to", "sense"}, {"side"}),
-    "edge":          ({"kind", "from", "to"}, {"edge"}),
-    "setup":         ({"kind", "pin", "clock"}, set()),
-    "hold":          ({"kind", "pin", "clock"}, set()),
+    "edge":          ({"kind", "from", "to"}, {"edge", "when"}),
+    "setup":         ({"kind", "pin", "clock"}, {"when"}),
+    "hold":          ({"kind", "pin", "clock"}, {"when"}),
 }
 GROUP_KEYS = {
     "ff":    {"clocked_on", "next_state"},
@@ -150,6 +154,7 @@ def _check(cell, path):
         fail("is a flop or latch without a clock group")
     if cell.clock and not cell.sequential:
         fail("has a clock group but no ff or latch group")
+    _check_functions(cell, fail)
     if cell.ff:
         if cell.ff["clocked_on"].lstrip("!") not in cell.inputs:
             fail(f"ff clocked_on {cell.ff['clocked_on']!r} is not an input")
@@ -175,6 +180,14 @@ def _check(cell, path):
         unknown = sorted(set(arc) - needed - optional)
         if unknown:
             fail(f"{kind} arc has unknown key {unknown[0]!r}")
+        if "when" in arc:
+            if kind == "edge":
+                label = f"edge arc {arc['from']} to {arc['to']} when"
+            else:
+                label = f"{kind} arc of {arc['pin']} on {arc['clock']} when"
+            if not isinstance(arc["when"], str):
+                fail(f"{label} {arc['when']!r} is not a string")
+            _parse(label, arc["when"], cell.inputs, fail)
         for key in ("from", "to", "pin", "clock"):
             if key in arc and arc[key] not in pins:
                 fail(f"arc names pin {arc[key]!r} that the cell lacks")
@@ -201,6 +214,23 @@ def _check(cell, path):
     for node, sense in cell.preset.items():
         if sense.lstrip("!") not in cell.outputs or sense.count("!") > 1:
             fail(f"preset node {node} follows {sense!r}, which is not an output or its complement")
+
+
+def _parse(label, text, pins, fail):
+    try:
+        expression.parse(text, pins)
+    except expression.ExpressionError as error:
+        fail(f"{label} {text!r}: {error}")
+
+
+def _check_functions(cell, fail):
+    """Output functions over the inputs and state; ff and latch keys over the inputs."""
+    states = STATES if cell.sequential else ()
+    for pin in cell.outputs:
+        _parse(f"function of {pin}", cell.function[pin], [*cell.inputs, *states], fail)
+    for group in ("ff", "latch"):
+        for key, text in sorted(getattr(cell, group).items()):
+            _parse(f"{group} {key}", text, cell.inputs, fail)
 
 
 def _check_storage_arcs(cell, fail):
@@ -240,22 +270,63 @@ def get(name, path=CELLS):
 # ----------------------------------------------------------------------------
 # netlists
 # ----------------------------------------------------------------------------
-_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
-_INSTANCE = re.compile(r"^[Xx]\S*\s+(.*)$", re.M)
+# ngspice ends a line at a $ that opens it or follows a blank or comma
+_DOLLAR = re.compile(r"(^|[ \t,])\$.*$")
 
 
-def _check_ports(cell, text):
-    match = _SUBCKT.search(text)
-    if not match or match.group(1) != cell.name:
-        raise CellError(f"{cell.netlist}: no .subckt {cell.name}")
-    ports = match.group(2).split()
+def _cards(text):
+    """Statements of a netlist as ngspice reads them, comments dropped and + lines joined."""
+    found = []
+    for line in text.splitlines():
+        line = _DOLLAR.sub(r"\1", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    return found
+
+
+def _subckts(statements):
+    """Name and ports of each .subckt card, parameters left off."""
+    for card in statements:
+        tokens = card.split()
+        if tokens[0].lower() != ".subckt" or len(tokens) < 2:
+            continue
+        ports = []
+        for token in tokens[2:]:
+            if token.lower() == "params:" or "=" in token:
+                break
+            ports.append(token)
+        yield tokens[1], ports
+
+
+def _check_ports(cell, statements):
+    subckts = list(_subckts(statements))
+    ports = next((ports for name, ports in subckts if name.lower() == cell.name.lower()), None)
+    if ports is None:
+        others = f"; it defines {', '.join(name for name, _ in subckts)}" if subckts else ""
+        raise CellError(f"{cell.netlist}: no .subckt {cell.name}{others}")
     if ports != cell.ports:
         raise CellError(f"{cell.netlist}: ports {ports}, cells.toml gives {cell.ports}")
+
+
+def _instances(statements):
+    """Subcircuit named by each X card."""
+    for card in statements:
+        if card[0] not in "Xx":
+            continue
+        tokens = [token for token in card.split()[1:]
+                  if "=" not in token and token.lower() != "params:"]
+        if tokens:
+            yield tokens[-1]
 
 
 def resolve(name, path=CELLS):
     """Text of NAME's netlist with the netlists of every own subcell it uses."""
     cells = load(path)
+    names = {cell_name.lower(): cell_name for cell_name in cells}
     done = []
     order = []
 
@@ -269,11 +340,11 @@ def resolve(name, path=CELLS):
             text = cell.netlist.read_text()
         except OSError as error:
             raise CellError(f"{cell.netlist}: {error.strerror}") from None
-        _check_ports(cell, text)
-        for line in _INSTANCE.findall(text):
-            tokens = [token for token in line.split() if "=" not in token]
-            if tokens and tokens[-1] in cells:
-                visit(tokens[-1], stack + [cell_name])
+        statements = _cards(text)
+        _check_ports(cell, statements)
+        for subcell in _instances(statements):
+            if subcell.lower() in names:
+                visit(names[subcell.lower()], stack + [cell_name])
         done.append(cell_name)
         order.append(text)
 
@@ -283,10 +354,10 @@ def resolve(name, path=CELLS):
     return "\n".join(order)
 
 
-def write_netlist(name, folder=ROOT / "build" / "netlists"):
+def write_netlist(name, folder=ROOT / "build" / "netlists", path=CELLS):
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{name}.spice"
-    text = resolve(name)
+    text = resolve(name, path)
     if not target.exists() or target.read_text() != text:
         temporary = target.with_suffix(f".tmp{id(text)}")
         temporary.write_text(text)

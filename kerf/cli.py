@@ -11,6 +11,7 @@ from pathlib import Path
 from kerf import cells, kit, results
 from kerf.kit import ROOT, KitError
 from kerf.cells import CellError
+from kerf.files import FilesError
 from kerf.library import LibraryError
 from kerf.liberty import LibertyError
 from kerf.liberty_files import LIB
@@ -21,8 +22,8 @@ from kerf.spice.jobs import JobserverError
 from kerf.spice.session import (SimulationError, on_interrupt, remove_run_folders,
                                  stop_sessions, stopping)
 
-ERRORS = (KitError, CellError, LibraryError, LibertyError, MeasureError, ResultsError, RawError,
-          SimulationError, JobserverError)
+ERRORS = (KitError, CellError, FilesError, LibraryError, LibertyError, MeasureError,
+          ResultsError, RawError, SimulationError, JobserverError)
 
 
 def positive(text):
@@ -257,6 +258,13 @@ def main(argv=None):
             if stopping():
                 raise KeyboardInterrupt from None
             print(f"kerf: error: {error}", file=sys.stderr)
+            return 1
+        except OSError as error:
+            # a folder of build/ that cannot be made or written, named in one line
+            if stopping():
+                raise KeyboardInterrupt from None
+            where = f"{error.filename}: " if error.filename else ""
+            print(f"kerf: error: {where}{error.strerror or error}", file=sys.stderr)
             return 1
     except KeyboardInterrupt:
         if catch:

@@ -187,6 +187,12 @@ def _timing_type(arc):
 # cell
 # ----------------------------------------------------------------------------
 def cell_group(data, cell):
+    # a condition that cells.toml accepts is refused here, not dropped, until the
+    # characterisation and the writer take conditional arcs
+    for arc in data["arcs"]:
+        if "when" in arc:
+            raise LibraryError(f"{cell.name}: the {arc['kind']} arc carries when "
+                               f"{arc['when']!r}, which is not characterised or written yet")
     delay_template, constraint_template = _templates(data["axes"])
     delay_axes, constraint_axes = library_axes(data)
     scale = time_scale(data["header"])

@@ -87,4 +87,48 @@ def load(cell, corner, root=RESULTS):
         raise ResultsError(f"{path}: format {data['format']}, expected {FORMAT}")
     if data["cell"] != cell or data["corner"]["name"] != corner:
         raise ResultsError(f"{path}: holds {data['cell']} at {data['corner']['name']}")
+    check(data, path)
     return data
+
+
+# tables whose entries are transitions, and so never negative
+TRANSITIONS = ("rise_transition", "fall_transition")
+
+
+def _numbers(value, key):
+    """(key, number) of every number inside VALUE, with its key path."""
+    if isinstance(value, dict):
+        for name, item in value.items():
+            yield from _numbers(item, f"{key}.{name}" if key else name)
+    elif isinstance(value, list):
+        for index, item in enumerate(value):
+            yield from _numbers(item, f"{key}[{index}]")
+    elif isinstance(value, float) or (isinstance(value, int) and not isinstance(value, bool)):
+        yield key, value
+
+
+def check(data, path):
+    """Refuse a results file whose numbers Liberty cannot take: a number that is not
+    finite anywhere, a negative capacitance or transition, and an index that is
+    negative or does not rise."""
+    for key, value in _numbers(data, ""):
+        if not math.isfinite(value):
+            raise ResultsError(f"{path}: {key} is {value}, not a finite number")
+    for key, value in _numbers(data["capacitance"], "capacitance"):
+        if value < 0:
+            raise ResultsError(f"{path}: {key} is {value}, a negative capacitance")
+    for index, arc in enumerate(data["arcs"]):
+        for table in TRANSITIONS:
+            rows = arc.get("tables", {}).get(table)
+            for key, value in _numbers(rows, f"arcs[{index}].tables.{table}"):
+                if value < 0:
+                    raise ResultsError(f"{path}: {key} is {value}, a negative transition")
+    for name, axes in data["axes"].items():
+        for number, axis in enumerate(axes, 1):
+            key = f"axes.{name}[{number - 1}]"
+            if not isinstance(axis, list) or not axis:
+                raise ResultsError(f"{path}: {key} is not a list of index values")
+            if any(value < 0 for _, value in _numbers(axis, key)):
+                raise ResultsError(f"{path}: {key} holds a negative index value")
+            if any(b <= a for a, b in zip(axis, axis[1:])):
+                raise ResultsError(f"{path}: {key} does not rise: {axis}")

@@ -153,3 +153,210 @@ def test_resolve_places_subcells_once_before_their_user():
     names = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
     assert sorted(names) == ["kerf__dfnnand_1", "kerf__inv_1", "kerf__nand2_1"]
     assert names[-1] == "kerf__dfnnand_1"
+
+
+# ----------------------------------------------------------------------------
+# boolean expressions
+# ----------------------------------------------------------------------------
+NAND_FUNCTION = 'function = { Y = "!(A&B)" }'
+TG_FF         = ('ff       = { clocked_on = "!CLK_N", next_state = "D" }\n'
+                 'clock    = { pin = "CLK_N", edge = "fall" }\npreset   = { s')
+TG_FUNCTION   = 'function = { Q = "IQ" }\n' + TG_FF
+LATCH_SETUP   = '{ kind = "setup",  pin = "D", clock = "GATE" }'
+LATCH_HOLD    = '{ kind = "hold",   pin = "D", clock = "GATE" }'
+
+
+def nand(text):
+    return ("kerf__nand2_1", NAND_FUNCTION, f'function = {{ Y = "{text}" }}', "function of Y", text)
+
+
+def flop(text):
+    return ("kerf__dfntg_1", TG_FUNCTION, TG_FUNCTION.replace('"IQ"', f'"{text}"'),
+            "function of Q", text)
+
+
+def clocked_on(text):
+    return ("kerf__dfntg_1", TG_FF, TG_FF.replace('"!CLK_N"', f'"{text}"'), "ff clocked_on", text)
+
+
+def when(arc, text, label):
+    return ("kerf__dlxtg_1", arc, arc.replace(" }", f', when = "{text}" }}'), label, text)
+
+
+def edge_when(text):
+    return ("kerf__dfntg_1", TG_EDGE, TG_EDGE.replace('"Q" }', f'"Q", when = "{text}" }}'),
+            "edge arc CLK_N to Q when", text)
+
+
+EXPRESSION_FAULTS = {
+    # brackets
+    "open bracket":        (nand("!(A&B"), "never closed"),
+    "closing bracket":     (nand("!(A&B))"), "closes a bracket at column 7"),
+    "clocked_on open":     (clocked_on("!(CLK_N"), "never closed"),
+
+    # pins
+    "gate names C":        (nand("!(A&C)"), "names C, which is not one of A, B"),
+    "gate names IQ":       (nand("!IQ"), "names IQ"),
+    "flop names IQN":      (flop("IQN"), "names IQN, which is not one of CLK_N, D, IQ, IQ_N"),
+    "next_state an output": (("kerf__dfntg_1", TG_FF, TG_FF.replace('next_state = "D"',
+                                                                   'next_state = "Q"'),
+                              "ff next_state", "Q"), "names Q, which is not one of CLK_N, D"),
+    "when names Q":        (when(LATCH_SETUP, "Q", "setup arc of D on GATE when"), "names Q"),
+
+    # operators Liberty lacks
+    "tilde":               (nand("~(A&B)"), "no operator '~'"),
+    "double and":          (nand("!(A&&B)"), "no operator '&&'"),
+    "double or":           (("kerf__nor2_1", 'Y = "!(A|B)"', 'Y = "!(A||B)"', "function of Y",
+                             "!(A||B)"), "no operator '||'"),
+    "equality":            (nand("!(A==B)"), "no operator '=='"),
+    "enable tilde":        (("kerf__dlxtg_1", LATCH, LATCH.replace('"GATE"', '"~GATE"'),
+                             "latch enable", "~GATE"), "no operator '~'"),
+    "edge when or":        (edge_when("D||CLK_N"), "no operator '||'"),
+
+    # dangling operators
+    "trailing and":        (nand("!(A&B)&"), "ends on operator &"),
+    "and before bracket":  (nand("!(A&)"), "operator & at column 4 has no right operand"),
+    "leading or":          (nand("|!(A&B)"), "has no left operand"),
+    "data_in trailing":    (("kerf__dlxtg_1", LATCH, LATCH.replace('"D"', '"D&"'),
+                             "latch data_in", "D&"), "ends on operator &"),
+    "hold when xor":       (when(LATCH_HOLD, "D^", "hold arc of D on GATE when"),
+                            "ends on operator ^"),
+
+    # empty
+    "empty function":      (nand(""), "is empty"),
+    "blank function":      (nand("  "), "is empty"),
+    "empty when":          (when(LATCH_HOLD, "", "hold arc of D on GATE when"), "is empty"),
+}
+
+
+@pytest.mark.parametrize("case", EXPRESSION_FAULTS)
+def test_bad_expression_names_cell_pin_and_text(case, tmp_path):
+    (name, old, new, label, text), problem = EXPRESSION_FAULTS[case]
+    message = rejected(faulty(tmp_path, old, new))
+    assert re.search(rf"\b{name}\b", message), message
+    assert f"{label} {text!r}: " in message, message
+    assert problem in message, message
+
+
+def test_when_not_a_string(tmp_path):
+    message = rejected(faulty(tmp_path, LATCH_SETUP, LATCH_SETUP.replace(" }", ", when = 1 }")))
+    assert "kerf__dlxtg_1 setup arc of D on GATE when 1 is not a string" in message
+
+
+EXPRESSION_FORMS = {
+    "and":           nand("(A&B)'"),
+    "star":          nand("!(A*B)"),
+    "blank":         nand("!(A B)"),
+    "or":            nand("!A|!B"),
+    "plus":          nand("A'+B'"),
+    "xor":           nand("!(A B)^0"),
+    "constant":      nand("!(A&B&1)|0"),
+    "flop IQ_N":     flop("!IQ_N"),
+    "setup when":    when(LATCH_SETUP, "!GATE", "setup arc of D on GATE when"),
+    "hold when":     when(LATCH_HOLD, "D' | GATE", "hold arc of D on GATE when"),
+    "edge when":     edge_when("D"),
+}
+
+
+@pytest.mark.parametrize("case", EXPRESSION_FORMS)
+def test_good_expression_loads(case, tmp_path):
+    name, old, new, _, text = EXPRESSION_FORMS[case]
+    cell = cells.load(faulty(tmp_path, old, new))[name]
+    found = [*cell.function.values(), *cell.ff.values(), *cell.latch.values(),
+             *(arc["when"] for arc in cell.arcs if "when" in arc)]
+    assert text in found
+
+
+# ----------------------------------------------------------------------------
+# netlists as SPICE reads them
+# ----------------------------------------------------------------------------
+NAND_CONTINUED = """\
+* nand2 with its ports continued
+.SUBCKT kerf__nand2_1 A B $ inputs
+* supplies next
++ VGND VNB
++ VPB VPWR $ then the output
++ Y
+Xpa Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+Xpb Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+Xna Y  A na   VNB sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
+Xnb na B VGND VNB sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
+.ends kerf__nand2_1
+"""
+
+INV_AFTER_HELPER = """\
+* helper first, the cell after it
+.subckt kerf__inv_1_half out in VGND VNB VPB VPWR
+Xn out in VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+Xp out in VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+.ends kerf__inv_1_half
+
+.subckt KERF__INV_1 A VGND VNB VPB VPWR Y
+Xhalf Y A VGND VNB VPB VPWR
++ kerf__inv_1_half
+.ends KERF__INV_1
+"""
+
+
+def with_netlist(tmp_path, name, text):
+    """The real cells.toml with NAME's netlist replaced by TEXT, both under TMP_PATH."""
+    netlist = tmp_path / f"{name}.spice"
+    netlist.write_text(text)
+    return faulty(tmp_path, f'netlist  = "cells/{name}.spice"',
+                  f'netlist  = "{netlist.as_posix()}"')
+
+
+def test_continued_ports(tmp_path):
+    path = with_netlist(tmp_path, "kerf__nand2_1", NAND_CONTINUED)
+    assert cells.load(path)["kerf__nand2_1"].netlist == tmp_path / "kerf__nand2_1.spice"
+    assert cells.resolve("kerf__nand2_1", path) == NAND_CONTINUED
+
+    # the gate-level flop pulls the edited gate in once
+    target = cells.write_netlist("kerf__dfnnand_1", tmp_path / "netlists", path)
+    text = target.read_text()
+    assert target.parent == tmp_path / "netlists"
+    assert text.count(NAND_CONTINUED) == 1
+    assert text.index(NAND_CONTINUED) < text.index(".subckt kerf__dfnnand_1")
+
+
+def test_helper_subckt_first(tmp_path):
+    path = with_netlist(tmp_path, "kerf__inv_1", INV_AFTER_HELPER)
+    target = cells.write_netlist("kerf__inv_1", tmp_path / "netlists", path)
+    assert target.read_text() == INV_AFTER_HELPER
+
+
+def test_subcell_named_on_a_continued_line(tmp_path):
+    # only the + line names the inverter; the $ comment names a cell the flop does not use
+    flop = (cells.ROOT / "cells" / "kerf__dfnnand_1.spice").read_text()
+    old = "Xck CLK_N       VGND VNB VPB VPWR ck  kerf__inv_1\n"
+    assert flop.count(old) == 1 and flop.count("kerf__inv_1") == 2
+    flop = flop.replace(old, "Xck CLK_N VGND VNB VPB VPWR ck $ was kerf__nor2_1\n+ kerf__inv_1\n")
+    flop = flop.replace("Xdb D           VGND VNB VPB VPWR db  kerf__inv_1",
+                        "Xdb D VGND VNB VPB VPWR db kerf__nand2_1_spare")
+    text = cells.resolve("kerf__dfnnand_1", with_netlist(tmp_path, "kerf__dfnnand_1", flop))
+    names = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+    assert names == ["kerf__inv_1", "kerf__nand2_1", "kerf__dfnnand_1"]
+
+
+NETLIST_FAULTS = {
+    "cell's subckt missing": (INV_AFTER_HELPER.replace("KERF__INV_1", "KERF__INV_2"),
+                              "no .subckt kerf__inv_1; it defines kerf__inv_1_half, KERF__INV_2"),
+    "only the helper":       (INV_AFTER_HELPER.split("\n\n")[0],
+                              "no .subckt kerf__inv_1; it defines kerf__inv_1_half"),
+    "cell commented out":    (INV_AFTER_HELPER.replace(".subckt KERF", "*.subckt KERF"),
+                              "no .subckt kerf__inv_1; it defines kerf__inv_1_half"),
+    "ports reordered":       (INV_AFTER_HELPER.replace("A VGND VNB VPB VPWR Y",
+                                                       "A VGND VNB\n+ VPWR VPB Y"),
+                              "ports ['A', 'VGND', 'VNB', 'VPWR', 'VPB', 'Y'], cells.toml gives "
+                              "['A', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y']"),
+}
+
+
+@pytest.mark.parametrize("case", NETLIST_FAULTS)
+def test_netlist_fault_names_file(case, tmp_path):
+    text, words = NETLIST_FAULTS[case]
+    path = with_netlist(tmp_path, "kerf__inv_1", text)
+    with pytest.raises(CellError) as caught:
+        cells.write_netlist("kerf__inv_1", tmp_path / "netlists", path)
+    assert str(caught.value) == f"{tmp_path / 'kerf__inv_1.spice'}: {words}"
+    assert not (tmp_path / "netlists" / "kerf__inv_1.spice").exists()

@@ -12,6 +12,7 @@ from kerf.liberty.compare import same
 from kerf.liberty.model import Complex, Define, Group, Simple
 
 ROOT = Path(__file__).resolve().parent.parent
+BUS_MACRO = Path(__file__).resolve().parent / "cases" / "bus_macro.lib"
 
 SMALL = r"""/* user attributes of the kit */
 library (small) {
@@ -136,6 +137,44 @@ def test_same_names_the_first_difference():
 
 
 # ----------------------------------------------------------------------------
+# bus ranges
+# ----------------------------------------------------------------------------
+def bus_pins(cell):
+    return {bus.name: [pin.name for pin in bus.groups("pin")] for bus in cell.groups("bus")}
+
+
+def test_bus_pin_names_as_written():
+    library = parser.read(BUS_MACRO)
+    cell = library.groups("cell")[0]
+    assert bus_pins(cell) == {"addr": ["addr[1:0]"], "din": ["din[7:0]"],
+                              "dout": ["dout[7:0]", "dout[3]"]}
+    assert [bus.attribute("bus_type") for bus in cell.groups("bus")] == ["address", "byte", "byte"]
+
+    byte = library.groups("type")[0]
+    assert byte.name == "byte"
+    assert [byte.attribute(name) for name in ("bit_width", "bit_from", "bit_to")] == [8.0, 7.0, 0.0]
+
+
+def test_bus_macro_round_trip(tmp_path):
+    library = parser.read(BUS_MACRO)
+    again = round_trip(library, tmp_path)
+    assert same(library, again) is None
+    assert bus_pins(again.groups("cell")[0]) == bus_pins(library.groups("cell")[0])
+
+
+def test_bracketed_bare_values():
+    library = parser.parse("library (a) {\n  related_pin : addr[1:0];\n  next : q[3] ;\n"
+                           "  pins (din[7:0], dout[3]);\n}\n")
+    assert library.items == [Simple("related_pin", "addr[1:0]"), Simple("next", "q[3]"),
+                             Complex("pins", ["din[7:0]", "dout[3]"], False)]
+    assert library.items[0].text == "addr[1:0]"
+
+
+def test_bare_pattern_matches_grammar():
+    assert f"BARE: /{parser.BARE.pattern}/\n" in parser.GRAMMAR
+
+
+# ----------------------------------------------------------------------------
 # garbled files
 # ----------------------------------------------------------------------------
 GARBLED = {
@@ -149,6 +188,18 @@ GARBLED = {
     "text after library": ("library (a) {\n}\ncell (b) {\n}\n", 3, "after the end"),
     "unclosed comment": ("library (a) {\n  /* open\n}\n", 2, "comment"),
     "empty file": ("", 1, "no library group"),
+    "range without end": ("library (a) {\n  cell (b) {\n    pin (A[8:]) {\n    }\n  }\n}\n", 3,
+                          "unexpected text ':])'"),
+    "range not closed": ("library (a) {\n  cell (b) {\n    pin (A[8:0) {\n    }\n  }\n}\n", 3,
+                         "unexpected text ':0)'"),
+    "range inside a name": ("library (a) {\n  cell (b) {\n    pin (A[8:0]B) {\n    }\n  }\n}\n",
+                            3, "unexpected text ':0]B)'"),
+    "range without name": ("library (a) {\n  cell (b) {\n    pin ([8:0]) {\n    }\n  }\n}\n", 3,
+                           "unexpected text ':0])'"),
+    "quoted value and brace on one line": (
+        'library (a) {\n  cell (b) {\n    function : "A&B" }\n}\n', 3, "';' missing"),
+    "bare value at the end of its line": (
+        'library (a) {\n  cell (b) {\n    function : A\n  }\n}\n', 3, "';' missing"),
     "row count": ('library (a) {\n  t (x) {\n    index_1("1, 2");\n    index_2("1, 2");\n'
                   '    values("1, 2", "3, 4", "5, 6");\n  }\n}\n', 2, "3 rows"),
     "row length": ('library (a) {\n  t (x) {\n    index_1("1, 2");\n    index_2("1, 2");\n'
@@ -168,6 +219,23 @@ def test_garbled_file_names_file_and_line(case, tmp_path):
     message = str(error.value)
     assert message.startswith(f"{path}:{line}: "), message
     assert words in message, message
+
+
+def test_quoted_value_that_ends_its_line(tmp_path):
+    """ihp-sg13g2's SRAM macros leave out the ';' after when and sdf_cond, as OpenSTA
+    allows; the value is read and written back with its ';'."""
+    path = tmp_path / "open.lib"
+    path.write_text('library (a) {\n  cell (b) {\n    timing () {\n'
+                    '      when : "(A | B)& C"\n      sdf_cond : "ACCESS"  \n'
+                    '      timing_type : setup_rising;\n    }\n  }\n}\n')
+    library = parser.read(path)
+    timing = library.items[0].items[0]
+    assert [(item.name, item.value) for item in timing.items] == [
+        ("when", "(A | B)& C"), ("sdf_cond", "ACCESS"), ("timing_type", "setup_rising")]
+    written = tmp_path / "written.lib"
+    writer.write(library, written)
+    assert 'when : "(A | B)& C";' in written.read_text()
+    assert same(parser.read(written), library) is None
 
 
 def test_bytes_that_are_not_utf8(tmp_path):
@@ -190,5 +258,26 @@ def test_committed_libraries_write_back_unchanged():
 def test_kit_liberty_round_trip(tmp_path):
     library = parser.read(kit.kit_liberty())
     assert len(library.groups("cell")) > 400
+    again = round_trip(library, tmp_path)
+    assert same(library, again) is None
+
+
+SRAM_LIBERTY = {
+    "sky130A": ("sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib",
+                "din0", "din0[31:0]"),
+    "ihp-sg13g2": ("sg13g2_sram/lib/RM_IHPSG13_1P_1024x16_c2_bm_bist_typ_1p20V_25C.lib",
+                   "A_ADDR", "A_ADDR[9:0]"),
+}
+
+
+@pytest.mark.parametrize("name", SRAM_LIBERTY)
+def test_kit_sram_liberty_round_trip(name, tmp_path):
+    relative, bus, pin = SRAM_LIBERTY[name]
+    path = kit.kit_dir(name) / "libs.ref" / relative
+    assert path.is_file(), f"kit SRAM Liberty missing: {path}"
+
+    library = parser.read(path)
+    pins = bus_pins(library.groups("cell")[0])
+    assert pin in pins[bus]
     again = round_trip(library, tmp_path)
     assert same(library, again) is None

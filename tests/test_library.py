@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from kerf import kit, library, liberty_files, pending, results
+from kerf import cells, kit, library, liberty_files, pending, results
 from kerf.library import LibraryError
 from kerf.liberty import LibertyError, parser, toolkit, writer
 from kerf.liberty.compare import same
@@ -451,3 +451,10 @@ def test_every_left_out_table_stands_on_the_pending_list():
     listed = {key.split(":", 2)[2] for key, _ in pending.rows() if key.startswith("brief:left_out:")}
     left = {"/".join(key) for key in library.left_out()}
     assert left == listed
+
+
+def test_conditional_arc_refused_not_dropped():
+    data = flop_results()
+    data["arcs"][1]["when"] = "!SCE"
+    with pytest.raises(LibraryError, match="setup arc carries when '!SCE'"):
+        library.cell_group(data, cells.get("kerf__dfntg_1"))

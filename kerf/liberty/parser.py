@@ -20,6 +20,14 @@ from kerf.liberty.model import Complex, Define, Group, Simple
 # keep the kit file well under 10 s. A name takes the ':' or '(' after it, a
 # simple value takes its ';', a run of quoted strings such as the rows of a
 # table is one token, and punctuation takes the blanks that follow it.
+#
+# A quoted value that ends its line needs no ';', as OpenSTA reads it and as
+# ihp-sg13g2's SRAM macros write their when and sdf_cond attributes.
+#
+# A bare value may end in a bus range such as [8:0], as SRAM macro pins do, but
+# a range may not start a value or sit inside one. The runs in BARE are
+# possessive, so a long word that lacks its ';' fails at once and does not
+# backtrack through every way of splitting it.
 GRAMMAR = r"""
 start: group
 
@@ -31,9 +39,9 @@ arguments: (STRINGS | BARE) (_COMMA (STRINGS | BARE))*
 
 ATTRIBUTE: WORD BLANKS ":" BLANKS
 OPEN: WORD BLANKS "(" BLANKS
-VALUE: (STRING | BARE) BLANKS ";" BLANKS
+VALUE: (STRING | BARE) BLANKS ";" BLANKS | STRING /[ \t]*\r?\n/ BLANKS
 STRINGS: STRING (BLANKS "," BLANKS STRING)*
-BARE: /[A-Za-z0-9_.+\-!&|*'\[\]<>=^~]+/
+BARE: /[A-Za-z0-9_.+\-!&|*'\[\]<>=^~](?:[A-Za-z0-9_.+\-!&|*'\]<>=^~]++|\[\d+:\d+\](?![A-Za-z0-9_.+\-!&|*'\[\]<>=^~])|\[)*+/
 
 _BODY: ")" BLANKS "{" BLANKS
 _END: ")" BLANKS ";" BLANKS
@@ -51,7 +59,10 @@ WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 STRING = re.compile(r'"[^"\\\n]*(?:\\(?:\r?\n|.)[^"\\\n]*)*"')
 PLAIN_STRING = re.compile(r'"[^"]*"')
 STRING_OR_COMMENT = re.compile(STRING.pattern + r"|/\*[^*]*\*+(?:[^*/][^*]*\*+)*/|//[^\n]*")
-VALUE = re.compile(STRING.pattern + r"|[A-Za-z0-9_.+\-!&|*'\[\]<>=^~]+")
+BARE = re.compile(r"[A-Za-z0-9_.+\-!&|*'\[\]<>=^~]"
+                  r"(?:[A-Za-z0-9_.+\-!&|*'\]<>=^~]++"
+                  r"|\[\d+:\d+\](?![A-Za-z0-9_.+\-!&|*'\[\]<>=^~])|\[)*+")
+VALUE = re.compile(STRING.pattern + "|" + BARE.pattern)
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NUMBER_CHARACTERS = re.compile(r"[0-9eE+\-.,\s]*")
 CONTINUED = re.compile(r"\\\r?\n")

@@ -133,7 +133,8 @@ def workers():
         if not value.isdigit() or int(value) < 1:
             raise SimulationError(f"KERF_WORKERS={value!r} is not a positive count")
         return int(value)
-    return os.cpu_count() or 1
+    # the CPUs this process may run on, which a container or taskset can narrow
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def _run_base():
