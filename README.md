@@ -7,23 +7,26 @@ latching is reported beside them, so the margin between the two stays visible.
 
 ## 1 Use
 
-On a fresh machine, one command sets up the virtual environment and builds the
-library (every built cell at both corners, then Liberty and the report):
+In a fresh clone, `make setup` makes the virtual environment `.venv` and installs the
+package into it with its test tools. The command line is then `.venv/bin/kerf` (for
+example `.venv/bin/kerf characterise kerf__dfntg_1 --corner tt_025C_1v80`), and the
+make targets below run it for you. Every make target runs `make setup` first when
+`.venv` is missing.
 
 ```
+make setup
+make test
 make -j8 library
 ```
 
-The cell and corner targets run side by side and share make's job slots, one for
-each ngspice process, so `-j` should be the core count. KERF_WORKERS sets the number
-of ngspice workers of each target (default: every core), and `--jobs` does the same
-for one command.
-
-Another runs the tests:
-
-```
-make test
-```
+`make test` runs the tests. `make -j8 library` builds the library: every built cell at
+both corners, then Liberty, the reports and the off-grid surveys. The cell and corner
+targets run side by side and share make's job slots, one for each ngspice process, so
+`-j` should be the core count. KERF_WORKERS sets the number of ngspice workers of each
+target (default: the CPUs the process may run on), and `--jobs` does the same for one
+command. The time of `make library` on a fresh clone has not been measured since the
+starting histories came in; the builds of doc/method.rst, section 5, give the CPU time
+of each cell and corner.
 
 `make library` runs one resumable target a cell and corner, `results/CORNER/CELL.json`,
 so an interrupted build goes on where it stopped. `make liberty` writes every Liberty
@@ -164,7 +167,7 @@ cores again.
 
 | Path | Contents |
 |---|---|
-| kerf/ | the package: kit.py, cells.py, files.py (atomic writes), spice/ (session.py: sessions, run folders and the cache; jobs.py: job slots; raw.py: raw reader), measure/ (edges.py, search.py: the full search of a point, warm.py: the warm start from solved neighbours, solver.py: the rounds of a cell's points, constraint.py, tables.py), characterise.py, histories.py (the comparison of starting histories), results.py, library.py (results to Liberty groups), liberty/ (parser.py, model.py, writer.py, compare.py, toolkit.py, lookup.py), liberty_files.py, verify.py, report.py, bench.py, steps.py (the step study), pending.py, cli.py |
+| kerf/ | the package: kit.py, cells.py, expression.py (the function and when expressions of cells.toml), files.py (atomic writes), spice/ (session.py: sessions, run folders and the cache; jobs.py: job slots; raw.py: raw reader), measure/ (edges.py, search.py: the full search of a point, warm.py: the warm start from solved neighbours, solver.py: the rounds of a cell's points, constraint.py, tables.py), characterise.py, histories.py (the comparison of starting histories), results.py, library.py (results to Liberty groups), liberty/ (parser.py, model.py, writer.py, compare.py, toolkit.py, lookup.py), liberty_files.py, verify.py, report.py, bench.py, steps.py (the step study), pending.py, cli.py |
 | cells/ | cells.toml, one SPICE netlist a cell, and left_out.toml, the constraint tables left out of the written library until they pass |
 | decks/ | ngspice deck templates |
 | results/ | numbers of every search, a file a cell and corner, and for each flop and latch its comparison of starting histories (CELL.histories.json); bench/ holds the figures of `kerf bench` |
