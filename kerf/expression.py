@@ -19,6 +19,7 @@ _TOKEN = re.compile(r"""
   | (?P<other>.)
 """, re.X | re.S)
 
+
 def _tokens(text):
     tokens = []
     for match in _TOKEN.finditer(text):
