@@ -141,27 +141,25 @@ are checked by the benches above.
 
 The decisive runs at a 1 ps step (doc/method.rst, section 4) doubled the cost of a
 constraint point, and the sample no longer fitted the 12 minutes that the 2-core budget
-gives it. The warm start of the same section brought it back. The step times below
-were printed by `.ci/run` on a clean clone with an empty HOME at commit f600815, held
-to two cores with 2 workers (KERF_WORKERS=2 under taskset -c 0,1, while `kerf bench`
-ran on the other six cores). The sample ended 5 s inside its 12 minutes. The whole run
-must stay under 45 minutes.
+gives it. The warm start of the same section brought it back: at commit f600815 the
+sample took 715 s, 5 s inside its 12 minutes, held to two cores with 2 workers while
+`kerf bench` ran on the other six cores.
 
-The 10 by 10 constraint index added 76 points to the sample's 328. At commit 841998a,
-`make sample` from an empty cache with 2 workers held to two cores (taskset -c 0,1,
-while kerf__dfnnand_1 was built on the other six) took 780 s, 60 s over its 12
-minutes. That overrun stands on `signoff/pending`; the other steps were not timed on two
-cores again.
+The 10 by 10 constraint index added 76 points to the sample's 328. The step times
+below were printed by `.ci/run` on a clean clone of commit 4a57502 with an empty HOME,
+held to two cores with 2 workers (KERF_WORKERS=2 under taskset -c 0,1, the other six
+cores idle). The sample took 750 s, 30 s over its 12 minutes, and that overrun stands
+on `signoff/pending`. The whole run must stay under 45 minutes.
 
 | Step | 2 cores |
 |---|---|
-| install | 31 s |
-| pytest | 131 s |
-| sample | 715 s |
-| liberty and its comparison with lib/ | 1 s |
-| signoff | 132 s |
+| install | 25 s |
+| pytest | 123 s |
+| sample | 750 s |
+| liberty and its comparison with lib/ | 0 s |
+| signoff | 154 s |
 | pending filter | 0 s |
-| total | 1010 s |
+| total | 1052 s |
 
 ## 5 Layout
 
