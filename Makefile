@@ -4,10 +4,11 @@
 PYTHON  ?= .venv/bin/python
 KERF    ?= $(PYTHON) -m kerf.cli
 CORNERS := tt_025C_1v80 ss_125C_1v60
-CELLS   := kerf__inv_1 kerf__nand2_1 kerf__nor2_1 kerf__buf_1 kerf__dfntg_1 kerf__dfnnand_1 kerf__dlxtg_1
+CELLS   := kerf__inv_1 kerf__nand2_1 kerf__nor2_1 kerf__buf_1 kerf__dfntg_1 kerf__dfnnand_1 \
+           kerf__dfrtntg_1 kerf__dlxtg_1
 
 # flops and latches, with reports and benches
-STORAGE := kerf__dfntg_1 kerf__dfnnand_1 kerf__dlxtg_1
+STORAGE := kerf__dfntg_1 kerf__dfnnand_1 kerf__dfrtntg_1 kerf__dlxtg_1
 
 # CI sample: fixed cells at one corner, every arc
 SAMPLE_CELLS  := kerf__dlxtg_1

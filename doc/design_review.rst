@@ -258,11 +258,18 @@ remaining steps.
      - The kit's dfrtn_1 recovery reaches 1.18 ns at ss 100 C (0.01 ns clock, 1.5 ns
        RESET_B transition), so a recovery far run at 1 ns can fall inside the recovery
        window at ss 125 C, not latch, and stop the point with an error.
-     - Recovery's far run is to start at the larger of 4 ns and the two full-swing
-       ramps together, and a far run that does not latch is to lead to the next
-       doubling, with only the last doubling an error.
-     - Not built yet; comes with the reset flop in build step 5, listed on
-       signoff/pending.
+     - Recovery's far run starts at the larger of 4 ns and the two full-swing ramps
+       together (kerf/measure/constraint.py, far_start), and a far run that does not
+       latch leads to the next doubling; only a last doubling that does not latch is an
+       error (kerf/measure/search.py and the offgrid bench's direct search in
+       kerf/verify.py). The same rule holds for setup and hold, whose far runs start at
+       1 ns.
+     - tests/test_reset.py: a synthetic search whose first far run fails and whose
+       second and third agree takes t_far at the third; the last doubling agreeing is
+       just inside the limit, one latching run at the last doubling just past it, and a
+       loop that never latches fails at the last doubling with the point named. The
+       recovery points of kerf__dfrtntg_1 at 1.5 ns transitions at ss are in
+       results/ss_125C_1v60/kerf__dfrtntg_1.json (doc/method.rst, section 9).
    * - 19
      - medium
      - The lock names kerf__buf_1 before the cell exists, so signoff's lock check

@@ -54,20 +54,39 @@ class Cell:
     def arcs_of(self, kind):
         return [arc for arc in self.arcs if arc["kind"] == kind]
 
+    @property
+    def clear(self):
+        """The ff group's clear expression, or an empty string."""
+        return self.ff.get("clear", "")
+
+    @property
+    def clear_pin(self):
+        return self.clear.lstrip("!")
+
+    @property
+    def clear_level(self):
+        """Level of the clear pin that clears the flop."""
+        return 0 if self.clear.startswith("!") else 1
+
 
 # keys of a cell and of each kind of arc; any other key is an error
 CELL_KEYS = {"netlist", "area", "inputs", "outputs", "function", "arcs", "ff", "latch", "clock",
              "preset"}
 ARC_KEYS = {
     "combinational": ({"kind", "from", "to", "sense"}, {"side"}),
-    "edge":          ({"kind", "from", "to"}, {"edge", "when"}),
-    "setup":         ({"kind", "pin", "clock"}, {"when"}),
-    "hold":          ({"kind", "pin", "clock"}, {"when"}),
+    "edge":          ({"kind", "from", "to"}, {"edge", "when", "side"}),
+    "clear":         ({"kind", "from", "to"}, set()),
+    "setup":         ({"kind", "pin", "clock"}, {"when", "side"}),
+    "hold":          ({"kind", "pin", "clock"}, {"when", "side"}),
+    "recovery":      ({"kind", "pin", "clock"}, {"side"}),
 }
+CONSTRAINT_KINDS = ("setup", "hold", "recovery")
+
+# keys that each group needs, and those that it may add
 GROUP_KEYS = {
-    "ff":    {"clocked_on", "next_state"},
-    "latch": {"enable", "data_in"},
-    "clock": {"pin", "edge"},
+    "ff":    ({"clocked_on", "next_state"}, {"clear"}),
+    "latch": ({"enable", "data_in"}, set()),
+    "clock": ({"pin", "edge"}, set()),
 }
 SENSES = ("positive_unate", "negative_unate")
 EDGES = ("rise", "fall")
@@ -144,10 +163,11 @@ def _check(cell, path):
         fail("lists a pin twice, or as both input and output")
     if set(cell.function) != set(cell.outputs):
         fail(f"function names {sorted(cell.function)}, where the outputs are {cell.outputs}")
-    for group, keys in GROUP_KEYS.items():
+    for group, (keys, optional) in GROUP_KEYS.items():
         value = getattr(cell, group)
-        if value and set(value) != keys:
-            fail(f"{group} group has keys {sorted(value)}, where {sorted(keys)} are wanted")
+        if value and not keys <= set(value) <= keys | optional:
+            wanted = f"{sorted(keys)}" + (f" and optionally {sorted(optional)}" if optional else "")
+            fail(f"{group} group has keys {sorted(value)}, where {wanted} are wanted")
     if cell.ff and cell.latch:
         fail("has both an ff and a latch group")
     if cell.sequential and not cell.clock:
@@ -160,6 +180,11 @@ def _check(cell, path):
             fail(f"ff clocked_on {cell.ff['clocked_on']!r} is not an input")
         if cell.ff["next_state"] not in cell.inputs:
             fail(f"ff next_state {cell.ff['next_state']!r} is not an input")
+        if "clear" in cell.ff and (cell.clear_pin not in cell.inputs or cell.clear.count("!") > 1
+                                   or cell.clear_pin in (cell.ff["next_state"],
+                                                         cell.ff["clocked_on"].lstrip("!"))):
+            fail(f"ff clear {cell.clear!r} is not a pin or its complement apart from clock "
+                 "and data")
     if cell.clock:
         if cell.clock["pin"] not in cell.inputs or cell.clock["edge"] not in EDGES:
             fail(f"clock group {cell.clock} names no input and edge")
@@ -196,24 +221,48 @@ def _check(cell, path):
             if key in arc and arc[key] not in side:
                 fail(f"{kind} arc {key} {arc[key]!r} is not an "
                      f"{'output' if key == 'to' else 'input'}")
-        if kind == "combinational":
-            if arc["sense"] not in SENSES:
-                fail(f"arc {arc['from']} to {arc['to']} has sense {arc['sense']!r}")
-            for pin, level in arc.get("side", {}).items():
-                if pin not in cell.inputs or pin == arc["from"] or isinstance(level, bool) \
-                        or level not in (0, 1):
-                    fail(f"arc {arc['from']} to {arc['to']} holds side input {pin!r} at {level!r}")
+        if kind == "combinational" and arc["sense"] not in SENSES:
+            fail(f"arc {arc['from']} to {arc['to']} has sense {arc['sense']!r}")
+        own = {arc.get(key) for key in ("from", "pin", "clock")}
+        for pin, level in arc.get("side", {}).items():
+            if pin not in cell.inputs or pin in own or isinstance(level, bool) \
+                    or level not in (0, 1):
+                fail(f"{kind} arc {_arc_name(arc)} holds side input {pin!r} at {level!r}")
+        if kind in ("clear", "recovery"):
+            pin = arc.get("from", arc.get("pin"))
+            if not cell.clear or pin != cell.clear_pin:
+                fail(f"{kind} arc of {pin} names no clear pin of the ff group")
+        if kind in CONSTRAINT_KINDS:
+            moved = {arc["pin"], arc["clock"]}
+            unheld = [pin for pin in cell.inputs if pin not in moved and pin not in arc.get("side", {})]
+            if unheld:
+                fail(f"{kind} arc of {arc['pin']} does not hold side input {unheld[0]!r}")
+        if cell.clear and kind in ("edge", "setup", "hold") and \
+                arc.get("side", {}).get(cell.clear_pin) != 1 - cell.clear_level:
+            fail(f"{kind} arc {_arc_name(arc)} does not hold {cell.clear_pin} at its inactive "
+                 f"level {1 - cell.clear_level}")
+        if kind == "recovery":
+            data = cell.ff["next_state"]
+            if arc.get("side", {}).get(data) != 1:
+                fail(f"recovery arc of {arc['pin']} must hold {data} at 1, so that the "
+                     "released flop stores 1")
         if kind == "edge" and cell.edge_of(arc) not in EDGES:
             fail(f"edge arc {arc['from']} to {arc['to']} has no edge")
-        if kind in ("edge", "setup", "hold") and not cell.sequential:
+        if kind != "combinational" and not cell.sequential:
             fail(f"is combinational but has {kind} arcs")
-        if kind in ("setup", "hold") and arc["clock"] != cell.clock["pin"]:
+        if kind in CONSTRAINT_KINDS and arc["clock"] != cell.clock["pin"]:
             fail(f"{kind} arc is related to {arc['clock']}, not the clock pin")
     _check_storage_arcs(cell, fail)
 
     for node, sense in cell.preset.items():
         if sense.lstrip("!") not in cell.outputs or sense.count("!") > 1:
             fail(f"preset node {node} follows {sense!r}, which is not an output or its complement")
+
+
+def _arc_name(arc):
+    if "from" in arc:
+        return f"{arc['from']} to {arc['to']}"
+    return f"of {arc['pin']} on {arc['clock']}"
 
 
 def _parse(label, text, pins, fail):

@@ -63,6 +63,15 @@ def fields(cell, corner, output, netlists, levels=None, load=0.0):
     }
 
 
+def run_sources(form, line, vdd):
+    """Sources of one constraint run: the clock and the constrained pin move, and
+    every side input of the point holds its level."""
+    sources = {source(form.clock): line.clock, source(form.pin): line.data}
+    for pin, level in form.side:
+        sources[source(pin)] = [(0.0, level * vdd), (line.stop, level * vdd)]
+    return sources
+
+
 def sessions_of(runs, template, deck_fields, label, jobs, minimum=spice.MINIMUM_RUNS):
     return [spice.Session(template, deck_fields, chunk, f"{label} {i}")
             for i, chunk in enumerate(spice.split(runs, jobs, minimum))]
@@ -127,6 +136,61 @@ def delay_tables(cell, arc, corner, thresholds, axes, netlists, jobs, tally=None
     return {key: value.tolist() for key, value in found.items()}
 
 
+def side_states(cell, arc):
+    """Every level of the inputs other than a clear arc's pin, in pin order."""
+    others = [pin for pin in cell.inputs if pin != arc["from"]]
+    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
+def clear_tables(cell, arc, corner, thresholds, axes, netlists, jobs, tally=None):
+    """cell_fall and fall_transition of the clear arc in each side state of the
+    other inputs, each state's tables kept."""
+    transitions, loads = axes
+    vdd = corner.vdd
+    output, related = arc["to"], arc["from"]
+    runs = []
+    plans = {}
+    states = side_states(cell, arc)
+    for k, side in enumerate(states):
+        for (i, transition), (j, load) in itertools.product(enumerate(transitions),
+                                                            enumerate(loads)):
+            sources, edges, stop = tables.clear_stimulus(cell, arc, side, transition, load,
+                                                         thresholds, vdd)
+            name = f"c{k}_{i}_{j}"
+            runs.append(spice.Run(name, stop,
+                                  {source(pin): points for pin, points in sources.items()},
+                                  (f"v({node(related)})", f"v({node(output)})"),
+                                  step=tables.STEP, extra=[f"alter cload = {load:g}p"]))
+            plans[name] = (k, i, j, edges, transition)
+
+    deck_fields = fields(cell, corner, output, netlists, load=loads[0])
+    sessions = sessions_of(runs, "arc.sp", deck_fields, f"{cell.name} {related}->{output} clear",
+                           jobs)
+    plots = _plots_by_name(sessions, spice.simulate_all(sessions, jobs=jobs, tally=tally))
+
+    shape = (len(transitions), len(loads))
+    found = [{name: np.full(shape, np.nan) for name in CLEAR_TABLES} for _ in states]
+    falling = not cell.clear_level
+    for name, (k, i, j, edges, transition) in plans.items():
+        plot = plots[name]
+        try:
+            values = tables.measure_delays(plot["time"] * 1e9, plot[f"v({node(related)})"],
+                                           plot[f"v({node(output)})"], edges,
+                                           [not falling], transition, thresholds, vdd)
+        except MeasureError as error:
+            state = ", ".join(f"{pin} = {level}" for pin, level in states[k].items())
+            raise MeasureError(f"{cell.name} {related}->{output} clear at {corner.name}, "
+                               f"{state}, transition {transition:g} ns, load {loads[j]:g} pF: "
+                               f"{error}") from None
+        for key in CLEAR_TABLES:
+            found[k][key][i, j] = values[key]
+    return [{"side": side, "tables": {key: value.tolist() for key, value in tables_.items()}}
+            for side, tables_ in zip(states, found)]
+
+
+CLEAR_TABLES = ("cell_fall", "fall_transition")
+
+
 # ----------------------------------------------------------------------------
 # pin capacitance
 # ----------------------------------------------------------------------------
@@ -134,11 +198,14 @@ def input_levels(cell, pin):
     """Static levels of the other inputs while PIN's charge is measured.
 
     The clock idles at its inactive level, so the master or latch is open to
-    D, and a gate input sees its arc's side levels, so the output switches.
+    D, a clear pin at its inactive level, and a gate input sees its arc's side
+    levels, so the output switches.
     """
     levels = {}
     if cell.clock:
         levels[cell.clock["pin"]] = 1 if cell.clock["edge"] == "fall" else 0
+    if cell.clear:
+        levels[cell.clear_pin] = 1 - cell.clear_level
     for arc in cell.arcs_of("combinational"):
         if arc["from"] == pin:
             levels.update(arc.get("side", {}))
@@ -208,9 +275,15 @@ def constraint_index(axes):
 
 
 def with_histories(points, names):
-    """POINTS, then each of them again under every history of NAMES but the preset."""
-    extra = [dataclasses.replace(point, history=name) for name in names if name != "preset"
-             for point in points]
+    """POINTS, then each of them again under every history of NAMES but the preset
+    that its kind of constraint takes. NAMES is a list for every kind, or maps
+    each kind to its own list (a kind it lacks keeps the preset start)."""
+    def wanted(point):
+        found = names.get(point.kind, ["preset"]) if isinstance(names, dict) else names
+        return [name for name in found if name in constraint.KIND_HISTORIES[point.kind]]
+
+    extra = [dataclasses.replace(point, history=name) for name in constraint.HISTORIES
+             if name != "preset" for point in points if name in wanted(point)]
     return points + extra
 
 
@@ -235,16 +308,21 @@ def constraint_points(cell, corner, axes):
     output = cell.outputs[0]
     grid = list(itertools.product(*axes))
     for arc in cell.arcs:
-        if arc["kind"] not in ("setup", "hold"):
+        if arc["kind"] not in constraint.CONSTRAINT_KINDS:
             continue
-        for table in ("rise_constraint", "fall_constraint"):
+        for table in constraint.KIND_TABLES[arc["kind"]]:
             marks = [False] * len(grid) + [True]
             for (clock_transition, data_transition), reference in zip(grid + [REFERENCE], marks):
                 points.append(constraint.Point(
                     cell.name, corner.name, arc["kind"], table, arc["pin"], arc["clock"],
                     cell.clock["edge"], output, clock_transition, data_transition, reference,
-                    cell.mode))
+                    cell.mode, side=side_of(arc)))
     return points
+
+
+def side_of(arc):
+    """(pin, level) of the inputs that a constraint arc holds, in pin order."""
+    return tuple(sorted(arc.get("side", {}).items()))
 
 
 far_form = solver.far_form
@@ -283,7 +361,7 @@ def search_points(cell, corner, points, thresholds, netlists, jobs, progress=Non
             line = constraint.timeline(form, request.x, request.window, thresholds, vdd)
             name = f"r{len(lines)}"
             runs[request.decisive].append(spice.Run(
-                name, line.stop, {source(form.clock): line.clock, source(form.pin): line.data},
+                name, line.stop, run_sources(form, line, vdd),
                 (f"v({node(form.clock)})", f"v({node(form.pin)})", f"v({node(form.output)})"),
                 step=step_of(request.decisive, retry),
                 extra=constraint.preset_lines(cell.preset, form, vdd)))
@@ -323,17 +401,18 @@ def search_points(cell, corner, points, thresholds, netlists, jobs, progress=Non
         return outcomes
 
     return solver.solve(points, simulate, confirm=decisive_step is not None,
-                        warm_start=warm_start, progress=progress)
+                        warm_start=warm_start, progress=progress,
+                        far_start=lambda point: constraint.far_start(point, thresholds))
 
 
 def constraint_arcs(cell, points, found, axes):
     """Setup and hold arcs with a grid of figures a table, and the reference point."""
     arcs = []
     for arc in cell.arcs:
-        if arc["kind"] not in ("setup", "hold"):
+        if arc["kind"] not in constraint.CONSTRAINT_KINDS:
             continue
         entry = dict(arc, edge=cell.clock["edge"], mode=cell.mode, tables={}, reference={})
-        for table in ("rise_constraint", "fall_constraint"):
+        for table in constraint.KIND_TABLES[arc["kind"]]:
             grid = [[None] * len(axes[1]) for _ in axes[0]]
             for point, figures in zip(points, found):
                 if (point.kind, point.pin, point.table) != (arc["kind"], arc["pin"], table):
@@ -378,10 +457,14 @@ def characterise(name, corner_name, jobs=None, progress=None):
                 entry["tables"] = delay_tables(cell, arc, corner, thresholds, delay_axes,
                                                netlists, jobs, side)
                 found.append(entry)
+            elif arc["kind"] == "clear":
+                found.append(dict(arc, states=clear_tables(cell, arc, corner, thresholds,
+                                                           delay_axes, netlists, jobs, side)))
         return found, capacitances(cell, corner, thresholds, delay_axes, netlists, jobs, side)
 
-    names = histories.histories_of(name, corner_name) if cell.sequential else ["preset"]
-    points = with_histories(constraint_points(cell, corner, constraint_axes), names)
+    kinds = histories.histories_of(name, corner_name) if cell.sequential else {}
+    names = histories.union(kinds) if kinds else ["preset"]
+    points = with_histories(constraint_points(cell, corner, constraint_axes), kinds or names)
     split = {"sweep": spice.Counter(), "decisive": spice.Counter()}
     with ThreadPoolExecutor(max_workers=1) as pool:
         pending = pool.submit(tables_and_capacitance)
@@ -408,6 +491,8 @@ def characterise(name, corner_name, jobs=None, progress=None):
             "transients": tables["transients"] + constraints["transients"],
             "constraint_points": len(points),
             "histories": names,
+            # where the kinds of constraint were given different histories
+            **({"history_kinds": kinds} if len({tuple(v) for v in kinds.values()}) > 1 else {}),
             "constraint_searches": searched,
             "constraint_rounds": rounds,
             "constraint_sessions": constraints["simulated"],
@@ -455,10 +540,14 @@ def characterise_point(name, corner_name, spec, jobs=None, root=None):
         raise MeasureError(f"{name} has no {kind} {table} table")
     point = constraint.Point(cell.name, corner.name, kind, table, arc["pin"], arc["clock"],
                              cell.clock["edge"], cell.outputs[0], clock_transition,
-                             data_transition, mode=cell.mode)
+                             data_transition, mode=cell.mode,
+                             side=side_of(next(entry for entry in cell.arcs
+                                               if entry["kind"] == kind)))
     thresholds = Thresholds.from_header(data["header"])
     netlists = [cells.write_netlist(name), cells.write_netlist(LOAD_CELL)]
-    points = with_histories([point], data["budget"].get("histories", ["preset"]))
+    budget = data["budget"]
+    points = with_histories([point], budget.get("history_kinds", budget.get("histories",
+                                                                            ["preset"])))
     found, _ = search_points(cell, corner, points, thresholds, netlists, jobs or spice.workers(),
                              warm_start=False)
     _, found = fold_histories(points, found)
@@ -476,15 +565,15 @@ def compared_points(cell, corner, axes):
                                                        (axes[1][0], axes[1][-1])))
     points = []
     for arc in cell.arcs:
-        if arc["kind"] not in ("setup", "hold"):
+        if arc["kind"] not in constraint.CONSTRAINT_KINDS:
             continue
-        for table in ("rise_constraint", "fall_constraint"):
+        for table in constraint.KIND_TABLES[arc["kind"]]:
             for clock_transition, data_transition in transitions:
-                for name in constraint.HISTORIES:
+                for name in constraint.KIND_HISTORIES[arc["kind"]]:
                     points.append(constraint.Point(
                         cell.name, corner.name, arc["kind"], table, arc["pin"], arc["clock"],
                         cell.clock["edge"], cell.outputs[0], clock_transition,
-                        data_transition, mode=cell.mode, history=name))
+                        data_transition, mode=cell.mode, history=name, side=side_of(arc)))
     return points
 
 
@@ -509,7 +598,7 @@ def compare_histories(name, corner_name, jobs=None, progress=None):
         grouped.setdefault(key, {})[point.history] = entry
     compared = [{"kind": key.kind, "table": key.table,
                  "clock_transition": key.clock_transition, "data_transition": key.data_transition,
-                 "figures": by_history, "moves": histories.moves(by_history)}
+                 "figures": by_history, "moves": histories.moves(by_history, key.kind)}
                 for key, by_history in grouped.items()]
     counts = tally.snapshot()
     return histories.summary(compared, cell.name, corner.name,

@@ -17,7 +17,6 @@ THRESHOLD = 0.00025
 
 # figures compared; the failing value and setup 2 are found only to 1 ps
 COMPARED = ("far", "value")
-CLOCKED = tuple(name for name in constraint.HISTORIES if name != "preset")
 
 
 class HistoryError(MeasureError):
@@ -36,14 +35,18 @@ def far(figures):
 # ----------------------------------------------------------------------------
 # comparison
 # ----------------------------------------------------------------------------
-def moves(found):
-    """Each clocked history's move of t_cq,min and of the constraint against the
-    preset start, in ns; FOUND maps each history to its figures."""
-    missing = [name for name in constraint.HISTORIES if name not in found]
+def moves(found, kind="setup"):
+    """Each history's move of t_cq,min and of the constraint against the preset
+    start, in ns, over the histories that KIND of constraint takes; FOUND maps
+    each history to its figures."""
+    if kind not in constraint.KIND_HISTORIES:
+        raise HistoryError(f"no histories for a {kind!r} constraint")
+    names = constraint.KIND_HISTORIES[kind]
+    missing = [name for name in names if name not in found]
     if missing:
         raise HistoryError(f"no figures under the {missing[0]} history")
     moved = {}
-    for name in CLOCKED:
+    for name in names[1:]:
         moved[name] = {}
         for figure, pick in (("far", far), ("value", lambda figures: figures["value"])):
             try:
@@ -72,8 +75,18 @@ def decide(points, threshold=THRESHOLD):
     return abs(worst[0]) > threshold, worst
 
 
+def decide_kinds(points, threshold=THRESHOLD):
+    """{kind: greatest} for each kind of constraint among the compared points, so a
+    kind whose histories agree keeps the preset start though another's do not."""
+    kinds = {}
+    for point in points:
+        kinds.setdefault(point.get("kind", "setup"), []).append(point)
+    return {kind: decide(members, threshold)[0] for kind, members in sorted(kinds.items())}
+
+
 def summary(compared, cell, corner, cost):
-    """The comparison file's content: the compared points and the choice."""
+    """The comparison file's content: the compared points and the choice, for the
+    cell and for each kind of constraint."""
     chosen, worst = decide(compared)
     return {
         "format": FORMAT,
@@ -83,6 +96,7 @@ def summary(compared, cell, corner, cost):
         "corner": corner,
         "threshold_ps": THRESHOLD * 1e3,
         "greatest": chosen,
+        "greatest_kinds": decide_kinds(compared),
         "worst": {"move_ps": worst[0] * 1e3, "point": worst[1], "history": worst[2],
                   "figure": worst[3]},
         "points": compared,
@@ -122,10 +136,25 @@ def load(name, corner_name, root=results.RESULTS):
         raise HistoryError(f"{path}: garbled compared point: {error}") from None
     if chosen != data["greatest"]:
         raise HistoryError(f"{path}: greatest is {data['greatest']}, but its moves say {chosen}")
+    if "greatest_kinds" in data:
+        kinds = decide_kinds(data["points"])
+        if data["greatest_kinds"] != kinds:
+            raise HistoryError(f"{path}: greatest_kinds is {data['greatest_kinds']}, but its "
+                               f"moves say {kinds}")
     return data
 
 
 def histories_of(name, corner_name, root=results.RESULTS):
-    """Histories that the cell's constraints are searched under at the corner."""
+    """{kind: histories} that each kind of the cell's constraints is searched under
+    at the corner; a file from before the choice by kind decides for every kind."""
     data = load(name, corner_name, root)
-    return list(constraint.HISTORIES) if data["greatest"] else ["preset"]
+    kinds = {point.get("kind", "setup") for point in data["points"]}
+    chosen = data.get("greatest_kinds", {kind: data["greatest"] for kind in kinds})
+    return {kind: list(constraint.KIND_HISTORIES[kind]) if chosen[kind] else ["preset"]
+            for kind in sorted(kinds)}
+
+
+def union(names):
+    """The histories of NAMES ({kind: histories}) together, in their order."""
+    return [name for name in constraint.HISTORIES
+            if any(name in found for found in names.values())]

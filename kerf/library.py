@@ -14,7 +14,9 @@ LIBRARY_PREFIX = "kerf_sky130__"
 DELAY_TEMPLATE = "kerf_delay_{0}_{1}"
 CONSTRAINT_TEMPLATE = "kerf_constraint_{0}_{1}"
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CLEAR_TABLES = ("cell_fall", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_KINDS = ("setup", "hold", "recovery")
 PG_PINS = (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power"))
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
 THRESHOLDS = (
@@ -150,17 +152,54 @@ def constraint_value(figures):
     return constraint_history(figures)[1]["value"]
 
 
+def slowest_state(arc, axes):
+    """Tables of a clear arc, each entry the greatest over the side states that
+    it was measured in, and the side state of each entry."""
+    states = arc.get("states")
+    if not states:
+        raise LibraryError(f"the clear arc {arc['from']} to {arc['to']} has no side states")
+    tables = {}
+    chosen = {}
+    for kind in CLEAR_TABLES:
+        for state in states:
+            _check_rows(kind, state["tables"][kind], axes)
+        rows = []
+        picks = []
+        for i in range(len(axes[0])):
+            row, pick = [], []
+            for j in range(len(axes[1])):
+                values = [state["tables"][kind][i][j] for state in states]
+                k = max(range(len(values)), key=lambda index: values[index])
+                row.append(values[k])
+                pick.append(k)
+            rows.append(row)
+            picks.append(pick)
+        tables[kind] = rows
+        chosen[kind] = picks
+    return tables, chosen
+
+
+def output_tables(arc, axes):
+    """Delay and transition tables that an arc writes on its output."""
+    if arc["kind"] == "clear":
+        return slowest_state(arc, axes)[0]
+    return arc["tables"]
+
+
 def max_capacitance(data, cell, pin):
     """Load in pF at which the slowest output transition of PIN reaches the limit."""
     transitions, loads = data["axes"]["delay"]
     limit = transitions[-1]
     rows = []
     for arc in data["arcs"]:
-        if arc["kind"] not in ("edge", "combinational") or arc["to"] != pin:
+        if arc["kind"] not in ("edge", "combinational", "clear") or arc["to"] != pin:
             continue
+        written = output_tables(arc, data["axes"]["delay"])
         for kind in ("rise_transition", "fall_transition"):
-            _check_rows(kind, arc["tables"][kind], data["axes"]["delay"])
-            rows.extend(arc["tables"][kind])
+            if kind not in written:
+                continue
+            _check_rows(kind, written[kind], data["axes"]["delay"])
+            rows.extend(written[kind])
     if not rows:
         raise LibraryError(f"{cell}: no transition table for pin {pin}")
 
@@ -200,6 +239,8 @@ def cell_group(data, cell):
     group.simple("area", float(cell.area))
     if cell.ff:
         state = group.group("ff", ("IQ", "IQ_N"))
+        if cell.clear:
+            state.simple("clear", cell.clear, quoted=True)
         state.simple("clocked_on", cell.ff["clocked_on"], quoted=True)
         state.simple("next_state", cell.ff["next_state"], quoted=True)
     if cell.latch:
@@ -229,11 +270,19 @@ def cell_group(data, cell):
         group_pin.simple("related_power_pin", "VPWR", quoted=True)
         group_pin.simple("rise_capacitance", rise)
         for arc in arcs:
-            if arc["kind"] in ("setup", "hold") and arc["pin"] == pin:
+            if arc["kind"] in CONSTRAINT_KINDS and arc["pin"] == pin:
                 timing = group_pin.group("timing", None)
                 timing.simple("related_pin", arc["clock"], quoted=True)
                 timing.simple("timing_type", _timing_type(arc), quoted=True)
+                if arc["kind"] == "recovery" and set(arc["tables"]) != {"rise_constraint"}:
+                    raise LibraryError(f"{cell.name}: the recovery arc of {pin} holds "
+                                       f"{sorted(arc['tables'])}, not the rise_constraint alone")
                 for kind in CONSTRAINT_TABLES:
+                    if kind not in arc["tables"]:
+                        if arc["kind"] != "recovery":
+                            raise LibraryError(f"{cell.name}: the {arc['kind']} arc of {pin} "
+                                               f"has no {kind}")
+                        continue
                     rows = [[constraint_value(figures) if figures else None for figures in row]
                             for row in arc["tables"][kind]]
                     _table(timing, kind, constraint_template, constraint_axes, rows, scale)
@@ -246,10 +295,19 @@ def cell_group(data, cell):
         group_pin.simple("related_ground_pin", "VGND", quoted=True)
         group_pin.simple("related_power_pin", "VPWR", quoted=True)
         for arc in arcs:
-            if arc["kind"] not in ("edge", "combinational") or arc["to"] != pin:
+            if arc["kind"] not in ("edge", "combinational", "clear") or arc["to"] != pin:
                 continue
             timing = group_pin.group("timing", None)
             timing.simple("related_pin", arc["from"], quoted=True)
+            if arc["kind"] == "clear":
+                # an active-low clear moves Q the way its pin moves
+                sense = "positive_unate" if cell.clear_level == 0 else "negative_unate"
+                timing.simple("timing_sense", sense, quoted=True)
+                timing.simple("timing_type", "clear", quoted=True)
+                written = output_tables(arc, data["axes"]["delay"])
+                for kind in CLEAR_TABLES:
+                    _table(timing, kind, delay_template, delay_axes, written[kind], scale)
+                continue
             if arc["kind"] == "edge":
                 timing.simple("timing_sense", "non_unate", quoted=True)
                 edge = "rising_edge" if cell.edge_of(arc) == "rise" else "falling_edge"
@@ -287,7 +345,8 @@ def cell_library(data, left=None):
 # ----------------------------------------------------------------------------
 LEFT_OUT = ROOT / "cells" / "left_out.toml"
 LEFT_OUT_KEYS = ("cell", "corner", "arc", "table", "reason")
-TIMING_TYPES = {"setup": ("setup_rising", "setup_falling"), "hold": ("hold_rising", "hold_falling")}
+TIMING_TYPES = {"setup": ("setup_rising", "setup_falling"), "hold": ("hold_rising", "hold_falling"),
+                "recovery": ("recovery_rising", "recovery_falling")}
 
 
 def left_out(path=LEFT_OUT):

@@ -13,7 +13,6 @@ from kerf.measure.edges import MeasureError, Thresholds, crossings
 from kerf.measure.search import COARSE, DISTURBANCE, PUSHOUT
 from kerf.spice import session as spice
 
-HISTORIES = [name for name in constraint.HISTORIES if name != "preset"]
 
 REPORTS = ROOT / "reports"
 PLOTS = ROOT / "build" / "plots"
@@ -23,7 +22,9 @@ CASES = (
     ("setup", "fall_constraint", "latching 0", "t_dc"),
     ("hold", "rise_constraint", "holding 0", "t_cd"),
     ("hold", "fall_constraint", "holding 1", "t_cd"),
+    ("recovery", "rise_constraint", "released, latching 1", "t_rc"),
 )
+KINDS = ("setup", "hold", "recovery")
 
 # column of the delay floor, by search mode
 FLOOR = {
@@ -31,7 +32,7 @@ FLOOR = {
     "latch": "t_dq,min",
 }
 
-FLOPS = ("kerf__dfntg_1", "kerf__dfnnand_1")
+FLOPS = ("kerf__dfntg_1", "kerf__dfnnand_1", "kerf__dfrtntg_1")
 FLOPS_COMMAND = "kerf report --flops"
 
 
@@ -66,10 +67,16 @@ def _reference(data, kind, table):
     return None
 
 
+def _kinds(datasets):
+    """Constraint kinds that any of DATASETS holds, in report order."""
+    found = {arc["kind"] for data in datasets for arc in data["arcs"]}
+    return [kind for kind in KINDS if kind in found]
+
+
 def _mode(data):
     """Search mode of the constraint arcs in one results file."""
     for arc in data["arcs"]:
-        if arc["kind"] in ("setup", "hold") and arc.get("mode") == "latch":
+        if arc["kind"] in KINDS and arc.get("mode") == "latch":
             return "latch"
     return "flop"
 
@@ -103,6 +110,13 @@ DEFINITIONS = {
         "fine and curve sweeps. The gap is setup less the failing time, the margin that a "
         "pass-fail search hides. The dip is the least t_cq of the search against t_cq,min.",
     ],
+    "recovery": [
+        "Recovery is taken as setup is, with RESET_B released (rising) before the CLK_N "
+        "falling edge and D held at 1, so that the edge moves Q from 0 to 1: t_rc is the "
+        "release-to-clock time, recovery the t_rc at which t_cq has risen 10% over t_cq,min, "
+        "and the failing time the largest t_rc at which Q is not captured. Its far runs "
+        "start at the larger of 4 ns and the two ramps together.",
+    ],
     "latch": [
         "The latch is transparent while GATE is high and stores D on the falling edge of GATE, "
         "the closing edge. Its delay t_dq is measured from D to Q, and t_dq,min is that delay "
@@ -131,12 +145,15 @@ def text(name, datasets):
         + REFERENCE_TEXT[mode],
         "",
     ]
-    for paragraph in DEFINITIONS[mode]:
+    kinds = _kinds(datasets)
+    for paragraph in DEFINITIONS[mode] + (DEFINITIONS["recovery"] if "recovery" in kinds else []):
         lines += [paragraph, ""]
 
-    for number, kind in enumerate(("setup", "hold"), 1):
+    number = 0
+    for kind in kinds:
+        number += 1
         lines += _heading(f"{number} {kind.capitalize()}", "-")
-        axis = "t_dc" if kind == "setup" else "t_cd"
+        axis = next(case[3] for case in CASES if case[0] == kind)
         lines.append(f"The table gives the {kind} figures of each case at both corners.")
         lines.append("")
         rows = []
@@ -163,18 +180,24 @@ def text(name, datasets):
                 histories = figures["histories"]
                 rows.append([data["corner"]["name"], label, _ps(figures["value"])]
                             + [_ps(histories[name]["value"]) if name in histories else "missing"
-                               for name in HISTORIES]
+                               for name in constraint.KIND_HISTORIES[kind][1:]]
                             + [_ps(library.constraint_value(figures))])
         if rows:
+            after = ("after each clock cycle" if kind != "recovery"
+                     else "after a reset pulse that clears a stored 1")
             lines.append(f"Where a cell is searched under each starting history, the table "
-                         f"gives its {kind} from the preset start and after each clock cycle, "
+                         f"gives its {kind} from the preset start and {after}, "
                          f"and the Liberty value, the greatest of them.")
             lines.append("")
-            lines.append(_table(rows, ["corner", "case", "preset"] + list(HISTORIES)
-                                + ["Liberty"]))
+            lines.append(_table(rows, ["corner", "case",
+                                       *constraint.KIND_HISTORIES[kind], "Liberty"]))
             lines.append("")
 
-    lines += _heading("3 Cost", "-")
+    if any(arc["kind"] == "clear" for data in datasets for arc in data["arcs"]):
+        number += 1
+        lines += clear_text(number, datasets)
+
+    lines += _heading(f"{number + 1} Cost", "-")
     lines.append("The table gives the cost of the constraint searches of each corner, from "
                  "the run that wrote its results file. CPU seconds are those of the ngspice "
                  "processes. A session loads the models once, and a transient is one "
@@ -198,6 +221,38 @@ def text(name, datasets):
     lines.append("")
     lines += bench_text(name)
     return "\n".join(lines)
+
+
+def clear_text(number, datasets):
+    """The clear arc in each side state at the reference point, and the spread."""
+    lines = _heading(f"{number} Clear", "-")
+    lines.append("The clear arc RESET_B to Q is measured in every level of CLK_N and D, "
+                 "and the Liberty takes the slowest at each table point. The table gives "
+                 "cell_fall and fall_transition of each side state at the RESET_B transition "
+                 "of the delay index nearest 0.1 ns and its first load, and the largest "
+                 "spread between the side states over the whole table.")
+    lines.append("")
+    rows = []
+    for data in datasets:
+        transitions, loads = data["axes"]["delay"]
+        i = min(range(len(transitions)), key=lambda k: abs(transitions[k] - 0.1))
+        for arc in data["arcs"]:
+            if arc["kind"] != "clear":
+                continue
+            for state in arc["states"]:
+                side = ", ".join(f"{pin} = {level}" for pin, level in state["side"].items())
+                rows.append([data["corner"]["name"], f"{transitions[i]:g}", side,
+                             _ps(state["tables"]["cell_fall"][i][0]),
+                             _ps(state["tables"]["fall_transition"][i][0])])
+            spreads = [_ps(max(max(state["tables"][kind][a][b] for state in arc["states"])
+                               - min(state["tables"][kind][a][b] for state in arc["states"])
+                               for a in range(len(transitions)) for b in range(len(loads))))
+                       for kind in ("cell_fall", "fall_transition")]
+            rows.append([data["corner"]["name"], "all", "largest spread", *spreads])
+    lines.append(_table(rows, ["corner", "transition (ns)", "side state", "cell_fall",
+                               "fall_transition"]))
+    lines.append("")
+    return lines
 
 
 def bench_text(name):
@@ -242,6 +297,8 @@ FLOP_ROWS = {
               ("setup 2", "least_tdq_at"), ("gap", "gap")),
     "hold":  (("t_cq,min", "tcq_min"), ("failing t_cd", "failing"), ("hold", "value"),
               ("gap", "gap")),
+    "recovery": (("t_cq,min", "tcq_min"), ("failing t_rc", "failing"), ("recovery", "value"),
+                 ("gap", "gap")),
 }
 
 
@@ -327,10 +384,11 @@ def flops_text(names, datasets):
     lines.append(_table(rows, ["cell", "design", "transistors", "area (um2)", "hd sites"]))
     lines.append("")
 
-    for number, kind in enumerate(("setup", "hold"), 2):
+    kinds = _kinds([data for found in datasets.values() for data in found])
+    for number, kind in enumerate(kinds, 2):
         lines += _heading(f"{number} {kind.capitalize()}", "-")
         lines.append(f"The table gives the {kind} figures of each case at both corners, "
-                     "with a column for each flop.")
+                     "with a column for each flop; n/a marks a flop without the arc.")
         lines.append("")
         rows = []
         corners = [data["corner"]["name"] for data in datasets[names[0]]]
@@ -339,10 +397,12 @@ def flops_text(names, datasets):
                 if case_kind != kind:
                     continue
                 found = [_reference(datasets[name][index], kind, table) for name in names]
+                held = [any(arc["kind"] == kind for arc in datasets[name][index]["arcs"])
+                        for name in names]
                 for figure, key in FLOP_ROWS[kind]:
                     rows.append([corner, label, figure] +
-                                ["missing" if figures is None else _ps(figures.get(key))
-                                 for figures in found])
+                                [("missing" if has else "n/a") if figures is None
+                                 else _ps(figures.get(key)) for figures, has in zip(found, held)])
         lines.append(_table(rows, ["corner", "case", "figure", *names]))
         lines.append("")
     return "\n".join(lines)

@@ -118,11 +118,16 @@ def check(data, path):
         if value < 0:
             raise ResultsError(f"{path}: {key} is {value}, a negative capacitance")
     for index, arc in enumerate(data["arcs"]):
-        for table in TRANSITIONS:
-            rows = arc.get("tables", {}).get(table)
-            for key, value in _numbers(rows, f"arcs[{index}].tables.{table}"):
-                if value < 0:
-                    raise ResultsError(f"{path}: {key} is {value}, a negative transition")
+        # a clear arc keeps the tables of each side state
+        places = [(f"arcs[{index}]", arc)] + [
+            (f"arcs[{index}].states[{number}]", state)
+            for number, state in enumerate(arc.get("states", []))]
+        for where, entry in places:
+            for table in TRANSITIONS:
+                rows = entry.get("tables", {}).get(table)
+                for key, value in _numbers(rows, f"{where}.tables.{table}"):
+                    if value < 0:
+                        raise ResultsError(f"{path}: {key} is {value}, a negative transition")
     for name, axes in data["axes"].items():
         for number, axis in enumerate(axes, 1):
             key = f"axes.{name}[{number - 1}]"

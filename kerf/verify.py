@@ -21,7 +21,7 @@ RESOLUTION = 0.001
 BRACKET = 0.050
 WIDENINGS = 4
 HALVINGS = 12
-FAR_VALUES = (1.0, 2.0, 4.0, 8.0, 16.0)
+FAR_DOUBLINGS = 4
 FAR_TOLERANCE = 0.001
 
 # allowed error: 5% or 2 ps, whichever is larger; 5 ps under 40 ps
@@ -37,15 +37,17 @@ OFFGRID = {
     ("setup", "fall_constraint"): ("last", "last"),
     ("hold", "rise_constraint"): ("lowest", "last"),
     ("hold", "fall_constraint"): ("last", "lowest"),
+    ("recovery", "rise_constraint"): ("last", "last"),
 }
 
 # definition bench grid point, clock and data transition in ns
 GRID_POINT = (0.1, 0.1)
 
-# the offgrid bench starts every run from a clock cycle of its own, never from
-# characterisation's preset start; the definition bench keeps characterisation's
-# start, that of the history whose value the table took
-OFFGRID_HISTORY = "cycle"
+# the offgrid bench starts every run from a history of its own, never from
+# characterisation's preset start: a clock cycle, or for recovery a reset pulse;
+# the definition bench keeps characterisation's start, that of the history whose
+# value the table took
+OFFGRID_HISTORY = {"setup": "cycle", "hold": "cycle", "recovery": "pulse"}
 
 # the survey samples each interval pair on a lattice of this many parts an axis;
 # of lattice points whose ratios lie within TIE of the largest, it takes the one
@@ -107,7 +109,7 @@ def constraint_tables(path, cell_name):
             continue
         match = re.match(r'timing_type : "(\w+)";', line)
         if match:
-            kind = re.match(r"(setup|hold)_(rising|falling)$", match.group(1))
+            kind = re.match(r"(setup|hold|recovery)_(rising|falling)$", match.group(1))
             kind = kind.group(1) if kind else None
             continue
         match = re.match(r'(rise_constraint|fall_constraint) \(', line)
@@ -141,18 +143,19 @@ def constraint_tables(path, cell_name):
                                 [value / scale for value in parts["index_2"]],
                                 [[value / scale for value in row] for row in rows])
     if not found:
-        raise VerifyError(f"{path}: no setup or hold tables of {cell_name}")
+        raise VerifyError(f"{path}: no setup, hold or recovery tables of {cell_name}")
     return found
 
 
 def cell_tables(path, cell, left=()):
-    """The setup and hold tables of every constraint arc of CELL; a missing one is an
-    error unless LEFT, the (kind, table) pairs left out of the library, holds it."""
+    """The setup, hold and recovery tables of every constraint arc of CELL; a missing
+    one is an error unless LEFT, the (kind, table) pairs left out of the library,
+    holds it."""
     found = constraint_tables(path, cell.name)
     for arc in cell.arcs:
-        if arc["kind"] not in ("setup", "hold"):
+        if arc["kind"] not in constraint.CONSTRAINT_KINDS:
             continue
-        for table in ("rise_constraint", "fall_constraint"):
+        for table in constraint.KIND_TABLES[arc["kind"]]:
             if (arc["kind"], table) not in found and (arc["kind"], table) not in left:
                 raise VerifyError(f"{path}: {cell.name} has no {arc['kind']} {table} table")
     return found
@@ -217,7 +220,7 @@ class Bench:
         return constraint.Point(self.cell.name, self.corner.name, kind, table, arc["pin"],
                                 arc["clock"], self.cell.clock["edge"], self.cell.outputs[0],
                                 clock_transition, data_transition, mode=self.cell.mode,
-                                history=history)
+                                history=history, side=characterise.side_of(arc))
 
     def run(self, wanted, step=spice.MAX_STEP, retry=False):
         """Outcomes of [(point, x, window)], split over the workers, never cached; a
@@ -227,9 +230,7 @@ class Bench:
         for k, (point, x, window) in enumerate(wanted):
             line = constraint.timeline(point, x, window, self.thresholds, vdd)
             runs.append((point, line, spice.Run(
-                f"v{k}", line.stop,
-                {characterise.source(point.clock): line.clock,
-                 characterise.source(point.pin): line.data},
+                f"v{k}", line.stop, characterise.run_sources(point, line, vdd),
                 (f"v({characterise.node(point.clock)})", f"v({characterise.node(point.pin)})",
                  f"v({characterise.node(point.output)})"),
                 step=spice.finer(step) if retry else step,
@@ -261,11 +262,16 @@ class Bench:
 # direct search
 # ----------------------------------------------------------------------------
 class Direct:
-    """Far point, a bracket about an estimate, and bisection of the 10% bound."""
+    """Far point, a bracket about an estimate, and bisection of the 10% bound.
 
-    def __init__(self, point, estimate):
+    The far runs double from the point's first t_far until two latching runs
+    agree; one that does not latch leads to the next doubling.
+    """
+
+    def __init__(self, point, estimate, far_start=constraint.FAR_START):
         self.point = point
         self.estimate = estimate
+        self.far_values = [far_start * 2 ** k for k in range(FAR_DOUBLINGS + 1)]
         self.far = []
         self.tcq_min = None
         self.low = self.high = None
@@ -281,10 +287,14 @@ class Direct:
     def plan(self):
         if self.tcq_min is None:
             count = 2 if not self.far else len(self.far) + 1
-            if count > len(FAR_VALUES):
-                self._fail(f"t_cq still moves at t_far = {FAR_VALUES[-1]:g} ns")
+            if count > len(self.far_values):
+                last = self.far_values[-1]
+                if self.far[-1] is None:
+                    self._fail(f"does not latch at the far point t = {last:g} ns, the last of "
+                               f"{FAR_DOUBLINGS} doublings")
+                self._fail(f"t_cq still moves at t_far = {last:g} ns")
             form = characterise.far_form(self.point)
-            return [(form, x, constraint.FAR_WINDOW) for x in FAR_VALUES[len(self.far):count]]
+            return [(form, x, constraint.FAR_WINDOW) for x in self.far_values[len(self.far):count]]
         window = constraint.WINDOW_FACTOR * self.tcq_min
         if self.low is None:
             self.low, self.high = self.estimate - self.width, self.estimate + self.width
@@ -299,12 +309,10 @@ class Direct:
 
     def feed(self, planned, outcomes):
         if self.tcq_min is None:
-            for (_, x, _), outcome in zip(planned, outcomes):
-                if not outcome.latched:
-                    self._fail(f"does not latch at the far point t = {x:g} ns")
-                self.far.append(outcome.tcq)
+            for _, outcome in zip(planned, outcomes):
+                self.far.append(outcome.tcq if outcome.latched else None)
             for a, b in zip(self.far, self.far[1:]):
-                if abs(b - a) < FAR_TOLERANCE * abs(a):
+                if a is not None and b is not None and abs(b - a) < FAR_TOLERANCE * abs(a):
                     self.tcq_min = b
                     break
             return
@@ -342,7 +350,8 @@ class Direct:
 
 
 def direct_values(bench, points, estimates, progress=None):
-    searches = [Direct(point, estimate) for point, estimate in zip(points, estimates)]
+    searches = [Direct(point, estimate, constraint.far_start(point, bench.thresholds))
+                for point, estimate in zip(points, estimates)]
     while any(search.value is None for search in searches):
         plans = [(search, search.plan()) for search in searches if search.value is None]
         if progress:
@@ -370,7 +379,7 @@ def offgrid(cell_name, corner_name=None, lib=None, points=None, jobs=None, out=p
         for clock_transition, data_transition in wanted:
             estimate = lookup(index_1, index_2, values, clock_transition, data_transition)
             chosen.append((bench.point(*key, clock_transition, data_transition,
-                                       history=OFFGRID_HISTORY), estimate))
+                                       history=OFFGRID_HISTORY[key[0]]), estimate))
     found = direct_values(bench, [point for point, _ in chosen], [value for _, value in chosen],
                           progress)
     worst = 0.0
@@ -404,9 +413,9 @@ def definition(cell_name, corner_name=None, lib=None, results_root=None, jobs=No
                           f"constraint index {axes}") from None
     chosen = []
     for arc in data["arcs"]:
-        if arc["kind"] not in ("setup", "hold"):
+        if arc["kind"] not in constraint.CONSTRAINT_KINDS:
             continue
-        for table in ("rise_constraint", "fall_constraint"):
+        for table in constraint.KIND_TABLES[arc["kind"]]:
             if (arc["kind"], table) in left:
                 continue
             index_1, index_2, values = tables[(arc["kind"], table)]

@@ -17,8 +17,9 @@ LATCH      = 'latch    = { enable = "GATE", data_in = "D" }'
 LATCH_D    = ('  { kind = "combinational", from = "D", to = "Q", sense = "positive_unate", '
               'side = { GATE = 1 } },\n')
 LATCH_GATE = '{ kind = "edge",   from = "GATE", to = "Q", edge = "rise" }'
-TG_ARCS    = 'preset   = { s = "Q", sb = "!Q" }\narcs     = [\n'
-TG_EDGE    = TG_ARCS + '  { kind = "edge",   from = "CLK_N", to = "Q" },'
+TG_EDGE    = ('preset   = { s = "Q", sb = "!Q" }\narcs     = [\n'
+              '  { kind = "edge",   from = "CLK_N", to = "Q" },')
+TG_ARCS    = TG_EDGE
 
 
 def faulty(tmp_path, old, new):
@@ -68,8 +69,8 @@ FAULTS = {
     "latch closing edge":  ("kerf__dlxtg_1", LATCH_GATE, LATCH_GATE.replace(', edge = "rise"', ""),
                             ["latch", "closing fall edge"]),
     "flop through arc":    ("kerf__dfntg_1", TG_ARCS,
-                            TG_ARCS + '  { kind = "combinational", from = "D", to = "Q", '
-                            'sense = "positive_unate", side = { CLK_N = 0 } },\n',
+                            TG_ARCS + '\n  { kind = "combinational", from = "D", to = "Q", '
+                            'sense = "positive_unate", side = { CLK_N = 0 } },',
                             ["flop", "combinational arc"]),
     "flop opening edge":   ("kerf__dfntg_1", TG_EDGE,
                             TG_EDGE.replace('"Q" }', '"Q", edge = "rise" }'),

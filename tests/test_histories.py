@@ -110,11 +110,42 @@ def test_file_round_trip(points, tmp_path):
     histories.write(summary(points), tmp_path)
     data = histories.load("kerf__dfntg_1", "tt_025C_1v80", tmp_path)
     assert data["greatest"] is False
-    assert histories.histories_of("kerf__dfntg_1", "tt_025C_1v80", tmp_path) == ["preset"]
+    assert histories.histories_of("kerf__dfntg_1", "tt_025C_1v80", tmp_path) == {
+        "hold": ["preset"], "setup": ["preset"]}
     changed = moved(points, 1, "cycle", "value", 0.04200 + 0.0003)
     histories.write(summary(changed), tmp_path)
-    assert histories.histories_of("kerf__dfntg_1", "tt_025C_1v80", tmp_path) == [
-        "preset", "cycle", "toggled"]
+    found = histories.histories_of("kerf__dfntg_1", "tt_025C_1v80", tmp_path)
+    assert found == {"hold": ["preset", "cycle", "toggled"], "setup": ["preset"]}
+    assert histories.union(found) == ["preset", "cycle", "toggled"]
+
+
+@pytest.mark.parametrize("index, kinds", [(0, {"hold": False, "setup": True}),
+                                          (1, {"hold": True, "setup": False})])
+def test_each_kind_decides_alone(points, index, kinds):
+    """A move past the threshold in one kind of constraint leaves the other at the
+    preset start, whichever kind moves."""
+    key = "tcq_min" if index == 0 else "value"
+    base = points[index]["figures"]["preset"][key]
+    changed = moved(points, index, "toggled", key if key == "value" else "far", base + 0.0003)
+    data = summary(changed)
+    assert data["greatest"] is True
+    assert data["greatest_kinds"] == kinds
+
+
+def test_file_from_before_the_choice_by_kind(points, tmp_path):
+    data = summary(moved(points, 1, "cycle", "value", 0.04200 + 0.0003))
+    del data["greatest_kinds"]
+    histories.write(data, tmp_path)
+    assert histories.histories_of("kerf__dfntg_1", "tt_025C_1v80", tmp_path) == {
+        "hold": ["preset", "cycle", "toggled"], "setup": ["preset", "cycle", "toggled"]}
+
+
+def test_choice_by_kind_that_its_moves_contradict(points, tmp_path):
+    data = summary(points)
+    data["greatest_kinds"]["hold"] = True
+    histories.write(data, tmp_path)
+    with pytest.raises(HistoryError, match="greatest_kinds is .* but its moves say"):
+        histories.load("kerf__dfntg_1", "tt_025C_1v80", tmp_path)
 
 
 def test_missing_file(tmp_path):

@@ -12,6 +12,7 @@ import pytest
 from kerf import cells, characterise, kit, library, results, verify
 from kerf.liberty import writer
 from kerf.measure import constraint
+from kerf.measure.edges import Thresholds
 from kerf.measure.search import PUSHOUT, Outcome
 from kerf.results import ResultsError
 from kerf.verify import Direct, VerifyError, allowed, constraint_tables, direct_values
@@ -91,15 +92,15 @@ def test_garbled_table_rows(tmp_path, offset, pattern, replacement, message):
 
 def test_file_without_the_cell(tmp_path):
     path = edited(tmp_path, lambda lines: [line.replace(CELL, "kerf__other_1") for line in lines])
-    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}: no setup or hold tables"):
+    with pytest.raises(VerifyError, match=rf"{re.escape(str(path))}: no setup, hold or recovery tables"):
         constraint_tables(path, CELL)
 
 
 def test_tables_of_another_timing_type_are_not_taken(tmp_path):
-    def recovery(lines):
-        return [line.replace('"hold_falling"', '"recovery_falling"') for line in lines]
+    def removal(lines):
+        return [line.replace('"hold_falling"', '"removal_falling"') for line in lines]
 
-    tables = constraint_tables(edited(tmp_path, recovery), CELL)
+    tables = constraint_tables(edited(tmp_path, removal), CELL)
     assert sorted(tables) == [("setup", "fall_constraint"), ("setup", "rise_constraint")]
 
 
@@ -167,6 +168,7 @@ class CurveBench:
         self.curves = curves
         self.rounds = 0
         self.windows = []
+        self.thresholds = Thresholds()
 
     def run(self, wanted):
         self.rounds += 1
@@ -552,7 +554,7 @@ def test_clocked_history_against_the_preset_start():
         "rise_constraint"]
     window = constraint.WINDOW_FACTOR * figures["tcq_min"]
     wanted = []
-    for history in ("preset", verify.OFFGRID_HISTORY):
+    for history in ("preset", verify.OFFGRID_HISTORY["setup"]):
         chosen = bench.point("setup", "rise_constraint", 0.1, 0.1, history=history)
         wanted += [(chosen, figures["value"], window), (chosen, 0.3, window)]
     outcomes = bench.run(wanted)

@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 
 from kerf.measure.edges import MeasureError, crossing, crossings, ramp_points, value_at
-from kerf.measure.search import Outcome
+from kerf.measure.search import FAR_START, Outcome
 
 SETTLE = 0.3
 
@@ -18,18 +18,35 @@ WINDOW_FACTOR = 4.0
 
 # starting histories: the preset storage nodes alone, or a clock cycle before the
 # measured edge that stores the opposite value, with D steady in the open phase
-# or toggled there
-HISTORIES = ("preset", "cycle", "toggled")
+# or toggled there; a recovery run's pin is pulsed from the stored value instead
+HISTORIES = ("preset", "cycle", "toggled", "pulse")
+KIND_HISTORIES = {
+    "setup": ("preset", "cycle", "toggled"),
+    "hold": ("preset", "cycle", "toggled"),
+    "recovery": ("preset", "pulse"),
+}
 HISTORY_PERIOD = 4.0
 HISTORY_GAP = 1.0
 
-# value stored at the edge, by constraint group and table
+# value stored at the edge, by constraint group and table; recovery releases the
+# clear pin (rising) before the active edge, which then stores 1 from D
 STORED = {
     ("setup", "rise_constraint"): 1,
     ("setup", "fall_constraint"): 0,
     ("hold", "rise_constraint"): 0,
     ("hold", "fall_constraint"): 1,
+    ("recovery", "rise_constraint"): 1,
 }
+KIND_TABLES = {
+    "setup": ("rise_constraint", "fall_constraint"),
+    "hold": ("rise_constraint", "fall_constraint"),
+    "recovery": ("rise_constraint",),
+}
+CONSTRAINT_KINDS = tuple(KIND_TABLES)
+
+# a recovery far run starts at the larger of this and the clock and pin ramps
+# together, since a released reset can take over a nanosecond to pass the master
+RECOVERY_FAR_START = 4.0
 
 
 @dataclass(frozen=True)
@@ -47,6 +64,7 @@ class Point:
     reference: bool = False
     mode: str = "flop"   # flop or latch
     history: str = "preset"
+    side: tuple = ()     # (pin, level) of every other input, held through the run
 
     @property
     def value(self):
@@ -61,9 +79,17 @@ class Point:
 
     @property
     def initial(self):
-        """Q that the storage nodes are preset to: the start, or under a clocked
-        history the opposite of the value that the measured edge stores."""
-        return self.start if self.history == "preset" else 1 - self.value
+        """Q that the storage nodes are preset to: the start, under a clocked
+        history the opposite of the value that the measured edge stores, and
+        before a reset pulse the value that the pulse clears."""
+        if self.history == "preset":
+            return self.start
+        return self.value if self.history == "pulse" else 1 - self.value
+
+    @property
+    def setup_form(self):
+        """True where the constrained pin moves before the edge: setup and recovery."""
+        return self.kind in ("setup", "recovery")
 
     @property
     def search_mode(self):
@@ -117,11 +143,14 @@ def history_prefix(point, thresholds, vdd):
     at that opposite value, the clock then opens the cell again, and D moves to
     its value before the measured ramps: the old value for setup, steady, and
     the held value for hold. A toggled history adds a pulse of D to the other
-    value and back in the open phase.
+    value and back in the open phase. A pulse history starts a recovery run
+    with the stored value and the clear pin inactive, and asserts the pin so
+    that it clears Q before the measured release.
     """
-    if point.history not in HISTORIES:
+    allowed = KIND_HISTORIES.get(point.kind, ())
+    if point.history not in allowed:
         raise MeasureError(f"{point.label}: history {point.history!r} is none of "
-                           f"{', '.join(HISTORIES)}")
+                           f"{', '.join(allowed)}")
     clock_full = thresholds.ramp(point.clock_transition, point.edge == "rise")
     data_full = max(thresholds.ramp(point.data_transition, True),
                     thresholds.ramp(point.data_transition, False))
@@ -129,10 +158,15 @@ def history_prefix(point, thresholds, vdd):
     level = thresholds.input_rise
     old = 1 - point.value
     clock = [(0.0, 0.0 if active_rising else vdd)]
-    data = [(0.0, (old if point.history != "preset" or point.kind == "setup"
+    data = [(0.0, (old if point.history != "preset" or point.setup_form
                    else point.value) * vdd)]
     if point.history == "preset":
         return clock, data, START, 0.0
+    if point.history == "pulse":
+        data = [(0.0, point.value * vdd)]
+        data += ramp_points(START + (level if old else 1.0 - level) * data_full, data_full,
+                            bool(old), vdd, level)
+        return clock, data, data[-1][0] + HISTORY_GAP, 0.0
 
     previous = START + (level if active_rising else 1.0 - level) * clock_full
     clock += ramp_points(previous, clock_full, active_rising, vdd, level)
@@ -168,7 +202,7 @@ def timeline(point, x, window, thresholds, vdd):
     clock, data, begin, earliest = history_prefix(point, thresholds, vdd)
 
     old = 1 - point.value
-    if point.kind == "setup":
+    if point.setup_form:
         edge = max(begin + clock_lead, begin + data_full / 2 + x, earliest)
         data += ramp_points(edge - x, data_full, bool(point.value), vdd, level)
         stop = edge + window
@@ -184,6 +218,15 @@ def timeline(point, x, window, thresholds, vdd):
     return Timeline(clock, data, edge, stop, window)
 
 
+def far_start(point, thresholds):
+    """First t_far of a point's far runs, in ns."""
+    if point.kind != "recovery":
+        return FAR_START
+    return max(RECOVERY_FAR_START,
+               thresholds.ramp(point.clock_transition, point.edge == "rise")
+               + thresholds.ramp(point.data_transition, bool(point.value)))
+
+
 def start_check(point, line, time, output, thresholds, vdd):
     """Q must sit at its starting value where the run's first edge starts.
 
@@ -195,7 +238,7 @@ def start_check(point, line, time, output, thresholds, vdd):
     data_start = line.data[-2][0]
     if point.mode == "flop":
         start, where = clock_start, "the clock edge starts"
-    elif point.kind == "setup":
+    elif point.setup_form:
         start, where = data_start, "the data edge starts"
     else:
         start = min(clock_start, data_start)

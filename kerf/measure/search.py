@@ -159,7 +159,7 @@ class PointSearch:
     """
 
     def __init__(self, label, clock_transition, data_transition, pushout=PUSHOUT, mode="flop",
-                 confirm=True, shared_far=False):
+                 confirm=True, shared_far=False, far_start=FAR_START):
         if mode not in MODES:
             raise SearchError(f"{label}: search mode {mode!r} is none of {', '.join(MODES)}")
         self.mode = mode
@@ -169,6 +169,7 @@ class PointSearch:
         self.pushout = pushout
         self.confirm = confirm
         self.shared_far = shared_far
+        self.far_start = far_start
         self.far_shared = None
         self.sweep = None
         self.search = "full"
@@ -237,9 +238,10 @@ class PointSearch:
     def plan(self):
         if self.phase == "far":
             # two far values first; the longer ones only where t_cq still moves
-            known = sum(1 for k in range(FAR_DOUBLINGS + 1) if _key(FAR_START * 2 ** k) in self.runs)
+            known = sum(1 for k in range(FAR_DOUBLINGS + 1)
+                        if _key(self.far_start * 2 ** k) in self.runs)
             count = 2 if known == 0 else FAR_DOUBLINGS + 1
-            self._pending = [FAR_START * 2 ** k for k in range(count)]
+            self._pending = [self.far_start * 2 ** k for k in range(count)]
         elif self.phase == "bisect":
             self._pending = [0.5 * (lo + hi) for lo, hi in self._open_brackets()]
             if self.minimiser_next is not None:
@@ -287,23 +289,28 @@ class PointSearch:
     # phases
     # ------------------------------------------------------------------
     def _after_far(self):
+        # t_cq,min is the later of two latching doublings that agree; a far run
+        # that does not latch only sends the search to the next doubling
         final = len(self._pending) == FAR_DOUBLINGS + 1
-        values = []
-        for x in self._pending:
-            outcome = self._outcome(x)
-            if not outcome.latched:
-                self._fail(f"does not latch at the far point t = {x:g} ns")
-            values.append(outcome.tcq)
-        for k in range(1, len(values)):
-            if abs(values[k] - values[k - 1]) < FAR_TOLERANCE * abs(values[k - 1]):
-                self.t_far = self._pending[k]
-                self.tcq_min = values[k]
+        for a, b in zip(self._pending, self._pending[1:]):
+            first, second = self._outcome(a), self._outcome(b)
+            if first.latched and second.latched and \
+                    abs(second.tcq - first.tcq) < FAR_TOLERANCE * abs(first.tcq):
+                self.t_far = b
+                self.tcq_min = second.tcq
                 break
         else:
             if not final:
                 return
+            last = self._pending[-1]
+            if not self._outcome(last).latched:
+                self._fail(f"does not latch at the far point t = {last:g} ns, the last of "
+                           f"{FAR_DOUBLINGS} doublings from {self.far_start:g} ns")
+            if sum(self._outcome(x).latched for x in self._pending) < 2:
+                self._fail(f"only the last far run, at t = {last:g} ns, latches, so t_cq,min "
+                           "has no second run to agree with")
             self._fail(f"t_cq still moves by over {FAR_TOLERANCE:.1%} at t_far = "
-                       f"{self._pending[-1]:g} ns")
+                       f"{last:g} ns")
         if self.mode == "latch_hold":
             # the far runs are setup runs, which give the held Q no disturbance figure
             self.far_runs, self.runs = self.runs, {}

@@ -6,13 +6,15 @@ from dataclasses import dataclass
 
 from kerf.measure import constraint, warm
 from kerf.measure.edges import MeasureError
-from kerf.measure.search import DECISIVE_WINDOW, PointSearch, _key
+from kerf.measure.search import DECISIVE_WINDOW, FAR_START, PointSearch, _key
 from kerf.measure.warm import WarmSearch
 
 
 def far_form(point):
     """The setup form of a point's far runs, which the setup and hold cases
-    that store the same value share."""
+    that store the same value share; a recovery point keeps its own."""
+    if point.kind == "recovery":
+        return dataclasses.replace(point, reference=False)
     table = "rise_constraint" if point.value else "fall_constraint"
     return dataclasses.replace(point, kind="setup", table=table, reference=False)
 
@@ -60,21 +62,24 @@ class Solver:
     the full search with a far run of their own. With CONFIRM, the decisive
     runs are run again at the finer step. Equal runs of several points are
     asked for once. A point that stops with an error stops alone, and
-    errors() names every one at the end.
+    errors() names every one at the end. FAR_START gives each point's first
+    t_far.
     """
 
-    def __init__(self, points, confirm=True, warm_start=True):
+    def __init__(self, points, confirm=True, warm_start=True, far_start=None):
         self.points = points
         self.places, self.axes = grid_of(points)
         self.searches = []
         for index, point in enumerate(points):
+            start = far_start(point) if far_start else FAR_START
             if warm_start and index in self.places:
                 search = WarmSearch(point.label, point.clock_transition, point.data_transition,
                                     mode=point.search_mode, confirm=confirm,
-                                    shared_far=confirm and point.mode == "flop")
+                                    shared_far=confirm and point.mode == "flop",
+                                    far_start=start)
             else:
                 search = PointSearch(point.label, point.clock_transition, point.data_transition,
-                                     mode=point.search_mode, confirm=confirm)
+                                     mode=point.search_mode, confirm=confirm, far_start=start)
                 search.cause = "reference point" if point.reference else "warm start off"
             self.searches.append(search)
         self.rows = {}
@@ -242,10 +247,10 @@ class Solver:
             table[(i, j)] = warm.Solved.of(self.searches[index], figures)
 
 
-def solve(points, simulate, confirm=True, warm_start=True, progress=None):
+def solve(points, simulate, confirm=True, warm_start=True, progress=None, far_start=None):
     """Results of POINTS and the rounds taken; SIMULATE maps a round's requests to
     their outcomes, a MeasureError standing for a run that could not be judged."""
-    solver = Solver(points, confirm, warm_start)
+    solver = Solver(points, confirm, warm_start, far_start)
     while not solver.done:
         requests = solver.plan()
         solver.take(simulate(requests) if requests else {})

@@ -57,6 +57,40 @@ def edge_stimulus(cell, arc, transition, load, thresholds, vdd):
     return sources, edges, time
 
 
+def clear_stimulus(cell, arc, side, transition, load, thresholds, vdd):
+    """Clock, data and clear pin of a clear run: one falling output.
+
+    With the clear pin inactive, a fast active edge stores 1 from D; the clock
+    and D then take their side levels on fast ramps, and after a settling gap
+    the clear pin is asserted on the measured ramp.
+    """
+    clock = cell.clock["pin"]
+    active_rising = cell.clock["edge"] == "rise"
+    data = cell.ff["next_state"]
+    pin = arc["from"]
+    asserted = cell.clear_level
+    fast = thresholds.ramp(FAST, active_rising)
+    full = thresholds.ramp(transition, bool(asserted))
+    level = thresholds.input_rise
+
+    idle = 0.0 if active_rising else vdd
+    clock_points = [(0.0, idle)]
+    data_points = [(0.0, vdd)]
+    pin_points = [(0.0, (1 - asserted) * vdd)]
+    time = 0.2
+    clock_points += ramp_points(time, fast, active_rising, vdd, level)
+    time += gap(fast, load)
+    for points, pin_name, now in ((clock_points, clock, 1 - idle / vdd), (data_points, data, 1)):
+        wanted = side[pin_name]
+        if wanted != now:
+            points += ramp_points(time, fast, bool(wanted), vdd, level)
+    time += fast / 2 + SETTLE + full / 2
+    pin_points += ramp_points(time, full, bool(asserted), vdd, level)
+    edges = [(time, 0)]
+    time += gap(full, load)
+    return {clock: clock_points, data: data_points, pin: pin_points}, edges, time
+
+
 def opening_stimulus(cell, arc, transition, load, thresholds, vdd):
     """Gate and data of a latch's opening-edge run: one rising and one falling output.
 

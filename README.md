@@ -98,6 +98,7 @@ The cells built so far are given below. The other cells of the specification sta
 | kerf__buf_1 | Y = A, two inverter stages | none | A, Y |
 | kerf__dfntg_1 | transmission-gate master-slave D flop | CLK_N falling | CLK_N, D, Q |
 | kerf__dfnnand_1 | the same flop from kerf__nand2_1 and kerf__inv_1 instances | CLK_N falling | CLK_N, D, Q |
+| kerf__dfrtntg_1 | kerf__dfntg_1 with an asynchronous active-low reset | CLK_N falling | CLK_N, D, RESET_B, Q |
 | kerf__dlxtg_1 | transmission-gate D latch, transparent while GATE is high | GATE falling closes | D, GATE, Q |
 
 kerf__nor2_1 is not a cell of the specification. It is there because Yosys's ABC
@@ -105,7 +106,11 @@ refuses a library with fewer than three gate classes. kerf__buf_1 is there becau
 Yosys's default `abc -liberty` script stops with "ABC failed with status B" on a
 library with no buffer. The latch is characterised on
 the D-to-Q path, with setup where t_dq has risen 10% and hold where a late data change
-moves the held Q by 10% of the swing (doc/method.rst, section 4).
+moves the held Q by 10% of the swing (doc/method.rst, section 4). The reset flop adds
+recovery_falling on RESET_B, taken as setup is with RESET_B released before the clock
+edge and D at 1, and the clear arc RESET_B to Q, the slowest of the four levels of
+CLK_N and D (doc/method.rst, section 9). Removal and minimum pulse width come in the
+next release.
 
 Each is characterised at tt_025C_1v80 (tt models, 25 C, 1.80 V) and ss_125C_1v60
 (ss models, 125 C, 1.60 V). Delay and transition tables use the kit's dfrtn_1 CLK_N-to-Q
@@ -128,7 +133,8 @@ cell_rise, cell_fall, rise_transition and fall_transition on the 13 by 13 index;
 setup_falling and hold_falling rise_constraint and fall_constraint on the 10 by 10 index;
 the four reference points; and the rise and fall capacitance of D and GATE. signoff
 compares its Liberty with the committed one. signoff also runs the off-grid and
-definition benches of kerf__dfntg_1, kerf__dfnnand_1 and kerf__dlxtg_1 at both corners
+definition benches of kerf__dfntg_1, kerf__dfnnand_1, kerf__dfrtntg_1 and
+kerf__dlxtg_1 at both corners
 and plants the faults of tests/faults.
 
 The sample was narrowed by a measured budget. With 2 workers held to two cores
