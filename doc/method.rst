@@ -1230,11 +1230,14 @@ The off-grid bench (``kerf verify offgrid CELL``) reads each constraint table fr
 the merged Liberty of the corner and takes one fixed point a table off the grid:
 setup_falling rise_constraint at the midpoint of the lowest interval of both axes,
 fall_constraint at the midpoint of the last interval of both axes, hold_falling
-rise_constraint at the lowest clock and last data interval, and fall_constraint at
-the last clock and lowest data interval. At each it looks the table up bilinearly
+rise_constraint at the lowest clock and last data interval, fall_constraint at
+the last clock and lowest data interval, and recovery_falling rise_constraint at the
+midpoint of the last interval of both axes. At each it looks the table up bilinearly
 and finds the value directly, every run starting after a clock cycle of the bench's
-own (the cycle history of section 3), never from characterisation's preset start:
-t_cq,min from its own far point, a bracket of ±50 ps
+own (the cycle history of section 3), or for recovery after a reset pulse that clears
+a stored 1 (section 10), never from characterisation's preset start: t_cq,min from its
+own far point, whose runs double from 1 ns (4 ns or more for recovery) until two
+latching runs agree, a bracket of ±50 ps
 about the looked-up value (widened up to four times), and bisection of the 10% bound
 to 1 ps, with the latch's own bound in latch mode. The error is allowed to be 5% of
 the direct value or 2 ps, whichever is

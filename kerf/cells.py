@@ -234,7 +234,8 @@ def _check(cell, path):
                 fail(f"{kind} arc of {pin} names no clear pin of the ff group")
         if kind in CONSTRAINT_KINDS:
             moved = {arc["pin"], arc["clock"]}
-            unheld = [pin for pin in cell.inputs if pin not in moved and pin not in arc.get("side", {})]
+            held = set(arc.get("side", {}))
+            unheld = [pin for pin in cell.inputs if pin not in moved | held]
             if unheld:
                 fail(f"{kind} arc of {arc['pin']} does not hold side input {unheld[0]!r}")
         if cell.clear and kind in ("edge", "setup", "hold") and \

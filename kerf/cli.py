@@ -63,9 +63,11 @@ def _histories(args):
         progress=lambda text: print(f"{args.cell} {args.corner} histories: {text}", flush=True))
     path = histories.write(data, args.results)
     worst = data["worst"]
+    words = {True: "the greatest over the histories", False: "from the preset start"}
+    choice = "; ".join(f"{kind} {words[greatest]}"
+                       for kind, greatest in data["greatest_kinds"].items())
     print(f"{_show(path)}: worst move {worst['move_ps']:+.3f} ps ({worst['history']} history, "
-          f"{worst['figure']}); constraints "
-          f"{'the greatest over the histories' if data['greatest'] else 'from the preset start'}")
+          f"{worst['figure']}); {choice}")
 
 
 def _liberty_write(args):

@@ -178,7 +178,8 @@ def test_flops_table_sets_the_flops_side_by_side(tmp_path):
             data["commit"] = commit
             results.write(data, tmp_path / "results")
 
-    target = report.flops(root=tmp_path / "results", folder=tmp_path / "reports")
+    pair = ("kerf__dfntg_1", "kerf__dfnnand_1")
+    target = report.flops(pair, root=tmp_path / "results", folder=tmp_path / "reports")
     text = target.read_text()
     assert target.name == "flops.rst"
     assert "commits aaaaaaaaaaaa (kerf__dfntg_1) and bbbbbbbbbbbb (kerf__dfnnand_1)" in text
@@ -194,8 +195,36 @@ def test_flops_table_sets_the_flops_side_by_side(tmp_path):
     assert "hold 2" not in text
 
     written = target.stat().st_mtime_ns
-    assert report.flops(root=tmp_path / "results", folder=tmp_path / "reports") == target
+    assert report.flops(pair, root=tmp_path / "results", folder=tmp_path / "reports") == target
     assert target.stat().st_mtime_ns == written
+
+
+def test_recovery_column_of_the_reset_flop(tmp_path):
+    """A flop without a reset shows n/a in the recovery rows, the reset flop its figures."""
+    from tests.test_reset import reset_results
+
+    base = flop_results()
+    base["budget"] = dict(BUDGET)
+    for corner in ("tt_025C_1v80", "ss_125C_1v60"):
+        results.write(flop_reference(moved(base, "kerf__dfntg_1", corner), 0.0),
+                      tmp_path / "results")
+        reset = reset_results()
+        reset["corner"] = dict(reset["corner"], name=corner)
+        reset["budget"] = dict(BUDGET)
+        for arc in reset["arcs"]:
+            if arc["kind"] in ("setup", "hold", "recovery"):
+                arc["reference"] = {table: rows[1][1] for table, rows in arc["tables"].items()}
+        results.write(reset, tmp_path / "results")
+    names = ("kerf__dfntg_1", "kerf__dfrtntg_1")
+    text = report.flops(names, root=tmp_path / "results", folder=tmp_path / "reports").read_text()
+    assert "4 Recovery" in text
+    assert row(text, "tt_025C_1v80", "released, latching 1", " recovery ").split()[-2:] == [
+        "n/a", "310.0"]
+    cell = report.text("kerf__dfrtntg_1", [results.load("kerf__dfrtntg_1", corner,
+                                                        tmp_path / "results")
+                                           for corner in ("tt_025C_1v80", "ss_125C_1v60")])
+    assert "3 Recovery" in cell and "4 Clear" in cell and "5 Cost" in cell
+    assert row(cell, "tt_025C_1v80", "largest spread").split()[-2:] == ["23.0", "23.0"]
 
 
 def test_bench_section_quotes_the_file(tmp_path, monkeypatch):

@@ -15,7 +15,7 @@ from kerf.measure.edges import MeasureError, Thresholds
 from kerf.measure.search import Outcome, PointSearch, SearchError
 from kerf.spice import session as spice
 from tests.test_library import figures, table_values
-from tests.test_search import regeneration, run
+from tests.test_search import pushout_crossing, regeneration, run
 
 CELL = "kerf__dfrtntg_1"
 CORNER = "tt_025C_1v80"
@@ -188,6 +188,40 @@ def test_far_loop_that_never_latches_fails_at_the_last_doubling():
     with pytest.raises(SearchError, match=r"synthetic recovery: does not latch at the far point "
                                           r"t = 64 ns, the last of 4 doublings from 4 ns"):
         far_phase(regeneration(100.0), recovery_search())
+
+
+def test_recovery_search_of_a_slow_release():
+    """A release that fails 1.18 ns before the edge, as the kit's dfrtn_1 does at ss 100 C:
+    the far runs start at 4 ns, and recovery is the 10% crossing nearest the failure."""
+    found = run(regeneration(1.18), search_object=recovery_search())
+    assert found["t_far"] == 8.0
+    assert found["failing"] == pytest.approx(1.18, abs=0.001)
+    assert found["value"] == pytest.approx(pushout_crossing(1.18), abs=0.001)
+
+
+def test_recovery_minimiser_limit_just_inside_and_past(monkeypatch):
+    needed = run(regeneration(1.18), search_object=recovery_search())["minimiser_runs"]
+    monkeypatch.setattr(search, "MINIMISER_RUNS", needed)
+    assert run(regeneration(1.18), search_object=recovery_search())["minimiser_runs"] == needed
+    monkeypatch.setattr(search, "MINIMISER_RUNS", needed - 1)
+    with pytest.raises(SearchError, match="synthetic recovery: least t_dq not within 1 ps"):
+        run(regeneration(1.18), search_object=recovery_search())
+
+
+def test_recovery_halving_limit_just_inside_and_past(monkeypatch):
+    """The wider brackets of recovery's longer far runs close inside the halving limit,
+    and a limit one short of the halvings they take stops the point."""
+    def closes(limit):
+        monkeypatch.setattr(search, "HALVINGS", limit)
+        try:
+            run(regeneration(1.18), search_object=recovery_search(confirm=False))
+        except SearchError as error:
+            assert "synthetic recovery: brackets still wider than 1 ps" in str(error)
+            return False
+        return True
+
+    needed = next(limit for limit in range(1, search.HALVINGS + 1) if closes(limit))
+    assert needed > 1 and not closes(needed - 1) and closes(needed)
 
 
 def test_setup_far_runs_unchanged():
