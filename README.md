@@ -24,9 +24,16 @@ both corners, then Liberty, the reports and the off-grid surveys. The cell and c
 targets run side by side and share make's job slots, one for each ngspice process, so
 `-j` should be the core count. KERF_WORKERS sets the number of ngspice workers of each
 target (default: the CPUs the process may run on), and `--jobs` does the same for one
-command. The time of `make library` on a fresh clone has not been measured since the
-starting histories came in; the builds of doc/method.rst, section 5, give the CPU time
-of each cell and corner.
+command. On a fresh clone of commit 862b704 with an empty HOME, `make setup` took 41 s,
+`make test` 202 s and `make -j8 library` 2464 s of wall time, while other builds ran
+up to 16 more ngspice processes on the same 8 cores. On a fresh clone the committed
+results are newer than the sources, so `make library` simulates no characterisation:
+it writes Liberty and the reports, and the 2464 s are the six off-grid surveys, which
+run one after another with 8 workers each. It left every committed file unchanged
+but the survey of kerf__dlxtg_1 at ss, which had been written before that latch's
+setup rise_constraint was left out and now names it as not checked. Characterising a
+cell again costs the CPU time given for each cell and corner in doc/method.rst,
+section 5.
 
 `make library` runs one resumable target a cell and corner, `results/CORNER/CELL.json`,
 so an interrupted build goes on where it stopped. `make liberty` writes every Liberty
