@@ -126,6 +126,30 @@ cause is the node between the series n-channel devices of each of its eight NAND
 gates, which floats while the lower device is off and keeps the charge of the last
 edges; it was not traced node by node.
 
+Recovery has a history of its own. Its preset start holds RESET_B low from the
+operating point, so the flop has been in reset for ever. In the pulse history the
+storage nodes are preset to a stored 1 with RESET_B high, RESET_B falls on the point's
+own ramp from 50 ps, and the measured release follows 1 ns or more after that ramp,
+so the reset has cleared Q before the run checks it. Setup and hold of a flop with a
+reset take the cycle and toggled histories with RESET_B held high.
+
+Each kind of constraint is decided alone: a kind whose histories agree within 0.25 ps
+keeps the preset start although another kind of the same cell takes the greatest
+(greatest_kinds in the comparison file, kerf/histories.py). On kerf__dfrtntg_1 the
+pulse history moves recovery by −0.32 to −0.85 ps at tt and −0.92 to −2.26 ps at ss,
+always below the preset value, while setup and hold move by 0.035 ps at most under
+either clocked history and t_cq,min by 0.015 ps at most. So its 100 recovery points a
+corner are searched under the preset start and the pulse history and take the
+greater, and its 400 setup and hold points run from the preset start alone, a third
+of the searches that a choice for the whole cell would run. The comparisons ran at
+commit 2643fb1 with the code of that commit before it was committed, spending 2573.5
+CPU-s (tt) and 2735.7 CPU-s (ss) for 70 searches each; the committed files were
+written again at 2643fb1 from the cache, so their cost fields read 0. The likely
+cause of the move is the node between the series n-channel devices of the data
+input's NAND gate, which RESET_B low leaves connected through the conducting D device
+to the gate's output and charging towards it, long after a reset starts; it was not
+traced node by node.
+
 Its history runs are clocked, not preset. A preset would need the voltage of every
 internal node at the end of each history, which depends on the sequence, the
 transitions and the corner, from a run of its own for each point, and the measured

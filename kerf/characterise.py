@@ -462,9 +462,9 @@ def characterise(name, corner_name, jobs=None, progress=None):
                                                            delay_axes, netlists, jobs, side)))
         return found, capacitances(cell, corner, thresholds, delay_axes, netlists, jobs, side)
 
-    kinds = histories.histories_of(name, corner_name) if cell.sequential else {}
-    names = histories.union(kinds) if kinds else ["preset"]
-    points = with_histories(constraint_points(cell, corner, constraint_axes), kinds or names)
+    by_kind = histories.histories_of(name, corner_name) if cell.sequential else {}
+    points = with_histories(constraint_points(cell, corner, constraint_axes),
+                            by_kind or ["preset"])
     split = {"sweep": spice.Counter(), "decisive": spice.Counter()}
     with ThreadPoolExecutor(max_workers=1) as pool:
         pending = pool.submit(tables_and_capacitance)
@@ -490,9 +490,7 @@ def characterise(name, corner_name, jobs=None, progress=None):
             "simulated_sessions": tables["simulated"] + constraints["simulated"],
             "transients": tables["transients"] + constraints["transients"],
             "constraint_points": len(points),
-            "histories": names,
-            # where the kinds of constraint were given different histories
-            **({"history_kinds": kinds} if len({tuple(v) for v in kinds.values()}) > 1 else {}),
+            **history_budget(by_kind),
             "constraint_searches": searched,
             "constraint_rounds": rounds,
             "constraint_sessions": constraints["simulated"],
@@ -500,6 +498,17 @@ def characterise(name, corner_name, jobs=None, progress=None):
             "constraint_cpu_seconds": round(constraints["cpu"], 1),
             **kinds,
         })
+
+
+def history_budget(by_kind):
+    """The histories that the constraint points were searched under, and where the
+    kinds of constraint were given different ones, those of each kind."""
+    if not by_kind:
+        return {"histories": ["preset"]}
+    found = {"histories": histories.union(by_kind)}
+    if len({tuple(names) for names in by_kind.values()}) > 1:
+        found["history_kinds"] = by_kind
+    return found
 
 
 def search_budget(found, split):

@@ -411,3 +411,29 @@ def test_reset_that_does_not_reset_is_named(bench, tmp_path):
     chosen = point("pulse")
     with pytest.raises(MeasureError, match=re.escape(chosen.label) + r": Q is at 1\.[0-9]+ V"):
         recovery_runs(bench, chosen, [0.3], netlist)
+
+
+# ----------------------------------------------------------------------------
+# budget of the histories
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("by_kind, wanted", [
+    ({}, {"histories": ["preset"]}),
+    ({"setup": ["preset"], "hold": ["preset"]}, {"histories": ["preset"]}),
+    ({"setup": ["preset", "cycle", "toggled"], "hold": ["preset", "cycle", "toggled"]},
+     {"histories": ["preset", "cycle", "toggled"]}),
+    ({"setup": ["preset"], "recovery": ["preset", "pulse"]},
+     {"histories": ["preset", "pulse"],
+      "history_kinds": {"setup": ["preset"], "recovery": ["preset", "pulse"]}}),
+])
+def test_history_budget(by_kind, wanted):
+    assert characterise.history_budget(by_kind) == wanted
+
+
+def test_point_searched_again_under_the_histories_of_its_kind():
+    budget = characterise.history_budget({"setup": ["preset"], "hold": ["preset"],
+                                          "recovery": ["preset", "pulse"]})
+    chosen = characterise.with_histories([point()], budget["history_kinds"])
+    assert [item.history for item in chosen] == ["preset", "pulse"]
+    setup = constraint.Point(CELL, CORNER, "setup", "rise_constraint", "D", "CLK_N", "fall", "Q",
+                             0.1, 0.1, side=(("RESET_B", 1),))
+    assert characterise.with_histories([setup], budget["history_kinds"]) == [setup]
