@@ -6,7 +6,7 @@ Design review findings
 These tables follow the findings of the design review of the architecture, the
 cases of the second review of the plan and the findings of the reviews of the changes
 for the cost of a point, for step 4b, for the warm start and for the clocked
-starting state. Each row gives the failing case, its severity, the fix taken (or the reason for none) and the test or run that covers
+starting state, and the findings made while the reset flop was built. Each row gives the failing case, its severity, the fix taken (or the reason for none) and the test or run that covers
 it. Where the part is not built yet, the row names the build step that brings it,
 and signoff/pending holds a row for it.
 
@@ -269,7 +269,7 @@ remaining steps.
        just inside the limit, one latching run at the last doubling just past it, and a
        loop that never latches fails at the last doubling with the point named. The
        recovery points of kerf__dfrtntg_1 at 1.5 ns transitions at ss are in
-       results/ss_125C_1v60/kerf__dfrtntg_1.json (doc/method.rst, section 9).
+       results/ss_125C_1v60/kerf__dfrtntg_1.json (doc/method.rst, section 10).
    * - 19
      - medium
      - The lock names kerf__buf_1 before the cell exists, so signoff's lock check
@@ -429,3 +429,42 @@ above its tables.
      - The comparison runs in ``make library`` with its figures committed, and the
        tests hold only its logic, on figures in tests/cases/histories.json.
      - The cost of each comparison in its file, and doc/method.rst, section 3.
+
+8 Findings of the reset flop
+----------------------------
+The table gives the findings made while the reset flop of build step 5 was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 27
+     - medium
+     - The history choice for a whole cell would search all 500 constraint points of
+       kerf__dfrtntg_1 under every history, although only recovery moves: the pulse
+       history moves it by up to −0.85 ps (tt) and −2.26 ps (ss), while setup and hold
+       move by 0.035 ps at most. That would triple the searches of the 400 setup and
+       hold points for no change in their tables.
+     - Each kind of constraint is decided alone (greatest_kinds in the comparison
+       file); a kind whose histories agree within 0.25 ps keeps the preset start, and
+       the results budget names the histories of each kind where they differ.
+     - tests/test_histories.py: a move past the threshold in one kind leaves the other
+       at the preset start, in both orders; a file from before the choice by kind
+       decides for every kind; a choice that its moves contradict is refused.
+       tests/test_reset.py holds the budget of each case.
+   * - 28
+     - medium
+     - The first build of kerf__dfrtntg_1 at tt stopped when writing its results: the
+       name of the histories by kind was taken again by the search budget, and no test
+       ran the budget of a cell with histories that differ by kind. The build's runs
+       were cached, but a rerun from the cache records no CPU time.
+     - The budget's histories come from a function of their own
+       (kerf/characterise.py, history_budget), and both corners were built again
+       from an empty cache so that their cost is measured.
+     - tests/test_reset.py: the budget of no histories, of equal histories and of
+       histories that differ by kind.

@@ -85,9 +85,7 @@ class Baseline:
         clock_node = characterise.node(form.clock)
         output_node = characterise.node(form.output)
         line = constraint.timeline(form, x, window, self.thresholds, vdd)
-        run = spice.Run("step", line.stop,
-                        {characterise.source(form.clock): line.clock,
-                         characterise.source(form.pin): line.data},
+        run = spice.Run("step", line.stop, characterise.run_sources(form, line, vdd),
                         (f"v({clock_node})", f"v({characterise.node(form.pin)})",
                          f"v({output_node})"),
                         extra=constraint.preset_lines(self.cell.preset, form, vdd))

@@ -437,11 +437,11 @@ def _curve_plot(name, data, folder):
     mode = _mode(data)
     corner = data["corner"]["name"]
     rows = 2 if mode == "flop" else 1
-    figure, axes = pyplot.subplots(rows, 4, figsize=(16, 3.5 * rows), squeeze=False)
-    for column, (kind, table, label, axis) in enumerate(CASES):
+    cases = [case for case in CASES if _reference(data, case[0], case[1]) is not None]
+    figure, axes = pyplot.subplots(rows, len(cases), figsize=(4 * len(cases), 3.5 * rows),
+                                   squeeze=False)
+    for column, (kind, table, label, axis) in enumerate(cases):
         figures = _reference(data, kind, table)
-        if figures is None:
-            continue
         top = axes[0][column]
         top.set_title(f"{label}, {corner}")
         top.set_xlabel(f"{axis} (ps)")
@@ -509,7 +509,7 @@ def _waveform_plot(name, data, folder):
         arc = next(arc for arc in cell.arcs if arc["kind"] == kind)
         point = constraint.Point(cell.name, corner.name, kind, table, arc["pin"], arc["clock"],
                                  cell.clock["edge"], cell.outputs[0], *characterise.REFERENCE,
-                                 True, mode=cell.mode)
+                                 True, mode=cell.mode, side=characterise.side_of(arc))
         floor = _floor(figures)
         low = -(sum(characterise.REFERENCE) + floor)
         coarse = np.linspace(figures["t_far"], low, COARSE)
@@ -526,8 +526,7 @@ def _waveform_plot(name, data, folder):
             vectors = tuple(f"v({characterise.node(pin)})"
                             for pin in (point.clock, point.pin, point.output))
             runs.append(spice.Run(run_name, line.stop,
-                                  {characterise.source(point.clock): line.clock,
-                                   characterise.source(point.pin): line.data}, vectors,
+                                  characterise.run_sources(point, line, corner.vdd), vectors,
                                   extra=constraint.preset_lines(cell.preset, point, corner.vdd)))
             plans.append((point, label, sweep, outcome, x, axis, line, vectors))
     session = spice.Session("constraint.sp", characterise.fields(cell, corner, cell.outputs[0], netlists),
