@@ -78,8 +78,11 @@ ARC_KEYS = {
     "clear":         ({"kind", "from", "to"}, set()),
     "setup":         ({"kind", "pin", "clock"}, {"when", "side"}),
     "hold":          ({"kind", "pin", "clock"}, {"when", "side"}),
-    "recovery":      ({"kind", "pin", "clock"}, {"side"}),
+    "recovery":      ({"kind", "pin", "clock"}, {"side", "added_index"}),
 }
+
+# axes of a constraint arc's tables that added_index may extend
+INDEX_AXES = ("related", "constrained")
 CONSTRAINT_KINDS = ("setup", "hold", "recovery")
 
 # keys that each group needs, and those that it may add
@@ -242,6 +245,8 @@ def _check(cell, path):
                 arc.get("side", {}).get(cell.clear_pin) != 1 - cell.clear_level:
             fail(f"{kind} arc {_arc_name(arc)} does not hold {cell.clear_pin} at its inactive "
                  f"level {1 - cell.clear_level}")
+        if "added_index" in arc:
+            _check_added_index(arc, fail)
         if kind == "recovery":
             data = cell.ff["next_state"]
             if arc.get("side", {}).get(data) != 1:
@@ -258,6 +263,19 @@ def _check(cell, path):
     for node, sense in cell.preset.items():
         if sense.lstrip("!") not in cell.outputs or sense.count("!") > 1:
             fail(f"preset node {node} follows {sense!r}, which is not an output or its complement")
+
+
+def _check_added_index(arc, fail):
+    """added_index maps related or constrained to rising positive transitions in ns."""
+    added = arc["added_index"]
+    name = f"{arc['kind']} arc {_arc_name(arc)} added_index"
+    if not isinstance(added, dict) or not added or not set(added) <= set(INDEX_AXES):
+        fail(f"{name} {added!r} is not a table of {' and '.join(INDEX_AXES)}")
+    for axis, values in added.items():
+        if not isinstance(values, list) or not values or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                for value in values) or any(b <= a for a, b in zip(values, values[1:])):
+            fail(f"{name} {axis} {values!r} is not a rising list of positive transitions")
 
 
 def _arc_name(arc):

@@ -274,6 +274,14 @@ def constraint_index(axes):
     return [sorted(set(axis) | set(ADDED_CONSTRAINT_INDEX)) for axis in axes]
 
 
+def arc_axes(arc, axes):
+    """The constraint index of one arc's tables: the cell's, with the points that
+    the arc's added_index gives on its related and constrained axes."""
+    added = arc.get("added_index", {})
+    return [sorted(set(axes[0]) | set(added.get("related", []))),
+            sorted(set(axes[1]) | set(added.get("constrained", [])))]
+
+
 def with_histories(points, names):
     """POINTS, then each of them again under every history of NAMES but the preset
     that its kind of constraint takes. NAMES is a list for every kind, or maps
@@ -306,10 +314,10 @@ def constraint_points(cell, corner, axes):
     """Every grid point of every constraint table, then the reference point of each."""
     points = []
     output = cell.outputs[0]
-    grid = list(itertools.product(*axes))
     for arc in cell.arcs:
         if arc["kind"] not in constraint.CONSTRAINT_KINDS:
             continue
+        grid = list(itertools.product(*arc_axes(arc, axes)))
         for table in constraint.KIND_TABLES[arc["kind"]]:
             marks = [False] * len(grid) + [True]
             for (clock_transition, data_transition), reference in zip(grid + [REFERENCE], marks):
@@ -412,8 +420,12 @@ def constraint_arcs(cell, points, found, axes):
         if arc["kind"] not in constraint.CONSTRAINT_KINDS:
             continue
         entry = dict(arc, edge=cell.clock["edge"], mode=cell.mode, tables={}, reference={})
+        entry.pop("added_index", None)
+        own = arc_axes(arc, axes)
+        if own != axes:
+            entry["axes"] = own
         for table in constraint.KIND_TABLES[arc["kind"]]:
-            grid = [[None] * len(axes[1]) for _ in axes[0]]
+            grid = [[None] * len(own[1]) for _ in own[0]]
             for point, figures in zip(points, found):
                 if (point.kind, point.pin, point.table) != (arc["kind"], arc["pin"], table):
                     continue
@@ -421,8 +433,8 @@ def constraint_arcs(cell, points, found, axes):
                     entry["reference"][table] = dict(figures, clock_transition=REFERENCE[0],
                                                      data_transition=REFERENCE[1])
                     continue
-                i = axes[0].index(point.clock_transition)
-                j = axes[1].index(point.data_transition)
+                i = own[0].index(point.clock_transition)
+                j = own[1].index(point.data_transition)
                 grid[i][j] = figures
             entry["tables"][table] = grid
         arcs.append(entry)
@@ -541,12 +553,12 @@ def characterise_point(name, corner_name, spec, jobs=None, root=None):
     cell = cells.get(name)
     corner = kit.corner(corner_name)
     data = results.load(name, corner_name, root or results.RESULTS)
-    axes = data["axes"]["constraint"]
-    if clock_transition not in axes[0] or data_transition not in axes[1]:
-        raise MeasureError(f"--point {spec!r} is not on the constraint index {axes}")
     arc = next((arc for arc in data["arcs"] if arc["kind"] == kind), None)
     if arc is None or table not in arc.get("tables", {}):
         raise MeasureError(f"{name} has no {kind} {table} table")
+    axes = arc.get("axes", data["axes"]["constraint"])
+    if clock_transition not in axes[0] or data_transition not in axes[1]:
+        raise MeasureError(f"--point {spec!r} is not on the constraint index {axes}")
     point = constraint.Point(cell.name, corner.name, kind, table, arc["pin"], arc["clock"],
                              cell.clock["edge"], cell.outputs[0], clock_transition,
                              data_transition, mode=cell.mode,

@@ -59,6 +59,34 @@ def _templates(axes):
     return delay, constraint
 
 
+def constraint_templates(data):
+    """{template name: axes in ns} of every constraint index in the library: the
+    results' own, and that of each arc of cells.toml with an added_index, so that
+    every per-cell file has the same header. Two indexes of one size are refused."""
+    from kerf import characterise
+
+    base = data["axes"]["constraint"]
+    found = {}
+    indexes = [base] + [characterise.arc_axes(arc, base) for cell in cell_table.load().values()
+                        for arc in cell.arcs if "added_index" in arc]
+    for axes in indexes:
+        name = CONSTRAINT_TEMPLATE.format(len(axes[0]), len(axes[1]))
+        if found.setdefault(name, axes) != axes:
+            raise LibraryError(f"two constraint indexes of one size, {found[name]} and {axes}; "
+                               f"template {name} can hold one")
+    return found
+
+
+def arc_template(data, arc):
+    """Template name and axes in ns of a constraint arc's tables."""
+    axes = arc.get("axes", data["axes"]["constraint"])
+    name = CONSTRAINT_TEMPLATE.format(len(axes[0]), len(axes[1]))
+    if constraint_templates(data).get(name) != axes:
+        raise LibraryError(f"the {arc['kind']} arc of {arc['pin']} has the constraint index "
+                           f"{axes}, which no template of the library holds")
+    return name, axes
+
+
 # ----------------------------------------------------------------------------
 # header
 # ----------------------------------------------------------------------------
@@ -88,18 +116,20 @@ def header(data, name=None):
         level = 0.0 if kind in ("primary_ground", "pwell") else float(corner["vdd"])
         library.complex("voltage_map", [pin, level])
 
-    delay, constraint = _templates(data["axes"])
-    delay_axes, constraint_axes = library_axes(data)
+    delay, _ = _templates(data["axes"])
+    delay_axes, _ = library_axes(data)
     template = library.group("lu_table_template", delay)
     template.simple("variable_1", "input_net_transition")
     template.simple("variable_2", "total_output_net_capacitance")
     template.complex("index_1", delay_axes[0])
     template.complex("index_2", delay_axes[1])
-    template = library.group("lu_table_template", constraint)
-    template.simple("variable_1", "related_pin_transition")
-    template.simple("variable_2", "constrained_pin_transition")
-    template.complex("index_1", constraint_axes[0])
-    template.complex("index_2", constraint_axes[1])
+    scale = time_scale(values)
+    for constraint, axes in constraint_templates(data).items():
+        template = library.group("lu_table_template", constraint)
+        template.simple("variable_1", "related_pin_transition")
+        template.simple("variable_2", "constrained_pin_transition")
+        template.complex("index_1", [value * scale for value in axes[0]])
+        template.complex("index_2", [value * scale for value in axes[1]])
     return library
 
 
@@ -232,8 +262,8 @@ def cell_group(data, cell):
         if "when" in arc:
             raise LibraryError(f"{cell.name}: the {arc['kind']} arc carries when "
                                f"{arc['when']!r}, which is not characterised or written yet")
-    delay_template, constraint_template = _templates(data["axes"])
-    delay_axes, constraint_axes = library_axes(data)
+    delay_template, _ = _templates(data["axes"])
+    delay_axes, _ = library_axes(data)
     scale = time_scale(data["header"])
     group = Group("cell", cell.name)
     group.simple("area", float(cell.area))
@@ -277,6 +307,8 @@ def cell_group(data, cell):
                 if arc["kind"] == "recovery" and set(arc["tables"]) != {"rise_constraint"}:
                     raise LibraryError(f"{cell.name}: the recovery arc of {pin} holds "
                                        f"{sorted(arc['tables'])}, not the rise_constraint alone")
+                template, axes = arc_template(data, arc)
+                axes = [[value * scale for value in axis] for axis in axes]
                 for kind in CONSTRAINT_TABLES:
                     if kind not in arc["tables"]:
                         if arc["kind"] != "recovery":
@@ -285,7 +317,7 @@ def cell_group(data, cell):
                         continue
                     rows = [[constraint_value(figures) if figures else None for figures in row]
                             for row in arc["tables"][kind]]
-                    _table(timing, kind, constraint_template, constraint_axes, rows, scale)
+                    _table(timing, kind, template, axes, rows, scale)
 
     for pin in cell.outputs:
         group_pin = group.group("pin", pin)

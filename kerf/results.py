@@ -128,9 +128,14 @@ def check(data, path):
                 for key, value in _numbers(rows, f"{where}.tables.{table}"):
                     if value < 0:
                         raise ResultsError(f"{path}: {key} is {value}, a negative transition")
-    for name, axes in data["axes"].items():
+    places = [(f"axes.{name}", axes) for name, axes in data["axes"].items()]
+    places += [(f"arcs[{index}].axes", arc["axes"]) for index, arc in enumerate(data["arcs"])
+               if "axes" in arc]
+    for where, axes in places:
+        if not isinstance(axes, list) or len(axes) != 2:
+            raise ResultsError(f"{path}: {where} is not a pair of index axes")
         for number, axis in enumerate(axes, 1):
-            key = f"axes.{name}[{number - 1}]"
+            key = f"{where}[{number - 1}]"
             if not isinstance(axis, list) or not axis:
                 raise ResultsError(f"{path}: {key} is not a list of index values")
             if any(value < 0 for _, value in _numbers(axis, key)):

@@ -405,16 +405,16 @@ def definition(cell_name, corner_name=None, lib=None, results_root=None, jobs=No
     left = left_out(bench, out)
     tables = cell_tables(lib, bench.cell, left)
     data = results.load(cell_name, bench.corner.name, results_root or results.RESULTS)
-    axes = data["axes"]["constraint"]
-    try:
-        i, j = (axis.index(value) for axis, value in zip(axes, GRID_POINT))
-    except ValueError:
-        raise VerifyError(f"{cell_name}: the grid point {GRID_POINT} ns is not on the results' "
-                          f"constraint index {axes}") from None
     chosen = []
     for arc in data["arcs"]:
         if arc["kind"] not in constraint.CONSTRAINT_KINDS:
             continue
+        axes = arc.get("axes", data["axes"]["constraint"])
+        try:
+            i, j = (axis.index(value) for axis, value in zip(axes, GRID_POINT))
+        except ValueError:
+            raise VerifyError(f"{cell_name}: the grid point {GRID_POINT} ns is not on the "
+                              f"results' constraint index {axes}") from None
         for table in constraint.KIND_TABLES[arc["kind"]]:
             if (arc["kind"], table) in left:
                 continue

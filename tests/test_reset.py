@@ -41,7 +41,8 @@ def test_reset_flop_entry():
     assert [arc["kind"] for arc in cell.arcs] == ["edge", "clear", "setup", "hold", "recovery"]
 
 
-RECOVERY = '{ kind = "recovery", pin = "RESET_B", clock = "CLK_N", side = { D = 1 } }'
+RECOVERY = '{ kind = "recovery", pin = "RESET_B", clock = "CLK_N", side = { D = 1 }'
+ADDED = 'added_index = { constrained = [1.25] }'
 SETUP = '{ kind = "setup",    pin = "D", clock = "CLK_N", side = { RESET_B = 1 } }'
 CLEAR_FF = 'ff       = { clear = "!RESET_B", clocked_on = "!CLK_N", next_state = "D" }'
 
@@ -58,11 +59,30 @@ CLEAR_FF = 'ff       = { clear = "!RESET_B", clocked_on = "!CLK_N", next_state =
     (CLEAR_FF, CLEAR_FF.replace('"!RESET_B"', '"!!RESET_B"'), "ff clear"),
     (CLEAR_FF, CLEAR_FF.replace('"!RESET_B"', '"!D"'), "apart from clock and data"),
     (CLEAR_FF, CLEAR_FF.replace("clear", "preset"), "ff group has keys"),
+    (ADDED, 'added_index = { data = [1.25] }', "is not a table of related and constrained"),
+    (ADDED, 'added_index = { constrained = [] }', "is not a rising list"),
+    (ADDED, 'added_index = { constrained = [1.25, 1.2] }', "is not a rising list"),
+    (ADDED, 'added_index = { constrained = [-0.2] }', "is not a rising list"),
+    (ADDED, 'added_index = { constrained = [true] }', "is not a rising list"),
+    (ADDED, 'added_index = [1.25]', "is not a table"),
+    (SETUP, SETUP[:-2] + ", added_index = { constrained = [1.25] } }",
+     "has unknown key 'added_index'"),
 ])
 def test_faulty_reset_entry_is_named(tmp_path, old, new, words):
     path = faulty(tmp_path, old, new)
     with pytest.raises(cells.CellError, match=re.escape(words)):
         cells.load(path)
+
+
+def test_added_index_of_the_recovery_arc():
+    cell = cells.get(CELL)
+    base = characterise.constraint_index(kit.constraint_axes())
+    recovery = cell.arcs_of("recovery")[0]
+    assert characterise.arc_axes(recovery, base) == [base[0], sorted(base[1] + [1.25])]
+    assert characterise.arc_axes(cell.arcs_of("setup")[0], base) == base
+    points = characterise.constraint_points(cell, kit.corner(CORNER), base)
+    grid = [point for point in points if not point.reference]
+    assert len(grid) == 4 * 100 + 110
 
 
 def test_capacitance_holds_the_clear_pin_inactive():
@@ -269,6 +289,52 @@ def reset_results(first=0.0, second=0.003):
                         capacitance, {})
 
 
+def extended_results():
+    """reset_results() with the recovery arc on its own index, 1.25 ns added on the
+    constrained axis as cells.toml gives."""
+    data = reset_results()
+    base = data["axes"]["constraint"]
+    arc = data["arcs"][4]
+    arc["axes"] = characterise.arc_axes({"added_index": {"constrained": [1.25]}}, base)
+    arc["tables"]["rise_constraint"] = [
+        [figures(0.2 + 0.1 * i + 0.01 * j, 0.18 + 0.1 * i + 0.01 * j) for j in range(4)]
+        for i in range(3)]
+    return data
+
+
+def test_arc_with_its_own_index_has_a_template_of_its_own():
+    data = extended_results()
+    text = writer.text(library.cell_library(data))
+    assert 'lu_table_template ("kerf_constraint_3_3")' in text
+    assert 'lu_table_template ("kerf_constraint_3_4")' in text
+    pin = text[text.index('pin ("RESET_B")'):text.index('pin ("Q")')]
+    assert 'rise_constraint ("kerf_constraint_3_4")' in pin
+    assert 'index_2("0.0100000000, 0.5000000000, 1.2500000000, 1.5000000000");' in pin
+    assert table_values(pin, "recovery_falling", "rise_constraint")[2][3] == pytest.approx(0.43)
+    # every per-cell file carries both templates, so the merge takes them together
+    other = writer.text(library.header(data))
+    assert 'lu_table_template ("kerf_constraint_3_4")' in other
+
+
+def test_arc_index_that_no_template_holds_is_refused():
+    data = extended_results()
+    data["arcs"][4]["axes"][1][2] = 1.2
+    with pytest.raises(LibraryError, match="which no template of the library holds"):
+        library.cell_library(data)
+
+
+@pytest.mark.parametrize("axes, words", [
+    ([[0.01, 0.5, 1.5]], "is not a pair of index axes"),
+    ([[0.01, 0.5, 1.5], [0.01, 1.25, 0.5, 1.5]], "does not rise"),
+    ([[0.01, 0.5, 1.5], [-0.01, 0.5, 1.25, 1.5]], "holds a negative index value"),
+])
+def test_garbled_arc_index_is_refused(axes, words):
+    data = extended_results()
+    data["arcs"][4]["axes"] = axes
+    with pytest.raises(results.ResultsError, match=re.escape(f"arcs[4].axes") + ".*" + words):
+        results.check(data, "results.json")
+
+
 def test_recovery_group_on_the_reset_pin():
     text = writer.text(library.cell_library(reset_results()))
     pin = text[text.index('pin ("RESET_B")'):text.index('pin ("Q")')]
@@ -437,3 +503,15 @@ def test_point_searched_again_under_the_histories_of_its_kind():
     setup = constraint.Point(CELL, CORNER, "setup", "rise_constraint", "D", "CLK_N", "fall", "Q",
                              0.1, 0.1, side=(("RESET_B", 1),))
     assert characterise.with_histories([setup], budget["history_kinds"]) == [setup]
+
+
+def test_two_indexes_of_one_size_are_refused(monkeypatch):
+    table = cells.load()
+    cell = table[CELL]
+    other = copy.deepcopy(cell)
+    other.name = "kerf__other_1"
+    other.arcs = [dict(arc, added_index={"constrained": [1.2]}) if arc["kind"] == "recovery"
+                  else arc for arc in other.arcs]
+    monkeypatch.setattr(library.cell_table, "load", lambda: {CELL: cell, other.name: other})
+    with pytest.raises(LibraryError, match="two constraint indexes of one size"):
+        library.constraint_templates(reset_results())
