@@ -468,3 +468,17 @@ The table gives the findings made while the reset flop of build step 5 was built
        from an empty cache so that their cost is measured.
      - tests/test_reset.py: the budget of no histories, of equal histories and of
        histories that differ by kind.
+   * - 29
+     - high
+     - The off-grid bench searched recovery from a 1 ns reset pulse alone, while the
+       Liberty takes the greatest over the histories, which for recovery is the reset
+       held long (the preset start). Recovery grows with the time that RESET_B has been
+       low, by 2.5 ps at ss between a 1 ns pulse and a held reset, so the survey found
+       the table up to 1.77 times its bound above the direct value at points where the
+       preset start gave 0.63.
+     - The bench searches each recovery point from two starts of its own, a reset held
+       from the operating point that must clear a preset 1 by itself (the held start)
+       and the 1 ns pulse, and takes the greater, as the Liberty does.
+     - tests/test_reset.py: the held start's stimulus, and the bench's direct value the
+       greater of the two starts in both orders; the surveys in
+       reports/offgrid_kerf__dfrtntg_1_CORNER.txt (doc/method.rst, section 10).

@@ -1258,14 +1258,16 @@ rise_constraint at the lowest clock and last data interval, fall_constraint at
 the last clock and lowest data interval, and recovery_falling rise_constraint at the
 midpoint of the last interval of both axes. At each it looks the table up bilinearly
 and finds the value directly, every run starting after a clock cycle of the bench's
-own (the cycle history of section 3), or for recovery after a reset pulse that clears
-a stored 1 (section 10), never from characterisation's preset start: t_cq,min from its
-own far point, whose runs double from 1 ns (4 ns or more for recovery) until two
-latching runs agree, a bracket of ±50 ps
-about the looked-up value (widened up to four times), and bisection of the 10% bound
-to 1 ps, with the latch's own bound in latch mode. The error is allowed to be 5% of
-the direct value or 2 ps, whichever is
-larger, and 5 ps where the direct value is under 40 ps in magnitude. The bench prints
+own (the cycle history of section 3), never from characterisation's preset start. A
+recovery point is searched from two starts of the bench's own, a reset held from the
+operating point that must clear a preset 1 by itself and the 1 ns reset pulse, and
+takes the greater value, as the Liberty takes the greatest over the histories
+(section 10). Each search finds t_cq,min from its own far point, whose runs double
+from 1 ns (4 ns or more for recovery) until two latching runs agree, a bracket of
+±50 ps about the looked-up value (widened up to four times), and bisection of the 10%
+bound to 1 ps, with the latch's own bound in latch mode. The error is allowed to be
+5% of the direct value or 2 ps, whichever is larger, and 5 ps where the direct value
+is under 40 ps in magnitude. The bench prints
 the worst ratio of error to allowed error, which must not exceed 1.
 
 The definition bench (``kerf verify definition CELL``) takes the grid point at a

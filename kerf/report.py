@@ -219,6 +219,15 @@ def text(name, datasets):
                                "transients a point", "CPU-s a point", "workers",
                                "wall s (cell)"]))
     lines.append("")
+    for data in datasets:
+        budget = data["budget"]
+        cached = budget["sessions"] - budget["simulated_sessions"]
+        if cached:
+            lines.append(f"At {data['corner']['name']}, {cached} of {budget['sessions']} "
+                         "sessions of that run came from the cache, so its CPU figures count "
+                         "only the sessions simulated; doc/method.rst gives the cost of each "
+                         "cell from an empty cache.")
+            lines.append("")
     lines += bench_text(name)
     return "\n".join(lines)
 
@@ -287,7 +296,9 @@ def bench_text(name):
 # flops side by side
 # ----------------------------------------------------------------------------
 _DEVICE = re.compile(r"^sky130_fd_pr__\w*fet", re.I)
-_BANNER = re.compile(r"^\*\s+\S+\.spice\s+(.+?)\s*$", re.M)
+# the banner's title after the file name, with the comment lines that continue it
+# up to the closing rule
+_BANNER = re.compile(r"^\*\s+\S+\.spice\s+(.+?)\s*\n((?:\*(?!\s*-{4,}).*\n)*)", re.M)
 
 # hd site of the area estimates in cells.toml, in um2
 HD_SITE = 0.46 * 2.72
@@ -337,7 +348,10 @@ def transistors(name):
 def _design(cell):
     """Description of the cell from its netlist banner."""
     match = _BANNER.search(cell.netlist.read_text())
-    return match.group(1) if match else "n/a"
+    if not match:
+        return "n/a"
+    more = [line.lstrip("*").strip() for line in match.group(2).splitlines()]
+    return " ".join([match.group(1), *more])
 
 
 def _commit_text(datasets):
@@ -358,7 +372,7 @@ def flops_text(names, datasets):
     library = cells.load()
     title = "Flops at the reference point"
     lines = [title, "=" * len(title), ""]
-    joined = " and ".join(names) if len(names) == 2 else ", ".join(names)
+    joined = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
     lines += [
         f"The flops {joined} are set side by side at the reference point of each corner. "
         f"The report is written by ``{FLOPS_COMMAND}`` from the results files that "

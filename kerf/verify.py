@@ -44,10 +44,11 @@ OFFGRID = {
 GRID_POINT = (0.1, 0.1)
 
 # the offgrid bench starts every run from a history of its own, never from
-# characterisation's preset start: a clock cycle, or for recovery a reset pulse;
-# the definition bench keeps characterisation's start, that of the history whose
-# value the table took
-OFFGRID_HISTORY = {"setup": "cycle", "hold": "cycle", "recovery": "pulse"}
+# characterisation's preset start: a clock cycle, or for recovery both a reset held
+# from the operating point and a 1 ns reset pulse, whose greater value it takes, as
+# the Liberty takes the greatest over the histories; the definition bench keeps
+# characterisation's start, that of the history whose value the table took
+OFFGRID_HISTORY = {"setup": ("cycle",), "hold": ("cycle",), "recovery": ("held", "pulse")}
 
 # the survey samples each interval pair on a lattice of this many parts an axis;
 # of lattice points whose ratios lie within TIE of the largest, it takes the one
@@ -378,21 +379,27 @@ def offgrid(cell_name, corner_name=None, lib=None, points=None, jobs=None, out=p
             (midpoint(index_1, OFFGRID[key][0]), midpoint(index_2, OFFGRID[key][1]))]
         for clock_transition, data_transition in wanted:
             estimate = lookup(index_1, index_2, values, clock_transition, data_transition)
-            chosen.append((bench.point(*key, clock_transition, data_transition,
-                                       history=OFFGRID_HISTORY[key[0]]), estimate))
-    found = direct_values(bench, [point for point, _ in chosen], [value for _, value in chosen],
-                          progress)
+            chosen.append(([bench.point(*key, clock_transition, data_transition, history=name)
+                            for name in OFFGRID_HISTORY[key[0]]], estimate))
+    searched = [(point, estimate) for starts, estimate in chosen for point in starts]
+    directs = iter(direct_values(bench, [point for point, _ in searched],
+                                [estimate for _, estimate in searched], progress))
     worst = 0.0
     rows = []
-    for (point, table), direct in zip(chosen, found):
+    for starts, table in chosen:
+        found = {point.history: next(directs) for point in starts}
+        direct = max(found.values())
+        point = starts[0]
         ratio = abs(table - direct) / allowed(direct)
         worst = max(worst, ratio)
         rows.append((point, table, direct, ratio))
+        each = "" if len(found) == 1 else "; greatest of " + ", ".join(
+            f"{name} {value * 1e3:.2f} ps" for name, value in found.items())
         out(f"# {point.kind}_{'falling' if point.edge == 'fall' else 'rising'} "
             f"{point.table} clock {point.clock_transition:g} ns data "
             f"{point.data_transition:g} ns: table {table * 1e3:.2f} ps, direct "
             f"{direct * 1e3:.2f} ps, error {abs(table - direct) * 1e3:.2f} ps, allowed "
-            f"{allowed(direct) * 1e3:.2f} ps")
+            f"{allowed(direct) * 1e3:.2f} ps{each}")
     out(f"worst_ratio = {worst:.4f}")
     out(f"rounds = {bench.rounds}")
     return worst, rows

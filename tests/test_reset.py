@@ -2,6 +2,7 @@
 # test_reset.py  the reset flop: cells.toml rules, recovery search, clear arc
 # --------------------------------------------------------------------------
 import copy
+import dataclasses
 import re
 
 import numpy as np
@@ -42,7 +43,7 @@ def test_reset_flop_entry():
 
 
 RECOVERY = '{ kind = "recovery", pin = "RESET_B", clock = "CLK_N", side = { D = 1 }'
-ADDED = 'added_index = { constrained = [1.25] }'
+ADDED = 'added_index = { constrained = [1.25, 1.375] }'
 SETUP = '{ kind = "setup",    pin = "D", clock = "CLK_N", side = { RESET_B = 1 } }'
 CLEAR_FF = 'ff       = { clear = "!RESET_B", clocked_on = "!CLK_N", next_state = "D" }'
 
@@ -78,11 +79,11 @@ def test_added_index_of_the_recovery_arc():
     cell = cells.get(CELL)
     base = characterise.constraint_index(kit.constraint_axes())
     recovery = cell.arcs_of("recovery")[0]
-    assert characterise.arc_axes(recovery, base) == [base[0], sorted(base[1] + [1.25])]
+    assert characterise.arc_axes(recovery, base) == [base[0], sorted(base[1] + [1.25, 1.375])]
     assert characterise.arc_axes(cell.arcs_of("setup")[0], base) == base
     points = characterise.constraint_points(cell, kit.corner(CORNER), base)
     grid = [point for point in points if not point.reference]
-    assert len(grid) == 4 * 100 + 110
+    assert len(grid) == 4 * 100 + 120
 
 
 def test_capacitance_holds_the_clear_pin_inactive():
@@ -290,15 +291,15 @@ def reset_results(first=0.0, second=0.003):
 
 
 def extended_results():
-    """reset_results() with the recovery arc on its own index, 1.25 ns added on the
-    constrained axis as cells.toml gives."""
+    """reset_results() with the recovery arc on its own index, the points that
+    cells.toml adds on its constrained axis added to the kit's."""
     data = reset_results()
     base = data["axes"]["constraint"]
     arc = data["arcs"][4]
-    arc["axes"] = characterise.arc_axes({"added_index": {"constrained": [1.25]}}, base)
+    arc["axes"] = characterise.arc_axes(cells.get(CELL).arcs_of("recovery")[0], base)
     arc["tables"]["rise_constraint"] = [
-        [figures(0.2 + 0.1 * i + 0.01 * j, 0.18 + 0.1 * i + 0.01 * j) for j in range(4)]
-        for i in range(3)]
+        [figures(0.2 + 0.1 * i + 0.01 * j, 0.18 + 0.1 * i + 0.01 * j)
+         for j in range(len(arc["axes"][1]))] for i in range(3)]
     return data
 
 
@@ -306,14 +307,15 @@ def test_arc_with_its_own_index_has_a_template_of_its_own():
     data = extended_results()
     text = writer.text(library.cell_library(data))
     assert 'lu_table_template ("kerf_constraint_3_3")' in text
-    assert 'lu_table_template ("kerf_constraint_3_4")' in text
+    assert 'lu_table_template ("kerf_constraint_3_5")' in text
     pin = text[text.index('pin ("RESET_B")'):text.index('pin ("Q")')]
-    assert 'rise_constraint ("kerf_constraint_3_4")' in pin
-    assert 'index_2("0.0100000000, 0.5000000000, 1.2500000000, 1.5000000000");' in pin
+    assert 'rise_constraint ("kerf_constraint_3_5")' in pin
+    assert ('index_2("0.0100000000, 0.5000000000, 1.2500000000, 1.3750000000, '
+            '1.5000000000");') in pin
     assert table_values(pin, "recovery_falling", "rise_constraint")[2][3] == pytest.approx(0.43)
     # every per-cell file carries both templates, so the merge takes them together
     other = writer.text(library.header(data))
-    assert 'lu_table_template ("kerf_constraint_3_4")' in other
+    assert 'lu_table_template ("kerf_constraint_3_5")' in other
 
 
 def test_arc_index_that_no_template_holds_is_refused():
@@ -510,8 +512,45 @@ def test_two_indexes_of_one_size_are_refused(monkeypatch):
     cell = table[CELL]
     other = copy.deepcopy(cell)
     other.name = "kerf__other_1"
-    other.arcs = [dict(arc, added_index={"constrained": [1.2]}) if arc["kind"] == "recovery"
+    other.arcs = [dict(arc, added_index={"constrained": [1.2, 1.3]}) if arc["kind"] == "recovery"
                   else arc for arc in other.arcs]
     monkeypatch.setattr(library.cell_table, "load", lambda: {CELL: cell, other.name: other})
     with pytest.raises(LibraryError, match="two constraint indexes of one size"):
         library.constraint_templates(reset_results())
+
+
+# ----------------------------------------------------------------------------
+# the offgrid bench's own starts for recovery
+# ----------------------------------------------------------------------------
+def test_held_history_asserts_the_pin_from_the_operating_point():
+    chosen = point("held")
+    assert chosen.initial == 1 and chosen.start == 0
+    line = constraint.timeline(chosen, 0.2, 1.2, THRESHOLDS, 1.8)
+    assert line.data[0] == (0.0, 0.0) and line.data[1][1] == 0.0
+    assert line.data[1][0] >= constraint.START + constraint.HISTORY_GAP
+    with pytest.raises(MeasureError, match="history 'held' is none of preset, cycle, toggled"):
+        constraint.timeline(dataclasses.replace(chosen, kind="setup", pin="D"), 0.2, 1.2,
+                            THRESHOLDS, 1.8)
+
+
+@pytest.mark.parametrize("held, pulse", [(0.002, -0.003), (-0.003, 0.002)])
+def test_offgrid_recovery_takes_the_greater_start(monkeypatch, held, pulse):
+    """The bench's direct recovery value is the greater of its two starts, whichever
+    it is, as the Liberty takes the greatest over the histories."""
+    from kerf import verify
+
+    def direct(bench, points, estimates, progress=None):
+        shift = {"held": held, "pulse": pulse, "cycle": 0.0}
+        return [estimate + shift[chosen.history] for chosen, estimate in zip(points, estimates)]
+
+    monkeypatch.setattr(verify, "direct_values", direct)
+    lines = []
+    worst, rows = verify.offgrid(CELL, CORNER, out=lines.append)
+    recovery = [row for row in rows if row[0].kind == "recovery"]
+    assert len(recovery) == 1
+    chosen, table, found, ratio = recovery[0]
+    assert found == pytest.approx(table + max(held, pulse))
+    assert ratio == pytest.approx(abs(max(held, pulse)) / verify.allowed(found))
+    text = next(line for line in lines if line.startswith("# recovery_falling"))
+    assert f"greatest of held {(table + held) * 1e3:.2f} ps, pulse {(table + pulse) * 1e3:.2f} ps" \
+        in text

@@ -554,7 +554,7 @@ def test_clocked_history_against_the_preset_start():
         "rise_constraint"]
     window = constraint.WINDOW_FACTOR * figures["tcq_min"]
     wanted = []
-    for history in ("preset", verify.OFFGRID_HISTORY["setup"]):
+    for history in ("preset", verify.OFFGRID_HISTORY["setup"][0]):
         chosen = bench.point("setup", "rise_constraint", 0.1, 0.1, history=history)
         wanted += [(chosen, figures["value"], window), (chosen, 0.3, window)]
     outcomes = bench.run(wanted)

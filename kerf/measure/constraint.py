@@ -25,6 +25,10 @@ KIND_HISTORIES = {
     "hold": ("preset", "cycle", "toggled"),
     "recovery": ("preset", "pulse"),
 }
+
+# starts of the offgrid bench's own that characterisation does not search under:
+# a reset held from the operating point, which must clear a preset 1 by itself
+BENCH_HISTORIES = {"recovery": ("held",)}
 HISTORY_PERIOD = 4.0
 HISTORY_GAP = 1.0
 
@@ -84,7 +88,7 @@ class Point:
         before a reset pulse the value that the pulse clears."""
         if self.history == "preset":
             return self.start
-        return self.value if self.history == "pulse" else 1 - self.value
+        return self.value if self.history in ("pulse", "held") else 1 - self.value
 
     @property
     def setup_form(self):
@@ -145,9 +149,10 @@ def history_prefix(point, thresholds, vdd):
     the held value for hold. A toggled history adds a pulse of D to the other
     value and back in the open phase. A pulse history starts a recovery run
     with the stored value and the clear pin inactive, and asserts the pin so
-    that it clears Q before the measured release.
+    that it clears Q before the measured release; a held history starts it
+    with the stored value and the pin asserted from the operating point.
     """
-    allowed = KIND_HISTORIES.get(point.kind, ())
+    allowed = KIND_HISTORIES.get(point.kind, ()) + BENCH_HISTORIES.get(point.kind, ())
     if point.history not in allowed:
         raise MeasureError(f"{point.label}: history {point.history!r} is none of "
                            f"{', '.join(allowed)}")
@@ -162,6 +167,10 @@ def history_prefix(point, thresholds, vdd):
                    else point.value) * vdd)]
     if point.history == "preset":
         return clock, data, START, 0.0
+    if point.history == "held":
+        # the pin asserted from the operating point clears the preset value, and the
+        # nodes that it leaves floating sit at their DC levels, as after a long reset
+        return clock, data, START + HISTORY_GAP, 0.0
     if point.history == "pulse":
         data = [(0.0, point.value * vdd)]
         data += ramp_points(START + (level if old else 1.0 - level) * data_full, data_full,
