@@ -1342,3 +1342,205 @@ reference point at tt.
 
 signoff arcs alone passed with the doubled gate length (46 of 46 items), because it
 compares setup and hold only roughly.
+
+10 The reset flop
+-----------------
+kerf__dfrtntg_1 is kerf__dfntg_1 with an asynchronous active-low reset. Three of the
+flop's inverters are NAND2 gates on RESET_B: the data input (dn = !(D & RESET_B)), the
+master's feedback (mf = !(mb & RESET_B)) and the slave's first stage
+(sb = !(s & RESET_B)). While RESET_B is low, dn and mf are 1, so the master holds
+m = 1 in both clock phases, and sb is 1, so Q = 0 whatever CLK_N and D do; the slave
+node s follows mb = 0. Each NAND2 has its series n-channel devices at twice the
+minimum width, as section 2 of the architecture gives, and the area estimate is 18 hd
+sites. cells.toml gives the ff group clear = "!RESET_B", holds RESET_B high in the
+CLK_N-to-Q arc and in setup and hold of D, and holds D at 1 in recovery.
+
+Recovery is searched as setup is, with RESET_B in place of D: RESET_B is released
+(rising) t_rc before the CLK_N falling edge with D held at 1, so that the edge moves
+Q from 0 to 1. Recovery is the t_rc at which t_cq has risen 10% over t_cq,min, the
+failing time the largest t_rc at which Q is not captured, and both go into the
+results with setup 2 (the t_rc of least release-to-Q delay) and the gap. Every run
+checks Q at 0 where the clock ramp starts. The far runs start at the larger of 4 ns
+and the clock and RESET_B ramps together, and double at most four times until two
+latching runs agree within 0.1%; a far run that does not latch leads to the next
+doubling (design review, finding 18). The Liberty holds recovery_falling on RESET_B,
+related to CLK_N, with a rise_constraint table alone.
+
+The clear arc RESET_B to Q is run in each of the four levels of CLK_N and D. A fast
+CLK_N edge stores 1 with RESET_B high, CLK_N and D take the side state's levels, and
+RESET_B falls on the measured ramp; each run checks that Q left 1. Every state's
+cell_fall and fall_transition tables stay in the results, and the Liberty takes the
+greatest value at each table point (kerf/library.py, slowest_state), because signoff
+judges a delay by the slowest side state that its arc allows. The arc is
+positive_unate with timing_type clear.
+
+The table gives the reference point (0.1 ns clock and RESET_B or D transitions, four
+kerf__inv_1 loads) from the builds of commit 6b0e61e, in ps. Recovery lies 2.8 ps
+(tt) and 4.6 ps (ss) above setup of D storing 1, the same path with the release in
+the data input's NAND gate, and its gap from the failing time is 10.5 ps at tt and
+22.5 ps at ss. The pulse history gave 11.85 ps (tt) and 46.48 ps (ss), so the Liberty
+takes the preset values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Case
+     - Corner
+     - t_cq,min
+     - Failing time
+     - Setup, hold or recovery
+     - Gap
+   * - setup, latching 1
+     - tt
+     - 282.78
+     - −0.85
+     - 9.77
+     - 10.63
+   * - setup, latching 0
+     - tt
+     - 240.85
+     - 76.00
+     - 83.60
+     - 7.61
+   * - hold, holding 0
+     - tt
+     - 240.85
+     - 32.23
+     - 45.86
+     - 13.63
+   * - hold, holding 1
+     - tt
+     - 282.78
+     - −67.58
+     - −61.06
+     - 6.52
+   * - recovery
+     - tt
+     - 282.79
+     - 2.00
+     - 12.53
+     - 10.53
+   * - setup, latching 1
+     - ss
+     - 408.73
+     - 20.27
+     - 43.28
+     - 23.01
+   * - setup, latching 0
+     - ss
+     - 351.73
+     - 123.15
+     - 138.79
+     - 15.64
+   * - hold, holding 0
+     - ss
+     - 351.73
+     - 20.22
+     - 42.67
+     - 22.45
+   * - hold, holding 1
+     - ss
+     - 408.73
+     - −111.84
+     - −102.08
+     - 9.76
+   * - recovery
+     - ss
+     - 408.73
+     - 25.45
+     - 47.91
+     - 22.45
+
+No recovery far run of either build failed to latch: every recovery point took
+t_far at twice its first value (8, 8.33 or 10 ns), so finding 18's case does not
+arise in this cell, whose release passes one NAND gate and the master before the
+edge, against the kit's dfrtn_1 recovery of 1.18 ns at ss 100 C. The rule is held by
+the synthetic tests of tests/test_reset.py.
+
+The clear arc's side states differ by at most 8.14 ps (tt) and 7.22 ps (ss) over the
+whole table, and by 0.2 ps (tt) and 1.0 ps (ss) at a 0.053 ns RESET_B transition and
+the first load, where CLK_N low is the slower state.
+
+The two builds of commit 6b0e61e ran from an empty cache side by side on the 8 cores,
+with 8 workers each. The table gives their cost. A constraint point costs 15.03 CPU-s
+at tt and 16.29 at ss, over the 10 CPU-s target, and stands on signoff/pending; 606
+searches cover the 505 points, the 101 recovery points under two histories.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Wall s
+     - CPU-s
+     - Constraint CPU-s
+     - Sweep CPU-s
+     - Decisive CPU-s
+     - Transients
+   * - tt
+     - 2824.7
+     - 8768.5
+     - 7588.6
+     - 3903.4
+     - 3685.1
+     - 14356
+   * - ss
+     - 2817.2
+     - 9380.8
+     - 8226.6
+     - 3875.8
+     - 4350.8
+     - 14218
+
+Of the 606 searches, 592 (tt) and 594 (ss) started warm; the full searches were the
+six reference points, the six first points of the tables and, at tt, two points whose
+least t_dq lay at an end of its span three times. A results file rebuilt from the
+cache of a stopped build at tt held the same numbers as the build from an empty cache,
+budget apart.
+
+The off-grid survey of the 10 by 10 tables at tt (from the build of commit 6b0e61e,
+with a 1 ns reset pulse as the start of its recovery runs) found recovery 2.06 times
+its bound in the last RESET_B interval, 1.0 to 1.5 ns: at a 0.147 ns clock and 1.25
+ns RESET_B transition the table gave 68.54 ps and the direct search 62.14 ps, where
+setup and hold stayed within 0.56 of the bound. The recovery arc therefore took
+1.25 ns on its RESET_B axis (added_index in cells.toml), a table of 10 by 11 under a
+template of its own, which every library header declares, while setup and hold keep
+the 10 by 10 index. The rebuild of commit 9d38a88 took its setup, hold, CLK_N-to-Q and
+clear runs from the cache of the builds of commit 6b0e61e and gave the same tables for
+them.
+
+The survey of the rebuilt tables, still with the pulse alone, missed by 1.37 (tt) and
+1.77 (ss) of the bound, the table above the direct value by up to 2.8 ps (tt) and
+3.8 ps (ss) at values near ±40 ps, where 2 ps is allowed. The twelve worst points at
+ss searched again from the preset start gave 0.63 of the bound, so the miss lay in the
+start, not in the interpolation. Recovery grows with the time that RESET_B has been
+low. At ss, at a 0.625 ns clock and a 0.719 ns RESET_B transition, a reset pulse of
+1 ns gives −42.76 ps, one of 10 ns −41.91 ps and one of 40 ns −41.46 ps, and a reset
+held from the operating point −40.25 ps, the preset value. The likely cause is the
+node of section 3 inside the data input's NAND gate, which charges over tens of
+nanoseconds. The Liberty takes the greatest over the histories, the long reset, so the
+off-grid bench searches each recovery point both from a reset held from the operating
+point (the held start: the storage nodes preset to a stored 1, which the reset must
+clear before the release) and from the 1 ns pulse, and takes the greater.
+
+With the held start, the survey of the 10 by 11 tables passed at ss (0.76 of the
+bound, in hold rise_constraint) and missed once at tt: recovery at a 0.2125 ns clock
+and 1.406 ns RESET_B transition, table 43.75 ps, direct 41.56 ps, 1.05 of the bound,
+with errors of 2.2 to 2.7 ps across the 1.25 to 1.5 ns interval. So 1.375 ns was added
+as well, and recovery is 10 by 12 (template kerf_constraint_10_12). The rebuild of
+commit 5cf0827 again took every other run from the cache; its results' cost fields
+count only the runs simulated for the new recovery points (705.5 CPU-s at tt, 641.7 at
+ss), and the cost of the cell is that of the builds of commit 6b0e61e above.
+
+The surveys of the committed tables (``make offgrid``, results of commit 5cf0827) give
+worst ratios of 0.614 at tt (recovery at a 0.2125 ns clock and 1.4375 ns RESET_B
+transition, table 44.83 ps against 43.50 ps) and 0.759 at ss (hold rise_constraint at
+a 0.109 ns clock and 1.1875 ns data transition, table −38.77 ps against −40.30 ps);
+recovery's worst is 0.613 at tt and 0.637 at ss. In a whole signoff run on this
+machine with the results of commit 5cf0827 and their Liberty, the offgrid bench of the cell gave 0.4462 at its fixed points
+and the definition bench no miss at either corner, and signoff's arcs check passed
+every item of the cell at both corners, its largest error 3.18 ps (0.37%) on the
+CLK_N-to-Q cell_fall at ss. signoff's liberty check notes no missing removal or
+minimum pulse width for the cell; both wait for the next release and stand on
+signoff/pending.

@@ -221,7 +221,8 @@ def text(name, datasets):
     lines.append("")
     for data in datasets:
         budget = data["budget"]
-        cached = budget["sessions"] - budget["simulated_sessions"]
+        cached = budget.get("sessions", 0) - budget.get("simulated_sessions",
+                                                        budget.get("sessions", 0))
         if cached:
             lines.append(f"At {data['corner']['name']}, {cached} of {budget['sessions']} "
                          "sessions of that run came from the cache, so its CPU figures count "

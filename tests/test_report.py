@@ -275,3 +275,16 @@ def test_report_refuses_a_cut_results_file(tmp_path):
     with pytest.raises(results.ResultsError, match=str(path)):
         report.write("kerf__dfntg_1", plots=False, root=tmp_path / "results", folder=reports)
     assert (reports / "kerf__dfntg_1.rst").read_text() == kept
+
+
+@pytest.mark.parametrize("simulated, note", [(10, False), (4, True)])
+def test_cost_notes_sessions_from_the_cache(simulated, note):
+    data = flop_results()
+    data["commit"] = "0123456789ab"
+    data["budget"] = dict(BUDGET, sessions=10, simulated_sessions=simulated)
+    data["arcs"][1]["reference"] = {"rise_constraint": figures(0.0069, -0.0026),
+                                    "fall_constraint": figures(0.0705, 0.0611)}
+    data["arcs"][2]["reference"] = {"rise_constraint": figures(0.0425, 0.0293),
+                                    "fall_constraint": figures(-0.0402, -0.0495)}
+    text = report.text("kerf__dfntg_1", [data])
+    assert ("At tt_025C_1v80, 6 of 10 sessions of that run came from the cache" in text) == note

@@ -43,11 +43,11 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfrtntg_1") {
         index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
         index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
     }
-    lu_table_template ("kerf_constraint_10_11") {
+    lu_table_template ("kerf_constraint_10_12") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
         index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.3750000000, 1.5000000000");
     }
     cell ("kerf__dfrtntg_1") {
         area : 22.5216000000;
@@ -166,19 +166,19 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfrtntg_1") {
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "recovery_falling";
-                rise_constraint ("kerf_constraint_10_11") {
+                rise_constraint ("kerf_constraint_10_12") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0663999361, 0.0801455120, 0.0950351876, 0.1144104400, 0.1310253460, 0.1538777780, 0.1727205000, 0.2044815890, 0.2306534130, 0.2535989100, 0.2762983480", \
-                        "0.0449921543, 0.0588396223, 0.0739610531, 0.0937294296, 0.1106680260, 0.1338986580, 0.1530083570, 0.1850993980, 0.2113761420, 0.2341345530, 0.2559544620", \
-                        "0.0192473789, 0.0329082707, 0.0479170265, 0.0676190664, 0.0846120477, 0.1080321670, 0.1273328520, 0.1596384760, 0.1859611030, 0.2085810680, 0.2297733240", \
-                        "-0.0164088495, -0.0029039454, 0.0116965370, 0.0308245827, 0.0473709653, 0.0704465332, 0.0897083316, 0.1220954190, 0.1484101890, 0.1707687380, 0.1911850230", \
-                        "-0.0490601055, -0.0353659927, -0.0208208604, -0.0019421155, 0.0143115568, 0.0368669862, 0.0557922493, 0.0880222037, 0.1143919930, 0.1366501520, 0.1565574570", \
-                        "-0.0957633737, -0.0818602785, -0.0671637636, -0.0484201670, -0.0323228349, -0.0100973403, 0.0084068905, 0.0399723011, 0.0662309004, 0.0884950229, 0.1081399360", \
-                        "-0.1358815390, -0.1218934360, -0.1070890950, -0.0883452779, -0.0723541433, -0.0502527731, -0.0318494073, -0.0006666010, 0.0252777474, 0.0474557678, 0.0670266442", \
-                        "-0.2041919070, -0.1901248500, -0.1752460320, -0.1564924340, -0.1406616830, -0.1188560520, -0.1005735100, -0.0694922364, -0.0437841382, -0.0218700684, -0.0024469546", \
-                        "-0.2614642690, -0.2473788420, -0.2324926080, -0.2138500590, -0.1982085480, -0.1767782630, -0.1587376510, -0.1278112800, -0.1020398390, -0.0801574968, -0.0608385404", \
-                        "-0.3539913240, -0.3400108750, -0.3252437770, -0.3070371580, -0.2919641420, -0.2714345520, -0.2541961150, -0.2243329950, -0.1988980430, -0.1770127320, -0.1576903820");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.3750000000, 1.5000000000");
+                    values("0.0663999361, 0.0801455120, 0.0950351876, 0.1144104400, 0.1310253460, 0.1538777780, 0.1727205000, 0.2044815890, 0.2306534130, 0.2535989100, 0.2647268060, 0.2762979650", \
+                        "0.0449921543, 0.0588396223, 0.0739610531, 0.0937294296, 0.1106680260, 0.1338986580, 0.1530083570, 0.1850993980, 0.2113761420, 0.2341345530, 0.2449467050, 0.2559538970", \
+                        "0.0192473789, 0.0329082707, 0.0479170265, 0.0676190664, 0.0846120477, 0.1080321670, 0.1273328520, 0.1596384760, 0.1859611030, 0.2085810680, 0.2191872860, 0.2297730420", \
+                        "-0.0164088495, -0.0029039454, 0.0116965370, 0.0308245827, 0.0473709653, 0.0704465332, 0.0897083316, 0.1220954190, 0.1484101890, 0.1707687380, 0.1810827640, 0.1911839280", \
+                        "-0.0490601055, -0.0353659927, -0.0208208604, -0.0019421155, 0.0143115568, 0.0368669862, 0.0557922493, 0.0880222037, 0.1143919930, 0.1366501520, 0.1467825300, 0.1565622400", \
+                        "-0.0957633737, -0.0818602785, -0.0671637636, -0.0484201670, -0.0323228349, -0.0100973403, 0.0084068905, 0.0399723011, 0.0662309004, 0.0884950229, 0.0985557078, 0.1081413320", \
+                        "-0.1358815390, -0.1218934360, -0.1070890950, -0.0883452779, -0.0723541433, -0.0502527731, -0.0318494073, -0.0006666010, 0.0252777474, 0.0474557678, 0.0574936292, 0.0670267311", \
+                        "-0.2041919070, -0.1901248500, -0.1752460320, -0.1564924340, -0.1406616830, -0.1188560520, -0.1005735100, -0.0694922364, -0.0437841382, -0.0218700684, -0.0119129699, -0.0024475040", \
+                        "-0.2614642690, -0.2473788420, -0.2324926080, -0.2138500590, -0.1982085480, -0.1767782630, -0.1587376510, -0.1278112800, -0.1020398390, -0.0801574968, -0.0702528940, -0.0608382976", \
+                        "-0.3539913240, -0.3400108750, -0.3252437770, -0.3070371580, -0.2919641420, -0.2714345520, -0.2541961150, -0.2243329950, -0.1988980430, -0.1770127320, -0.1670950930, -0.1576904540");
                 }
             }
         }

@@ -43,11 +43,11 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dfrtntg_1") {
         index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
         index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
     }
-    lu_table_template ("kerf_constraint_10_11") {
+    lu_table_template ("kerf_constraint_10_12") {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
         index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+        index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.3750000000, 1.5000000000");
     }
     cell ("kerf__dfrtntg_1") {
         area : 22.5216000000;
@@ -166,19 +166,19 @@ library ("kerf_sky130__tt_025C_1v80__kerf__dfrtntg_1") {
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "recovery_falling";
-                rise_constraint ("kerf_constraint_10_11") {
+                rise_constraint ("kerf_constraint_10_12") {
                     index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("0.0347710646, 0.0460331177, 0.0572656725, 0.0700417137, 0.0794789451, 0.0914306294, 0.1003918720, 0.1124388900, 0.1218907820, 0.1389882130, 0.1710843310", \
-                        "0.0142939053, 0.0257054914, 0.0371659162, 0.0502835703, 0.0600034603, 0.0722726740, 0.0814544584, 0.0935952292, 0.1022256060, 0.1156175200, 0.1439674140", \
-                        "-0.0094981690, 0.0014598130, 0.0125188526, 0.0253957463, 0.0351315031, 0.0475178736, 0.0567668697, 0.0688512882, 0.0768262286, 0.0871039168, 0.1086150830", \
-                        "-0.0421795527, -0.0310850394, -0.0203400719, -0.0080149004, 0.0013199410, 0.0135297892, 0.0228644961, 0.0350295079, 0.0424473973, 0.0500591842, 0.0656294854", \
-                        "-0.0702191252, -0.0589446214, -0.0482335645, -0.0360354994, -0.0268845276, -0.0150856108, -0.0059009451, 0.0063391776, 0.0136734233, 0.0200676216, 0.0322999840", \
-                        "-0.1102975030, -0.0989253952, -0.0881716244, -0.0761081548, -0.0670068383, -0.0553519170, -0.0464362903, -0.0344343722, -0.0271174491, -0.0214347371, -0.0123789673", \
-                        "-0.1452279380, -0.1338405900, -0.1230917330, -0.1111486350, -0.1021114400, -0.0904336792, -0.0814926991, -0.0696697739, -0.0624262745, -0.0569701996, -0.0493403160", \
-                        "-0.2048819340, -0.1935532070, -0.1830183640, -0.1714141960, -0.1626522040, -0.1511682810, -0.1421265940, -0.1301565610, -0.1229967970, -0.1177327050, -0.1112940650", \
-                        "-0.2551210960, -0.2439744190, -0.2337788640, -0.2227365590, -0.2144241560, -0.2034883620, -0.1946123100, -0.1825399950, -0.1752898740, -0.1701593570, -0.1643381920", \
-                        "-0.3391871610, -0.3283188000, -0.3186350010, -0.3085416860, -0.3011742980, -0.2917705710, -0.2840645790, -0.2729266970, -0.2658657440, -0.2609801890, -0.2561056260");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.3750000000, 1.5000000000");
+                    values("0.0347710646, 0.0460331177, 0.0572656725, 0.0700417137, 0.0794789451, 0.0914306294, 0.1003918720, 0.1124388900, 0.1218907820, 0.1389882130, 0.1535302090, 0.1710843310", \
+                        "0.0142939053, 0.0257054914, 0.0371659162, 0.0502835703, 0.0600034603, 0.0722726740, 0.0814544584, 0.0935952292, 0.1022256060, 0.1156175200, 0.1274606720, 0.1439517210", \
+                        "-0.0094981690, 0.0014598130, 0.0125188526, 0.0253957463, 0.0351315031, 0.0475178736, 0.0567668697, 0.0688512882, 0.0768262286, 0.0871039168, 0.0960124781, 0.1086143520", \
+                        "-0.0421795527, -0.0310850394, -0.0203400719, -0.0080149004, 0.0013199410, 0.0135297892, 0.0228644961, 0.0350295079, 0.0424473973, 0.0500591842, 0.0564291537, 0.0656240525", \
+                        "-0.0702191252, -0.0589446214, -0.0482335645, -0.0360354994, -0.0268845276, -0.0150856108, -0.0059009451, 0.0063391776, 0.0136734233, 0.0200676216, 0.0249696477, 0.0322985838", \
+                        "-0.1102975030, -0.0989253952, -0.0881716244, -0.0761081548, -0.0670068383, -0.0553519170, -0.0464362903, -0.0344343722, -0.0271174491, -0.0214347371, -0.0177765297, -0.0123757213", \
+                        "-0.1452279380, -0.1338405900, -0.1230917330, -0.1111486350, -0.1021114400, -0.0904336792, -0.0814926991, -0.0696697739, -0.0624262745, -0.0569701996, -0.0537712874, -0.0493438616", \
+                        "-0.2048819340, -0.1935532070, -0.1830183640, -0.1714141960, -0.1626522040, -0.1511682810, -0.1421265940, -0.1301565610, -0.1229967970, -0.1177327050, -0.1149094560, -0.1112925960", \
+                        "-0.2551210960, -0.2439744190, -0.2337788640, -0.2227365590, -0.2144241560, -0.2034883620, -0.1946123100, -0.1825399950, -0.1752898740, -0.1701593570, -0.1675289810, -0.1643358620", \
+                        "-0.3391871610, -0.3283188000, -0.3186350010, -0.3085416860, -0.3011742980, -0.2917705710, -0.2840645790, -0.2729266970, -0.2658657440, -0.2609801890, -0.2586830520, -0.2561106380");
                 }
             }
         }

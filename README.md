@@ -124,7 +124,10 @@ Each is characterised at tt_025C_1v80 (tt models, 25 C, 1.80 V) and ss_125C_1v60
 index with the midpoint of every interval added (13 by 13). Constraint tables use the
 kit's setup_falling index (0.01, 0.5 and 1.5 ns) with 0.05, 0.1, 0.175, 0.25, 0.375,
 0.75 and 1.0 ns added on both axes (10 by 10), where coarser indexes missed the
-off-grid bound (doc/method.rst).
+off-grid bound (doc/method.rst). The reset flop's recovery table adds 1.25 and 1.375 ns
+on its RESET_B axis (10 by 12), where its survey missed in the last interval
+(doc/method.rst, section 10); an arc's own points are given by added_index in
+cells/cells.toml, and every library header declares a template for each index.
 
 ## 4 CI
 
