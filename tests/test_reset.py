@@ -15,21 +15,13 @@ from kerf.measure import constraint, search, tables
 from kerf.measure.edges import MeasureError, Thresholds
 from kerf.measure.search import Outcome, PointSearch, SearchError
 from kerf.spice import session as spice
-from tests.test_library import figures, table_values
+from tests.test_cells import faulty
+from tests.test_library import figures, flop_results, table_values
 from tests.test_search import pushout_crossing, regeneration, run
 
 CELL = "kerf__dfrtntg_1"
 CORNER = "tt_025C_1v80"
 THRESHOLDS = Thresholds()
-
-
-def faulty(tmp_path, old, new):
-    """The real cells.toml with OLD, which appears once, replaced by NEW."""
-    text = cells.CELLS.read_text()
-    assert text.count(old) == 1, old
-    path = tmp_path / "cells.toml"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 # ----------------------------------------------------------------------------
@@ -261,14 +253,12 @@ def clear_state(side, base):
 
 def reset_results(first=0.0, second=0.003):
     """kerf__dfrtntg_1 results whose every table entry differs; the clear arc's second
-    side state is SECOND - FIRST slower than its first."""
-    axes = {"delay": kit.delay_axes(), "constraint": kit.constraint_axes()}
-    delay = {name: [[offset + 0.001 * (7 * i + j) for j in range(7)] for i in range(7)]
-             for name, offset in (("cell_rise", 0.3), ("cell_fall", 0.2),
-                                  ("rise_transition", 0.05), ("fall_transition", 0.04))}
-
-    def grid(base):
-        return [[figures(base + 0.1 * i + 0.01 * j, base + 0.1 * i + 0.01 * j - 0.02)
+    side state is SECOND - FIRST slower than its first. The CLK_N-to-Q tables and the
+    setup and hold grids are those of the flop results of tests/test_library.py."""
+    flop = flop_results()
+    axes = flop["axes"]
+    delay = flop["arcs"][0]["tables"]
+    recovery = [[figures(0.2 + 0.1 * i + 0.01 * j, 0.18 + 0.1 * i + 0.01 * j)
                  for j in range(3)] for i in range(3)]
 
     arcs = [
@@ -279,11 +269,11 @@ def reset_results(first=0.0, second=0.003):
                     clear_state({"CLK_N": 1, "D": 0}, -0.010),
                     clear_state({"CLK_N": 1, "D": 1}, -0.020)]},
         {"kind": "setup", "pin": "D", "clock": "CLK_N", "edge": "fall",
-         "tables": {"rise_constraint": grid(0.01), "fall_constraint": grid(0.05)}},
+         "tables": copy.deepcopy(flop["arcs"][1]["tables"])},
         {"kind": "hold", "pin": "D", "clock": "CLK_N", "edge": "fall",
-         "tables": {"rise_constraint": grid(-0.01), "fall_constraint": grid(-0.05)}},
+         "tables": copy.deepcopy(flop["arcs"][2]["tables"])},
         {"kind": "recovery", "pin": "RESET_B", "clock": "CLK_N", "edge": "fall",
-         "tables": {"rise_constraint": grid(0.2)}},
+         "tables": {"rise_constraint": recovery}},
     ]
     capacitance = {pin: {"rise": 0.002, "fall": 0.0019} for pin in ("CLK_N", "D", "RESET_B")}
     return results.make(CELL, kit.corner(CORNER), kit.read_header(kit.kit_liberty()), axes, arcs,
