@@ -126,20 +126,25 @@ def test_sweep_step_misses_near_the_failing_point(steps):
 # ----------------------------------------------------------------------------
 STORAGE = ("kerf__dfntg_1", "kerf__dfnnand_1", "kerf__dlxtg_1")
 CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
+
+# (cell, kind) of each step test: setup of every flop and latch, and recovery
+CASES = [(name, "setup") for name in STORAGE + ("kerf__dfrtntg_1",)] + [
+    ("kerf__dfrtntg_1", "recovery")]
 HALF_STEP = "0.5p"
 
 
-def deciding_runs(name, corner_name, xs):
-    """Outcomes at the committed reference point, setup rise_constraint, at each x
+def deciding_runs(name, corner_name, xs, kind="setup"):
+    """Outcomes at the committed reference point, rise_constraint of KIND, at each x
     for the decisive step and for half of it."""
     cell = cells.get(name)
     corner = kit.corner(corner_name)
     thresholds = Thresholds.from_header(kit.read_header(kit.kit_liberty()))
     netlists = [cells.write_netlist(name), cells.write_netlist("kerf__inv_1")]
-    arc = next(arc for arc in results.load(name, corner_name)["arcs"] if arc["kind"] == "setup")
+    arc = next(arc for arc in results.load(name, corner_name)["arcs"] if arc["kind"] == kind)
     figures = arc["reference"]["rise_constraint"]
-    point = constraint.Point(name, corner_name, "setup", "rise_constraint", arc["pin"],
-                             arc["clock"], cell.clock["edge"], "Q", 0.1, 0.1, mode=cell.mode)
+    point = constraint.Point(name, corner_name, kind, "rise_constraint", arc["pin"],
+                             arc["clock"], cell.clock["edge"], "Q", 0.1, 0.1, mode=cell.mode,
+                             side=characterise.side_of(arc))
     window = constraint.WINDOW_FACTOR * figures.get("tcq_min", figures.get("tdq_far"))
     saved = tuple(f"v({characterise.node(pin)})" for pin in (point.clock, point.pin, "Q"))
     runs, lines = [], []
@@ -147,8 +152,7 @@ def deciding_runs(name, corner_name, xs):
         for key in xs:
             line = constraint.timeline(point, figures[key], window, thresholds, corner.vdd)
             runs.append(spice.Run(f"r{len(runs)}", line.stop,
-                                  {characterise.source(point.clock): line.clock,
-                                   characterise.source(point.pin): line.data},
+                                  characterise.run_sources(point, line, corner.vdd),
                                   saved, step=step,
                                   extra=constraint.preset_lines(cell.preset, point, corner.vdd)))
             lines.append(line)
@@ -178,19 +182,19 @@ def test_decisive_far_run_in_the_shorter_window(bench):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", STORAGE)
-def test_decisive_step_at_the_setup_point(name, corner):
-    (decisive,), (half,) = deciding_runs(name, corner, ["value"])
+@pytest.mark.parametrize("name, kind", CASES)
+def test_decisive_step_at_the_setup_point(name, kind, corner):
+    (decisive,), (half,) = deciding_runs(name, corner, ["value"], kind)
     assert decisive.latched and half.latched
     assert abs(decisive.tcq - half.tcq) * 1e3 <= 0.1
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", STORAGE)
-def test_decisive_step_at_the_failing_point(name, corner):
+@pytest.mark.parametrize("name, kind", CASES)
+def test_decisive_step_at_the_failing_point(name, kind, corner):
     """t_cq a picosecond above the failure moves by a picosecond or more with the step,
     so the figure is the outcome on each side of the failing value."""
-    decisive, half = deciding_runs(name, corner, ["failing", "passing_at_failure"])
+    decisive, half = deciding_runs(name, corner, ["failing", "passing_at_failure"], kind)
     assert [outcome.latched for outcome in decisive] == [False, True]
     assert [outcome.latched for outcome in half] == [False, True]
 
