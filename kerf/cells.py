@@ -265,6 +265,14 @@ def _check(cell, path):
             fail(f"preset node {node} follows {sense!r}, which is not an output or its complement")
 
 
+def arc_axes(arc, axes):
+    """The constraint index of one arc's tables: the cell's AXES, with the points that
+    the arc's added_index gives on its related and constrained axes."""
+    added = arc.get("added_index", {})
+    return [sorted(set(axes[0]) | set(added.get("related", []))),
+            sorted(set(axes[1]) | set(added.get("constrained", [])))]
+
+
 def _check_added_index(arc, fail):
     """added_index maps related or constrained to rising positive transitions in ns."""
     added = arc["added_index"]

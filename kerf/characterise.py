@@ -274,14 +274,6 @@ def constraint_index(axes):
     return [sorted(set(axis) | set(ADDED_CONSTRAINT_INDEX)) for axis in axes]
 
 
-def arc_axes(arc, axes):
-    """The constraint index of one arc's tables: the cell's, with the points that
-    the arc's added_index gives on its related and constrained axes."""
-    added = arc.get("added_index", {})
-    return [sorted(set(axes[0]) | set(added.get("related", []))),
-            sorted(set(axes[1]) | set(added.get("constrained", [])))]
-
-
 def with_histories(points, names):
     """POINTS, then each of them again under every history of NAMES but the preset
     that its kind of constraint takes. NAMES is a list for every kind, or maps
@@ -317,7 +309,7 @@ def constraint_points(cell, corner, axes):
     for arc in cell.arcs:
         if arc["kind"] not in constraint.CONSTRAINT_KINDS:
             continue
-        grid = list(itertools.product(*arc_axes(arc, axes)))
+        grid = list(itertools.product(*cells.arc_axes(arc, axes)))
         for table in constraint.KIND_TABLES[arc["kind"]]:
             marks = [False] * len(grid) + [True]
             for (clock_transition, data_transition), reference in zip(grid + [REFERENCE], marks):
@@ -421,7 +413,7 @@ def constraint_arcs(cell, points, found, axes):
             continue
         entry = dict(arc, edge=cell.clock["edge"], mode=cell.mode, tables={}, reference={})
         entry.pop("added_index", None)
-        own = arc_axes(arc, axes)
+        own = cells.arc_axes(arc, axes)
         if own != axes:
             entry["axes"] = own
         for table in constraint.KIND_TABLES[arc["kind"]]:

@@ -63,11 +63,9 @@ def constraint_templates(data):
     """{template name: axes in ns} of every constraint index in the library: the
     results' own, and that of each arc of cells.toml with an added_index, so that
     every per-cell file has the same header. Two indexes of one size are refused."""
-    from kerf import characterise
-
     base = data["axes"]["constraint"]
     found = {}
-    indexes = [base] + [characterise.arc_axes(arc, base) for cell in cell_table.load().values()
+    indexes = [base] + [cell_table.arc_axes(arc, base) for cell in cell_table.load().values()
                         for arc in cell.arcs if "added_index" in arc]
     for axes in indexes:
         name = CONSTRAINT_TEMPLATE.format(len(axes[0]), len(axes[1]))

@@ -71,8 +71,8 @@ def test_added_index_of_the_recovery_arc():
     cell = cells.get(CELL)
     base = characterise.constraint_index(kit.constraint_axes())
     recovery = cell.arcs_of("recovery")[0]
-    assert characterise.arc_axes(recovery, base) == [base[0], sorted(base[1] + [1.25, 1.375])]
-    assert characterise.arc_axes(cell.arcs_of("setup")[0], base) == base
+    assert cells.arc_axes(recovery, base) == [base[0], sorted(base[1] + [1.25, 1.375])]
+    assert cells.arc_axes(cell.arcs_of("setup")[0], base) == base
     points = characterise.constraint_points(cell, kit.corner(CORNER), base)
     grid = [point for point in points if not point.reference]
     assert len(grid) == 4 * 100 + 120
@@ -286,7 +286,7 @@ def extended_results():
     data = reset_results()
     base = data["axes"]["constraint"]
     arc = data["arcs"][4]
-    arc["axes"] = characterise.arc_axes(cells.get(CELL).arcs_of("recovery")[0], base)
+    arc["axes"] = cells.arc_axes(cells.get(CELL).arcs_of("recovery")[0], base)
     arc["tables"]["rise_constraint"] = [
         [figures(0.2 + 0.1 * i + 0.01 * j, 0.18 + 0.1 * i + 0.01 * j)
          for j in range(len(arc["axes"][1]))] for i in range(3)]
