@@ -143,6 +143,9 @@ def _verify(args):
 
         verify.offgrid(args.cell, args.corner, args.lib, points=points, jobs=args.jobs, out=out,
                        progress=progress if args.survey else None)
+    elif args.bench == "function":
+        from kerf import function
+        function.run(args.cell, args.corner, jobs=args.jobs, out=out)
     else:
         verify.definition(args.cell, args.corner, args.lib, jobs=args.jobs, out=out)
     if args.output:
@@ -227,8 +230,9 @@ def main(argv=None):
     command.add_argument("--jobs", type=positive, help="parallel ngspice runs (default: cores)")
     command.set_defaults(run=_steps)
 
-    command = commands.add_parser("verify", help="off-grid or definition bench of one cell")
-    command.add_argument("bench", choices=["offgrid", "definition"])
+    command = commands.add_parser("verify",
+                                  help="off-grid, definition or function bench of one cell")
+    command.add_argument("bench", choices=["offgrid", "definition", "function"])
     command.add_argument("cell", help="a flop or latch of cells/cells.toml")
     command.add_argument("--corner", choices=corners,
                          help="corner (default: $SIGNOFF_CORNER, as signoff sets it)")
