@@ -117,7 +117,7 @@ def pwl(start_level, changes, stop, thresholds, transition, vdd):
 
 def ramp_start(time, thresholds, transition, rising):
     full = thresholds.ramp(transition, rising)
-    return time - (thresholds.input_level(rising) if rising else 1 - thresholds.input_level(rising)) * full
+    return ramp_points(time, full, rising, 1.0, thresholds.input_level(rising))[0][0]
 
 
 @dataclass
@@ -134,22 +134,24 @@ def function_stimulus(cell, thresholds, transition, vdd):
     steps = walk(edge)
     times = [INTERVAL * (k + 1) for k in range(len(steps))]
     stop = times[-1] + INTERVAL
-    state = (idle, 0, None)
-    clock_changes, data_changes, windows = [], [], []
+
+    # states before and after each step, and where each step's ramp starts
+    states = [(idle, 0, None)]
+    for pin in steps:
+        states.append(next_state(states[-1], pin, edge))
+    starts = []
     for k, (pin, time) in enumerate(zip(steps, times)):
-        new = next_state(state, pin, edge)
-        level = new[0] if pin == "clock" else new[1]
-        (clock_changes if pin == "clock" else data_changes).append((time, level))
-        old = state[0] if pin == "clock" else state[1]
-        start = ramp_start(time, thresholds, transition, level > old)
-        if k + 1 < len(steps):
-            following = next_state(new, steps[k + 1], edge)
-            rising = (following[0] > new[0]) if steps[k + 1] == "clock" else (following[1] > new[1])
-            end = ramp_start(times[k + 1], thresholds, transition, rising)
-        else:
-            end = stop
-        windows.append(Window(node(cell.outputs[0]), start, end, state[2], new[2]))
-        state = new
+        which = 0 if pin == "clock" else 1
+        starts.append(ramp_start(time, thresholds, transition,
+                                 states[k + 1][which] > states[k][which]))
+    ends = starts[1:] + [stop]
+    windows = [Window(node(cell.outputs[0]), start, end, states[k][2], states[k + 1][2])
+               for k, (start, end) in enumerate(zip(starts, ends))]
+
+    clock_changes = [(time, states[k + 1][0]) for k, (pin, time) in enumerate(zip(steps, times))
+                     if pin == "clock"]
+    data_changes = [(time, states[k + 1][1]) for k, (pin, time) in enumerate(zip(steps, times))
+                    if pin == "data"]
     sources = {characterise.source(cell.clock["pin"]):
                pwl(idle, clock_changes, stop, thresholds, transition, vdd),
                characterise.source(data_pin(cell)):
