@@ -330,12 +330,13 @@ def test_subcell_named_on_a_continued_line(tmp_path):
     # only the + line names the inverter; the $ comment names a cell the flop does not use
     flop = (cells.ROOT / "cells" / "kerf__dfnnand_1.spice").read_text()
     old = "Xck CLK_N       VGND VNB VPB VPWR ck  kerf__inv_1\n"
-    assert flop.count(old) == 1 and flop.count("kerf__inv_1") == 3
+    assert flop.count(old) == 1 and flop.count("kerf__inv_1") == 4
     flop = flop.replace(old, "Xck CLK_N VGND VNB VPB VPWR ck $ was kerf__nor2_1\n+ kerf__inv_1\n")
-    flop = flop.replace("Xcm ck          VGND VNB VPB VPWR cm  kerf__inv_1",
-                        "Xcm ck VGND VNB VPB VPWR cm kerf__nand2_1_spare")
-    flop = flop.replace("Xdb D           VGND VNB VPB VPWR db  kerf__inv_1",
-                        "Xdb D VGND VNB VPB VPWR db kerf__nand2_1_spare")
+    for line in ("Xdb D           VGND VNB VPB VPWR db  kerf__inv_1",
+                 "Xmc mcb         VGND VNB VPB VPWR mc  kerf__inv_1",
+                 "Xsc scb         VGND VNB VPB VPWR sc  kerf__inv_1"):
+        assert flop.count(line) == 1
+        flop = flop.replace(line, line.replace("kerf__inv_1", "kerf__nand2_1_spare"))
     text = cells.resolve("kerf__dfnnand_1", with_netlist(tmp_path, "kerf__dfnnand_1", flop))
     names = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
     assert names == ["kerf__inv_1", "kerf__nand2_1", "kerf__dfnnand_1"]

@@ -151,7 +151,7 @@ def test_write_reads_the_given_root(tmp_path):
 # ----------------------------------------------------------------------------
 def test_transistor_counts():
     assert report.transistors("kerf__dfntg_1") == 24
-    assert report.transistors("kerf__dfnnand_1") == 8 * 4 + 3 * 2
+    assert report.transistors("kerf__dfnnand_1") == 10 * 4 + 4 * 2
     assert report.transistors("kerf__dlxtg_1") == 16
 
 
@@ -186,7 +186,7 @@ def test_flops_table_sets_the_flops_side_by_side(tmp_path):
     assert "HEAD" not in text and "at commit" not in text.split("wrote at")[0]
 
     assert row(text, "kerf__dfntg_1", "master-slave").split()[-3:] == ["24", "20.02", "16.0"]
-    assert row(text, "kerf__dfnnand_1", "master-slave").split()[-3:] == ["38", "51.30", "41.0"]
+    assert row(text, "kerf__dfnnand_1", "master-slave").split()[-3:] == ["48", "65.06", "52.0"]
     assert row(text, "tt_025C_1v80", "latching 1", "setup 2").split()[-2:] == ["16.9", "28.6"]
     assert row(text, "ss_125C_1v60", "latching 0", "failing").split()[-2:] == ["161.1", "172.8"]
     assert row(text, "tt_025C_1v80", "holding 1", " hold ").split()[-2:] == ["-40.2", "-28.5"]
