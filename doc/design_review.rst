@@ -6,8 +6,9 @@ Design review findings
 These tables follow the findings of the design review of the architecture, the
 cases of the second review of the plan and the findings of the reviews of the changes
 for the cost of a point, for step 4b, for the warm start and for the clocked
-starting state, and the findings made while the reset flop was built. Each row gives the failing case, its severity, the fix taken (or the reason for none) and the test or run that covers
-it. Where the part is not built yet, the row names the build step that brings it,
+starting state, and the findings made while the reset flop was built and by the
+function bench. Each row gives the failing case, its severity, the fix taken (or the
+reason for none) and the test or run that covers it. Where the part is not built yet, the row names the build step that brings it,
 and signoff/pending holds a row for it.
 
 2 First review
@@ -482,3 +483,23 @@ The table gives the findings made while the reset flop of build step 5 was built
      - tests/test_reset.py: the held start's stimulus, and the bench's direct value the
        greater of the two starts in both orders; the surveys in
        reports/offgrid_kerf__dfrtntg_1_CORNER.txt (doc/method.rst, section 10).
+
+9 Findings of the function bench
+--------------------------------
+The table gives the finding that led to the function bench of section 8 of the method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 30
+     - high
+     - kerf__dfnnand_1 took D on a rising CLK_N at 1.5 ns transitions in 3 of 16
+       mismatch samples.
+     - A two-phase clock of NAND gates and inverters.
+     - The function and shift rows of signoff/kerf.toml.

@@ -14,6 +14,12 @@ together. Python plans the runs of a round, one batch ngspice session runs them 
 ``alter`` on the sources, and each run writes a raw file that holds only the clock,
 data and Q.
 
+kerf__dfnnand_1 took its two-phase clock (section 8) at commit cfae299. The studies of
+sections 3 to 7 that name earlier commits measured its netlist before that, with the
+master's NAND gates on CLK_N itself. Its present figures are those of the comparison
+of histories in section 3, the cost of section 5 and the survey of section 7 that name
+commit cfae299, and reports/kerf__dfnnand_1.rst.
+
 2 Definitions
 -------------
 The figures are defined below. Times are taken at the thresholds of the kit's tt
@@ -80,9 +86,10 @@ constraint point of that cell and corner is searched under all three, each resul
 keeps the figures of every history, and the Liberty takes the greatest constraint
 (kerf/library.py). The failing value and setup 2 are not compared, because they are
 found only to 1 ps. ``make library`` runs the comparison before the cell's target.
-The comparison of commit a73bc62 (``make library``) gave the largest moves below,
-each against the preset start, cycle history first, then toggled. Each comparison
-spent 700 to 1600 CPU-s (the cost field of its file).
+The comparisons of commit a73bc62 (``make library``) for kerf__dfntg_1 and
+kerf__dlxtg_1, and of commit cfae299 (``kerf histories``) for kerf__dfnnand_1, gave the
+largest moves below, each against the preset start, cycle history first, then
+toggled. Each comparison spent 700 to 2740 CPU-s (the cost field of its file).
 
 .. list-table::
    :header-rows: 1
@@ -102,12 +109,12 @@ spent 700 to 1600 CPU-s (the cost field of its file).
      - +0.014, +0.004
    * - kerf__dfnnand_1
      - tt
-     - −1.669, −1.394
-     - +1.240, +1.139
+     - −3.539, −3.421
+     - +3.715, +2.607
    * - kerf__dfnnand_1
      - ss
-     - −2.308, −1.835
-     - +1.852, +2.640
+     - −5.085, −4.803
+     - +4.856, +3.870
    * - kerf__dlxtg_1
      - tt
      - −0.009, +0.008
@@ -118,13 +125,13 @@ spent 700 to 1600 CPU-s (the cost field of its file).
      - +0.001, +0.003
 
 kerf__dfnnand_1 is searched under the three starts at both corners, and the others
-from the preset start alone. Its largest moves lie at a corner of the grid (setup
-fall_constraint at a 1.5 ns clock and 0.01 ns data at tt, setup rise_constraint at a
-0.01 ns clock and 1.5 ns data at ss), not at the reference point. After a clock cycle
-the flop is up to 2.3 ps faster and its constraints up to 2.6 ps larger. The likely
-cause is the node between the series n-channel devices of each of its eight NAND
-gates, which floats while the lower device is off and keeps the charge of the last
-edges; it was not traced node by node.
+from the preset start alone. Its largest moves lie at the 1.5 ns clock transition of
+the grid (setup fall_constraint, and at ss hold fall_constraint and setup
+rise_constraint), not at the reference point. After a clock cycle the flop is up to
+5.1 ps faster and its constraints up to 4.9 ps larger. The likely cause is the node
+between the series n-channel devices of each of its ten NAND gates, which floats
+while the lower device is off and keeps the charge of the last edges; it was not
+traced node by node.
 
 Recovery has a history of its own. Its preset start holds RESET_B low from the
 operating point, so the flop has been in reset for ever. In the pulse history the
@@ -156,8 +163,9 @@ transitions and the corner, from a run of its own for each point, and the measur
 edge comes 1 ns or more after the history's last ramp, a stretch that a preset run
 would still have to simulate at the point's step so that the floating node leaks as
 it does after the history. Clocking reproduces the history by construction. Twelve
-runs of kerf__dfnnand_1 at ss (setup rise, 0.1 ns clock and data, one session each,
-while builds shared the machine) cost the CPU-s a run below.
+runs of kerf__dfnnand_1 at ss (the netlist before commit cfae299, setup rise, 0.1 ns
+clock and data, one session each, while builds shared the machine) cost the CPU-s a
+run below.
 
 .. list-table::
    :header-rows: 1
@@ -1248,7 +1256,7 @@ rise_constraint with a clock between 0.1 and 0.25 ns and data under 0.25 ns rate
 Two benches of each own flop and latch run under signoff at both corners, on signoff's header
 and netlist with the kerf__inv_1 load netlist included by the bench. They share the
 stimulus, the raw reader and the crossing code with characterisation, but not the
-search.
+search. A third, the function bench, runs kerf__dfnnand_1 under device mismatch.
 
 The off-grid bench (``kerf verify offgrid CELL``) reads each constraint table from
 the merged Liberty of the corner and takes one fixed point a table off the grid:
@@ -1292,6 +1300,34 @@ searched with. A latch's setup by t_dq push-out depends on its output load, and 
 table is left out until the load of the latch's constraint searches is settled. The
 9 by 9 library had the same value at that point, and signoff's arcs check sampled other
 points of it.
+
+The function bench (``kerf verify function CELL``) runs a flop through every state of
+its clock, D and Q, and three of it in a shift register, with every input ramp at the
+Liberty's max_transition (1.5 ns from 20 to 80%, a straight ramp of 2.5 ns). In the
+function run one input changes every 9.5 ns, along a walk that takes each of the 16
+toggles of the eight states at least once (26 changes), and Q drives four kerf__inv_1
+inputs. In the register the three flops share one clock net with an edge every
+9.5 ns, each D is the previous Q, and the first D is driven by a kerf__inv_1 whose
+input changes in the middle of the phase after each active edge, so that 16 bits pass
+through. The last Q drives four kerf__inv_1 inputs. Q is judged in windows that run
+from the start of one ramp to the start of the next. A window is wrong where Q ends
+it more than 10% of the supply from its rail, or where Q must hold and moves more than
+half the supply. The bench prints the wrong windows of each run and the largest move
+of a holding Q as a share of the supply. signoff runs it on 16 mismatch samples at
+each corner and allows no wrong window in any sample. Both runs take a 50 ps maximum
+step, because they judge levels and not delays. ``signoff sim signoff/kerf.toml
+function_kerf__dfnnand_1`` at commit cfae299 found no wrong window in any sample at
+either corner. The largest move of a holding Q was 0.038 of the supply in the function
+run and 0.067 in the shift register, both at tt.
+
+kerf__dfnnand_1 clocks its master and slave from a two-phase clock of two
+kerf__nand2_1 and two kerf__inv_1, in which each phase rises only after the other has
+fallen. On a falling CLK_N the master closes one NAND delay before the slave opens, and
+on a rising CLK_N the slave closes one NAND delay before the master opens, so the two
+latches are never open together at either edge. A master that takes CLK_N through a
+second inverter alone keeps the inactive edge clean but leaves both latches open
+together on the active edge, where a late D then reaches Q after Q has switched, with
+no push-out of t_cq for the hold search to find.
 
 ``make library`` runs the off-grid bench at one point in every pair of intervals of
 both corners for each flop and latch (``kerf verify offgrid CELL --survey``) and writes

@@ -21,8 +21,8 @@ SETTLED = 0.1
 FLIPPED = 0.5
 END_SLACK = 1e-6
 
-# maximum step of both runs: they judge levels, not delays, and a 10 ps step
-# costs twice the CPU for the same verdicts
+# maximum step of both runs, which judge levels and not delays: on a failing
+# sample at ss a 10 ps step found the same wrong windows for twice the CPU
 STEP = "50p"
 
 # bits shifted through the register, with runs and lone bits of both values
@@ -345,10 +345,10 @@ def run(cell_name, corner_name=None, jobs=None, out=print):
     chain = shift_stimulus(cell, thresholds, transition, vdd)
     output = node(cell.outputs[0])
     clock = node(cell.clock["pin"])
-    function_run = spice.Run("function", alone.stop, alone.sources,
-                             (f"v({clock})", f"v({node(data_pin(cell))})", f"v({output})"), step=STEP)
-    shift_run = spice.Run("shift", chain.stop, chain.sources,
-                          (f"v({clock})", "v(d1)", *(f"v(q{k + 1})" for k in range(STAGES))), step=STEP)
+    function_save = (f"v({clock})", f"v({node(data_pin(cell))})", f"v({output})")
+    shift_save = (f"v({clock})", "v(d1)", *(f"v(q{k + 1})" for k in range(STAGES)))
+    function_run = spice.Run("function", alone.stop, alone.sources, function_save, step=STEP)
+    shift_run = spice.Run("shift", chain.stop, chain.sources, shift_save, step=STEP)
     shift_fields = dict(fields, sources=shift_sources(cell, vdd))
     sessions = [spice.Session("function.sp", fields, [function_run], f"{cell_name} function"),
                 spice.Session("shift.sp", shift_fields, [shift_run], f"{cell_name} shift")]

@@ -144,8 +144,9 @@ setup_falling and hold_falling rise_constraint and fall_constraint on the 10 by 
 the four reference points; and the rise and fall capacitance of D and GATE. signoff
 compares its Liberty with the committed one. signoff also runs the off-grid and
 definition benches of kerf__dfntg_1, kerf__dfnnand_1, kerf__dfrtntg_1 and
-kerf__dlxtg_1 at both corners
-and plants the faults of tests/faults.
+kerf__dlxtg_1 at both corners, the function bench of kerf__dfnnand_1 (doc/method.rst,
+section 8) on 16 mismatch samples at each corner, and plants the faults of
+tests/faults.
 
 The sample was narrowed by a measured budget. With 2 workers held to two cores
 (KERF_WORKERS=2 under taskset) on a clean clone at commit cec725e, 328 constraint
@@ -181,7 +182,7 @@ on `signoff/pending`. The whole run must stay under 45 minutes.
 
 | Path | Contents |
 |---|---|
-| kerf/ | the package: kit.py, cells.py, expression.py (the function and when expressions of cells.toml), files.py (atomic writes), spice/ (session.py: sessions, run folders and the cache; jobs.py: job slots; raw.py: raw reader), measure/ (edges.py, search.py: the full search of a point, warm.py: the warm start from solved neighbours, solver.py: the rounds of a cell's points, constraint.py, tables.py), characterise.py, histories.py (the comparison of starting histories), results.py, library.py (results to Liberty groups), liberty/ (parser.py, model.py, writer.py, compare.py, toolkit.py, lookup.py), liberty_files.py, verify.py, report.py, bench.py, steps.py (the step study), pending.py, cli.py |
+| kerf/ | the package: kit.py, cells.py, expression.py (the function and when expressions of cells.toml), files.py (atomic writes), spice/ (session.py: sessions, run folders and the cache; jobs.py: job slots; raw.py: raw reader), measure/ (edges.py, search.py: the full search of a point, warm.py: the warm start from solved neighbours, solver.py: the rounds of a cell's points, constraint.py, tables.py), characterise.py, histories.py (the comparison of starting histories), results.py, library.py (results to Liberty groups), function.py (the function bench), liberty/ (parser.py, model.py, writer.py, compare.py, toolkit.py, lookup.py), liberty_files.py, verify.py, report.py, bench.py, steps.py (the step study), pending.py, cli.py |
 | cells/ | cells.toml, one SPICE netlist a cell, and left_out.toml, the constraint tables left out of the written library until they pass |
 | decks/ | ngspice deck templates |
 | results/ | numbers of every search, a file a cell and corner, and for each flop and latch its comparison of starting histories (CELL.histories.json); bench/ holds the figures of `kerf bench` |
