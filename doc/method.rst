@@ -787,8 +787,11 @@ above) and after.
 
 kerf__dfnnand_1 searches every point from the preset start and after both histories,
 and a clocked run costs 2.3 to 3.2 times a preset run at the sweep step and 5.0 to 5.8
-times at the decisive step (section 3), so it spends four to five times the 10 CPU-s
-target. That figure stands on signoff/pending. A run found in the cache costs nothing,
+times at the decisive step (section 3). With its two-phase clock (48 devices against
+36 before), ``kerf characterise`` at commit cfae299 from an empty cache, 4 workers at
+each corner and the two corners side by side on the 8 cores, spent 82.14 CPU-s and
+63.1 transients a point at tt and 85.25 CPU-s and 63.6 transients at ss, eight times
+the 10 CPU-s target. That figure stands on signoff/pending. A run found in the cache costs nothing,
 so a figure after can be low. The latch's build at tt simulated 5618 transients, where
 the CI sample, the same cell and corner from an empty cache with 2 workers held to two
 cores, simulated 8524 and spent 3.14 CPU-s a point at commit 841998a with the same
@@ -1212,10 +1215,11 @@ starting-state part section 3 covers. 0.175 ns was added on both axes for every 
 which splits the 0.1 to 0.25 ns interval (10 by 10).
 
 On the 10 by 10 index, ``make offgrid`` found no point past the bound among the 324 of
-each cell and corner. The surveys ran with the code of commit 841998a, every run after
-a clock cycle, on the results of commit a73bc62 (kerf__dfntg_1, kerf__dlxtg_1) and
-841998a (kerf__dfnnand_1). The table gives the worst ratio of each, and
-reports/offgrid_CELL_CORNER.txt holds every point.
+each cell and corner of kerf__dfntg_1 and kerf__dlxtg_1. Those surveys ran with the
+code of commit 841998a, every run after a clock cycle, on the results of commit
+a73bc62. kerf__dfnnand_1 was surveyed with ``kerf verify offgrid --survey`` at commit
+bd002a9 on the results of commit cfae299, and missed at ss. The table gives the worst
+ratio of each, and reports/offgrid_CELL_CORNER.txt holds every point.
 
 .. list-table::
    :header-rows: 1
@@ -1232,10 +1236,10 @@ reports/offgrid_CELL_CORNER.txt holds every point.
      - 0.75, setup_falling rise_constraint, 0.78125 ns clock, 1.25 ns data
    * - kerf__dfnnand_1
      - tt
-     - 0.90, hold_falling rise_constraint, 0.03 ns clock, 0.015 ns data
+     - 0.90, hold_falling fall_constraint, 0.03 ns clock, 0.146875 ns data
    * - kerf__dfnnand_1
      - ss
-     - 0.55, setup_falling rise_constraint, 0.075 ns clock, 0.015 ns data
+     - 1.96, hold_falling fall_constraint, 0.96875 ns clock, 1.1875 ns data
    * - kerf__dlxtg_1
      - tt
      - 0.64, setup_falling rise_constraint, 0.78125 ns clock, 1.25 ns data
@@ -1243,9 +1247,12 @@ reports/offgrid_CELL_CORNER.txt holds every point.
      - ss
      - 0.92, setup_falling rise_constraint, 1.1875 ns clock, 0.78125 ns data
 
-kerf__dfnnand_1's point at tt is the miss of the outside check. Its table is now the
-greatest over the histories, and it lies 2.23 ps below the direct value where 2.46 ps is
-allowed, the bend inside the lowest interval of both axes. On the latch at ss, the
+kerf__dfnnand_1 at ss misses at two points of hold_falling fall_constraint, the table
+4.09 ps above the direct value at a 0.96875 ns clock and 1.1875 ns data (2.09 ps
+allowed) and 2.15 ps above it at 0.359375 and 0.65625 ns (2.12 ps allowed). Both lie on
+the pessimistic side. The survey searches from the cycle history alone, while the table
+is the greatest over three starts, which at ss differ by up to 4.9 ps at a 1.5 ns
+clock. The table is left out of the written library (section 8) until it passes. On the latch at ss, the
 survey's point at a 0.1375 ns clock and 0.075 ns data, which missed at 1.22 before,
 now rates 0.36 (table 42.51 ps, direct 41.75 ps), and no survey point of setup_falling
 rise_constraint with a clock between 0.1 and 0.25 ns and data under 0.25 ns rates above
@@ -1293,7 +1300,8 @@ passes. cells/left_out.toml names it with its reason, signoff/pending lists it w
 measured figures, and both benches skip it with a line that names it. At commit dc07ff3
 signoff's arcs check found kerf__dlxtg_1's setup_falling rise_constraint at ss, 117.7 ps
 at a 0.01 ns clock and 0.1 ns data, working with under 1% push-out at 82.39 ps, 30%
-short of it. signoff loads Q with 0.5 fF, where characterisation loads it with four
+short of it, and kerf__dfnnand_1's hold_falling fall_constraint at ss is left out after
+its survey (section 7). signoff loads the latch's Q with 0.5 fF, where characterisation loads it with four
 kerf__inv_1 inputs. Own runs with that load give t_dq of 244 ps far from the edge, 268
 ps at the table value and 347 ps at 82.39 ps, so the table holds for the load it was
 searched with. A latch's setup by t_dq push-out depends on its output load, and the
