@@ -43,12 +43,17 @@ OFFGRID = {
 # definition bench grid point, clock and data transition in ns
 GRID_POINT = (0.1, 0.1)
 
-# the offgrid bench starts every run from a history of its own, never from
-# characterisation's preset start: a clock cycle, or for recovery both a reset held
-# from the operating point and a 1 ns reset pulse, whose greater value it takes, as
-# the Liberty takes the greatest over the histories; the definition bench keeps
-# characterisation's start, that of the history whose value the table took
+# starts of the offgrid bench. Where characterisation searched a kind of constraint
+# from the preset start alone, the bench starts every run from a history of its own:
+# a clock cycle, or for recovery both a reset held from the operating point and a
+# 1 ns reset pulse, whose greater value it takes. Where characterisation searched
+# the kind under several histories, the Liberty takes the greatest over them, and
+# the bench searches under the same ones and takes the greatest too; a recovery
+# run's preset start is then the held start, which must clear a stored 1 by itself.
+# The definition bench keeps characterisation's start, that of the history whose
+# value the table took.
 OFFGRID_HISTORY = {"setup": ("cycle",), "hold": ("cycle",), "recovery": ("held", "pulse")}
+OFFGRID_STAND_IN = {"recovery": {"preset": "held"}}
 
 # the survey samples each interval pair on a lattice of this many parts an axis;
 # of lattice points whose ratios lie within TIE of the largest, it takes the one
@@ -367,12 +372,44 @@ def direct_values(bench, points, estimates, progress=None):
 # ----------------------------------------------------------------------------
 # benches
 # ----------------------------------------------------------------------------
+def searched_histories(budget, kind, where):
+    """Histories that characterisation searched KIND of constraint under, from the
+    budget of the results at WHERE."""
+    names = budget.get("histories") if isinstance(budget, dict) else None
+    if not isinstance(names, list) or not names:
+        raise VerifyError(f"{where}: the results' budget names no histories that the "
+                          "constraints were searched under")
+    kinds = budget.get("history_kinds")
+    if kinds is not None:
+        if not isinstance(kinds, dict):
+            raise VerifyError(f"{where}: the results' history_kinds is not a table by kind")
+        names = kinds.get(kind, ["preset"])
+    unknown = [name for name in names if name not in constraint.HISTORIES]
+    if unknown:
+        raise VerifyError(f"{where}: the results name an unknown history {unknown[0]!r}")
+    return [name for name in names if name in constraint.KIND_HISTORIES[kind]]
+
+
+def offgrid_starts(budget, kind, where):
+    """Starts of the offgrid bench's searches of KIND: the histories that
+    characterisation searched it under where they are several, else the bench's own."""
+    names = searched_histories(budget, kind, where)
+    if len(names) < 2:
+        return OFFGRID_HISTORY[kind]
+    stand_in = OFFGRID_STAND_IN.get(kind, {})
+    return tuple(stand_in.get(name, name) for name in names)
+
+
 def offgrid(cell_name, corner_name=None, lib=None, points=None, jobs=None, out=print,
-            progress=None):
+            progress=None, results_root=None):
     """Worst ratio of table error to allowed error at the off-grid points."""
     bench = Bench(cell_name, corner_name, jobs)
     lib = lib or liberty_files.merged_path(bench.corner.name)
     tables = cell_tables(lib, bench.cell, left_out(bench, out))
+    root = results_root or results.RESULTS
+    budget = results.load(cell_name, bench.corner.name, root).get("budget")
+    where = results.path_of(cell_name, bench.corner.name, root)
+    starts = {kind: offgrid_starts(budget, kind, where) for kind, _ in tables}
     chosen = []
     for key, (index_1, index_2, values) in sorted(tables.items()):
         wanted = points(key, index_1, index_2, values) if points else [
@@ -380,7 +417,7 @@ def offgrid(cell_name, corner_name=None, lib=None, points=None, jobs=None, out=p
         for clock_transition, data_transition in wanted:
             estimate = lookup(index_1, index_2, values, clock_transition, data_transition)
             chosen.append(([bench.point(*key, clock_transition, data_transition, history=name)
-                            for name in OFFGRID_HISTORY[key[0]]], estimate))
+                            for name in starts[key[0]]], estimate))
     searched = [(point, estimate) for starts, estimate in chosen for point in starts]
     directs = iter(direct_values(bench, [point for point, _ in searched],
                                 [estimate for _, estimate in searched], progress))

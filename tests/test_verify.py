@@ -2,8 +2,10 @@
 # test_verify.py  verify benches on synthetic outcomes, no ngspice
 # --------------------------------------------------------------------------
 import dataclasses
+import json
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -543,6 +545,103 @@ def test_offgrid_runs_from_a_clocked_history(monkeypatch, tmp_path):
                         lambda bench, points, estimates, progress=None: estimates)
     verify.offgrid(CELL, CORNER, written(tmp_path), out=lambda line: None)
     assert benches[0].histories == {"cycle"}
+
+
+# ----------------------------------------------------------------------------
+# starts of the offgrid bench
+# ----------------------------------------------------------------------------
+RESET_BUDGET = {"histories": ["preset", "pulse"],
+                "history_kinds": {"hold": ["preset"], "recovery": ["preset", "pulse"],
+                                  "setup": ["preset"]}}
+
+
+@pytest.mark.parametrize("budget, kind, starts", [
+    ({"histories": ["preset"]}, "setup", ("cycle",)),
+    ({"histories": ["preset"]}, "hold", ("cycle",)),
+    ({"histories": ["preset", "cycle", "toggled"]}, "hold", ("preset", "cycle", "toggled")),
+    ({"histories": ["preset", "cycle", "toggled"]}, "setup", ("preset", "cycle", "toggled")),
+    (RESET_BUDGET, "setup", ("cycle",)),
+    (RESET_BUDGET, "recovery", ("held", "pulse")),
+    ({"histories": ["preset"]}, "recovery", ("held", "pulse")),
+    # a history that the kind does not take is not one of its starts
+    ({"histories": ["preset", "pulse"]}, "setup", ("cycle",)),
+])
+def test_offgrid_starts(budget, kind, starts):
+    assert verify.offgrid_starts(budget, kind, "results.json") == starts
+
+
+@pytest.mark.parametrize("budget, message", [
+    (None, "names no histories"),
+    ({}, "names no histories"),
+    ({"histories": []}, "names no histories"),
+    ({"histories": "preset"}, "names no histories"),
+    ({"histories": ["preset", "warm"]}, "unknown history 'warm'"),
+    ({"histories": ["preset"], "history_kinds": ["setup"]}, "not a table by kind"),
+])
+def test_offgrid_starts_of_a_garbled_budget(budget, message):
+    with pytest.raises(VerifyError, match=message):
+        verify.offgrid_starts(budget, "setup", "results.json")
+
+
+OFFGRID_CASE = json.loads((Path(__file__).parent / "cases" / "offgrid_histories.json").read_text())
+
+
+def offgrid_case(monkeypatch, histories, swapped=False):
+    """The off-grid bench on the case's points, with the case's table values and
+    direct values by start, under a results budget of HISTORIES."""
+    case = OFFGRID_CASE
+    rows = {(row["clock"], row["data"]): row for row in case["points"]}
+    key = (case["kind"], case["table"])
+    monkeypatch.setattr(verify, "Bench", StubBench)
+    monkeypatch.setattr(verify, "cell_tables", lambda lib, cell, left=(): {
+        key: ([0.01, 1.5], [0.01, 1.5], [[0.0, 0.0], [0.0, 0.0]])})
+    monkeypatch.setattr(verify, "left_out", lambda bench, out: {})
+    monkeypatch.setattr(verify, "lookup",
+                        lambda index_1, index_2, values, x, y: rows[(x, y)]["table"] * 1e-3)
+    monkeypatch.setattr(results, "load", lambda cell, corner, root=None: {
+        "budget": {"histories": histories}})
+    swap = {"preset": "cycle", "cycle": "preset"} if swapped else {}
+
+    def direct(bench, points, estimates, progress=None):
+        found = []
+        for item in points:
+            history = "cycle" if item.history == "cycle" else "preset"
+            history = swap.get(history, history)
+            found.append(rows[(item.clock_transition, item.data_transition)][history] * 1e-3)
+        return found
+
+    monkeypatch.setattr(verify, "direct_values", direct)
+    lines = []
+    worst, found = verify.offgrid(case["cell"], case["corner"], "case.lib",
+                                  points=lambda key, *tables: list(rows), out=lines.append)
+    return worst, found, lines
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["preset greater", "cycle greater"])
+def test_offgrid_takes_the_greatest_over_the_searched_histories(monkeypatch, swapped):
+    """A table that is the greatest over the preset start and the cycle history is
+    judged against the greatest direct value over the same starts: within the bound at
+    every point of the case, 1.90 ps high at a 0.96875 ns clock and 1.1875 ns data
+    where 5% of 43.98 ps is allowed (ratio 0.864 by hand)."""
+    worst, found, lines = offgrid_case(monkeypatch, ["preset", "cycle"], swapped)
+    assert worst == pytest.approx(1.90 / (0.05 * 43.98), abs=1e-3)
+    for (point, table, direct, ratio), row in zip(found, OFFGRID_CASE["points"]):
+        assert direct * 1e3 == pytest.approx(max(row["preset"], row["cycle"]))
+        assert ratio <= 1.0
+    assert ("# hold_falling fall_constraint clock 0.96875 ns data 1.1875 ns: table 45.88 ps, "
+            "direct 43.98 ps, error 1.90 ps, allowed 2.20 ps; greatest of "
+            + ("preset 43.98 ps, cycle 41.57 ps" if not swapped
+               else "preset 41.57 ps, cycle 43.98 ps")) in lines
+
+
+def test_offgrid_from_the_cycle_alone_charges_the_spread(monkeypatch):
+    """The same table judged from the cycle history alone, the bench's start for a
+    cell searched from the preset start alone, misses by the spread of the histories:
+    4.31 ps high where 5% of 41.57 ps is allowed (ratio 2.07 by hand)."""
+    worst, found, _ = offgrid_case(monkeypatch, ["preset"])
+    assert worst == pytest.approx(4.31 / (0.05 * 41.57), abs=1e-3)
+    assert [round(direct * 1e3, 2) for _, _, direct, _ in found] == [
+        row["cycle"] for row in OFFGRID_CASE["points"]]
 
 
 def test_clocked_history_against_the_preset_start():
