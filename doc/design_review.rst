@@ -6,10 +6,11 @@ Design review findings
 These tables follow the findings of the design review of the architecture, the
 cases of the second review of the plan and the findings of the reviews of the changes
 for the cost of a point, for step 4b, for the warm start and for the clocked
-starting state, and the findings made while the reset flop was built and by the
-function bench. Each row gives the failing case, its severity, the fix taken (or the
-reason for none) and the test or run that covers it. Where the part is not built yet, the row names the build step that brings it,
-and signoff/pending holds a row for it.
+starting state, and the findings made while the reset flop was built, by the
+function bench and by the off-grid survey. Each row gives the failing case, its
+severity, the fix taken (or the reason for none) and the test or run that covers it.
+Where the part is not built yet, the row names the build step that brings it, and
+signoff/pending holds a row for it.
 
 2 First review
 --------------
@@ -401,7 +402,8 @@ above its tables.
      - The offgrid and definition benches shared characterisation's start, and
        signoff's arcs check judges setup and hold only roughly, so a start 1 ps
        optimistic passed every check.
-     - The offgrid bench starts every run from a clock cycle of its own. The
+     - The offgrid bench starts every run from a clock cycle of its own where
+       characterisation searched from the preset start alone (finding 31). The
        definition bench keeps characterisation's start, because it checks the
        definition at 1 ps.
      - tests/test_verify.py: the offgrid bench's points carry the clocked history, and
@@ -503,3 +505,23 @@ The table gives the finding that led to the function bench of section 8 of the m
        mismatch samples.
      - A two-phase clock of NAND gates and inverters.
      - The function and shift rows of signoff/kerf.toml.
+
+10 Findings of the off-grid survey
+----------------------------------
+The table gives the finding made by the survey of kerf__dfnnand_1 at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 31
+     - medium
+     - The survey judged a table, the greatest over three starts, by the cycle start
+       alone, charging it with their spread.
+     - The bench takes the greatest over the starts that the Liberty takes.
+     - tests/test_verify.py; the survey reports.

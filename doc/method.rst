@@ -1218,8 +1218,10 @@ On the 10 by 10 index, ``make offgrid`` found no point past the bound among the 
 each cell and corner of kerf__dfntg_1 and kerf__dlxtg_1. Those surveys ran with the
 code of commit 841998a, every run after a clock cycle, on the results of commit
 a73bc62. kerf__dfnnand_1 was surveyed with ``kerf verify offgrid --survey`` at commit
-bd002a9 on the results of commit cfae299, and missed at ss. The table gives the worst
-ratio of each, and reports/offgrid_CELL_CORNER.txt holds every point.
+aadbdca on the results of commit cfae299, every point searched from the preset start
+and after both clocked histories, the greatest taken (section 8), and found no point
+past the bound among the 324 of each corner. The table gives the worst ratio of each,
+and reports/offgrid_CELL_CORNER.txt holds every point.
 
 .. list-table::
    :header-rows: 1
@@ -1236,10 +1238,10 @@ ratio of each, and reports/offgrid_CELL_CORNER.txt holds every point.
      - 0.75, setup_falling rise_constraint, 0.78125 ns clock, 1.25 ns data
    * - kerf__dfnnand_1
      - tt
-     - 0.90, hold_falling fall_constraint, 0.03 ns clock, 0.146875 ns data
+     - 0.64, setup_falling fall_constraint, 0.03 ns clock, 0.128125 ns data
    * - kerf__dfnnand_1
      - ss
-     - 1.96, hold_falling fall_constraint, 0.96875 ns clock, 1.1875 ns data
+     - 0.77, hold_falling fall_constraint, 0.96875 ns clock, 1.1875 ns data
    * - kerf__dlxtg_1
      - tt
      - 0.64, setup_falling rise_constraint, 0.78125 ns clock, 1.25 ns data
@@ -1247,12 +1249,11 @@ ratio of each, and reports/offgrid_CELL_CORNER.txt holds every point.
      - ss
      - 0.92, setup_falling rise_constraint, 1.1875 ns clock, 0.78125 ns data
 
-kerf__dfnnand_1 at ss misses at two points of hold_falling fall_constraint, the table
-4.09 ps above the direct value at a 0.96875 ns clock and 1.1875 ns data (2.09 ps
-allowed) and 2.15 ps above it at 0.359375 and 0.65625 ns (2.12 ps allowed). Both lie on
-the pessimistic side. The survey searches from the cycle history alone, while the table
-is the greatest over three starts, which at ss differ by up to 4.9 ps at a 1.5 ns
-clock. The table is left out of the written library (section 8) until it passes. On the latch at ss, the
+The worst point of kerf__dfnnand_1 at ss is 1.70 ps above the direct value where
+2.21 ps is allowed (table 45.88 ps; preset start 44.18 ps, cycle 41.79 ps, toggled
+41.96 ps). At every survey point of hold_falling fall_constraint the preset start gives
+the greatest value, at both corners, and at every point of setup_falling
+fall_constraint the cycle history does. On the latch at ss, the
 survey's point at a 0.1375 ns clock and 0.075 ns data, which missed at 1.22 before,
 now rates 0.36 (table 42.51 ps, direct 41.75 ps), and no survey point of setup_falling
 rise_constraint with a clock between 0.1 and 0.25 ns and data under 0.25 ns rates above
@@ -1272,17 +1273,20 @@ fall_constraint at the midpoint of the last interval of both axes, hold_falling
 rise_constraint at the lowest clock and last data interval, fall_constraint at
 the last clock and lowest data interval, and recovery_falling rise_constraint at the
 midpoint of the last interval of both axes. At each it looks the table up bilinearly
-and finds the value directly, every run starting after a clock cycle of the bench's
-own (the cycle history of section 3), never from characterisation's preset start. A
-recovery point is searched from two starts of the bench's own, a reset held from the
-operating point that must clear a preset 1 by itself and the 1 ns reset pulse, and
-takes the greater value, as the Liberty takes the greatest over the histories
-(section 10). Each search finds t_cq,min from its own far point, whose runs double
-from 1 ns (4 ns or more for recovery) until two latching runs agree, a bracket of
-±50 ps about the looked-up value (widened up to four times), and bisection of the 10%
-bound to 1 ps, with the latch's own bound in latch mode. The error is allowed to be
-5% of the direct value or 2 ps, whichever is larger, and 5 ps where the direct value
-is under 40 ps in magnitude. The bench prints
+and finds the value directly. Where characterisation searched that kind of constraint
+from the preset start alone, every run starts after a clock cycle of the bench's own
+(the cycle history of section 3), never from characterisation's start. Where it
+searched the kind under several histories (kerf__dfnnand_1's setup and hold, section
+3), the Liberty takes the greatest over them, so the bench searches each point under
+the same histories and takes the greatest direct value. A recovery point is searched
+from a reset held from the operating point that must clear a preset 1 by itself and
+from the 1 ns reset pulse, and takes the greater value, as the Liberty takes the
+greater of the long reset and the pulse (section 10). Each search finds t_cq,min
+from its own far point, whose runs double from 1 ns (4 ns or more for recovery) until
+two latching runs agree, a bracket of ±50 ps about the looked-up value (widened up to
+four times), and bisection of the 10% bound to 1 ps, with the latch's own bound in
+latch mode. The error is allowed to be 5% of the direct value or 2 ps, whichever is
+larger, and 5 ps where the direct value is under 40 ps in magnitude. The bench prints
 the worst ratio of error to allowed error, which must not exceed 1.
 
 The definition bench (``kerf verify definition CELL``) takes the grid point at a
@@ -1300,11 +1304,10 @@ passes. cells/left_out.toml names it with its reason, signoff/pending lists it w
 measured figures, and both benches skip it with a line that names it. At commit dc07ff3
 signoff's arcs check found kerf__dlxtg_1's setup_falling rise_constraint at ss, 117.7 ps
 at a 0.01 ns clock and 0.1 ns data, working with under 1% push-out at 82.39 ps, 30%
-short of it, and kerf__dfnnand_1's hold_falling fall_constraint at ss is left out after
-its survey (section 7). signoff loads the latch's Q with 0.5 fF, where characterisation loads it with four
-kerf__inv_1 inputs. Own runs with that load give t_dq of 244 ps far from the edge, 268
-ps at the table value and 347 ps at 82.39 ps, so the table holds for the load it was
-searched with. A latch's setup by t_dq push-out depends on its output load, and the
+short of it. signoff loads the latch's Q with 0.5 fF, where characterisation loads it
+with four kerf__inv_1 inputs. Own runs with that load give t_dq of 244 ps far from the
+edge, 268 ps at the table value and 347 ps at 82.39 ps, so the table holds for the load
+it was searched with. A latch's setup by t_dq push-out depends on its output load, and the
 table is left out until the load of the latch's constraint searches is settled. The
 9 by 9 library had the same value at that point, and signoff's arcs check sampled other
 points of it.

@@ -622,7 +622,7 @@ def test_offgrid_takes_the_greatest_over_the_searched_histories(monkeypatch, swa
     """A table that is the greatest over the preset start and the cycle history is
     judged against the greatest direct value over the same starts: within the bound at
     every point of the case, 1.90 ps high at a 0.96875 ns clock and 1.1875 ns data
-    where 5% of 43.98 ps is allowed (ratio 0.864 by hand)."""
+    where 5% of 43.98 ps is allowed (ratio 1.90 / 2.199 = 0.864)."""
     worst, found, lines = offgrid_case(monkeypatch, ["preset", "cycle"], swapped)
     assert worst == pytest.approx(1.90 / (0.05 * 43.98), abs=1e-3)
     for (point, table, direct, ratio), row in zip(found, OFFGRID_CASE["points"]):
@@ -637,7 +637,7 @@ def test_offgrid_takes_the_greatest_over_the_searched_histories(monkeypatch, swa
 def test_offgrid_from_the_cycle_alone_charges_the_spread(monkeypatch):
     """The same table judged from the cycle history alone, the bench's start for a
     cell searched from the preset start alone, misses by the spread of the histories:
-    4.31 ps high where 5% of 41.57 ps is allowed (ratio 2.07 by hand)."""
+    4.31 ps high where 5% of 41.57 ps is allowed (ratio 4.31 / 2.0785 = 2.07)."""
     worst, found, _ = offgrid_case(monkeypatch, ["preset"])
     assert worst == pytest.approx(4.31 / (0.05 * 41.57), abs=1e-3)
     assert [round(direct * 1e3, 2) for _, _, direct, _ in found] == [

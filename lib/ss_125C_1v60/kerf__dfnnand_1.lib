@@ -138,6 +138,20 @@ library ("kerf_sky130__ss_125C_1v60__kerf__dfnnand_1") {
                         "0.4082234280, 0.3947038410, 0.3779240970, 0.3570427150, 0.3424741040, 0.3244904530, 0.3099249350, 0.2869486280, 0.2689088780, 0.2423345710", \
                         "0.5168390810, 0.5034879730, 0.4870252730, 0.4664393390, 0.4519844290, 0.4342795830, 0.4199074940, 0.3971681890, 0.3792784100, 0.3528290240");
                 }
+                fall_constraint ("kerf_constraint_10_10") {
+                    index_1("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0500000000, 0.1000000000, 0.1750000000, 0.2500000000, 0.3750000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0165135428, -0.0012492191, -0.0245269717, -0.0572826032, -0.0851016482, -0.1237602350, -0.1566630670, -0.2119065880, -0.2579902000, -0.3336862630", \
+                        "0.0320818791, 0.0143366316, -0.0089294383, -0.0416873475, -0.0695209381, -0.1081632810, -0.1410958350, -0.1963098870, -0.2423991110, -0.3181270710", \
+                        "0.0542951115, 0.0365775637, 0.0132979297, -0.0194537606, -0.0472864986, -0.0859288010, -0.1188581310, -0.1740731970, -0.2201643920, -0.2959000650", \
+                        "0.0891311909, 0.0714034411, 0.0481143617, 0.0153695793, -0.0124576587, -0.0510989946, -0.0840271710, -0.1392432370, -0.1853393970, -0.2610872010", \
+                        "0.1230759340, 0.1054070850, 0.0821206691, 0.0493518193, 0.0215618234, -0.0170704595, -0.0499913713, -0.1051976970, -0.1512891810, -0.2270357580", \
+                        "0.1735215270, 0.1558437000, 0.1325922550, 0.0998590901, 0.0720725501, 0.0334738479, 0.0005841728, -0.0545746539, -0.1006293290, -0.1763284510", \
+                        "0.2169963770, 0.1993953330, 0.1761352340, 0.1434231160, 0.1156616990, 0.0770938491, 0.0442044239, -0.0108808888, -0.0569012617, -0.1325569030", \
+                        "0.2915321220, 0.2738920460, 0.2506663220, 0.2179987520, 0.1902467390, 0.1517739580, 0.1189669580, 0.0639328491, 0.0179713632, -0.0576081894", \
+                        "0.3554344250, 0.3378271150, 0.3145533200, 0.2819975990, 0.2543013020, 0.2158645130, 0.1830853420, 0.1281427190, 0.0822342855, 0.0067200606", \
+                        "0.4646571770, 0.4470562820, 0.4238923190, 0.3913663140, 0.3637671960, 0.3253875880, 0.2927094460, 0.2378654630, 0.1920262680, 0.1166312630");
+                }
             }
         }
         pin ("Q") {
