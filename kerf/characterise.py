@@ -274,16 +274,20 @@ def constraint_index(axes):
     return [sorted(set(axis) | set(ADDED_CONSTRAINT_INDEX)) for axis in axes]
 
 
+def kind_histories(names, kind):
+    """The histories of NAMES that KIND of constraint takes. NAMES is a list for
+    every kind, or maps each kind to its own list (a kind it lacks keeps the preset
+    start)."""
+    found = names.get(kind, ["preset"]) if isinstance(names, dict) else names
+    return [name for name in found if name in constraint.KIND_HISTORIES[kind]]
+
+
 def with_histories(points, names):
     """POINTS, then each of them again under every history of NAMES but the preset
-    that its kind of constraint takes. NAMES is a list for every kind, or maps
-    each kind to its own list (a kind it lacks keeps the preset start)."""
-    def wanted(point):
-        found = names.get(point.kind, ["preset"]) if isinstance(names, dict) else names
-        return [name for name in found if name in constraint.KIND_HISTORIES[point.kind]]
-
+    that its kind of constraint takes (kind_histories)."""
     extra = [dataclasses.replace(point, history=name) for name in constraint.HISTORIES
-             if name != "preset" for point in points if name in wanted(point)]
+             if name != "preset" for point in points
+             if name in kind_histories(names, point.kind)]
     return points + extra
 
 

@@ -387,7 +387,7 @@ def searched_histories(budget, kind, where):
     unknown = [name for name in names if name not in constraint.HISTORIES]
     if unknown:
         raise VerifyError(f"{where}: the results name an unknown history {unknown[0]!r}")
-    return [name for name in names if name in constraint.KIND_HISTORIES[kind]]
+    return characterise.kind_histories(names, kind)
 
 
 def offgrid_starts(budget, kind, where):
